@@ -1,0 +1,23 @@
+guiska idle current
+.include cells/guiska.spice
+.include models/guiska_coil.spice
+.include benches/feed.spice
+
+vdata src 0 pwl(0 0 1u 0 1.0001u {vdata})
+rsource src din 50
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(din) i(vsup) v(xdut.xcore.xspike.dm) @m.xdut.xcore.xspike.xtail.msky130_fd_pr__nfet_01v8_lvt[id]
+* only mean currents over 0.5 us are judged, so a coarse step is enough
+tran 1n 3.5u 0 1n
+let vout = v(outp) - v(outn)
+let vin = v(din)
+let isup = -i(vsup)
+let dm = v(xdut.xcore.xspike.dm)
+let itail = @m.xdut.xcore.xspike.xtail.msky130_fd_pr__nfet_01v8_lvt[id]
+set wr_singlescale
+set wr_vecnames
+wrdata idle.txt vout vin isup dm itail
+.endc
+.end

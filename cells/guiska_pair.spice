@@ -1,0 +1,20 @@
+.subckt guiska_pair lp ln tail vss
+
+* cross-coupled pair, separate halves
+xmp lp gp tail vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+xmn ln gn tail vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+
+* gate resistors of unequal value
+* the slow gate lags the falling source when the tail steps on, so the other half takes the current and seeds the burst
+xrgp ln gp sky130_fd_pr__res_generic_po w=1 l=0.5
+xrgn lp gn sky130_fd_pr__res_generic_po w=1 l=3
+
+* quench
+xrq lp ln sky130_fd_pr__res_generic_po w=0.4 l=30
+
+* wire estimates until drawn
+cw_lp lp vss 10f
+cw_ln ln vss 10f
+cw_gp gp vss 3f
+cw_gn gn vss 3f
+.ends

@@ -1,0 +1,35 @@
+.subckt guiska_tank lp ln outp outn trim0 trim1 vss
+
+* tank capacitors, anti-parallel
+* 0.29 pF each, so that with the pair's 0.12 pF a side the tank holds 1.62 pF a side at mid code
+xctankp lp ln sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xctankn ln lp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* trim unit 0
+* 0.12 pF a side when on and 24 fF when off, so each unit steps the tank by about 93 fF a side (3%)
+xctrim0p lp trim0p sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+xctrim0n ln trim0n sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+* 19 ohm at tt, so the unit q stays above 20 at ss_hot (24)
+xswitch0 trim0p trim0 trim0n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+* about 60 kohm each, enough to hold the off nodes at vss while loading the tank by under 2%
+xpull0p trim0p vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+xpull0n trim0n vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+
+* trim unit 1
+xctrim1p lp trim1p sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+xctrim1n ln trim1n sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+xswitch1 trim1p trim1 trim1n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xpull1p trim1p vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+xpull1n trim1n vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+
+* tap to the feed
+* 0.2 pF feeds about 0.21 of the tank voltage and costs about 2.2 kohm differential
+xctapp lp outp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+xctapn ln outn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+
+* wire estimates
+cw_lp lp vss 25f
+cw_ln ln vss 25f
+cw_outp outp vss 20f
+cw_outn outn vss 20f
+.ends

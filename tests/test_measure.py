@@ -1,0 +1,467 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from guiska import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+CARRIER = 4e9
+EDGE = 100e-12
+
+
+# synthetic records
+
+def uneven_grid(stop, fine=1.5e-12, coarse=2.5e-12):
+    count = int(stop / (fine + coarse)) + 2
+    steps = np.tile([fine, coarse], count)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[: np.searchsorted(time, stop) + 1]
+
+
+def din(time, rises, width, edge=EDGE, high=1.8):
+    values = np.zeros_like(time)
+    for rise in rises:
+        corners = [rise, rise + edge, rise + width, rise + width + edge]
+        values += np.interp(time, corners, [0.0, high, high, 0.0], left=0.0, right=0.0)
+    return values
+
+
+def gauss_burst(time, center, sigma, amplitude, phase=0.0):
+    shape = np.exp(-((time - center) ** 2) / (2 * sigma**2))
+    return amplitude * shape * np.cos(2 * np.pi * CARRIER * (time - center) + phase)
+
+
+def flat_burst(time, start, amplitude, flat=1e-9, ramp=0.3e-9, phase=0.0):
+    corners = [start, start + ramp, start + ramp + flat, start + 2 * ramp + flat]
+    level = np.interp(time, corners, [0.0, 1.0, 1.0, 0.0], left=0.0, right=0.0)
+    shape = 0.5 - 0.5 * np.cos(np.pi * level)
+    return amplitude * shape * np.sin(2 * np.pi * CARRIER * (time - start) + phase)
+
+
+def pulse_burst(time, start, amplitude, rise=0.3e-9, decay=0.35e-9, phase=0.0):
+    after = time - start
+    shape = np.where(after < rise, 0.5 - 0.5 * np.cos(np.pi * np.clip(after, 0, None) / rise),
+                     np.exp(-np.clip(after - rise, 0, None) / decay))
+    shape = np.where(after < 0, 0.0, shape)
+    return amplitude * shape * np.sin(2 * np.pi * CARRIER * after + phase)
+
+
+def write_record(path, **columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, table, fmt="%.10e", header=" ".join(names), comments="")
+    return path
+
+
+def through_file(tmp_path, function, columns, *arguments, **options):
+    path = write_record(tmp_path / "record.txt", **columns)
+    return function(measure.read_record(str(path)), *arguments, **options)
+
+
+def run_command(*arguments, env=None):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(env or {})
+    return subprocess.run([sys.executable, "-m", "guiska.measure", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, env=environment, timeout=60)
+
+
+def figures(output):
+    result = {}
+    for line in output.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+def train(periods=8, period=10e-9, start=5e-9, delays=None, amplitudes=None, sigma=0.2e-9,
+          extra=(), isup=None, slow_edge=None):
+    delays = delays or [1.5e-9] * periods
+    amplitudes = amplitudes or [0.1] * periods
+    edge = slow_edge or EDGE
+    time = uneven_grid(start + periods * period + 1e-9)
+    rises = [start + k * period for k in range(periods)]
+    vout = np.zeros_like(time)
+    for rise, delay, amplitude in zip(rises, delays, amplitudes):
+        if amplitude:
+            vout += gauss_burst(time, rise + EDGE / 2 + delay, sigma, amplitude)
+    for center, amplitude in extra:
+        vout += gauss_burst(time, center, sigma, amplitude)
+    current = np.full_like(time, 2e-3) if isup is None else isup(time)
+    return {"time": time, "vout": vout, "vin": din(time, rises, period / 2, edge), "isup": current}
+
+
+def dense_pp(signal, start, stop):
+    points = np.linspace(start, stop, int((stop - start) / 0.02e-12))
+    values = signal(points)
+    return values.max() - values.min()
+
+
+# reading
+
+@pytest.mark.parametrize("case, message", [
+    ("truncated_number.txt", "truncated"),
+    ("short_row.txt", "fields"),
+    ("garbled.txt", "not a number"),
+    ("empty.txt", "empty"),
+    ("time_backwards.txt", "does not increase"),
+    ("missing_isup.txt", "missing column isup"),
+    ("one_row.txt", "rows"),
+    ("absent.txt", "no record"),
+])
+def test_bad_record_refused_on_command_line(case, message):
+    result = run_command("train", "--file", CASES / case, "--vdd", 1.8)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_nan_refused(tmp_path):
+    time = np.arange(5) * 1e-12
+    values = np.array([0.0, 1.0, np.nan, 0.0, 0.0])
+    path = write_record(tmp_path / "nan.txt", time=time, vout=values, vin=values, isup=values)
+    with pytest.raises(measure.RecordError, match="non-finite"):
+        measure.read_record(str(path), ("vout", "vin", "isup"))
+
+
+def test_resample_is_uniform_and_linear():
+    record = {"time": np.array([0.0, 3e-12, 10e-12]), "vout": np.array([0.0, 3.0, -4.0])}
+    data = measure.resample(record)
+    assert len(data["time"]) == 11
+    assert np.allclose(np.diff(data["time"]), 1e-12)
+    assert data["vout"][2] == pytest.approx(2.0)
+    assert data["vout"][6] == pytest.approx(0.0)
+
+
+# train
+
+def test_command_line_train(tmp_path):
+    write_record(tmp_path / "train.txt", **train())
+    result = run_command("train", env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["amp_mvpp", "peak_delay_ns", "wrong_periods", "energy_pj",
+                            "bw10_ghz", "f_low_ghz", "f_high_ghz"]
+    assert "wrong_periods = 0" in result.stdout.splitlines()
+
+
+def test_command_line_needs_vdd(tmp_path):
+    write_record(tmp_path / "train.txt", **train(periods=1))
+    result = run_command("train", "--file", tmp_path / "train.txt", "--periods", 1)
+    assert result.returncode != 0
+    assert "SIGNOFF_VDD" in result.stderr
+
+
+def test_gaussian_bandwidth(tmp_path):
+    sigma = 0.2e-9
+    values = through_file(tmp_path, measure.measure_train, train(sigma=sigma), 1.8)
+    half = math.sqrt(math.log(10)) / (2 * math.pi * sigma)
+    assert values["bw10_ghz"] == pytest.approx(2 * half / 1e9, rel=0.02)
+    assert values["f_low_ghz"] == pytest.approx((CARRIER - half) / 1e9, rel=0.02)
+    assert values["f_high_ghz"] == pytest.approx((CARRIER + half) / 1e9, rel=0.02)
+
+
+def test_bandwidth_follows_width(tmp_path):
+    narrow = through_file(tmp_path, measure.measure_train, train(sigma=0.15e-9), 1.8)
+    wide = through_file(tmp_path, measure.measure_train, train(sigma=0.3e-9), 1.8)
+    assert narrow["bw10_ghz"] / wide["bw10_ghz"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_peak_delay(tmp_path):
+    values = through_file(tmp_path, measure.measure_train, train(delays=[1.3e-9] * 8), 1.8)
+    assert values["peak_delay_ns"] == pytest.approx(1.3, abs=0.005)
+
+
+def test_burst_before_its_edge_is_not_its_delay(tmp_path):
+    values = through_file(tmp_path, measure.measure_train, train(delays=[-1.5e-9] * 8), 1.8)
+    assert values["peak_delay_ns"] > 8.0
+
+
+def test_falling_edge_is_not_the_origin(tmp_path):
+    record = train(amplitudes=[0.0] * 8)
+    for k in range(8):
+        fall = 5e-9 + k * 10e-9 + 5e-9 + EDGE / 2
+        record["vout"] += gauss_burst(record["time"], fall + 1.5e-9, 0.2e-9, 0.1)
+    values = through_file(tmp_path, measure.measure_train, record, 1.8)
+    assert values["peak_delay_ns"] == pytest.approx(6.5, abs=0.005)
+
+
+@pytest.mark.parametrize("vdd, delay", [(1.62, 1.1), (1.98, 1.0)])
+def test_origin_at_half_vdd(tmp_path, vdd, delay):
+    record = train(delays=[1.5e-9] * 8, slow_edge=1e-9)
+    values = through_file(tmp_path, measure.measure_train, record, vdd)
+    assert values["peak_delay_ns"] == pytest.approx(delay, abs=0.005)
+
+
+def flat_train(amplitudes, phase=0.0):
+    record = train(amplitudes=[0.0] * len(amplitudes), periods=len(amplitudes))
+    for k, amplitude in enumerate(amplitudes):
+        record["vout"] += flat_burst(record["time"], 5e-9 + k * 10e-9 + 1e-9, amplitude, phase=phase)
+    return record
+
+
+def test_amplitude(tmp_path):
+    full = through_file(tmp_path, measure.measure_train, flat_train([0.06] * 8), 1.8)
+    half = through_file(tmp_path, measure.measure_train, flat_train([0.03] * 8), 1.8)
+    assert full["amp_mvpp"] == pytest.approx(120.0, rel=0.01)
+    assert half["amp_mvpp"] == pytest.approx(60.0, rel=0.01)
+
+
+def test_amplitude_ignores_sign(tmp_path):
+    record = flat_train([0.06] * 8, phase=0.3)
+    upright = through_file(tmp_path, measure.measure_train, record, 1.8)
+    record["vout"] = -record["vout"]
+    inverted = through_file(tmp_path, measure.measure_train, record, 1.8)
+    assert inverted["amp_mvpp"] == pytest.approx(upright["amp_mvpp"], rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_period_in_either_order(tmp_path, order):
+    amplitudes = [0.1, 0.06][::order]
+    delays = [1.2e-9, 1.7e-9][::order]
+    record = train(periods=2, amplitudes=amplitudes, delays=delays)
+    values = through_file(tmp_path, measure.measure_train, record, 1.8, periods=2, energy_from=1)
+    expected = dense_pp(lambda t: gauss_burst(t, 0.0, 0.2e-9, 0.06), -1e-9, 1e-9)
+    assert values["amp_mvpp"] == pytest.approx(expected * 1e3, rel=0.01)
+    assert values["peak_delay_ns"] == pytest.approx(1.7, abs=0.005)
+
+
+def test_clean_train_has_no_wrong_period(tmp_path):
+    values = through_file(tmp_path, measure.measure_train, train(), 1.8)
+    assert values["wrong_periods"] == 0
+
+
+def test_missing_burst_is_one_wrong_period(tmp_path):
+    amplitudes = [0.1] * 8
+    amplitudes[4] = 0.0
+    values = through_file(tmp_path, measure.measure_train, train(amplitudes=amplitudes), 1.8)
+    assert values["wrong_periods"] == 1
+
+
+def test_double_burst_is_one_wrong_period(tmp_path):
+    record = train(extra=[(5e-9 + 3 * 10e-9 + 6e-9, 0.08)])
+    values = through_file(tmp_path, measure.measure_train, record, 1.8)
+    assert values["wrong_periods"] == 1
+
+
+def test_feedthrough_alone_is_no_burst(tmp_path):
+    values = through_file(tmp_path, measure.measure_train, train(amplitudes=[0.001] * 8), 1.8)
+    assert values["wrong_periods"] == 8
+
+
+def test_one_weak_period_is_wrong(tmp_path):
+    amplitudes = [0.1] * 8
+    amplitudes[0] = 0.01
+    values = through_file(tmp_path, measure.measure_train, train(amplitudes=amplitudes), 1.8)
+    assert values["wrong_periods"] == 1
+
+
+def test_straddling_burst_counts_where_it_starts(tmp_path):
+    delays = [1.5e-9] * 8
+    delays[2] = 10e-9 - 0.2e-9
+    values = through_file(tmp_path, measure.measure_train, train(delays=delays), 1.8)
+    assert values["wrong_periods"] == 0
+
+
+def test_wrong_edge_count_refused(tmp_path):
+    with pytest.raises(measure.RecordError, match="rising din edges"):
+        through_file(tmp_path, measure.measure_train, train(periods=7), 1.8)
+
+
+def test_wrong_period_refused(tmp_path):
+    with pytest.raises(measure.RecordError, match="apart"):
+        through_file(tmp_path, measure.measure_train, train(), 1.8, period=12e-9)
+
+
+def test_short_train_refused(tmp_path):
+    record = train()
+    keep = record["time"] < 5e-9 + 75e-9
+    record = {name: values[keep] for name, values in record.items()}
+    with pytest.raises(measure.RecordError, match="covers"):
+        through_file(tmp_path, measure.measure_train, record, 1.8)
+
+
+@pytest.mark.parametrize("vdd", [1.8, 1.62])
+def test_energy(tmp_path, vdd):
+    values = through_file(tmp_path, measure.measure_train, train(), vdd)
+    assert values["energy_pj"] == pytest.approx(vdd * 2e-3 * 10e-9 * 1e12, rel=1e-3)
+
+
+def test_energy_skips_early_periods(tmp_path):
+    first = 5e-9 + EDGE / 2
+
+    def current(time):
+        return 2e-3 + np.where((time > first + 0.5e-9) & (time < first + 19.5e-9), 3e-3, 0.0)
+
+    late = through_file(tmp_path, measure.measure_train, train(isup=current), 1.8)
+    every = through_file(tmp_path, measure.measure_train, train(isup=current), 1.8, energy_from=1)
+    assert late["energy_pj"] == pytest.approx(36.0, rel=2e-3)
+    assert every["energy_pj"] == pytest.approx(48.825, rel=2e-3)
+
+
+# idle
+
+def idle_record(stop=3.6e-6, rise=1.0e-6, fall=None):
+    time = uneven_grid(stop, 0.7e-9, 1.3e-9)
+    corners = [rise, rise + EDGE] + ([fall, fall + EDGE] if fall else [])
+    levels = [0.0, 1.8] + ([1.8, 0.0] if fall else [])
+    vin = np.interp(time, corners, levels)
+    isup = np.where(time < rise, 10e-6 + 8e-6 * time / 1e-6, 30e-6 + 5e-6 * (time - 3e-6) / 0.5e-6)
+    return {"time": time, "vin": vin, "isup": isup}
+
+
+def test_idle_currents(tmp_path):
+    values = through_file(tmp_path, measure.measure_idle, idle_record(), 1.98)
+    assert values["low_ua"] == pytest.approx(16.0, rel=1e-3)
+    assert values["high_ua"] == pytest.approx(32.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("record, message", [
+    (idle_record(stop=3.4e-6), "covers"),
+    (idle_record(rise=0.8e-6), "not low"),
+    (idle_record(fall=3.2e-6), "not high"),
+])
+def test_idle_refusals(tmp_path, record, message):
+    with pytest.raises(measure.RecordError, match=message):
+        through_file(tmp_path, measure.measure_idle, record, 1.98)
+
+
+# pattern
+
+def prbs7(count):
+    state = [1] * 7
+    bits = []
+    for _ in range(count):
+        bit = state[6] ^ state[5]
+        bits.append(state[6])
+        state = [bit] + state[:6]
+    return bits
+
+
+def pattern_record(phase=0.0, bit=4e-9, lead=5, bits=16, delay=0.6e-9, residue=0.05, start=10e-9):
+    sequence = [0] * lead + [1] + [0] * lead + prbs7(bits)
+    stop = start + len(sequence) * bit + 2e-9
+    time = uneven_grid(stop)
+    rises = [start + k * bit for k, value in enumerate(sequence) if value]
+    vout = np.zeros_like(time)
+    for rise in rises:
+        vout += pulse_burst(time, rise + EDGE / 2 + delay, 0.1, phase=phase)
+
+    # residue in the last zero that comes right before a one
+    index = max(k for k in range(2 * lead + 1, len(sequence) - 1) if not sequence[k] and sequence[k + 1])
+    reference = dense_pp(lambda t: pulse_burst(t, 0.0, 0.1, phase=phase), -0.1e-9, 3e-9)
+    tone_start = start + index * bit + 1e-9
+    tone = np.where((time > tone_start) & (time < tone_start + 1.5e-9), 1.0, 0.0)
+    vout += tone * residue * reference / 2 * np.sin(2 * np.pi * CARRIER * time)
+    record = {"time": time, "vout": vout, "vin": din(time, rises, bit / 2), "isup": np.zeros_like(time)}
+    return record, sequence
+
+
+@pytest.mark.parametrize("phase", np.arange(8) * 2 * np.pi / 8)
+def test_pattern_zero_residue_at_every_phase(tmp_path, phase):
+    record, _ = pattern_record(phase=phase)
+    values = through_file(tmp_path, measure.measure_pattern, record, 1.8, bits=16)
+    assert values["zeros_max_rel"] == pytest.approx(0.05, abs=0.005)
+    assert values["ones_min_rel"] == pytest.approx(1.0, abs=0.01)
+    assert values["lone_delay_ns"] == pytest.approx(0.6, abs=0.05)
+    assert values["zeros_max_mv"] == pytest.approx(values["zeros_max_rel"] * values["lone_mvpp"], rel=1e-6)
+
+
+def test_pattern_weak_one(tmp_path):
+    record, sequence = pattern_record(residue=0.0)
+    time = record["time"]
+    index = max(k for k, value in enumerate(sequence) if value)
+    late = time > 10e-9 + index * 4e-9
+    record["vout"] = np.where(late, 0.5 * record["vout"], record["vout"])
+    values = through_file(tmp_path, measure.measure_pattern, record, 1.8, bits=16)
+    assert values["ones_min_rel"] == pytest.approx(0.5, abs=0.01)
+    assert values["zeros_max_rel"] < 0.01
+
+
+def test_pattern_command_line(tmp_path):
+    record, _ = pattern_record(bit=2e-9)
+    write_record(tmp_path / "pattern500.txt", **record)
+    result = run_command("pattern500", "--bits", 16,
+                         env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["ones_min_rel", "zeros_max_rel", "ones_min_mv", "zeros_max_mv",
+                            "lone_mvpp", "lone_delay_ns"]
+
+
+def test_pattern_cut_inside_last_window_refused(tmp_path):
+    record, sequence = pattern_record()
+    keep = record["time"] < 10e-9 + len(sequence) * 4e-9 + 0.3e-9
+    record = {name: values[keep] for name, values in record.items()}
+    with pytest.raises(measure.RecordError, match="last bit window"):
+        through_file(tmp_path, measure.measure_pattern, record, 1.8, bits=16)
+
+
+def test_pattern_off_grid_edge_refused(tmp_path):
+    record, sequence = pattern_record()
+    index = max(k for k, value in enumerate(sequence) if not value)
+    record["vin"] += din(record["time"], [10e-9 + index * 4e-9 + 1.5e-9], 1e-9)
+    with pytest.raises(measure.RecordError, match="off the bit grid"):
+        through_file(tmp_path, measure.measure_pattern, record, 1.8, bits=16)
+
+
+# burst
+
+def burst_shape(time, tau_growth, tau_decay, peak=5.8e-9):
+    return 2 / (np.exp(-(time - peak) / tau_growth) + np.exp((time - peak) / tau_decay))
+
+
+def burst_vout(time, tau_growth=0.2e-9, tau_decay=0.3e-9):
+    return 0.15 * burst_shape(time, tau_growth, tau_decay) * np.sin(2 * np.pi * CARRIER * time)
+
+
+def burst_record(tau_growth=0.2e-9, tau_decay=0.3e-9, stop=15e-9):
+    time = uneven_grid(stop)
+    phase = np.clip((time - 5.1e-9) / 0.6e-9, 0, 1)
+    itail = 1e-3 * (1 - np.cos(2 * np.pi * phase))
+    vin = din(time, [5e-9], 5e-9)
+    return {"time": time, "vout": burst_vout(time, tau_growth, tau_decay), "vin": vin, "itail": itail}
+
+
+def test_burst_figures(tmp_path):
+    values = through_file(tmp_path, measure.measure_burst, burst_record(), 1.8)
+    edge = 5.05e-9
+
+    # itail crosses 0.5 mA at 5.2 and 5.6 ns
+    growth = math.log(burst_shape(5.6e-9, 0.2e-9, 0.3e-9) / burst_shape(5.2e-9, 0.2e-9, 0.3e-9))
+    dense = np.arange(5e-9, 10e-9, 0.01e-12)
+    shape = burst_shape(dense, 0.2e-9, 0.3e-9)
+    peak = int(np.argmax(shape))
+    decay = dense[peak + np.argmax(shape[peak:] < 0.1 * shape[peak])]
+
+    assert values["growth_efolds"] == pytest.approx(growth, rel=0.05)
+    assert values["tail_peak_ma"] == pytest.approx(2.0, rel=0.01)
+    assert values["decay10_ns"] == pytest.approx((decay - edge) * 1e9, abs=0.01)
+    assert values["peak_delay_ns"] == pytest.approx((dense[peak] - edge) * 1e9, abs=0.005)
+    assert values["amp_mvpp"] == pytest.approx(dense_pp(burst_vout, 5e-9, 8e-9) * 1e3, rel=0.01)
+
+
+def test_burst_growth_scales(tmp_path):
+    slow = through_file(tmp_path, measure.measure_burst, burst_record(tau_growth=0.4e-9), 1.8)
+    growth = math.log(burst_shape(5.6e-9, 0.4e-9, 0.3e-9) / burst_shape(5.2e-9, 0.4e-9, 0.3e-9))
+    assert slow["growth_efolds"] == pytest.approx(growth, rel=0.05)
+    assert growth < 1.1
+
+
+def test_burst_without_decay_refused(tmp_path):
+    with pytest.raises(measure.RecordError, match="10%"):
+        through_file(tmp_path, measure.measure_burst, burst_record(tau_decay=3e-9, stop=8e-9), 1.8)
+
+
+def test_burst_tail_stuck_on_refused(tmp_path):
+    record = burst_record()
+    record["itail"] = np.where(record["time"] > 5.4e-9, 2e-3, record["itail"])
+    with pytest.raises(measure.RecordError, match="falls back"):
+        through_file(tmp_path, measure.measure_burst, record, 1.8)
