@@ -1,6 +1,6 @@
 .subckt guiska_schmitt din sb vdd vss
 
-* pull-down stack, wide because sb carries the 20 um dump gate
+* pull-down stack, wide because sb carries the dump switch gate
 xmn1 x din vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmn2 sb din x vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 

@@ -5,19 +5,25 @@ xdrvn s sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 xdrvp s sb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * steering pair
-* lvt dump switch: it must keep conducting while cs falls towards the diode voltage at ss_cold
+* lvt dump switch, so that it keeps conducting while cs falls toward the diode voltage at ss_cold;
+* 0.6 um length holds its leakage through the clamp to about 0.5 uA at ff_hot
 xdump rs sb cs vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.6 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
+* refills Cspk with a time constant near 0.2 ns; 0.25 um length, because at 0.15 um its leakage is mirrored into the tail with din high
 xrech cs s vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * spike capacitor and resistor
+* about 1 pF, three times the dm node, so charge sharing with the mirror gates leaves most of the packet for the diode
 xcspk cs vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* about 0.2 kohm with its heads, which sets the spike rise with the dm node
 xrspk rs dm vss sky130_fd_pr__res_high_po w=2.85 l=0.5
 
 * clamp keeps the tail off while din is low
 xclamp dm sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * mirror, 5 um unit fingers, ratio 5
+* lvt, so that the diode needs about 0.75 V and leaves the rest of the supply across Rspk
 xdiode dm dm vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+* about 10 mA peak at tt, 6 mA at the slow corners
 xtail tail dm vss vss sky130_fd_pr__nfet_01v8_lvt w=250 l=0.15 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
 
 * wire estimates until drawn

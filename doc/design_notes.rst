@@ -1,0 +1,103 @@
+Design notes
+============
+
+Each failure met while designing the first cut is kept here with its cause and fix. Figures are from the schematic, run with ``signoff sim signoff/guiska.toml BENCH --corner CORNER`` unless stated.
+
+Spike generator
+---------------
+
+No oscillation with high-resistance gate resistors
+   The first pair used res_high_po gate resistors of about 1.0 and 2.2 kohm on 40 um lvt devices. With 3.8 mA of tail current the tank only rang down. At 4 GHz the gate RC attenuated the cross-coupled drive by a factor of 2 to 5. The gate resistors are now res_generic_po of 0.5 and 3 um length at 1 um width (about 24 and 144 ohm), the same width and differing only in length.
+
+Spike charge lost to the mirror gate
+   With Cspk at 0.2 pF and a 10:1 mirror of standard-threshold devices, the diode current peaked at 0.19 mA. The dm node (diode and tail gates, about 0.3 pF with the Miller share) took most of the packet by charge sharing, and the diode needed 0.9 to 1.0 V of gate drive, so little voltage was left across Rspk. The mirror is now nfet_01v8_lvt at a ratio of 5 with 5 um unit fingers (diode 50 um, tail 250 um), Cspk is 22 x 22 um (about 1 pF) and Rspk is about 0.2 kohm.
+
+Growth too slow for the delay budget
+   A small-signal run of the pair alone at fixed tail current gave -6.3 mS at 4 mA for 80 um devices with the old gate resistors, against a tank loss of about 2.9 mS. Growth was near 1.2 e-folds per ns, and the envelope peaked 1.4 to 1.7 ns after the edge. The pair is now 200 um of nfet_01v8_lvt a side with the low-value gate resistors, which gives -11 to -17 mS at 4 to 8 mA. The main tank capacitors were reduced to 10 x 10 um to hold the carrier, because the pair now carries about 0.25 pF of the differential tank.
+
+Ones lost at 250 Mb/s
+   The first recharge PMOS (2 um) refilled the 1 pF Cspk with a time constant near 1.5 ns, inside the 2 ns low half-bit. The smallest one read 0.17 of the lone burst at tt. The recharge PMOS is now 20 um, and the driver inverter was widened to drive it. The smallest one reads 0.97 at tt.
+
+Idle current at ff_hot
+   The first cut drew 12 uA at ff_hot with either input level. With din low, the 0.35 um lvt dump switch leaked about 10 uA from cs through the clamp. With din high, the 0.15 um recharge PMOS leaked into cs, and the diode mirrored that five times into the tail. The dump switch is now pfet_01v8_lvt at 0.6 um length and 96 um width, and the recharge PMOS is at 0.25 um, whose leakage in the kit's models is about five decades below that at 0.15 um. Idle current is 0.93 uA with din low and 1.06 uA with din high.
+
+Standard-threshold dump switch
+   A pfet_01v8 dump switch (60 um, 0.25 um) held idle current to 0.24 uA, but the switch stopped conducting once cs fell near its threshold. The amplitude dropped to 40 mV pp at ss_cold and 67 mV at ss_hot. The lvt switch at 0.6 um stays.
+
+Gate asymmetry halved
+   With the longer gate resistor at 1.75 um instead of 3 um (half the resistance difference), one burst run gave 275 mV pp at tt and 122 mV at ss_hot, against 258 and 110 mV. The smaller seed moved the ss_hot envelope peak from 1.03 to 1.28 ns, past 1.2 ns, so the drawn gate resistors must keep their length ratio.
+
+Measurement and benches
+-----------------------
+
+Feedthrough taken for a burst
+   With the tail width a decade low, the pair never started, yet each period held a 1.7 mV ringing from the common-mode step, and the relative burst threshold counted it as one burst. The function row read 0. A period now holds a burst only when its swing reaches 50 mV pp, half the specified minimum amplitude. The planted tail-width fault then reads 8 wrong periods.
+
+Nine edges in the train record
+   A pulse source starting at 2 ns with a 10 ns period put a ninth rising edge at 82 ns, and the measurement refused the record. The train din is now written as exactly eight pulses by ``python3 -m guiska.stimulus``.
+
+First burst after idle
+   At every corner the first burst of the train, which starts from the operating point with a silent tank, is 1% to 3% larger than the later ones and peaks up to 10 ps later. All eight periods are judged.
+
+Figures against the plan's budgets
+----------------------------------
+
+The first cut meets every binding row on the schematic, but departs from several budgets of the plan. None of these is a row of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Plan
+     - First cut
+   * - oscillation threshold at tt
+     - about 0.5 mA
+     - about 1.5 mA (pair alone, small-signal)
+   * - spike peak against threshold at the slow corners
+     - 8 times or more
+     - 3 to 4 times (5.6 to 6.0 mA)
+   * - envelope growth at the slow corners
+     - 3 e-folds or more
+     - 4.3 to 4.8 e-folds
+   * - tail peak at ff_hot
+     - 12 mA at most
+     - 13.7 mA
+   * - energy per burst at tt
+     - 11 pJ
+     - 17.0 pJ
+   * - burst below 10% after the edge
+     - 3.5 ns
+     - 2.7 to 3.1 ns
+
+CPU time
+--------
+
+User CPU of one run at one corner on this machine, including the measurement script. The whole ``signoff run signoff/guiska.toml``, with 20 mismatch samples of the burst bench and the planted fault, took 37 s on 8 cores and 3 min 29 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Length and step
+     - Corner
+     - CPU
+   * - train
+     - 85 ns at 2 ps
+     - tt
+     - 7.6 s
+   * - pattern
+     - 310 ns at 2 ps
+     - tt
+     - 18.9 s
+   * - pattern500
+     - 160 ns at 2 ps
+     - tt
+     - 9.9 s
+   * - idle
+     - 3.5 us, 1 ns at most
+     - ff_hot
+     - 2.0 s
+   * - burst
+     - 15 ns at 2 ps
+     - tt
+     - 3.8 s

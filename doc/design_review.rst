@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut, by hand calculation and without simulation. The table keeps each finding that held, its fix and the test or run that covers it. Findings 1 to 13 come from the first review of the plan. Findings 14 to 16 come from the second review and were each checked here with the shortest simulation that shows them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Runs
+   * - 1
+     - Too little envelope growth after start-up at ss_cold: with a spike only three times the oscillation threshold the feed reaches 20 to 40 mV pp.
+     - high
+     - Spike well above threshold at the slow corners and a large seed from the gate asymmetry. The first cut reaches 4.3 to 4.8 e-folds at the slow corners with a spike 3 to 4 times its 1.5 mA threshold, because the seed and the growth rate are larger than the plan assumed.
+     - Project row startup_growth (burst bench at ss_cold and ss_hot). Halving the asymmetry at tt and ss_hot moved the amplitude by +7% and +11% but the ss_hot peak delay from 1.03 to 1.28 ns (one run of signoff sim burst, recorded in the design notes).
+     - yes
+   * - 2
+     - Slow and hot is worse than slow and cold for start-up and the edge path, and CI did not run it.
+     - high
+     - Corner ss_hot in the locked limits.
+     - Every row runs at ss_hot.
+     - yes
+   * - 3
+     - The MIM share of the tank is about 90%, so the cap corners move the carrier by -12% to +13% and the upper 10-dB edge nears 5.0 GHz at ff_hot.
+     - medium
+     - Carrier centred near 3.95 GHz. The first cut spans 3.20 to 4.47 GHz at the 10-dB edges over the corners.
+     - band_low and band_high rows at every corner.
+     - yes
+   * - 4
+     - Dump and recharge PMOS leakage reaches the diode and is mirrored into the tail.
+     - medium
+     - NMOS clamp on dm gated by sb; dump switch pfet_01v8_lvt at 0.6 um length and recharge PMOS at 0.25 um, which cut the leakage at ff_hot from 12 to under 1.1 uA.
+     - idle bench at ff_hot, saving v(dm) and the tail current.
+     - yes
+   * - 5
+     - Pattern windows shifted to the 10% point put the next burst's lead-in into the zero before it, and the 300 ns record cut the last window.
+     - medium
+     - Windows shifted to the 1% point; records of 310 and 160 ns; a record that does not cover every window is refused.
+     - tests/test_measure.py: planted 5% residue at eight carrier phases, record cut inside the last window.
+     - yes
+   * - 6
+     - The pair's residual gain stretches the decay, so the 250 Mb/s zero reads high.
+     - medium
+     - dm clamp ends the tail at every falling edge; decay bounded at 3.5 ns.
+     - Project row burst_decay at every corner; pattern_zeros at every corner.
+     - yes
+   * - 7
+     - The idle bench at a few-picosecond step would take half an hour, and the CPU estimate left out several runs.
+     - medium
+     - Idle bench with a 1 ns maximum step; CPU time of every bench recorded.
+     - Design notes, CPU times.
+     - yes
+   * - 8
+     - The pair's drains and gates sit at vdd plus the swing, so no terminal pair can be held to 1.98 V.
+     - medium
+     - The rule covers Vgs, Vgd and Vds of every 1.8 V device; junctions to the substrate are a stated exception.
+     - Project row on the largest Vgs, Vgd and Vds at ff_hot.
+     - no, pending (device_voltage)
+   * - 9
+     - A loaded Q of 7 to 9 cannot be reached with the coil and tap alone at 8.1 to 8.4.
+     - low
+     - Loaded Q 6.5 to 8 and trim switches for a unit Q of 20 or more. The tank bench reads 7.5 to 8.5 over the corners at mid code, before the quench resistor.
+     - tank_ac block bench; model fit of the decay.
+     - bench yes, model no
+   * - 10
+     - The .noise point for the jitter estimate lies inside the hysteresis band.
+     - low
+     - Upper threshold found by a rising sweep, sb set high by .nodeset, din 10 mV below, state checked.
+     - Model command.
+     - no, pending (jitter_estimate)
+   * - 11
+     - The idle window for din high was ambiguous.
+     - low
+     - Windows in simulation time: 0.5 to 1.0 us low, 3.0 to 3.5 us high.
+     - idle bench; tests/test_measure.py.
+     - yes
+   * - 12
+     - At 500 Mb/s the next window opens while the slow-corner burst is still 10 to 18% of its peak.
+     - low
+     - None now, because it is a stretch row. A switched tank quench is the mode for it.
+     - pattern500 rows, printed.
+     - yes
+   * - 13
+     - The pattern ratios hide a corner-wide amplitude shift.
+     - medium
+     - Not adopted. The amplitude row holds the level at every corner, and the bench prints the ones and zeros in mV.
+     - amplitude row; pattern bench mV figures.
+     - yes
+   * - 14
+     - The first burst after a long idle, which starts from drifted pair sources and a silent tank, was judged at typical only.
+     - medium
+     - All eight train periods, the first edge from idle among them, are judged for amplitude, peak delay and function; energy keeps periods 3 to 8.
+     - amplitude, peak_delay and function rows at every corner; tests/test_measure.py picks the worst period in either order.
+     - yes
+   * - 15
+     - A standard-threshold dump PMOS stops conducting once cs falls to its own threshold, so growth falls short at the slow corners.
+     - high
+     - Dump switch pfet_01v8_lvt, its leakage budgeted through a 0.6 um length. A standard-threshold dump gave 40 mV pp at ss_cold and 67 mV at ss_hot against 132 and 106 mV with the lvt switch (one train run at each corner).
+     - amplitude and startup_growth rows at the slow corners; idle_low at ff_hot.
+     - yes
+   * - 16
+     - Blocks that stay schematic carried no wire loads, and the tank's would vanish with the core's once the core is drawn.
+     - medium
+     - Wire and bottom-plate estimates in guiska_tank (cw_lp, cw_ln, cw_outp, cw_outn) and guiska_schmitt (cw_sb). Only the core's own estimates go when it is extracted.
+     - Every bench simulates them.
+     - yes
