@@ -64,7 +64,7 @@ The plan was reviewed twice before and during the first cut, by hand calculation
    * - 9
      - A loaded Q of 7 to 9 cannot be reached with the coil and tap alone at 8.1 to 8.4.
      - low
-     - Loaded Q 6.5 to 8 and trim switches for a unit Q of 20 or more. The tank bench reads 7.5 to 8.5 over the corners at mid code, before the quench resistor.
+     - Loaded Q 6.5 to 8 and trim switches for a unit Q of 20 or more. The tank block bench, with the running pair as 0.46 pF a side, reads a loaded Q of 7.4 to 8.5 over the corners at mid code before the quench resistor, and 3.95 GHz at tt.
      - tank_ac block bench; model fit of the decay.
      - bench yes, model no
    * - 10

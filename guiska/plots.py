@@ -1,7 +1,3 @@
-"""Plots one period of the burst train and its spectrum from a train record.
-
-python3 -m guiska.plots RECORD PNG [--vdd V] [--label TEXT]
-"""
 import argparse
 import sys
 

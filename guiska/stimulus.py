@@ -1,8 +1,3 @@
-"""Writes the benches whose din is a bit sequence.
-
-python3 -m guiska.stimulus writes benches/train.sp, benches/pattern.sp and
-benches/pattern500.sp.
-"""
 import sys
 from pathlib import Path
 

@@ -8,11 +8,11 @@ vss vss 0 0
 vtrim0 trim0 vss 0
 vtrim1 trim1 vss 0
 
-* tank with coil, pair capacitance as 0.12 pF a side to vss
+* tank with coil, the running pair as 0.46 pF a side to vss (the carrier of the train bench at tt)
 xtank lp ln outp outn trim0 trim1 vss guiska_tank
 xcoil lp ln vdd guiska_coil
-cpairp lp vss 0.12p
-cpairn ln vss 0.12p
+cpairp lp vss 0.46p
+cpairn ln vss 0.46p
 ilp vss lp dc 0 ac 1m
 iln vss ln dc 0 ac 1m 180
 
@@ -46,7 +46,7 @@ foreach code $codes
   let level1 = $levels1[$&n] * vsupply
   alter vtrim0 dc = $&level0
   alter vtrim1 dc = $&level1
-  ac lin 4001 3e9 5e9
+  ac lin 7001 2.5e9 6e9
 
   * resonance of the loaded tank
   let zdiff = vm(lp,ln) / 1m
