@@ -69,6 +69,13 @@ The first cut meets every binding row on the schematic, but departs from several
      - 3.5 ns
      - 2.7 to 3.1 ns
 
+Open observations
+-----------------
+
+The Schmitt trigger was sized for a 20 um dump gate, and the dump switch grew to 96 um at 0.6 um length. In the schmitt block bench with that load, din rising to sb falling takes 89 to 135 ps over the corners (104 ps at tt, against the plan's 60 ps), and din falling to sb rising takes 0.67 to 1.30 ns. The slow falling edge delays the clamp and the refill, which is part of why the 500 Mb/s stretch rows miss at the slow corners. sb also overshoots to 2.09 V for a few tens of picoseconds at ff_hot, which the device-voltage row, not built yet, will have to cover.
+
+The burst bench reads the tail current from the tail device's internal name in the kit's subcircuit. That name holds on the schematic only, and the probe must be redone when the core is extracted.
+
 CPU time
 --------
 
