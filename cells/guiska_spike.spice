@@ -6,13 +6,14 @@ xdrvp s sb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.
 
 * steering pair
 * lvt dump switch, so that it keeps conducting while cs falls toward the diode voltage at ss_cold;
-* 0.6 um length holds its leakage through the clamp to about 0.5 uA at ff_hot
+* 0.6 um length, because at 0.35 um its leakage through the clamp made 12 uA of idle current at ff_hot
 xdump rs sb cs vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.6 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
-* refills Cspk with a time constant near 0.2 ns; 0.25 um length, because at 0.15 um its leakage is mirrored into the tail with din high
+* wide enough to refill Cspk inside the 2 ns low half-bit at 250 Mb/s;
+* 0.25 um length, because at 0.15 um its leakage is mirrored into the tail with din high
 xrech cs s vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * spike capacitor and resistor
-* about 1 pF, three times the dm node, so charge sharing with the mirror gates leaves most of the packet for the diode
+* about 1 pF, large against the mirror gates on dm, so charge sharing leaves most of the packet for the diode
 xcspk cs vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * about 0.2 kohm with its heads, which sets the spike rise with the dm node
 xrspk rs dm vss sky130_fd_pr__res_high_po w=2.85 l=0.5

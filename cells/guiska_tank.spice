@@ -1,7 +1,7 @@
 .subckt guiska_tank lp ln outp outn trim0 trim1 vss
 
 * tank capacitors, anti-parallel
-* 0.29 pF each, so that with the pair's 0.12 pF a side the tank holds 1.62 pF a side at mid code
+* about 0.2 pF each; with the running pair (about 0.46 pF a side) the tank holds about 1.62 pF a side at mid code
 xctankp lp ln sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xctankn ln lp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

@@ -7,13 +7,13 @@ Spike generator
 ---------------
 
 No oscillation with high-resistance gate resistors
-   The first pair used res_high_po gate resistors of about 1.0 and 2.2 kohm on 40 um lvt devices. With 3.8 mA of tail current the tank only rang down. At 4 GHz the gate RC attenuated the cross-coupled drive by a factor of 2 to 5. The gate resistors are now res_generic_po of 0.5 and 3 um length at 1 um width (about 24 and 144 ohm), the same width and differing only in length.
+   The first pair used res_high_po gate resistors of about 1.0 and 2.2 kohm on 40 um lvt devices. With 3.8 mA of tail current the tank only rang down. At 4 GHz the gate RC attenuated the cross-coupled drive by a factor of 2 to 5. The gate resistors are now res_generic_po of 0.5 and 3 um length at 1 um width (about 26 and 153 ohm), the same width and differing only in length.
 
 Spike charge lost to the mirror gate
    With Cspk at 0.2 pF and a 10:1 mirror of standard-threshold devices, the diode current peaked at 0.19 mA. The dm node (diode and tail gates, about 0.3 pF with the Miller share) took most of the packet by charge sharing, and the diode needed 0.9 to 1.0 V of gate drive, so little voltage was left across Rspk. The mirror is now nfet_01v8_lvt at a ratio of 5 with 5 um unit fingers (diode 50 um, tail 250 um), Cspk is 22 x 22 um (about 1 pF) and Rspk is about 0.2 kohm.
 
 Growth too slow for the delay budget
-   A small-signal run of the pair alone at fixed tail current gave -6.3 mS at 4 mA for 80 um devices with the old gate resistors, against a tank loss of about 2.9 mS. Growth was near 1.2 e-folds per ns, and the envelope peaked 1.4 to 1.7 ns after the edge. The pair is now 200 um of nfet_01v8_lvt a side with the low-value gate resistors, which gives -11 to -17 mS at 4 to 8 mA. The main tank capacitors were reduced to 10 x 10 um to hold the carrier, because the pair now carries about 0.25 pF of the differential tank.
+   A small-signal run of the pair alone at fixed tail current gave -6.3 mS at 4 mA for 80 um devices with the old gate resistors, against a tank loss of about 2.9 mS. Growth was near 1.2 e-folds per ns, and the envelope peaked 1.4 to 1.7 ns after the edge. The pair is now 200 um of nfet_01v8_lvt a side with the low-value gate resistors, which gives -8.5 to -14 mS at 4 to 8 mA in the same small-signal run (a scratch deck, not kept in the project). The main tank capacitors were reduced to 10 x 10 um to hold the carrier, because the pair now carries about 0.25 pF of the differential tank.
 
 Ones lost at 250 Mb/s
    The first recharge PMOS (2 um) refilled the 1 pF Cspk with a time constant near 1.5 ns, inside the 2 ns low half-bit. The smallest one read 0.17 of the lone burst at tt. The recharge PMOS is now 20 um, and the driver inverter was widened to drive it. The smallest one reads 0.97 at tt.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, by hand calculation and without simulation. The table keeps each finding that held, its fix and the test or run that covers it. Findings 1 to 13 come from the first review of the plan. Findings 14 to 16 come from the second review and were each checked here with the shortest simulation that shows them.
+The plan was reviewed twice before and during the first cut, by hand calculation and without simulation. The table keeps each finding that held, its fix and the test or run that covers it. Findings 1 to 13 come from the first review of the plan. Findings 14 to 16 come from the second review and were each checked here with the shortest simulation that shows them. Every figure in the table is from the schematic, from ``signoff run signoff/guiska.toml`` or from ``signoff sim`` of the bench named beside it.
 
 .. list-table::
    :header-rows: 1
