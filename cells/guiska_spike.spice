@@ -15,16 +15,22 @@ xrech cs s vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21
 * spike capacitor and resistor
 * about 1 pF, large against the mirror gates on dm, so charge sharing leaves most of the packet for the diode
 xcspk cs vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* about 0.2 kohm with its heads, which sets the spike rise with the dm node
-xrspk rs dm vss sky130_fd_pr__res_high_po w=2.85 l=0.5
+* two heads in parallel, about 50 ohm, because the dump switch already sets the spike's rise at the slow corners
+xrspka rs dm vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrspkb rs dm vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * clamp keeps the tail off while din is low
 xclamp dm sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* mirror, 5 um unit fingers, ratio 5
+* bleed, about 5 kohm
+* it drains the slow end of the packet, where the diode is in weak inversion, so the tail drops through
+* the oscillation threshold soon after the envelope peaks and the tank's own decay ends the burst
+xbleed dm vss vss sky130_fd_pr__res_high_po w=1.41 l=20
+
+* mirror, 5 um unit fingers, ratio 6.25
 * lvt, so that the diode needs about 0.75 V and leaves the rest of the supply across Rspk
-xdiode dm dm vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-* about 10 mA peak at tt, 6 mA at the slow corners
+xdiode dm dm vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* about 13 mA peak at tt, 8 mA at the slow corners
 xtail tail dm vss vss sky130_fd_pr__nfet_01v8_lvt w=250 l=0.15 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
 
 * wire estimates until drawn
