@@ -3,8 +3,10 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRAIN := build/signoff/guiska.sim.train/spec/train/tt/train.txt
+CROSSINGS := build/crossings
+CROSSING_CONFIG := $(CROSSINGS)/guiska_crossings.toml
 
-.PHONY: sim test venv stimulus corners clean
+.PHONY: sim test venv stimulus corners crossings clean
 
 sim: venv
 	signoff sim signoff/guiska.toml train --corner tt
@@ -27,6 +29,18 @@ stimulus:
 
 corners: venv
 	signoff sim signoff/guiska.toml train --corner tt,ss_cold,ss_hot,ff_hot -j 4
+
+# outside CI: a voided run shows as failed in the table, so the loop goes on past it
+crossings: venv
+	rm -rf $(CROSSINGS)
+	$(PYTHON) -m guiska.crossings config
+	signoff validate $(CROSSING_CONFIG)
+	@set -e; corners=$$($(PYTHON) -m guiska.crossings corners); \
+	for bench in $$($(PYTHON) -m guiska.crossings benches); do \
+		echo "== signoff sim $(CROSSING_CONFIG) $$bench --corner $$corners -j 2 --samples 0"; \
+		signoff sim $(CROSSING_CONFIG) $$bench --corner $$corners -j 2 --samples 0 | tee $(CROSSINGS)/$$bench.out; \
+	done
+	$(PYTHON) -m guiska.crossings table
 
 clean:
 	rm -rf build

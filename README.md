@@ -46,12 +46,13 @@ The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and cap
 
 ## Use
 
-On a fresh machine with the tools below, two commands do everything:
+On a fresh machine with the tools below, these commands do everything:
 
 | Command | What it does |
 |---|---|
 | `make sim` | sets up the Python environment under build/, simulates the typical burst train, prints its figures and writes build/burst_tt.png |
 | `make test` | runs the measurement tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make crossings` | outside CI, runs the train, burst, schmitt and tank_ac benches at the crossings of the specified ranges and the locked corners, and writes doc/crossings.rst |
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
 
@@ -102,4 +103,4 @@ The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm wit
 
 ## Documents
 
-doc/design_review.rst keeps the findings of the plan's design reviews and the run that covers each. doc/design_notes.rst records each design failure met while designing, with its cause and fix, and the CPU time of each bench.
+doc/crossings.rst, written by `make crossings`, holds the train, burst and block figures at each crossing and locked corner, in bold where they miss a limit. doc/design_review.rst keeps the findings of the plan's design reviews and the run that covers each. doc/design_notes.rst records each design failure met while designing, with its cause and fix, and the CPU time of each bench.
