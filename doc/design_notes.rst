@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure met while designing the first cut is kept here with its cause and fix. Figures are from the schematic, run with ``signoff sim signoff/guiska.toml BENCH --corner CORNER`` unless stated.
+Each failure met while designing is kept here with its cause and fix. Figures are from the schematic, run with ``signoff sim signoff/guiska.toml BENCH --corner CORNER`` unless stated.
 
 Spike generator
 ---------------
@@ -26,6 +26,26 @@ Standard-threshold dump switch
 
 Gate asymmetry halved
    With the longer gate resistor at 1.75 um instead of 3 um (half the resistance difference), one burst run gave 275 mV pp at tt and 122 mV at ss_hot, against 258 and 110 mV. The smaller seed moved the ss_hot envelope peak from 1.03 to 1.28 ns, past 1.2 ns, so the drawn gate resistors must keep their length ratio.
+
+Burst length over process
+-------------------------
+
+Every attempt below was run with ``signoff sim signoff/guiska.toml train`` at the five locked corners (``--samples 0``) on a scratch copy of the schematic. Figures are the worst over those corners unless a corner is named.
+
+Long, small and late burst at fs_cross
+   The first cut gave 99.4 mV pp, a 1.293 ns peak delay and 0.767 GHz of 10-dB bandwidth at fs_cross, and missed the bandwidth at every 85 C crossing with passives high (0.730 to 0.797 GHz in the first crossings table). The burst bench showed why. The envelope follows the tail current, which peaked at only 5.3 mA at fs_cross and then fell slowly, because the diode drains the last of the packet in weak inversion. The tail stayed near the 1.5 mA oscillation threshold for 1 to 2 ns, so the envelope was flat for about a nanosecond and the decay after it was slower than the tank's own.
+
+Attempt 1, resizes of the spike and quench
+   Halving Rspk (one 5.73 um head instead of 2.85 um) gave 126 mV, 0.99 ns and 0.830 GHz at fs_cross, and two such heads in parallel (about 50 ohm) gave 143 mV, 0.97 ns and 0.872 GHz. A smaller Cspk (19 um) widened the band to 0.929 GHz but cut the amplitude to 93 mV. A lower quench resistor (2.8 kohm) gained 1% to 2% of bandwidth for 2% of amplitude, and a dump switch of twice the width made everything worse (0.712 GHz and 1.34 ns at fs_cross), because its gate load slows sb. No resize held 120 mV and 0.9 GHz together at fs_cross. The best, two Rspk heads with Cspk at 21 um and the quench at 2.8 kohm, gave 122.7 mV and 0.904 GHz.
+
+Attempt 2, a hard cut of the tail (exploration only)
+   An ideal switch on dm, closed 0.25 to 0.55 ns after the edge, was tried to see what a sharp tail end gives. It never entered the design. The envelope needs 0.6 to 1.0 ns to grow at the slow corners, so every cut early enough to shorten the burst also cut the amplitude (69 mV at ss_hot with the cut at 0.55 ns).
+
+Attempt 3, a bleed resistor on dm
+   A resistor from dm to vss drains the slow end of the packet. It takes little of the 1 to 2 mA diode peak but most of the weak-inversion remainder, so the tail falls through the oscillation threshold soon after the envelope peaks and the tank's own ring-down ends the burst. 1 kohm or less stopped the oscillation at the slow corners (8 wrong periods), 3 kohm gave 1.14 GHz but 97 mV, and 6 kohm gave 1.01 GHz and 120 mV at fs_cross. The amplitude lost to the bleed was taken back with a mirror ratio of 6.25 (diode 40 um, 8 fingers). With Rspk at about 50 ohm, Cspk at 22 um and the bleed at about 5 kohm, the five locked corners gave at least 171 mV, at most 0.96 ns and at least 1.04 GHz, with band edges from 3.25 to 4.76 GHz.
+
+Upper band edge at the cold, low-passive crossing
+   With the bleed at about 5 kohm, the crossing ss, 1.98 V, -20 C, passives low reached 1.53 GHz of bandwidth and an upper band edge of 5.13 GHz. Low passives raise the carrier (4.29 GHz there in the tank block bench). The burst bench also shows the burst ending sooner at -20 C than at 85 C, which fits the higher diode voltage, and so the higher bleed current, when cold. The bleed went to about 6 kohm (1.41 by 24 um) and the tank capacitors to 9.6 um, which gave 5.01 GHz there, with 0.990 GHz and 171 mV at fs_cross and a lower edge of 3.20 GHz at ss_cold. The resistor's temperature coefficient works against this case (res_high_po rises 0.05% per kelvin, so the bleed is strongest when cold). The final tank capacitors are set after extraction, which lowers the carrier.
 
 Measurement and benches
 -----------------------
