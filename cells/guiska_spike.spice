@@ -22,10 +22,10 @@ xrspkb rs dm vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 * clamp keeps the tail off while din is low
 xclamp dm sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bleed, about 6 kohm
+* bleed, about 8 kohm
 * it drains the slow end of the packet, where the diode is in weak inversion, so the tail drops through
 * the oscillation threshold soon after the envelope peaks and the tank's own decay ends the burst
-xbleed dm vss vss sky130_fd_pr__res_high_po w=1.41 l=24
+xbleed dm vss vss sky130_fd_pr__res_high_po w=1.41 l=32
 
 * mirror, 5 um unit fingers, ratio 6.25
 * lvt, so that the diode needs about 0.75 V and leaves the rest of the supply across Rspk

@@ -2,8 +2,8 @@
 
 * tank capacitors, anti-parallel
 * about 0.2 pF each; with the running pair (about 0.46 pF a side) the tank holds about 1.62 pF a side at mid code
-xctankp lp ln sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-xctankn ln lp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+xctankp lp ln sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+xctankn ln lp sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 
 * trim unit 0
 * 0.12 pF a side when on and 24 fF when off, so each unit steps the tank by about 93 fF a side (3%)
