@@ -1,7 +1,7 @@
 .subckt guiska_tank lp ln outp outn trim0 trim1 vss
 
 * tank capacitors, anti-parallel
-* about 0.2 pF each; with the running pair (about 0.46 pF a side) the tank holds about 1.62 pF a side at mid code
+* about 0.19 pF each; with the running pair (about 0.46 pF a side) the tank holds about 1.58 pF a side at mid code, about 4.0 GHz at tt
 xctankp lp ln sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 xctankn ln lp sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 
