@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRAIN := build/signoff/guiska.sim.train/spec/train/tt/train.txt
 
-.PHONY: sim test venv stimulus corners clean
+.PHONY: sim test venv stimulus corners clean layout layout-png
 
 sim: venv
 	signoff sim signoff/guiska.toml train --corner tt
@@ -27,6 +27,19 @@ stimulus:
 
 corners: venv
 	signoff sim signoff/guiska.toml train --corner tt,ss_cold,ss_hot,ff_hot -j 4
+
+# guiska_core's layout: Magic draws it from the kit's device generators (layout/guiska_core.tcl)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/guiska_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -E "^(guiska_core bbox|wrote)" build/layout/magic.log
+
+# doc/guiska_core_layout.png is drawn by KLayout from the GDS with the kit's layer colours:
+#   klayout -zz -r layout/render.py -rd gds=build/layout/guiska_core.gds -rd png=doc/guiska_core_layout.png
+layout-png: layout
+	klayout -zz -r layout/render.py -rd gds=build/layout/guiska_core.gds -rd png=doc/guiska_core_layout.png
 
 clean:
 	rm -rf build

@@ -14,9 +14,4 @@ xrgn lp gn sky130_fd_pr__res_generic_po w=1 l=3
 * quench, about 4.2 kohm differential
 xrq lp ln sky130_fd_pr__res_generic_po w=0.4 l=30
 
-* wire estimates until drawn
-cw_lp lp vss 10f
-cw_ln ln vss 10f
-cw_gp gp vss 3f
-cw_gn gn vss 3f
 .ends

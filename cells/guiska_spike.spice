@@ -15,8 +15,9 @@ xrech cs s vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21
 * spike capacitor and resistor
 * about 1 pF, large against the mirror gates on dm, so charge sharing leaves most of the packet for the diode
 xcspk cs vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* about 0.2 kohm with its heads, which sets the spike rise with the dm node
-xrspk rs dm vss sky130_fd_pr__res_high_po w=2.85 l=0.5
+* about 0.2 kohm with its heads, which sets the spike rise with the dm node;
+* 0.51 um, the shortest res_high_po_2p85 that Magic's full rules accept (it draws l-0.16 of xhrpoly, 0.35 um at least)
+xrspk rs dm vss sky130_fd_pr__res_high_po w=2.85 l=0.51
 
 * clamp keeps the tail off while din is low
 xclamp dm sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,8 +28,4 @@ xdiode dm dm vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.
 * about 10 mA peak at tt, 6 mA at the slow corners
 xtail tail dm vss vss sky130_fd_pr__nfet_01v8_lvt w=250 l=0.15 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
 
-* wire estimates until drawn
-cw_cs cs vss 5f
-cw_dm dm vss 5f
-cw_tail tail vss 10f
 .ends

@@ -1,0 +1,603 @@
+# guiska_core layout: the spike generator and the pair (cells/guiska_core.spice), drawn from the
+# kit's device generators (sky130::*_draw in $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tcl) with its
+# own simple wiring. `make layout` runs
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/guiska_core.tcl
+# from the project's root and writes build/layout/guiska_core.gds (GUISKA_GDS overrides the path).
+#
+# Floorplan, north up:
+#   pair row (ln bus above, lp bus below; gate resistors and quench to the west)  |  mirror row (tail bus above,
+#   dm gate bus below, vss collector and trunk to the east), joined by the tail link between them
+#   signal channel: one met3 track a net, device pins reach it on met2 (met4 from the MIM)
+#   spike row: Cspk, Rspk, NMOS group (p-tap ring), PMOS group (n-well, n-tap ring)
+#   vdd rail
+# Every size is in the table below; placement is computed from the generated devices.
+
+# ---------------------------------------------------------------- device table (um)
+# MOS: generator, finger width w, length l, total fingers nf
+set D(xmp)    {gen nfet_01v8_lvt w 5 l 0.15 nf 40}
+set D(xmn)    {gen nfet_01v8_lvt w 5 l 0.15 nf 40}
+set D(xdiode) {gen nfet_01v8_lvt w 5 l 0.15 nf 10}
+set D(xtail)  {gen nfet_01v8_lvt w 5 l 0.15 nf 50}
+set D(xdrvn)  {gen nfet_01v8     w 2 l 0.15 nf 1}
+set D(xdrvp)  {gen pfet_01v8     w 4 l 0.15 nf 1}
+set D(xdump)  {gen pfet_01v8_lvt w 6 l 0.6  nf 16}
+set D(xrech)  {gen pfet_01v8     w 5 l 0.25 nf 4}
+set D(xclamp) {gen nfet_01v8     w 1 l 0.15 nf 1}
+# passives: w and l as in the schematic (res_high_po only at the kit's widths)
+set D(xcspk)  {gen cap_mim_m3_1        w 22   l 22}
+# xrspk is 0.5 um long in the schematic; at 0.5 the generator draws a 0.34 um xhrpoly body, which Magic's
+# full rules refuse (P+ poly.1a, 0.35 um), so it is drawn at 0.51 (the body is not compared by LVS)
+set D(xrspk)  {gen res_high_po_2p85    w 2.85 l 0.51}
+set D(xrgp)   {gen res_generic_po      w 1    l 0.5}
+set D(xrgn)   {gen res_generic_po      w 1    l 3}
+set D(xrq)    {gen res_generic_po      w 0.4  l 30}
+
+# spike-generator MOS connections, drain gate source bulk, as in cells/guiska_spike.spice
+set C(xdrvn)  {s sb vss vss}
+set C(xdrvp)  {s sb vdd vdd}
+set C(xdump)  {rs sb cs vdd}
+set C(xrech)  {cs s vdd vdd}
+set C(xclamp) {dm sb vss vss}
+# passives: first and second terminal (the MIM's top plate first)
+set C(xcspk)  {cs vss}
+set C(xrspk)  {rs dm}
+# the two groups of the spike row, west to east; a new switch is added to one of them
+set nmos_group {xclamp xdrvn}
+set pmos_group {xdrvp xrech xdump}
+
+# fingers per chunk: the pair and the mirror are built of equal chunks of one unit finger
+set pair_unit 10
+set mirror_unit 5
+set dummy_nf 2
+
+# wide wires. The tail current peaks near 14 mA at ff_hot; every wire that carries it is sized for 20 mA at
+# 0.65 mA/um (met1, met2), 1.5 mA/um (met3, met4) and 2.3 mA/um (met5), the kit's estimated DC limits.
+set bus_h   7.0   ;# lp, ln and tail buses: met3+met4 = 21 mA, with met2 below
+set link_w  6.0   ;# tail link pair-to-mirror: met2+met3+met4 = 22 mA
+set trunk_w 7.0   ;# vss trunk: met3+met4 = 21 mA, with met2 and met5
+set rail_h  7.0   ;# vdd rail: met3+met4 = 21 mA (it carries only the spike generator's current here)
+
+set out [expr {[info exists env(GUISKA_GDS)] ? $env(GUISKA_GDS) : "build/layout/guiska_core.gds"}]
+
+# ---------------------------------------------------------------- drawing helpers (um)
+drc off
+snap internal
+proc I {x} {expr {int(round($x * 200.0))}}
+proc U {i} {expr {$i / 200.0}}
+proc B {x0 y0 x1 y1} {
+    box values [I [expr {min($x0,$x1)}]] [I [expr {min($y0,$y1)}]] [I [expr {max($x0,$x1)}]] [I [expr {max($y0,$y1)}]]
+}
+proc P {layers x0 y0 x1 y1} { B $x0 $y0 $x1 $y1; foreach l $layers {paint $l} }
+# a via of the given type over a box, with both metals grown around it
+array set VIA {mcon {li m1 0.0 0.06} via1 {m1 m2 0.0 0.06} via2 {m2 m3 0.04 0.065} via3 {m3 m4 0.06 0.065} via4 {m4 m5 0.19 0.31}}
+proc V {type x0 y0 x1 y1} {
+    global VIA
+    lassign $VIA($type) lo hi glo ghi
+    P $lo [expr {min($x0,$x1)-$glo}] [expr {min($y0,$y1)-$glo}] [expr {max($x0,$x1)+$glo}] [expr {max($y0,$y1)+$glo}]
+    P $hi [expr {min($x0,$x1)-$ghi}] [expr {min($y0,$y1)-$ghi}] [expr {max($x0,$x1)+$ghi}] [expr {max($y0,$y1)+$ghi}]
+    P $type $x0 $y0 $x1 $y1
+}
+# a square via stack centred at x y from metal a to metal b (1..5)
+proc S {x y a b {s 0.4}} {
+    set h [expr {$s / 2.0}]
+    for {set m $a} {$m < $b} {incr m} {
+        set t [lindex {- via1 via2 via3 via4} $m]
+        set k [expr {$m == 4 ? 0.7 : $h}]
+        V $t [expr {$x-$k}] [expr {$y-$k}] [expr {$x+$k}] [expr {$y+$k}]
+    }
+}
+# vias over a plate, inset from its edge
+proc Vfill {type x0 y0 x1 y1 {inset 0.2}} {
+    V $type [expr {$x0+$inset}] [expr {$y0+$inset}] [expr {$x1-$inset}] [expr {$y1-$inset}]
+}
+proc plate {layers x0 y0 x1 y1} {
+    set names {m1 m2 m3 m4 m5}
+    foreach l $layers { P $l $x0 $y0 $x1 $y1 }
+    for {set k 0} {$k < [llength $layers]-1} {incr k} {
+        set lo [lindex $layers $k]; set m [lsearch $names $lo]
+        Vfill [lindex {via1 via2 via3 via4} $m] $x0 $y0 $x1 $y1 [expr {$m == 3 ? 0.4 : 0.2}]
+    }
+}
+proc bbox_of {} { select top cell; set b [box values]; select clear; return [lmap v $b {U $v}] }
+proc place {cell x y {flip 0}} {
+    box values 0 0 0 0
+    if {$flip} { getcell $cell v child 0 0 parent [I $x] [I $y] } else { getcell $cell child 0 0 parent [I $x] [I $y] }
+}
+
+# ---------------------------------------------------------------- device cells
+# MOS cell with gate contacts on one side only (top); min_effl stretches the finger pitch so that every
+# finger has its own poly contact. Returns the measured diffusion box, finger pitch and gate-pad rows.
+proc mos {cell name nf} {
+    global D M
+    set d $D($name)
+    set gen [dict get $d gen]
+    load $cell -force
+    box values 0 0 0 0
+    set p [dict merge [sky130::sky130_fd_pr__${gen}_defaults] \
+        [list w [dict get $d w] l [dict get $d l] nf $nf m 1 guard 0 topc 1 botc 0 min_allc 0 min_effl 0.26]]
+    sky130::sky130_fd_pr__${gen}_draw $p
+    select top cell
+    set bb [box values]
+    select clear
+    select area ndiff,ndiffc,pdiff,pdiffc,nfet,nfetlvt,pfet,pfetlvt
+    set db [lmap v [select bbox] {U $v}]
+    select clear
+    box values [lindex $bb 0] [I [lindex $db 3]] [lindex $bb 2] [lindex $bb 3]
+    select area m1
+    set gb [lmap v [select bbox] {U $v}]
+    select clear
+    lassign $db x0 y0 x1 y1
+    set M($cell) [dict create x0 $x0 y0 $y0 x1 $x1 y1 $y1 nf $nf pitch [expr {($x1-$x0-0.29)/$nf}] \
+        g0 [expr {[lindex $gb 1]-$y1}] g1 [expr {[lindex $gb 3]-$y1}] w [expr {$y1-$y0}]]
+}
+proc passive {cell name} {
+    global D M
+    set d $D($name)
+    set gen [dict get $d gen]
+    load $cell -force
+    box values 0 0 0 0
+    set p [dict merge [sky130::sky130_fd_pr__${gen}_defaults] [list w [dict get $d w] l [dict get $d l] guard 0]]
+    if {[string match cap* $gen]} { set p [dict merge $p {nx 1 ny 1}] }
+    sky130::sky130_fd_pr__${gen}_draw $p
+    set M($cell) [bbox_of]
+}
+
+# a placed MOS: diffusion from xl to the right, bottom at yd; flipped puts the gate pads below
+proc put_mos {cell xl yd flip} {
+    global M
+    set m $M($cell)
+    dict with m {}
+    if {$flip} { place $cell [expr {$xl-$x0}] [expr {$yd+$y1}] 1 } else { place $cell [expr {$xl-$x0}] [expr {$yd-$y0}] }
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend xs [expr {$xl + 0.145 + $k*$pitch}] }
+    if {$flip} { set gy [list [expr {$yd-$g1}] [expr {$yd-$g0}]] } else { set gy [list [expr {$yd+$w+$g0}] [expr {$yd+$w+$g1}]] }
+    return [dict create xl $xl xr [expr {$xl+$x1-$x0}] yd $yd yt [expr {$yd+$w}] xs $xs gy $gy flip $flip nf $nf]
+}
+
+# p-tap ring (li on p+ tap) through the centre lines x0 y0 x1 y1
+proc ptap_ring {x0 y0 x1 y1} { B $x0 $y0 $x1 $y1; sky130::subconn_guard_draw }
+proc ntap_ring {x0 y0 x1 y1} {
+    B $x0 $y0 $x1 $y1
+    tech unlock *
+    sky130::guard_ring_draw nsc nsd
+    tech revert
+}
+# tie a ring's li to met1 at x y
+proc ring_tie {x y} { V mcon [expr {$x-0.1}] [expr {$y-0.085}] [expr {$x+0.1}] [expr {$y+0.085}] }
+
+# ---------------------------------------------------------------- rows of chunks (pair and mirror)
+# seq: list of {cell flip dir}; flip 1 = gate pads below; dir up/down = where the drain fingers go.
+# Dummies (dummy cell, gates on top, every terminal on the ring) close both ends.
+set cgap 0.7
+proc row {x0 yd seq dummy} {
+    global M cgap
+    set x $x0
+    set out {}
+    set rd [put_mos $dummy $x $yd 0]
+    lappend out [dict merge $rd {kind dummy}]
+    set x [expr {[dict get $rd xr] + $cgap}]
+    foreach c $seq {
+        lassign $c cell flip dir
+        set r [put_mos $cell $x $yd $flip]
+        lappend out [dict merge $r [list kind $cell dir $dir]]
+        set x [expr {[dict get $r xr] + $cgap}]
+    }
+    set rd [put_mos $dummy $x $yd 0]
+    lappend out [dict merge $rd {kind dummy}]
+    return $out
+}
+# wires inside a row; returns the rows' key heights
+proc row_wire {chunks} {
+    global M
+    set c0 [lindex $chunks 0]
+    set yd [dict get $c0 yd]; set yt [dict get $c0 yt]
+    # gate-pad rows above and below
+    set top {}; set bot {}
+    foreach c $chunks {
+        if {[dict get $c flip]} { set bot [dict get $c gy] } else { set top [dict get $c gy] }
+    }
+    set r [dict create yd $yd yt $yt]
+    foreach c $chunks {
+        set xs [dict get $c xs]
+        if {[dict get $c kind] eq "dummy"} {
+            # every stripe and gate pad on met1, up to the ring
+            lassign [dict get $c gy] g0 g1
+            P m1 [dict get $c xl] [expr {$yt-0.6}] [dict get $c xr] $g1
+            continue
+        }
+        # source stripes (odd) straight up to the met3 collector: met2 only on the stripes, so that no
+        # met2 lies over the drain stripes; via1 at the ends of the middle, via2 between them
+        for {set k 1} {$k < [llength $xs]} {incr k 2} {
+            set xc [lindex $xs $k]
+            set ym [expr {($yd+$yt)/2}]
+            P m2 [expr {$xc-0.14}] [expr {$yd+0.65}] [expr {$xc+0.14}] [expr {$yt-0.65}]
+            P via1 [expr {$xc-0.13}] [expr {$yd+0.65}] [expr {$xc+0.13}] [expr {$ym-0.5}]
+            P via1 [expr {$xc-0.13}] [expr {$ym+0.5}] [expr {$xc+0.13}] [expr {$yt-0.65}]
+            P via2 [expr {$xc-0.14}] [expr {$ym-0.3}] [expr {$xc+0.14}] [expr {$ym+0.3}]
+        }
+        # drain stripes (even): a via at the end toward their bus, and a met2 finger
+        for {set k 0} {$k < [llength $xs]} {incr k 2} {
+            set xc [lindex $xs $k]
+            if {[dict get $c dir] eq "up"} {
+                P via1 [expr {$xc-0.13}] [expr {$yt-0.45}] [expr {$xc+0.13}] [expr {$yt-0.05}]
+                lappend fingers_up [list $xc [expr {$yt-0.45}]]
+            } else {
+                P via1 [expr {$xc-0.13}] [expr {$yd+0.05}] [expr {$xc+0.13}] [expr {$yd+0.45}]
+                lappend fingers_dn [list $xc [expr {$yd+0.45}]]
+            }
+        }
+    }
+    if {[info exists fingers_up]} { dict set r up $fingers_up }
+    if {[info exists fingers_dn]} { dict set r dn $fingers_dn }
+    dict set r top $top
+    dict set r bot $bot
+    # extent of the real chunks, and of the whole row
+    set real [lrange $chunks 1 end-1]
+    dict set r x0 [dict get [lindex $real 0] xl]
+    dict set r x1 [dict get [lindex $real end] xr]
+    dict set r dx0 [dict get [lindex $chunks 0] xl]
+    dict set r dx1 [dict get [lindex $chunks end] xr]
+    foreach side {top bot} {
+        set xa {}; set xb {}
+        foreach c $real {
+            if {($side eq "top") != [dict get $c flip]} {
+                if {$xa eq ""} { set xa [dict get $c xl] }
+                set xb [dict get $c xr]
+            }
+        }
+        dict set r ${side}x [list $xa $xb]
+    }
+    return $r
+}
+# gate bus on met1 over a pad row, from xa to xb; returns its y range
+proc gate_bus {gy xa xb side} {
+    lassign $gy g0 g1
+    if {$side eq "top"} { set y0 $g0; set y1 [expr {$g1+0.3}] } else { set y0 [expr {$g0-0.3}]; set y1 $g1 }
+    P m1 $xa $y0 $xb $y1
+    return [list $y0 $y1]
+}
+# met2 fingers from the drain vias to a bus edge at yb
+proc fingers {list yb} {
+    foreach f $list {
+        lassign $f xc yv
+        P m2 [expr {$xc-0.13}] $yv [expr {$xc+0.13}] $yb
+    }
+}
+# the ring around a row, its dummies tied to it at the top
+proc row_ring {r chunks ytop ybot} {
+    set x0 [expr {[dict get $r dx0]-0.8}]
+    set x1 [expr {[dict get $r dx1]+0.8}]
+    ptap_ring $x0 $ybot $x1 $ytop
+    foreach c [list [lindex $chunks 0] [lindex $chunks end]] {
+        set xl [dict get $c xl]; set xr [dict get $c xr]
+        set g1 [lindex [dict get $c gy] 1]
+        P m1 $xl $g1 $xr [expr {$ytop+0.145}]
+        ring_tie [expr {($xl+$xr)/2}] $ytop
+    }
+    return [list $x0 $ybot $x1 $ytop]
+}
+
+# ---------------------------------------------------------------- chunk patterns
+# the pair: A (xmp, gate bus above, drains down to lp) and B (xmn, gate bus below, drains up to ln).
+# An even number of chunks a side: A B A B | B A B A, common-centroid and mirror-symmetric about the centre;
+# an odd number: A B A | B A B, interdigitated, the mirror turning each half into the other.
+proc pair_seq {n} {
+    set half {}
+    for {set i 0} {$i < $n} {incr i} { lappend half [expr {$i % 2 ? "B" : "A"}] }
+    if {$n % 2 == 0} { set other [lreverse $half] } else { set other [lmap h [lreverse $half] {expr {$h eq "A" ? "B" : "A"}}] }
+    return [concat $half $other]
+}
+# the mirror: diode chunks at the centre, each with tail chunks between, tail chunks to both ends
+proc mirror_seq {nd nt} {
+    set half {}
+    set t [expr {$nt / 2}]
+    for {set i 0} {$i < $nd / 2} {incr i} {
+        if {$t > 0} { lappend half T; incr t -1 }
+        lappend half D
+    }
+    for {} {$t > 0} {incr t -1} { lappend half T }
+    set seq [concat [lreverse $half] [expr {$nd % 2 ? "D" : ""}] $half]
+    if {$nt % 2} { lappend seq T }
+    return $seq
+}
+
+# ---------------------------------------------------------------- build the cells
+foreach {name unit} [list xmp $pair_unit xmn $pair_unit xdiode $mirror_unit xtail $mirror_unit] {
+    set nf [dict get $D($name) nf]
+    if {$nf % $unit} { error "$name: nf=$nf is no multiple of its chunk of $unit fingers" }
+    mos gk_$name $name $unit
+}
+mos gk_pdum xmp $dummy_nf
+mos gk_mdum xtail $dummy_nf
+foreach name [concat $nmos_group $pmos_group] { mos gk_$name $name [dict get $D($name) nf] }
+foreach name {xcspk xrspk xrgp xrgn xrq} { passive gk_$name $name }
+
+load guiska_core -force
+box values 0 0 0 0
+
+# ---------------------------------------------------------------- pair row at the origin
+set np [expr {[dict get $D(xmp) nf] / $pair_unit}]
+if {$np != [dict get $D(xmn) nf] / $pair_unit} { error "xmp and xmn differ" }
+set seq {}
+foreach s [pair_seq $np] {
+    if {$s eq "A"} { lappend seq {gk_xmp 0 down} } else { lappend seq {gk_xmn 1 up} }
+}
+set pw [dict get $M(gk_xmp) w]
+set pchunks [row 0 0 $seq gk_pdum]
+set pr [row_wire $pchunks]
+set yd 0.0
+set yt [dict get $pr yt]
+# gate buses: gp above (xmp's pads), gn below (xmn's pads); gn runs west to its resistor on met1
+set gp [gate_bus [dict get $pr top] {*}[dict get $pr topx] top]
+set gnx [dict get $pr botx]
+set gn [gate_bus [dict get $pr bot] [expr {[dict get $pr dx0]-4.0}] [lindex $gnx 1] bot]
+# ring around the pair, outside the gate buses
+set ring_t [expr {[lindex $gp 1]+0.6}]
+set ring_b [expr {[lindex $gn 0]-0.6}]
+set pring [row_ring $pr $pchunks $ring_t $ring_b]
+# ln bus above and lp bus below (met2+met3+met4, bus_h tall: 20 mA of tail current at the 1.5 mA/um of met3 and met4)
+set lnb0 [expr {$ring_t+0.6}]
+set lpb1 [expr {$ring_b-0.6}]
+# tail collector: met3+met4+met5 over the row's middle, 4.4 um tall: 23 mA at its east end,
+# where all of the tail current leaves for the mirror
+
+# ---------------------------------------------------------------- gate resistors and quench, west of the pair
+set xw [expr {[lindex $pring 0]-1.5}]
+# xrgp: ln (top head) to gp (bottom head); xrgn: lp (bottom head) to gn (top head); equal width and heads
+lassign $M(gk_xrgp) a0 b0 a1 b1
+set xrgp_x [expr {$xw - $a1}]
+set xrgp_y [expr {[lindex $gp 0] - $b0}]
+place gk_xrgp $xrgp_x $xrgp_y
+lassign $M(gk_xrgn) c0 e0 c1 e1
+set xrgn_x [expr {$xw - $c1}]
+set xrgn_y [expr {[lindex $gn 1] - $e1}]
+place gk_xrgn $xrgn_x $xrgn_y
+# heads: met1 at each end of the resistor
+proc res_heads {x y bb} {
+    lassign $bb a0 b0 a1 b1
+    set hw [expr {max(0.13, ($a1-$a0)/2 - 0.05)}]
+    return [list [list [expr {$x-$hw}] [expr {$y+$b0+0.02}] [expr {$x+$hw}] [expr {$y+$b0+0.45}]] \
+                 [list [expr {$x-$hw}] [expr {$y+$b1-0.45}] [expr {$x+$hw}] [expr {$y+$b1-0.02}]]]
+}
+lassign [res_heads $xrgp_x $xrgp_y $M(gk_xrgp)] rgp_bot rgp_top
+lassign [res_heads $xrgn_x $xrgn_y $M(gk_xrgn)] rgn_bot rgn_top
+# gp: from the bus's west end on met2 over the dummy and ring to xrgp's bottom head
+lassign [dict get $pr topx] gpa gpb
+V via1 $gpa [lindex $gp 0] [expr {$gpa+0.4}] [lindex $gp 1]
+V via1 {*}$rgp_bot
+P m2 [lindex $rgp_bot 0] [lindex $gp 0] [expr {$gpa+0.4}] [lindex $gp 1]
+P m2 [lindex $rgp_bot 0] [lindex $rgp_bot 1] [lindex $rgp_bot 2] [lindex $gp 1]
+# gn: the met1 bus runs on to xrgn's top head
+# quench resistor further west, centred on the row
+lassign $M(gk_xrq) q0 r0 q1 r1
+set xq [expr {$xw - ($a1-$a0) - 2.0 - $q1}]
+set yq [expr {($yd+$yt)/2}]
+place gk_xrq $xq $yq
+lassign [res_heads $xq $yq $M(gk_xrq)] rq_bot rq_top
+
+# bus tops and bottoms, tall enough to reach the resistor heads
+set lnb1 [expr {max($lnb0+$bus_h, [lindex $rgp_top 3]+0.1)}]
+set lpb0 [expr {min($lpb1-$bus_h, [lindex $rgn_bot 1]-0.1)}]
+set bx0 [expr {[lindex $rq_top 0]-0.3}]
+set bx1 [dict get $pr x1]
+plate {m2 m3 m4} $bx0 $lnb0 $bx1 $lnb1
+plate {m2 m3 m4} $bx0 $lpb0 $bx1 $lpb1
+fingers [dict get $pr up] $lnb0
+fingers [dict get $pr dn] $lpb1
+# resistor heads onto the buses (met1 head, via1 to the bus's met2)
+V via1 {*}$rgp_top
+V via1 {*}$rgn_bot
+# quench heads: met2 from the heads to the buses
+foreach {h yb} [list $rq_top $lnb1 $rq_bot $lpb0] {
+    V via1 {*}$h
+    P m2 [lindex $h 0] [lindex $h 1] [lindex $h 2] $yb
+}
+set xq_w [expr {[lindex $rq_top 0]-1.0}]
+
+# tail collector and its exit east over the dummy and ring
+set pr_x1 [lindex $pring 2]
+set link_x0 [expr {$pr_x1+1.0}]
+set link_x1 [expr {$link_x0+$link_w}]
+plate {m3 m4 m5} [dict get $pr x0] [expr {$yd+0.3}] $link_x1 [expr {$yt-0.3}]
+
+# ---------------------------------------------------------------- mirror row, east of the link
+set nd [expr {[dict get $D(xdiode) nf] / $mirror_unit}]
+set nt [expr {[dict get $D(xtail) nf] / $mirror_unit}]
+set seq {}
+foreach s [mirror_seq $nd $nt] {
+    if {$s eq "D"} { lappend seq {gk_xdiode 1 down} } else { lappend seq {gk_xtail 1 up} }
+}
+set mx0 [expr {$link_x1+1.0+0.8+$cgap}]
+set mchunks [row $mx0 $yd $seq gk_mdum]
+set mr [row_wire $mchunks]
+# dm gate bus below, across the row and on west to the drop into the channel
+set dm [gate_bus [dict get $mr bot] [expr {[dict get $mr dx0]-2.0}] [dict get $mr x1] bot]
+set mring [row_ring $mr $mchunks [expr {[dict get $mr yt]+[lindex [dict get $M(gk_mdum) g1]]+0.9}] [expr {[lindex $dm 0]-0.6}]]
+# diode drains down onto the dm bus
+foreach f [dict get $mr dn] {
+    lassign $f xc yv
+    P m2 [expr {$xc-0.13}] $yv [expr {$xc+0.13}] [lindex $dm 0]
+    V via1 [expr {$xc-0.13}] [lindex $dm 0] [expr {$xc+0.13}] [lindex $dm 1]
+}
+# tail bus above the mirror (met2+met3+met4, bus_h: 20 mA), reaching west over the link
+set tb0 [expr {[lindex $mring 3]+0.6}]
+set tb1 [expr {$tb0+$bus_h}]
+plate {m2 m3 m4} $link_x0 $tb0 [dict get $mr x1] $tb1
+fingers [dict get $mr up] $tb0
+# tail link: met2+met3+met4, link_w wide, from the pair's collector up to the tail bus
+plate {m2 m3 m4} $link_x0 [expr {$yd+0.3}] $link_x1 $tb1
+# vss collector of the mirror and the ring tie under it at the east side
+set mx1 [dict get $mr x1]
+set trunk_x0 [expr {[lindex $mring 2]+1.0}]
+set trunk_x1 [expr {$trunk_x0+$trunk_w}]
+plate {m3 m4 m5} [dict get $mr x0] [expr {$yd+0.3}] $trunk_x1 [expr {$yt-0.3}]
+set xe [lindex $mring 2]
+ring_tie $xe [expr {($yd+$yt)/2}]
+P m1 [expr {$xe-0.2}] [expr {$yd+0.6}] [expr {$xe+0.2}] [expr {$yt-0.6}]
+P m2 [expr {$xe-0.2}] [expr {$yd+0.6}] [expr {$xe+0.2}] [expr {$yt-0.6}]
+P via1 [expr {$xe-0.13}] [expr {$yd+0.6}] [expr {$xe+0.13}] [expr {$yd+1.6}]
+P via2 [expr {$xe-0.14}] [expr {$yt-1.6}] [expr {$xe+0.14}] [expr {$yt-0.6}]
+
+# ---------------------------------------------------------------- channel
+set nets {dm sb s cs rs}
+foreach n [concat $nmos_group $pmos_group xcspk xrspk] {
+    foreach t $C($n) { if {$t ni $nets && $t ne "vdd" && $t ne "vss"} { lappend nets $t } }
+}
+lappend nets vss
+set ch_top [expr {min($lpb0, [lindex $rq_bot 1], [lindex $mring 1], [lindex $dm 0]) - 2.0}]
+set ch_x0 [expr {$xq_w - 1.0}]
+set ch_x1 [expr {$trunk_x0 - 1.5}]
+set y $ch_top
+foreach n $nets {
+    set tw [expr {$n eq "vss" ? 2.0 : 0.8}]
+    set T($n) [list [expr {$y-$tw}] $y]
+    P m3 $ch_x0 [expr {$y-$tw}] [expr {$n eq "vss" ? $trunk_x1 : $ch_x1}] $y
+    set y [expr {$y - $tw - 0.8}]
+}
+set ch_bot [expr {$y + 0.8}]
+proc track_y {n} { global T; expr {([lindex $T($n) 0]+[lindex $T($n) 1])/2} }
+# met2 lane from (x, y) up to its net's track
+proc lane {x y n} {
+    global T
+    set yt [track_y $n]
+    P m2 [expr {$x-0.2}] $y [expr {$x+0.2}] [expr {$yt+0.2}]
+    V via2 [expr {$x-0.2}] [expr {$yt-0.2}] [expr {$x+0.2}] [expr {$yt+0.2}]
+}
+# vss trunk on the east edge, from the mirror's collector down to the vss track
+plate {m2 m3 m4 m5} $trunk_x0 [lindex $T(vss) 0] $trunk_x1 [expr {$yt-0.3}]
+# dm: from the mirror's dm bus, west of its ring, on met4 down to the dm track
+set xdm [expr {[dict get $mr dx0]-1.6}]
+set ydm [expr {([lindex $dm 0]+[lindex $dm 1])/2}]
+V via1 [expr {$xdm-0.2}] [lindex $dm 0] [expr {$xdm+0.2}] [lindex $dm 1]
+V via2 [expr {$xdm-0.2}] [lindex $dm 0] [expr {$xdm+0.2}] [lindex $dm 1]
+V via3 [expr {$xdm-0.2}] [lindex $dm 0] [expr {$xdm+0.2}] [lindex $dm 1]
+P m4 [expr {$xdm-0.25}] [track_y dm] [expr {$xdm+0.25}] [lindex $dm 1]
+V via3 [expr {$xdm-0.2}] [expr {[track_y dm]-0.2}] [expr {$xdm+0.2}] [expr {[track_y dm]+0.2}]
+
+# ---------------------------------------------------------------- spike row
+set sr_top [expr {$ch_bot - 2.0}]
+set x [expr {$ch_x0 + 0.5}]
+# Cspk: met4 top plate to its track, and the bottom plate's met4 strip on the east edge to its
+lassign $M(gk_xcspk) k0 l0 k1 l1
+set cx [expr {$x - $k0}]
+set cy [expr {$sr_top - $l1}]
+place gk_xcspk $cx $cy
+lassign $C(xcspk) ctop cbot
+set xt [expr {$cx + 0.0}]
+P m4 [expr {$xt-0.5}] [expr {$cy+$l1-1.0}] [expr {$xt+0.5}] [track_y $ctop]
+V via3 [expr {$xt-0.3}] [expr {[track_y $ctop]-0.2}] [expr {$xt+0.3}] [expr {[track_y $ctop]+0.2}]
+set xb [expr {$cx + $k1 - 0.3}]
+P m4 [expr {$xb-0.25}] [expr {$cy+$l1-1.0}] [expr {$xb+0.25}] [track_y $cbot]
+V via3 [expr {$xb-0.2}] [expr {[track_y $cbot]-0.2}] [expr {$xb+0.2}] [expr {[track_y $cbot]+0.2}]
+set x [expr {$cx + $k1 + 2.0}]
+# Rspk: top head and bottom head, each on a met2 lane
+lassign $M(gk_xrspk) k0 l0 k1 l1
+set rx [expr {$x - $k0}]
+set ry [expr {$sr_top - 1.0 - $l1}]
+place gk_xrspk $rx $ry
+lassign [res_heads $rx $ry $M(gk_xrspk)] hb ht
+lassign $C(xrspk) rtop rbot
+set lx [expr {$rx + $k1 + 0.8}]
+P m1 [lindex $ht 0] [lindex $ht 1] [expr {$lx+0.2}] [lindex $ht 3]
+V via1 [expr {$lx-0.2}] [lindex $ht 1] [expr {$lx+0.2}] [lindex $ht 3]
+lane $lx [lindex $ht 1] $rtop
+set lx2 [expr {$lx + 0.9}]
+P m1 [lindex $hb 0] [lindex $hb 1] [expr {$lx2+0.2}] [lindex $hb 3]
+V via1 [expr {$lx2-0.2}] [lindex $hb 1] [expr {$lx2+0.2}] [lindex $hb 3]
+lane $lx2 [lindex $hb 1] $rbot
+set x [expr {$lx2 + 2.0}]
+
+# a spike MOS: drain strap (met2) high on the stripes, source strap low, gate met1 strip above; each to a lane
+# east of the device, and from the lane up to its track (vdd down to the rail instead)
+set rail_list {}
+proc spike_mos {name xl yd} {
+    global M C rail_list
+    set cell gk_$name
+    set r [put_mos $cell $xl $yd 0]
+    lassign $C($name) nd ng ns nb
+    set xs [dict get $r xs]
+    set yt [dict get $r yt]
+    set w [expr {$yt - $yd}]
+    set hs [expr {max(0.32, min(1.0, ($w-0.4)/2))}]
+    set xr [dict get $r xr]
+    set lx(d) [expr {$xr + 0.8}]
+    set lx(s) [expr {$xr + 1.7}]
+    set lx(g) [expr {$xr + 2.6}]
+    # drain strap
+    set y0 [expr {$yt-0.05-$hs}]; set y1 [expr {$yt-0.05}]
+    for {set k 0} {$k < [llength $xs]} {incr k 2} { P via1 [expr {[lindex $xs $k]-0.13}] $y0 [expr {[lindex $xs $k]+0.13}] $y1 }
+    P m2 [expr {[lindex $xs 0]-0.13}] $y0 [expr {$lx(d)+0.2}] $y1
+    lane $lx(d) $y0 $nd
+    # source strap
+    set y0 [expr {$yd+0.05}]; set y1 [expr {$yd+0.05+$hs}]
+    for {set k 1} {$k < [llength $xs]} {incr k 2} { P via1 [expr {[lindex $xs $k]-0.13}] $y0 [expr {[lindex $xs $k]+0.13}] $y1 }
+    P m2 [expr {[lindex $xs 1]-0.13}] $y0 [expr {$lx(s)+0.2}] $y1
+    if {$ns eq "vdd"} { lappend rail_list [list $lx(s) $y1] } else { lane $lx(s) $y0 $ns }
+    # gate strip
+    lassign [dict get $r gy] g0 g1
+    P m1 [dict get $r xl] $g0 [expr {$lx(g)+0.2}] [expr {$g1+0.1}]
+    V via1 [expr {$lx(g)-0.2}] $g0 [expr {$lx(g)+0.2}] [expr {$g1+0.1}]
+    lane $lx(g) $g0 $ng
+    return [expr {$lx(g) + 1.0}]
+}
+# NMOS group: devices with their diffusion tops level, in one p-tap ring, tied to vss
+proc group {names x ytop} {
+    global M
+    set h 0
+    foreach n $names { set h [expr {max($h, [dict get $M(gk_$n) w] + [dict get $M(gk_$n) g1])}] }
+    set ydt [expr {$ytop - 1.0 - ($h - 0)}]
+    set x0 $x
+    set x [expr {$x + 1.0}]
+    foreach n $names {
+        set w [dict get $M(gk_$n) w]
+        set x [spike_mos $n $x [expr {$ydt + $h - [dict get $M(gk_$n) g1] - $w}]]
+    }
+    return [list $x0 [expr {$ydt - 1.5}] $x $ytop]
+}
+set gN [group $nmos_group $x $sr_top]
+lassign $gN gx0 gy0 gx1 gy1
+ptap_ring $gx0 $gy0 $gx1 $gy1
+ring_tie [expr {$gx0+0.5}] $gy1
+V via1 [expr {$gx0+0.3}] [expr {$gy1-0.13}] [expr {$gx0+0.7}] [expr {$gy1+0.13}]
+lane [expr {$gx0+0.5}] $gy1 vss
+set x [expr {$gx1 + 2.5}]
+set gP [group $pmos_group $x $sr_top]
+lassign $gP hx0 hy0 hx1 hy1
+ntap_ring $hx0 $hy0 $hx1 $hy1
+P nwell [expr {$hx0-0.4}] [expr {$hy0-0.4}] [expr {$hx1+0.4}] [expr {$hy1+0.4}]
+# vdd rail below the spike row (met2+met3+met4, rail_h), PMOS sources and the n-tap ring down onto it
+set rl1 [expr {$hy0 - 1.5}]
+set rl0 [expr {$rl1 - $rail_h}]
+plate {m2 m3 m4} $hx0 $rl0 $hx1 $rl1
+foreach p $rail_list {
+    lassign $p lx ly
+    P m2 [expr {$lx-0.2}] $rl1 [expr {$lx+0.2}] $ly
+}
+foreach xx [list [expr {$hx0+0.5}] [expr {$hx1-0.5}]] {
+    ring_tie $xx $hy0
+    V via1 [expr {$xx-0.13}] [expr {$hy0-0.2}] [expr {$xx+0.13}] [expr {$hy0+0.2}]
+    P m2 [expr {$xx-0.2}] $rl1 [expr {$xx+0.2}] $hy0
+}
+
+# ---------------------------------------------------------------- ports, on metal in the top cell
+set ports [list \
+    sb  [list [expr {$ch_x0+0.5}] [track_y sb] m3] \
+    lp  [list [expr {($bx0+$bx1)/2}] [expr {($lpb0+$lpb1)/2}] m3] \
+    ln  [list [expr {($bx0+$bx1)/2}] [expr {($lnb0+$lnb1)/2}] m3] \
+    vdd [list [expr {($hx0+$hx1)/2}] [expr {($rl0+$rl1)/2}] m3] \
+    vss [list [expr {($trunk_x0+$trunk_x1)/2}] [expr {($yd+$yt)/2 - 2.0}] m3]]
+set i 1
+foreach {n p} $ports {
+    lassign $p px py pl
+    B $px $py $px $py
+    label $n c $pl
+    port make $i
+    incr i
+}
+
+select top cell
+puts "guiska_core bbox (um): [bbox_of]"
+file mkdir [file dirname $out]
+gds write $out
+puts "wrote $out"
+quit -noprompt
