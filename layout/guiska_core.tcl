@@ -368,17 +368,13 @@ V via1 {*}$rgp_bot
 P m2 [lindex $rgp_bot 0] [lindex $gp 0] [expr {$gpa+0.4}] [lindex $gp 1]
 P m2 [lindex $rgp_bot 0] [lindex $rgp_bot 1] [lindex $rgp_bot 2] [lindex $gp 1]
 # gn: the met1 bus runs on to xrgn's top head
-# quench resistor further west, centred on the row
-lassign $M(gk_xrq) q0 r0 q1 r1
-set xq [expr {$xw - ($a1-$a0) - 2.0 - $q1}]
-set yq [expr {($yd+$yt)/2}]
-place gk_xrq $xq $yq
-lassign [res_heads $xq $yq $M(gk_xrq)] rq_bot rq_top
 
 # bus tops and bottoms, tall enough to reach the resistor heads
 set lnb1 [expr {max($lnb0+$bus_h, [lindex $rgp_top 3]+0.1)}]
 set lpb0 [expr {min($lpb1-$bus_h, [lindex $rgn_bot 1]-0.1)}]
-set bx0 [expr {[lindex $rq_top 0]-0.3}]
+# a met1 column west of the gate resistors takes the quench's west head down to lp
+set xv [expr {$xw - ($a1-$a0) - 1.2}]
+set bx0 [expr {$xv-0.6}]
 set bx1 [dict get $pr x1]
 plate {m2 m3 m4} $bx0 $lnb0 $bx1 $lnb1
 plate {m2 m3 m4} $bx0 $lpb0 $bx1 $lpb1
@@ -387,12 +383,22 @@ fingers [dict get $pr dn] $lpb1
 # resistor heads onto the buses (met1 head, via1 to the bus's met2)
 V via1 {*}$rgp_top
 V via1 {*}$rgn_bot
-# quench heads: met2 from the heads to the buses
-foreach {h yb} [list $rq_top $lnb1 $rq_bot $lpb0] {
-    V via1 {*}$h
-    P m2 [lindex $h 0] [lindex $h 1] [lindex $h 2] $yb
-}
-set xq_w [expr {[lindex $rq_top 0]-1.0}]
+# quench resistor, turned to lie along the top of the ln bus: east head down onto ln,
+# west head on met1 down the west column to lp
+lassign $M(gk_xrq) q0 r0 q1 r1
+set hq [expr {max(0.13, ($q1-$q0)/2 - 0.05)}]
+set yq [expr {$lnb1 + 1.0}]
+set xq [expr {$xv - 0.2 - $r0}]
+box values 0 0 0 0
+getcell gk_xrq 90 child 0 0 parent [I $xq] [I $yq]
+set rq_w [list [expr {$xq+$r0+0.02}] [expr {$yq-$hq}] [expr {$xq+$r0+0.45}] [expr {$yq+$hq}]]
+set rq_e [list [expr {$xq+$r1-0.45}] [expr {$yq-$hq}] [expr {$xq+$r1-0.02}] [expr {$yq+$hq}]]
+V via1 {*}$rq_e
+P m2 [lindex $rq_e 0] $lnb1 [lindex $rq_e 2] [lindex $rq_e 3]
+P m1 [expr {$xv-0.25}] [expr {$lpb0+0.5}] [expr {$xv+0.25}] [lindex $rq_w 3]
+P m1 [expr {$xv-0.25}] [lindex $rq_w 1] [lindex $rq_w 2] [lindex $rq_w 3]
+V via1 [expr {$xv-0.2}] [expr {$lpb0+0.5}] [expr {$xv+0.2}] [expr {$lpb0+1.0}]
+set xq_w [expr {$bx0-0.5}]
 
 # tail collector and its exit east over the dummy and ring
 set pr_x1 [lindex $pring 2]
@@ -444,7 +450,7 @@ foreach n [concat $nmos_group $pmos_group xcspk xrspk] {
     foreach t $C($n) { if {$t ni $nets && $t ne "vdd" && $t ne "vss"} { lappend nets $t } }
 }
 lappend nets vss
-set ch_top [expr {min($lpb0, [lindex $rq_bot 1], [lindex $mring 1], [lindex $dm 0]) - 2.0}]
+set ch_top [expr {min($lpb0, [lindex $mring 1], [lindex $dm 0]) - 2.0}]
 set ch_x0 [expr {$xq_w - 1.0}]
 set ch_x1 [expr {$trunk_x0 - 1.5}]
 set y $ch_top

@@ -26,8 +26,8 @@ while not it.at_end():
     if lp.source_layer in hide:
         lp.visible = False
     it.next()
-view.zoom_fit()
-box = view.box()
-height = int(width * box.height() / box.width()) if box.width() > 0 else width
+bbox = view.cellview(0).cell.dbbox()
+view.zoom_box(bbox.enlarged(1.0, 1.0))
+height = int(width * (bbox.height() + 2.0) / (bbox.width() + 2.0))
 view.save_image(png, width, height)
 print("wrote", png, width, "x", height)
