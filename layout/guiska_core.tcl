@@ -25,8 +25,8 @@ set D(xrech)  {gen pfet_01v8     w 5 l 0.25 nf 4}
 set D(xclamp) {gen nfet_01v8     w 1 l 0.15 nf 1}
 # passives: w and l as in the schematic (res_high_po only at the kit's widths)
 set D(xcspk)  {gen cap_mim_m3_1        w 22   l 22}
-# xrspk is 0.5 um long in the schematic; at 0.5 the generator draws a 0.34 um xhrpoly body, which Magic's
-# full rules refuse (P+ poly.1a, 0.35 um), so it is drawn at 0.51 (the body is not compared by LVS)
+# xrspk: at l=0.5 the generator draws a 0.34 um xhrpoly body, which Magic's
+# full rules refuse (P+ poly.1a, 0.35 um), so it is 0.51 here and in the schematic (LVS compares its length)
 set D(xrspk)  {gen res_high_po_2p85    w 2.85 l 0.51}
 set D(xrgp)   {gen res_generic_po      w 1    l 0.5}
 set D(xrgn)   {gen res_generic_po      w 1    l 3}
