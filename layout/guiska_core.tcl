@@ -41,7 +41,9 @@ set C(xclamp) {dm sb vss vss}
 # passives: first and second terminal (the MIM's top plate first)
 set C(xcspk)  {cs vss}
 set C(xrspk)  {rs dm}
-# the two groups of the spike row, west to east; a new switch is added to one of them
+# the spike row, west to east: passives, then two groups of MOS; a new device is added to one of the lists
+# (a new passive needs its table and connection rows too)
+set spike_passives {xcspk xrspk}
 set nmos_group {xclamp xdrvn}
 set pmos_group {xdrvp xrech xdump}
 
@@ -51,7 +53,8 @@ set mirror_unit 5
 set dummy_nf 2
 
 # wide wires. The tail current peaks near 14 mA at ff_hot; every wire that carries it is sized for 20 mA at
-# 0.65 mA/um (met1, met2), 1.5 mA/um (met3, met4) and 2.3 mA/um (met5), the kit's estimated DC limits.
+# 0.65 mA/um (met1, met2), 1.5 mA/um (met3, met4) and 2.3 mA/um (met5): estimated DC limits for SKY130's
+# aluminium, since SkyWater publishes none.
 set bus_h   7.0   ;# lp, ln and tail buses: met3+met4 = 21 mA, with met2 below
 set link_w  6.0   ;# tail link pair-to-mirror: met2+met3+met4 = 22 mA
 set trunk_w 7.0   ;# vss trunk: met3+met4 = 21 mA, with met2 and met5
@@ -310,7 +313,7 @@ foreach {name unit} [list xmp $pair_unit xmn $pair_unit xdiode $mirror_unit xtai
 mos gk_pdum xmp $dummy_nf
 mos gk_mdum xtail $dummy_nf
 foreach name [concat $nmos_group $pmos_group] { mos gk_$name $name [dict get $D($name) nf] }
-foreach name {xcspk xrspk xrgp xrgn xrq} { passive gk_$name $name }
+foreach name [concat $spike_passives xrgp xrgn xrq] { passive gk_$name $name }
 
 load guiska_core -force
 box values 0 0 0 0
@@ -446,7 +449,7 @@ P via2 [expr {$xe-0.14}] [expr {$yt-1.6}] [expr {$xe+0.14}] [expr {$yt-0.6}]
 
 # ---------------------------------------------------------------- channel
 set nets {dm sb s cs rs}
-foreach n [concat $nmos_group $pmos_group xcspk xrspk] {
+foreach n [concat $nmos_group $pmos_group $spike_passives] {
     foreach t $C($n) { if {$t ni $nets && $t ne "vdd" && $t ne "vss"} { lappend nets $t } }
 }
 lappend nets vss
@@ -483,35 +486,37 @@ V via3 [expr {$xdm-0.2}] [expr {[track_y dm]-0.2}] [expr {$xdm+0.2}] [expr {[tra
 # ---------------------------------------------------------------- spike row
 set sr_top [expr {$ch_bot - 2.0}]
 set x [expr {$ch_x0 + 0.5}]
-# Cspk: met4 top plate to its track, and the bottom plate's met4 strip on the east edge to its
-lassign $M(gk_xcspk) k0 l0 k1 l1
-set cx [expr {$x - $k0}]
-set cy [expr {$sr_top - $l1}]
-place gk_xcspk $cx $cy
-lassign $C(xcspk) ctop cbot
-set xt [expr {$cx + 0.0}]
-P m4 [expr {$xt-0.5}] [expr {$cy+$l1-1.0}] [expr {$xt+0.5}] [track_y $ctop]
-V via3 [expr {$xt-0.3}] [expr {[track_y $ctop]-0.2}] [expr {$xt+0.3}] [expr {[track_y $ctop]+0.2}]
-set xb [expr {$cx + $k1 - 0.3}]
-P m4 [expr {$xb-0.25}] [expr {$cy+$l1-1.0}] [expr {$xb+0.25}] [track_y $cbot]
-V via3 [expr {$xb-0.2}] [expr {[track_y $cbot]-0.2}] [expr {$xb+0.2}] [expr {[track_y $cbot]+0.2}]
-set x [expr {$cx + $k1 + 2.0}]
-# Rspk: top head and bottom head, each on a met2 lane
-lassign $M(gk_xrspk) k0 l0 k1 l1
-set rx [expr {$x - $k0}]
-set ry [expr {$sr_top - 1.0 - $l1}]
-place gk_xrspk $rx $ry
-lassign [res_heads $rx $ry $M(gk_xrspk)] hb ht
-lassign $C(xrspk) rtop rbot
-set lx [expr {$rx + $k1 + 0.8}]
-P m1 [lindex $ht 0] [lindex $ht 1] [expr {$lx+0.2}] [lindex $ht 3]
-V via1 [expr {$lx-0.2}] [lindex $ht 1] [expr {$lx+0.2}] [lindex $ht 3]
-lane $lx [lindex $ht 1] $rtop
-set lx2 [expr {$lx + 0.9}]
-P m1 [lindex $hb 0] [lindex $hb 1] [expr {$lx2+0.2}] [lindex $hb 3]
-V via1 [expr {$lx2-0.2}] [lindex $hb 1] [expr {$lx2+0.2}] [lindex $hb 3]
-lane $lx2 [lindex $hb 1] $rbot
-set x [expr {$lx2 + 2.0}]
+# spike passives, west to east: a MIM's met4 top plate and the met4 strip of its bottom plate each run up
+# on met4 to their tracks; a resistor's two heads each go east on met1 to a met2 lane
+proc spike_passive {name x} {
+    global M C D sr_top
+    set cell gk_$name
+    lassign $M($cell) k0 l0 k1 l1
+    lassign $C($name) n1 n2
+    if {[string match cap* [dict get $D($name) gen]]} {
+        set cx [expr {$x - $k0}]
+        set cy [expr {$sr_top - $l1}]
+        place $cell $cx $cy
+        foreach {xt hw n} [list $cx 0.5 $n1 [expr {$cx + $k1 - 0.3}] 0.25 $n2] {
+            P m4 [expr {$xt-$hw}] [expr {$cy+$l1-1.0}] [expr {$xt+$hw}] [track_y $n]
+            V via3 [expr {$xt-0.2}] [expr {[track_y $n]-0.2}] [expr {$xt+0.2}] [expr {[track_y $n]+0.2}]
+        }
+        return [expr {$cx + $k1 + 2.0}]
+    }
+    set rx [expr {$x - $k0}]
+    set ry [expr {$sr_top - 1.0 - $l1}]
+    place $cell $rx $ry
+    lassign [res_heads $rx $ry $M($cell)] hb ht
+    set lx [expr {$rx + $k1 + 0.8}]
+    foreach {h n} [list $ht $n1 $hb $n2] {
+        P m1 [lindex $h 0] [lindex $h 1] [expr {$lx+0.2}] [lindex $h 3]
+        V via1 [expr {$lx-0.2}] [lindex $h 1] [expr {$lx+0.2}] [lindex $h 3]
+        lane $lx [lindex $h 1] $n
+        set lx [expr {$lx + 0.9}]
+    }
+    return [expr {$lx + 1.1}]
+}
+foreach name $spike_passives { set x [spike_passive $name $x] }
 
 # a spike MOS: drain strap (met2) high on the stripes, source strap low, gate met1 strip above; each to a lane
 # east of the device, and from the lane up to its track (vdd down to the rail instead)
@@ -534,9 +539,17 @@ proc spike_mos {name xl yd} {
     for {set k 0} {$k < [llength $xs]} {incr k 2} { P via1 [expr {[lindex $xs $k]-0.13}] $y0 [expr {[lindex $xs $k]+0.13}] $y1 }
     P m2 [expr {[lindex $xs 0]-0.13}] $y0 [expr {$lx(d)+0.2}] $y1
     lane $lx(d) $y0 $nd
-    # source strap
-    set y0 [expr {$yd+0.05}]; set y1 [expr {$yd+0.05+$hs}]
-    for {set k 1} {$k < [llength $xs]} {incr k 2} { P via1 [expr {[lindex $xs $k]-0.13}] $y0 [expr {[lindex $xs $k]+0.13}] $y1 }
+    # source strap, below the diffusion when the fingers are too narrow for two straps
+    if {$w >= 2*$hs + 0.3} {
+        set y0 [expr {$yd+0.05}]; set y1 [expr {$yd+0.05+$hs}]
+        for {set k 1} {$k < [llength $xs]} {incr k 2} { P via1 [expr {[lindex $xs $k]-0.13}] $y0 [expr {[lindex $xs $k]+0.13}] $y1 }
+    } else {
+        set y0 [expr {$yd-0.46}]; set y1 [expr {$yd-0.14}]
+        for {set k 1} {$k < [llength $xs]} {incr k 2} {
+            P m1 [expr {[lindex $xs $k]-0.13}] $y0 [expr {[lindex $xs $k]+0.13}] $yd
+            P via1 [expr {[lindex $xs $k]-0.13}] $y0 [expr {[lindex $xs $k]+0.13}] $y1
+        }
+    }
     P m2 [expr {[lindex $xs 1]-0.13}] $y0 [expr {$lx(s)+0.2}] $y1
     if {$ns eq "vdd"} { lappend rail_list [list $lx(s) $y1] } else { lane $lx(s) $y0 $ns }
     # gate strip
