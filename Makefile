@@ -6,13 +6,13 @@ TRAIN := build/signoff/guiska.sim.train/spec/train/tt/train.txt
 CROSSINGS := build/crossings
 CROSSING_CONFIG := $(CROSSINGS)/guiska_crossings.toml
 
-.PHONY: sim test venv stimulus corners crossings clean
+.PHONY: sim test venv stimulus corners crossings clean layout layout-png
 
 sim: venv
 	signoff sim signoff/guiska.toml train --corner tt
 	$(PYTHON) -m guiska.plots $(TRAIN) build/burst_tt.png --label "schematic, tt, signoff sim train"
 
-test: venv
+test: venv layout
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 	@echo "== signoff/pending"; cat signoff/pending
@@ -41,6 +41,20 @@ crossings: venv
 		signoff sim $(CROSSING_CONFIG) $$bench --corner $$corners -j 2 --samples 0 | tee $(CROSSINGS)/$$bench.out; \
 	done
 	$(PYTHON) -m guiska.crossings table
+
+# guiska_core's layout: Magic draws it from the kit's device generators (layout/guiska_core.tcl)
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/guiska_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -E "^(guiska_core bbox|wrote)" build/layout/magic.log
+
+# doc/guiska_core_layout.png is drawn by KLayout from the GDS with the kit's layer colours:
+#   klayout -zz -r layout/render.py -rd gds=build/layout/guiska_core.gds -rd png=doc/guiska_core_layout.png
+layout-png: layout
+	klayout -zz -r layout/render.py -rd gds=build/layout/guiska_core.gds -rd png=doc/guiska_core_layout.png
 
 clean:
 	rm -rf build

@@ -1,9 +1,9 @@
 .subckt guiska_tank lp ln outp outn trim0 trim1 vss
 
 * tank capacitors, anti-parallel
-* about 0.19 pF each; with the running pair (about 0.46 pF a side) the tank holds about 1.58 pF a side at mid code, about 4.0 GHz at tt
-xctankp lp ln sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
-xctankn ln lp sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+* about 0.17 pF each, set with guiska_core extracted, whose pair wiring adds about 65 fF a side
+xctankp lp ln sky130_fd_pr__cap_mim_m3_1 w=9.0 l=9.0
+xctankn ln lp sky130_fd_pr__cap_mim_m3_1 w=9.0 l=9.0
 
 * trim unit 0
 * 0.12 pF a side when on and 24 fF when off, so each unit steps the tank by about 93 fF a side (3%)
