@@ -1,0 +1,3 @@
+.subckt load a
+rload a 0 1k
+.ends
