@@ -8,12 +8,14 @@ rsource src din 50
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(din) i(vsup) @m.xdut.xcore.xspike.xtail.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(outp) v(outn) v(din) i(vsup) v(vdd) v(xdut.xcoil.midp) v(xdut.xcoil.midn)
 tran 2p 15n 0 2p
 let vout = v(outp) - v(outn)
 let vin = v(din)
 let isup = -i(vsup)
-let itail = @m.xdut.xcore.xspike.xtail.msky130_fd_pr__nfet_01v8_lvt[id]
+* tail current from the coil's centre tap, across its two 2.5 ohm halves (rhp, rhn), where the carrier
+* current cancels; the coil stays a model outside the drawn core, so these nets hold once the core is extracted
+let itail = (v(vdd) - v(xdut.xcoil.midp))/2.5 + (v(vdd) - v(xdut.xcoil.midn))/2.5
 set wr_singlescale
 set wr_vecnames
 wrdata burst.txt vout vin isup itail

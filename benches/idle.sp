@@ -8,16 +8,15 @@ rsource src din 50
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(din) i(vsup) v(xdut.xcore.xspike.dm) @m.xdut.xcore.xspike.xtail.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(outp) v(outn) v(din) i(vsup) v(xdut.xcore.xspike.dm)
 * only mean currents over 0.5 us are judged, so a coarse step is enough
 tran 1n 3.5u 0 1n
 let vout = v(outp) - v(outn)
 let vin = v(din)
 let isup = -i(vsup)
 let dm = v(xdut.xcore.xspike.dm)
-let itail = @m.xdut.xcore.xspike.xtail.msky130_fd_pr__nfet_01v8_lvt[id]
 set wr_singlescale
 set wr_vecnames
-wrdata idle.txt vout vin isup dm itail
+wrdata idle.txt vout vin isup dm
 .endc
 .end

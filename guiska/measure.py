@@ -142,6 +142,28 @@ def peak_to_peak(values):
     return float(np.max(values) - np.min(values))
 
 
+def carrier_period(time, values, shape, peak):
+    # median spacing of rising zero crossings while the envelope is above a quarter of its peak
+    weak = np.nonzero(shape < 0.25 * shape[peak])[0]
+    before = weak[weak < peak]
+    after = weak[weak > peak]
+    first = before[-1] + 1 if len(before) else 0
+    last = after[0] if len(after) else len(values)
+    crossings = rising_crossings(time[first:last], values[first:last], 0.0)
+    if len(crossings) < 3:
+        raise RecordError("fewer than three carrier cycles above a quarter of the envelope peak")
+    return float(np.median(np.diff(crossings)))
+
+
+def moving_average(values, count):
+    # centred, with the end values held, so a ramp keeps its crossing times
+    if count < 1 or count > len(values):
+        raise RecordError(f"averaging window of {count} samples for {len(values)} samples")
+    padded = np.pad(np.asarray(values, dtype=float), (count // 2, count - 1 - count // 2), mode="edge")
+    sums = np.concatenate(([0.0], np.cumsum(padded)))
+    return (sums[count:] - sums[:-count]) / count
+
+
 def bursts(time, values, level):
     above = values > level
     if not np.any(above):
@@ -364,7 +386,9 @@ def measure_burst(record, vdd, threshold=0.5e-3):
     shape = envelope(data["vout"], offset)
     peak = after.start + int(np.argmax(shape[after]))
 
-    itail = data["itail"]
+    # the coil tap carries the pair's current ripple at twice the carrier, which one carrier period cancels
+    period = carrier_period(time, data["vout"] - offset, shape, peak)
+    itail = moving_average(data["itail"], int(round(period / (time[1] - time[0]))))
     rise = first_time_reaching(time, itail, threshold, time[0], time[-1])
     if rise is None or rise == time[0]:
         raise RecordError("itail never rises through the threshold")

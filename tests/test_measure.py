@@ -414,35 +414,40 @@ def test_pattern_off_grid_edge_refused(tmp_path):
 
 # burst
 
-def burst_shape(time, tau_growth, tau_decay, peak=5.8e-9):
+def burst_shape(time, tau_growth, tau_decay, peak=6.3e-9):
     return 2 / (np.exp(-(time - peak) / tau_growth) + np.exp((time - peak) / tau_decay))
 
 
-def burst_vout(time, tau_growth=0.2e-9, tau_decay=0.3e-9):
-    return 0.15 * burst_shape(time, tau_growth, tau_decay) * np.sin(2 * np.pi * CARRIER * time)
+def burst_vout(time, tau_growth=0.2e-9, tau_decay=0.3e-9, carrier=CARRIER):
+    return 0.15 * burst_shape(time, tau_growth, tau_decay) * np.sin(2 * np.pi * carrier * time)
 
 
-def burst_record(tau_growth=0.2e-9, tau_decay=0.3e-9, stop=15e-9):
+def tail_current(time):
+    # 0.5 mA crossings at 5.25 and 6.45 ns, flat top of 2 mA wider than a carrier period
+    return np.interp(time, [5.1e-9, 5.7e-9, 6.0e-9, 6.6e-9], [0.0, 2e-3, 2e-3, 0.0])
+
+
+def burst_record(tau_growth=0.2e-9, tau_decay=0.3e-9, stop=15e-9, carrier=CARRIER, ripple=0.0):
     time = uneven_grid(stop)
-    phase = np.clip((time - 5.1e-9) / 0.6e-9, 0, 1)
-    itail = 1e-3 * (1 - np.cos(2 * np.pi * phase))
+    itail = tail_current(time) + ripple * (np.sin(4 * np.pi * carrier * time + 0.4) + 0.5 * np.sin(2 * np.pi * carrier * time))
     vin = din(time, [5e-9], 5e-9)
-    return {"time": time, "vout": burst_vout(time, tau_growth, tau_decay), "vin": vin, "itail": itail}
+    return {"time": time, "vout": burst_vout(time, tau_growth, tau_decay, carrier), "vin": vin, "itail": itail}
+
+
+def growth_between(tau_growth, tau_decay, rise=5.25e-9, fall=6.45e-9):
+    return math.log(burst_shape(fall, tau_growth, tau_decay) / burst_shape(rise, tau_growth, tau_decay))
 
 
 def test_burst_figures(tmp_path):
     values = through_file(tmp_path, measure.measure_burst, burst_record(), 1.8)
     edge = 5.05e-9
-
-    # itail crosses 0.5 mA at 5.2 and 5.6 ns
-    growth = math.log(burst_shape(5.6e-9, 0.2e-9, 0.3e-9) / burst_shape(5.2e-9, 0.2e-9, 0.3e-9))
     dense = np.arange(5e-9, 10e-9, 0.01e-12)
     shape = burst_shape(dense, 0.2e-9, 0.3e-9)
     peak = int(np.argmax(shape))
     decay = dense[peak + np.argmax(shape[peak:] < 0.1 * shape[peak])]
 
-    assert values["growth_efolds"] == pytest.approx(growth, rel=0.05)
-    assert values["tail_peak_ma"] == pytest.approx(2.0, rel=0.01)
+    assert values["growth_efolds"] == pytest.approx(growth_between(0.2e-9, 0.3e-9), rel=0.02)
+    assert values["tail_peak_ma"] == pytest.approx(2.0, rel=0.005)
     assert values["decay10_ns"] == pytest.approx((decay - edge) * 1e9, abs=0.01)
     assert values["peak_delay_ns"] == pytest.approx((dense[peak] - edge) * 1e9, abs=0.005)
     assert values["amp_mvpp"] == pytest.approx(dense_pp(burst_vout, 5e-9, 8e-9) * 1e3, rel=0.01)
@@ -450,14 +455,48 @@ def test_burst_figures(tmp_path):
 
 def test_burst_growth_scales(tmp_path):
     slow = through_file(tmp_path, measure.measure_burst, burst_record(tau_growth=0.4e-9), 1.8)
-    growth = math.log(burst_shape(5.6e-9, 0.4e-9, 0.3e-9) / burst_shape(5.2e-9, 0.4e-9, 0.3e-9))
-    assert slow["growth_efolds"] == pytest.approx(growth, rel=0.05)
-    assert growth < 1.1
+    growth = growth_between(0.4e-9, 0.3e-9)
+    assert slow["growth_efolds"] == pytest.approx(growth, rel=0.02)
+    assert growth < 0.6 * growth_between(0.2e-9, 0.3e-9)
+
+
+@pytest.mark.parametrize("carrier", [4e9, 3.5e9])
+def test_burst_ripple_is_averaged_out(tmp_path, carrier):
+    # the coil tap carries the pair's current at twice the carrier and, from the unequal halves, at the carrier
+    clean = through_file(tmp_path, measure.measure_burst, burst_record(carrier=carrier), 1.8)
+    rippled = through_file(tmp_path, measure.measure_burst, burst_record(carrier=carrier, ripple=1e-3), 1.8)
+    assert rippled["tail_peak_ma"] == pytest.approx(2.0, rel=0.01)
+    assert rippled["growth_efolds"] == pytest.approx(clean["growth_efolds"], abs=0.05)
+
+
+@pytest.mark.parametrize("carrier", [4e9, 3.5e9])
+def test_carrier_period(carrier):
+    time = np.arange(0, 15e-9, 1e-12)
+    vout = burst_vout(time, carrier=carrier)
+    shape = measure.envelope(vout)
+    period = measure.carrier_period(time, vout, shape, int(np.argmax(shape)))
+    assert period == pytest.approx(1 / carrier, rel=0.005)
+
+
+def test_moving_average_keeps_ramps_and_levels():
+    ramp = np.arange(20.0)
+    averaged = measure.moving_average(ramp, 5)
+    assert np.allclose(averaged[2:-2], ramp[2:-2])
+    assert np.allclose(measure.moving_average(np.full(10, 3.0), 4), 3.0)
+    with pytest.raises(measure.RecordError, match="window"):
+        measure.moving_average(ramp, 21)
+
+
+def test_burst_without_carrier_refused(tmp_path):
+    record = burst_record()
+    record["vout"] = np.zeros_like(record["time"])
+    with pytest.raises(measure.RecordError, match="carrier cycles"):
+        through_file(tmp_path, measure.measure_burst, record, 1.8)
 
 
 def test_burst_without_decay_refused(tmp_path):
     with pytest.raises(measure.RecordError, match="10%"):
-        through_file(tmp_path, measure.measure_burst, burst_record(tau_decay=3e-9, stop=8e-9), 1.8)
+        through_file(tmp_path, measure.measure_burst, burst_record(tau_decay=3e-9, stop=9e-9), 1.8)
 
 
 def test_burst_tail_stuck_on_refused(tmp_path):
