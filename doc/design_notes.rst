@@ -3,6 +3,48 @@ Design notes
 
 Each failure met while designing the first cut is kept here with its cause and fix. Figures are from the schematic, run with ``signoff sim signoff/guiska.toml BENCH --corner CORNER`` unless stated.
 
+Schmitt trigger
+---------------
+
+sb overshoot on the rising din edge
+   In the schmitt block bench sb rose to 2.089 V at ff_hot, 0.11 V above the supply, for about 60 ps after din began to rise (1.900 V at tt). The driver, dump switch and clamp gates saw the same. Zero-volt sources on every terminal at sb, in a scratch copy of the bench, showed where the charge came from: 12.9 fC through xmp2 and 2.9 fC through the overlap of xmn2, against about 0.12 pF on sb. The din edge turns the pull-up stack off, and its channel charge and that of y, which is pushed above sb, flow onto sb while the hysteresis still holds the pull-down off. The pull-down conducts only once xmn1 has pulled x down, which took until din reached 1.2 V at ff_hot. xmp2 is now 8 um at 0.15 um. Its length does not set leakage, because with din high its gate sits above its source. xmn1 is 14 um, so x falls sooner, and both feedback devices are longer at their former width-to-length ratio (xmn3 4.7/1 um, xmp3 2/0.6 um), which keeps the thresholds and adds capacitance at x and y. sb now peaks at 2.040 V at ff_hot.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - din rising to sb, ps
+        - din falling to sb, ns
+        - sb peak, V
+      * - tt
+        - 104 to 96
+        - 0.88 to 0.77
+        - 1.900 to 1.863
+      * - ss_cold
+        - 89 to 85
+        - 1.30 to 1.13
+        - 1.695 to 1.672
+      * - ss_hot
+        - 115 to 107
+        - 1.10 to 0.98
+        - 1.714 to 1.681
+      * - ff_hot
+        - 135 to 117
+        - 0.67 to 0.59
+        - 2.089 to 2.040
+      * - fs_cross
+        - 136 to 125
+        - 0.94 to 0.82
+        - 1.724 to 1.686
+
+   The rest is feedthrough of the 100 ps edge that no sizing of the six transistors removed. Three grids over the widths and feedback lengths, 88 sizings at ff_hot, stayed at 2.024 V or more, and that lowest one needs a 5 um xmp2, which slows din falling to sb to 820 ps at ff_hot. A plain inverter of about equal drive, tried in the same bench, reaches 1.997 V. Tying the feedback drains to the other stack's inner node (xmn3 to y, xmp3 to x) held y to 2.13 V but left sb unchanged and cut the hysteresis at ff_hot to under 15 mV, so it was not kept. Idle current at ff_hot did not rise. In a scratch copy of the idle bench run with gear integration it fell from 0.927 to 0.919 uA with din low and from 1.062 to 1.060 uA with din high.
+
+Inner nodes beyond the rails
+   The stress bench read 2.34 V from y to vss (xmp3) and 2.32 V from vdd to x (xmn3, x at -0.34 V) at ff_hot on the first cut, and 2.23 and 2.24 V after the resize. When din switches, both devices of a stack turn off together and leave their channel charge on the small inner node, which the junction to the well or substrate clamps about 0.3 V beyond the rail. y sits at vdd before din rises and x at vss before din falls, so the charge pushes each beyond its rail. Width scales the charge and the node capacitance alike, so y stayed between 2.20 and 2.39 V over every sizing tried, hvt pull-up devices among them. This is not fixed, and the device_voltage row is pending.
+
+sb below vss while Cspk discharges
+   In the stress bench at ff_hot sb falls to -0.067 V about 0.4 ns after din rises, which puts 2.05 V across the driver PMOS gate. The block bench, where cs is an ideal source, dips only to -0.027 V. So the dip comes from cs falling during the dump, coupled into sb through the dump switch's gate capacitance against the on-resistance of the pull-down stack. It is not fixed.
+
 Spike generator
 ---------------
 
@@ -39,10 +81,38 @@ Nine edges in the train record
 First burst after idle
    At every corner the first burst of the train, which starts from the operating point with a silent tank, is 1% to 3% larger than the later ones and peaks up to 10 ps later. All eight periods are judged.
 
+Tail current probe lost on extraction
+   The burst bench read the tail current as the drain current of the kit device inside xtail, a name that exists only in the schematic. The idle bench saved it too, but never measured it, so it was removed there. The burst bench now reads the current at the coil's centre tap, from the drops across its two 2.5 ohm halves, where the carrier current cancels. The coil stays a model outside the drawn core, so these nets hold once the core is extracted. The tap also carries the pair's ripple at twice the carrier and the common-mode displacement current of lp and ln. The measurement therefore averages itail over one carrier period, taken from the zero crossings of vout.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Device current, as read
+        - Device current, averaged
+        - Centre tap, averaged
+      * - tt
+        - 9.61 mA, 5.58 e-folds
+        - 8.16 mA, 5.39 e-folds
+        - 8.45 mA, 5.64 e-folds
+      * - ss_hot
+        - 5.64 mA, 4.25 e-folds
+        - 5.02 mA, 5.25 e-folds
+        - 5.15 mA, 3.65 e-folds
+      * - ff_hot
+        - 13.70 mA, 5.07 e-folds
+        - 11.76 mA, 4.84 e-folds
+        - 12.15 mA, 4.78 e-folds
+
+   The averaging takes 11% to 15% off the peak, and the tap reads 2% to 4% above the averaged device current. The growth figure depends on the envelope at the rising crossing of 1.5 mA, where the seed is still forming. The tap current crosses 20 to 40 ps after the device current, because the capacitance on lp and ln supplies the first part of the tail current, and at ss_hot that costs 1.6 e-folds. A single common-mode capacitance does not account for the difference, so no correction is applied. The startup_growth row still holds, at 4.36 e-folds at ss_cold and 3.65 at ss_hot. At fs_cross the tap reads 4.88 mA and 3.39 e-folds.
+
+Idle current differences of a few nA
+   The supply current in the idle bench alternates by about 7 uA either side of its mean from one 1 ns step to the next, an artefact of trapezoidal integration. The measured mean is right, but the bench does not resolve differences of a few nA between two circuits. The resized Schmitt trigger read 0.3 nA more with din high in the bench and 1.8 nA less in a scratch copy run with gear integration.
+
 Figures against the plan's budgets
 ----------------------------------
 
-The first cut meets every binding row on the schematic, but departs from several budgets of the plan. None of these is a row of the specification.
+On the schematic the first cut meets every locked row at tt, ss_cold, ss_hot and ff_hot, but departs from several budgets of the plan. None of these is a row of the specification. Tail currents are read at the coil's centre tap and averaged over one carrier period.
 
 .. list-table::
    :header-rows: 1
@@ -55,13 +125,13 @@ The first cut meets every binding row on the schematic, but departs from several
      - about 1.5 mA (pair alone, small-signal)
    * - spike peak against threshold at the slow corners
      - 8 times or more
-     - 3 to 4 times (5.6 to 6.0 mA)
+     - about 3.5 times (5.2 mA)
    * - envelope growth at the slow corners
      - 3 e-folds or more
-     - 4.3 to 4.8 e-folds
+     - 3.7 to 4.4 e-folds
    * - tail peak at ff_hot
      - 12 mA at most
-     - 13.7 mA
+     - 12.2 mA
    * - energy per burst at tt
      - 11 pJ
      - 17.0 pJ
@@ -72,14 +142,12 @@ The first cut meets every binding row on the schematic, but departs from several
 Open observations
 -----------------
 
-The Schmitt trigger was sized for a 20 um dump gate, and the dump switch grew to 96 um at 0.6 um length. In the schmitt block bench with that load, din rising to sb falling takes 89 to 135 ps over the corners (104 ps at tt, against the plan's 60 ps), and din falling to sb rising takes 0.67 to 1.30 ns. The slow falling edge delays the clamp and the refill, which is part of why the 500 Mb/s stretch rows miss at the slow corners. sb also overshoots to 2.09 V for a few tens of picoseconds at ff_hot, which the device-voltage row, not built yet, will have to cover.
-
-The burst bench reads the tail current from the tail device's internal name in the kit's subcircuit. That name holds on the schematic only, and the probe must be redone when the core is extracted.
+The Schmitt trigger was sized for a 20 um dump gate, and the dump switch grew to 96 um at 0.6 um length. With that load in the schmitt block bench, din rising to sb falling takes 85 to 125 ps over the corners (96 ps at tt, against the plan's 60 ps), and din falling to sb rising takes 0.59 to 1.13 ns. The slow falling edge delays the clamp and the refill, which is part of why the 500 Mb/s stretch rows miss at the slow corners.
 
 CPU time
 --------
 
-User CPU of one run at one corner on this machine, including the measurement script. The whole ``signoff run signoff/guiska.toml``, with 20 mismatch samples of the burst bench and the planted fault, took 37 s on 8 cores and 3 min 29 s of CPU.
+User CPU of one run at one corner on this machine, including the measurement script. The whole ``signoff run signoff/guiska.toml -j 2``, with 20 mismatch samples of the burst bench, the stress bench and the planted fault, took 2 min 45 s on 2 cores and 4 min 53 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -107,4 +175,8 @@ User CPU of one run at one corner on this machine, including the measurement scr
    * - burst
      - 15 ns at 2 ps
      - tt
-     - 3.8 s
+     - 4.0 s
+   * - stress
+     - 85 ns at 2 ps
+     - ff_hot
+     - 6.8 s

@@ -16,7 +16,7 @@ The plan was reviewed twice before and during the first cut, by hand calculation
    * - 1
      - Too little envelope growth after start-up at ss_cold: with a spike only three times the oscillation threshold the feed reaches 20 to 40 mV pp.
      - high
-     - Spike well above threshold at the slow corners and a large seed from the gate asymmetry. The first cut reaches 4.3 to 4.8 e-folds at the slow corners with a spike 3 to 4 times its 1.5 mA threshold, because the seed and the growth rate are larger than the plan assumed.
+     - Spike well above threshold at the slow corners and a large seed from the gate asymmetry. The first cut reaches 3.7 to 4.4 e-folds at the slow corners with a spike about 3.5 times its 1.5 mA threshold (tail current at the coil's centre tap, averaged over one carrier period), because the seed and the growth rate are larger than the plan assumed.
      - Project row startup_growth (burst bench at ss_cold and ss_hot). Halving the asymmetry at tt and ss_hot moved the amplitude by +7% and +11% but the ss_hot peak delay from 1.03 to 1.28 ns (one run of signoff sim burst, recorded in the design notes).
      - yes
    * - 2
@@ -35,7 +35,7 @@ The plan was reviewed twice before and during the first cut, by hand calculation
      - Dump and recharge PMOS leakage reaches the diode and is mirrored into the tail.
      - medium
      - NMOS clamp on dm gated by sb; dump switch pfet_01v8_lvt at 0.6 um length and recharge PMOS at 0.25 um, which cut the leakage at ff_hot from 12 to under 1.1 uA.
-     - idle bench at ff_hot, saving v(dm) and the tail current.
+     - idle bench at ff_hot, saving v(dm).
      - yes
    * - 5
      - Pattern windows shifted to the 10% point put the next burst's lead-in into the zero before it, and the 300 ns record cut the last window.
@@ -59,8 +59,8 @@ The plan was reviewed twice before and during the first cut, by hand calculation
      - The pair's drains and gates sit at vdd plus the swing, so no terminal pair can be held to 1.98 V.
      - medium
      - The rule covers Vgs, Vgd and Vds of every 1.8 V device; junctions to the substrate are a stated exception.
-     - Project row on the largest Vgs, Vgd and Vds at ff_hot.
-     - no, pending (device_voltage)
+     - Project row device_voltage on the stress bench, which reads every 1.8 V MOSFET of the flattened schematic at ff_hot.
+     - yes, missed at 2.24 V (pending)
    * - 9
      - A loaded Q of 7 to 9 cannot be reached with the coil and tap alone at 8.1 to 8.4.
      - low

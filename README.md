@@ -81,7 +81,7 @@ Inner nets keep their names in every netlist, so benches probe them as v(xdut.xc
 
 ## Benches and measurement
 
-The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm with 100 ps edges and loads the feed with 100 ohm, 0.3 pF a side and a 100 kohm bleed. train.sp, pattern.sp and pattern500.sp are written by `python3 -m guiska.stimulus`. guiska/measure.py reads each record, resamples it to 1 ps, forms the envelope from the analytic signal and prints the figures that the sign-off judges. A period counts as holding a burst only when its swing reaches 50 mV pp, half the specified minimum amplitude, so feedthrough alone is never taken for a burst. benches/blocks/ holds the block benches of the Schmitt trigger and the tank, which run under `signoff sim` while designing.
+The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm with 100 ps edges and loads the feed with 100 ohm, 0.3 pF a side and a 100 kohm bleed. train.sp, pattern.sp, pattern500.sp and stress.sp are written by `python3 -m guiska.stimulus`, which takes the save list of stress.sp from the schematic netlists, so it must be rerun after a MOSFET is added to or removed from a cell. guiska/measure.py reads each record, resamples it to 1 ps, forms the envelope from the analytic signal and prints the figures that the sign-off judges. A period counts as holding a burst only when its swing reaches 50 mV pp, half the specified minimum amplitude, so feedthrough alone is never taken for a burst. The burst bench reads the tail current at the coil's centre tap and the measurement averages it over one carrier period. guiska/stress.py flattens the netlists in cells/ and models/ to the 1.8 V MOSFETs and prints the largest Vgs, Vgd and Vds in the stress record, with the device that sets each. benches/blocks/ holds the block benches of the Schmitt trigger and the tank, which run under `signoff sim` while designing.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
@@ -89,6 +89,7 @@ The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm wit
 | pattern, pattern500 | five zeros, a lone one, five zeros and 64 bits of PRBS7, return to zero at 250 and 500 Mb/s | ones_min_rel, zeros_max_rel, and the same in mV |
 | idle | din low to 1 us, then high to 3.5 us | low_ua, high_ua |
 | burst | one edge after 5 ns | amp_mvpp, peak_delay_ns, tail_peak_ma, growth_efolds, decay10_ns |
+| stress | the train stimulus, saving only the drain, gate and source nets of every MOSFET | vgs_max, vgd_max, vds_max, vmax |
 
 ## Tools
 
