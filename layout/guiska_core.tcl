@@ -1,18 +1,4 @@
-# guiska_core layout: the spike generator and the pair (cells/guiska_core.spice), drawn from the
-# kit's device generators (sky130::*_draw in $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tcl) with its
-# own simple wiring. `make layout` runs
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/guiska_core.tcl
-# from the project's root and writes build/layout/guiska_core.gds (GUISKA_GDS overrides the path).
-#
-# Floorplan, north up:
-#   pair row (ln bus above, lp bus below; gate resistors and quench to the west)  |  mirror row (tail bus above,
-#   dm gate bus below, vss collector and trunk to the east), joined by the tail link between them
-#   signal channel: one met3 track a net, device pins reach it on met2 (met4 from the MIM)
-#   spike row: Cspk, Rspk, NMOS group (p-tap ring), PMOS group (n-well, n-tap ring)
-#   vdd rail
-# Every size is in the table below; placement is computed from the generated devices.
-
-# ---------------------------------------------------------------- device table (um)
+# device table
 # MOS: generator, finger width w, length l, total fingers nf
 set D(xmp)    {gen nfet_01v8_lvt w 5 l 0.15 nf 40}
 set D(xmn)    {gen nfet_01v8_lvt w 5 l 0.15 nf 40}
@@ -56,17 +42,20 @@ set pair_unit 10
 set mirror_unit 2
 set dummy_nf 2
 
-# wide wires. The tail current peaks near 14 mA at ff_hot; every wire that carries it is sized for 20 mA at
-# 0.65 mA/um (met1, met2), 1.5 mA/um (met3, met4) and 2.3 mA/um (met5): estimated DC limits for SKY130's
-# aluminium, since SkyWater publishes none.
+# wide wires
+# The tail current peaks near 21 mA at ff_hot for about 0.1 ns. Every wire that carries it is sized for that
+# peak as if it were DC, at 0.65 mA/um (met1, met2), 1.5 mA/um (met3, met4) and 2.3 mA/um (met5), which are
+# estimates for SKY130's aluminium because the kit publishes no limits. The mean at 100 MHz is under 1 mA.
 set bus_h   7.0   ;# lp, ln and tail buses: met3+met4 = 21 mA, with met2 below
 set link_w  6.0   ;# tail link pair-to-mirror: met2+met3+met4 = 22 mA
 set trunk_w 7.0   ;# vss trunk: met3+met4 = 21 mA, with met2 and met5
+# the trunk stays at least this far east, so the channel still spans the spike row when the mirror is drawn shorter
+set trunk_min_x 131.0
 set rail_h  7.0   ;# vdd rail: met3+met4 = 21 mA (it carries only the spike generator's current here)
 
 set out [expr {[info exists env(GUISKA_GDS)] ? $env(GUISKA_GDS) : "build/layout/guiska_core.gds"}]
 
-# ---------------------------------------------------------------- drawing helpers (um)
+# drawing helpers
 drc off
 snap internal
 proc I {x} {expr {int(round($x * 200.0))}}
@@ -111,7 +100,7 @@ proc place {cell x y {flip 0}} {
     if {$flip} { getcell $cell v child 0 0 parent [I $x] [I $y] } else { getcell $cell child 0 0 parent [I $x] [I $y] }
 }
 
-# ---------------------------------------------------------------- device cells
+# device cells
 # MOS cell with gate contacts on one side only (top); min_effl stretches the finger pitch so that every
 # finger has its own poly contact. Returns the measured diffusion box, finger pitch and gate-pad rows.
 proc mos {cell name nf} {
@@ -172,7 +161,7 @@ proc ntap_ring {x0 y0 x1 y1} {
 # tie a ring's li to met1 at x y
 proc ring_tie {x y} { V mcon [expr {$x-0.1}] [expr {$y-0.085}] [expr {$x+0.1}] [expr {$y+0.085}] }
 
-# ---------------------------------------------------------------- rows of chunks (pair and mirror)
+# rows of chunks (pair and mirror)
 # seq: list of {cell flip dir}; flip 1 = gate pads below; dir up/down = where the drain fingers go.
 # Dummies (dummy cell, gates on top, every terminal on the ring) close both ends.
 set cgap 0.7
@@ -284,7 +273,7 @@ proc row_ring {r chunks ytop ybot} {
     return [list $x0 $ybot $x1 $ytop]
 }
 
-# ---------------------------------------------------------------- chunk patterns
+# chunk patterns
 # the pair: A (xmp, gate bus above, drains down to lp) and B (xmn, gate bus below, drains up to ln).
 # An even number of chunks a side: A B A B | B A B A, common-centroid and mirror-symmetric about the centre;
 # an odd number: A B A | B A B, interdigitated, the mirror turning each half into the other.
@@ -308,7 +297,7 @@ proc mirror_seq {nd nt} {
     return $seq
 }
 
-# ---------------------------------------------------------------- build the cells
+# build the cells
 foreach {name unit} [list xmp $pair_unit xmn $pair_unit xdiode $mirror_unit xtail $mirror_unit] {
     set nf [dict get $D($name) nf]
     if {$nf % $unit} { error "$name: nf=$nf is no multiple of its chunk of $unit fingers" }
@@ -322,7 +311,7 @@ foreach name [concat $spike_passives xrgp xrgn xrq] { passive gk_$name $name }
 load guiska_core -force
 box values 0 0 0 0
 
-# ---------------------------------------------------------------- pair row at the origin
+# pair row at the origin
 set np [expr {[dict get $D(xmp) nf] / $pair_unit}]
 if {$np != [dict get $D(xmn) nf] / $pair_unit} { error "xmp and xmn differ" }
 set seq {}
@@ -348,7 +337,7 @@ set lpb1 [expr {$ring_b-0.6}]
 # tail collector: met3+met4+met5 over the row's middle, 4.4 um tall: 23 mA at its east end,
 # where all of the tail current leaves for the mirror
 
-# ---------------------------------------------------------------- gate resistors and quench, west of the pair
+# gate resistors and quench, west of the pair
 set xw [expr {[lindex $pring 0]-1.5}]
 # xrgp: ln (top head) to gp (bottom head); xrgn: lp (bottom head) to gn (top head); equal width and heads
 lassign $M(gk_xrgp) a0 b0 a1 b1
@@ -413,7 +402,7 @@ set link_x0 [expr {$pr_x1+1.0}]
 set link_x1 [expr {$link_x0+$link_w}]
 plate {m3 m4 m5} [dict get $pr x0] [expr {$yd+0.3}] $link_x1 [expr {$yt-0.3}]
 
-# ---------------------------------------------------------------- mirror row, east of the link
+# mirror row, east of the link
 set nd [expr {[dict get $D(xdiode) nf] / $mirror_unit}]
 set nt [expr {[dict get $D(xtail) nf] / $mirror_unit}]
 set seq {}
@@ -441,7 +430,7 @@ fingers [dict get $mr up] $tb0
 plate {m2 m3 m4} $link_x0 [expr {$yd+0.3}] $link_x1 $tb1
 # vss collector of the mirror and the ring tie under it at the east side
 set mx1 [dict get $mr x1]
-set trunk_x0 [expr {[lindex $mring 2]+1.0}]
+set trunk_x0 [expr {max([lindex $mring 2]+1.0, $trunk_min_x)}]
 set trunk_x1 [expr {$trunk_x0+$trunk_w}]
 plate {m3 m4 m5} [dict get $mr x0] [expr {$yd+0.3}] $trunk_x1 [expr {$yt-0.3}]
 set xe [lindex $mring 2]
@@ -451,7 +440,7 @@ P m2 [expr {$xe-0.2}] [expr {$yd+0.6}] [expr {$xe+0.2}] [expr {$yt-0.6}]
 P via1 [expr {$xe-0.13}] [expr {$yd+0.6}] [expr {$xe+0.13}] [expr {$yd+1.6}]
 P via2 [expr {$xe-0.14}] [expr {$yt-1.6}] [expr {$xe+0.14}] [expr {$yt-0.6}]
 
-# ---------------------------------------------------------------- channel
+# channel
 set nets {dm sb s cs rs}
 foreach n [concat $nmos_group $pmos_group $spike_passives] {
     foreach t $C($n) { if {$t ni $nets && $t ne "vdd" && $t ne "vss"} { lappend nets $t } }
@@ -487,7 +476,7 @@ V via3 [expr {$xdm-0.2}] [lindex $dm 0] [expr {$xdm+0.2}] [lindex $dm 1]
 P m4 [expr {$xdm-0.25}] [track_y dm] [expr {$xdm+0.25}] [lindex $dm 1]
 V via3 [expr {$xdm-0.2}] [expr {[track_y dm]-0.2}] [expr {$xdm+0.2}] [expr {[track_y dm]+0.2}]
 
-# ---------------------------------------------------------------- spike row
+# spike row
 set sr_top [expr {$ch_bot - 2.0}]
 set x [expr {$ch_x0 + 0.5}]
 # spike passives, west to east: a MIM's met4 top plate and the met4 strip of its bottom plate each run up
@@ -602,7 +591,7 @@ foreach xx [list [expr {$hx0+0.5}] [expr {$hx1-0.5}]] {
     P m2 [expr {$xx-0.2}] $rl1 [expr {$xx+0.2}] $hy0
 }
 
-# ---------------------------------------------------------------- ports, on metal in the top cell
+# ports, on metal in the top cell
 set ports [list \
     sb  [list [expr {$ch_x0+0.5}] [track_y sb] m3] \
     lp  [list [expr {($bx0+$bx1)/2}] [expr {($lpb0+$lpb1)/2}] m3] \

@@ -1,6 +1,3 @@
-# Draws a PNG of a GDS with the kit's layer colours. `make layout-png` runs
-#   klayout -zz -r layout/render.py -rd gds=build/layout/guiska_core.gds -rd png=doc/guiska_core_layout.png
-# (-rd width=N sets the width in pixels; -rd hide=l1,l2 hides layers by GDS number).
 import os
 import pya
 
