@@ -129,6 +129,32 @@ def circuit_devices(root=ROOT):
     return devices
 
 
+def instance_paths(cells, cell, path):
+    # hierarchical path of every subcircuit instance below path, with its cell
+    found = []
+    for name, _, target in cells[cell]["calls"]:
+        if target in cells:
+            here = f"{path}.{name}"
+            found.append((here, target))
+            found += instance_paths(cells, target, here)
+    return found
+
+
+def drawn_paths(drawn, root=ROOT):
+    paths = sorted(path for pattern in NETLISTS for path in glob.glob(str(Path(root) / pattern)))
+    cells = read_subcircuits(Path(path).read_text() for path in paths)
+    name, _, cell = dut_call((Path(root) / FIXTURE).read_text())
+    return [here for here, target in instance_paths(cells, cell, name) if target in drawn]
+
+
+def probe(net, drawn):
+    # an extracted cell is flat, so its inner nets carry the rest of the path joined by underscores (x1/n is x1_n)
+    for path in drawn:
+        if net.startswith(path + "."):
+            return path + "." + net[len(path) + 1:].replace(".", "_")
+    return net
+
+
 def terminal_nets(devices):
     nets = {device[terminal] for device in devices for terminal in ("drain", "gate", "source")}
     return sorted(nets - {GROUND})

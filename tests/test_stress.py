@@ -255,6 +255,22 @@ def test_deck_writes_every_terminal_net():
     nets = stress.terminal_nets(stress.circuit_devices(ROOT))
     assert sorted(written) == sorted(stress.columns(nets).values())
     assert "din" in nets
+    drawn = stress.drawn_paths(stimulus.drawn_cells())
     for net in nets:
-        assert f"save v({net})" in deck
-        assert f"let {stress.column(net)} = v({net})" in deck
+        assert f"save v({stress.probe(net, drawn)})" in deck
+        assert f"let {stress.column(net)} = v({stress.probe(net, drawn)})" in deck
+
+
+def test_probe_flattens_nets_inside_a_drawn_cell():
+    drawn = ["xdut.xcore"]
+    assert stress.probe("xdut.xcore.xspike.dm", drawn) == "xdut.xcore.xspike_dm"
+    assert stress.probe("xdut.xcore.tail", drawn) == "xdut.xcore.tail"
+    assert stress.probe("xdut.xcorex.dm", drawn) == "xdut.xcorex.dm"
+    assert stress.probe("xdut.xschmitt.x", drawn) == "xdut.xschmitt.x"
+    assert stress.probe("xdut.xcore.xspike.dm", []) == "xdut.xcore.xspike.dm"
+
+
+def test_drawn_paths_follow_the_fixture():
+    assert stress.drawn_paths({"guiska_core"}) == ["xdut.xcore"]
+    assert stress.drawn_paths({"guiska_spike"}) == ["xdut.xcore.xspike"]
+    assert stress.drawn_paths(set()) == []
