@@ -5,12 +5,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRAIN := build/signoff/guiska.sim.train/spec/train/tt/train.txt
 CROSSINGS := build/crossings
 CROSSING_CONFIG := $(CROSSINGS)/guiska_crossings.toml
+JOBS ?= 2
 
 .PHONY: sim test venv stimulus corners crossings clean layout layout-png
 
-sim: venv
+sim: venv layout
 	signoff sim signoff/guiska.toml train --corner tt
-	$(PYTHON) -m guiska.plots $(TRAIN) build/burst_tt.png --label "schematic, tt, signoff sim train"
+	$(PYTHON) -m guiska.plots $(TRAIN) build/burst_tt.png --label "guiska_core extracted, tt, signoff sim train"
 
 test: venv layout
 	$(PYTHON) -m pytest -q tests
@@ -37,8 +38,8 @@ crossings: venv
 	signoff validate $(CROSSING_CONFIG)
 	@set -e; corners=$$($(PYTHON) -m guiska.crossings corners); \
 	for bench in $$($(PYTHON) -m guiska.crossings benches); do \
-		echo "== signoff sim $(CROSSING_CONFIG) $$bench --corner $$corners -j 2 --samples 0"; \
-		signoff sim $(CROSSING_CONFIG) $$bench --corner $$corners -j 2 --samples 0 | tee $(CROSSINGS)/$$bench.out; \
+		echo "== signoff sim $(CROSSING_CONFIG) $$bench --corner $$corners -j $(JOBS) --samples 0"; \
+		signoff sim $(CROSSING_CONFIG) $$bench --corner $$corners -j $(JOBS) --samples 0 | tee $(CROSSINGS)/$$bench.out; \
 	done
 	$(PYTHON) -m guiska.crossings table
 

@@ -84,7 +84,7 @@ Attempt 2, a hard cut of the tail (exploration only)
    An ideal switch on dm, closed 0.25 to 0.55 ns after the edge, was tried to see what a sharp tail end gives. It never entered the design. The envelope needs 0.6 to 1.0 ns to grow at the slow corners, so every cut early enough to shorten the burst also cut the amplitude (69 mV at ss_hot with the cut at 0.55 ns).
 
 Attempt 3, a bleed resistor on dm
-   A resistor from dm to vss drains the slow end of the packet. It takes little of the 1 to 2 mA diode peak but most of the weak-inversion remainder, so the tail falls through the oscillation threshold soon after the envelope peaks and the tank's own ring-down ends the burst. 1 kohm or less stopped the oscillation at the slow corners (8 wrong periods), 3 kohm gave 1.14 GHz but 97 mV, and 6 kohm gave 1.01 GHz and 120 mV at fs_cross. The amplitude lost to the bleed was taken back with a mirror ratio of 6.25 (diode 40 um, 8 fingers). With Rspk at about 50 ohm, Cspk at 22 um and the bleed at about 5 kohm, the five locked corners gave at least 171 mV, at most 0.96 ns and at least 1.04 GHz, with band edges from 3.25 to 4.76 GHz.
+   A resistor from dm to vss drains the slow end of the packet. It takes little of the 1 to 2 mA diode peak but most of the weak-inversion remainder, so the tail falls through the oscillation threshold soon after the envelope peaks. The burst's end still follows a current threshold, now one that the bleed sets, not the tank (design review, finding 22). 1 kohm or less stopped the oscillation at the slow corners (8 wrong periods), 3 kohm gave 1.14 GHz but 97 mV, and 6 kohm gave 1.01 GHz and 120 mV at fs_cross. The amplitude lost to the bleed was taken back with a mirror ratio of 6.25 (diode 40 um, 8 fingers). With Rspk at about 50 ohm, Cspk at 22 um and the bleed at about 5 kohm, the five locked corners gave at least 171 mV, at most 0.96 ns and at least 1.04 GHz, with band edges from 3.25 to 4.76 GHz.
 
 Upper band edge at the cold, low-passive crossing
    With the bleed at about 5 kohm, the crossing ss, 1.98 V, -20 C, passives low reached 1.53 GHz of bandwidth and an upper band edge of 5.13 GHz. Low passives raise the carrier (4.29 GHz there in the tank block bench). The burst bench also shows the burst ending sooner at -20 C than at 85 C, which fits the higher diode voltage, and so the higher bleed current, when cold. The bleed went to about 6 kohm (1.41 by 24 um) and the tank capacitors to 9.6 um, which gave 5.01 GHz there, with 0.990 GHz and 171 mV at fs_cross and a lower edge of 3.20 GHz at ss_cold. The resistor's temperature coefficient works against this case (res_high_po rises 0.05% per kelvin, so the bleed is strongest when cold). The final tank capacitors are set after extraction, which lowers the carrier.
@@ -129,35 +129,65 @@ Tail current probe lost on extraction
 Idle current differences of a few nA
    The supply current in the idle bench alternates by about 7 uA either side of its mean from one 1 ns step to the next, an artefact of trapezoidal integration. The measured mean is right, but the bench does not resolve differences of a few nA between two circuits. The resized Schmitt trigger read 0.3 nA more with din high in the bench and 1.8 nA less in a scratch copy run with gear integration.
 
+Core drawn and extracted
+------------------------
+
+Figures in this part are from ``signoff run signoff/guiska.toml`` and ``signoff run signoff/guiska_core.toml`` with guiska_core extracted from layout/guiska_core.tcl (capacitance only), unless stated.
+
+Carrier and delay after extraction
+   With the schematic's tank capacitors (9.7 um), the extracted core lowered the carrier by about 4%, and the lower band edge fell to 3.10 GHz at ss_cold and ss_hot, on the row's limit. The peak delay rose by about 0.1 ns, to 1.10 ns at ss_hot. Magic extracts 75 fF on lp and 72 fF on ln (10 fF estimated), most of it between the source and drain stripes inside the fingered pair, 175 fF on tail (10 fF estimated) and 54 fF on dm (5 fF estimated). The tank capacitors were set again with the core extracted. At 8.4 um the band reached 5.05 GHz at the ss, 1.98 V, -20 C, passives low crossing, at 9.0 um it spans 3.21 GHz (ss_cold) to 4.92 GHz (that crossing), and 9.0 um was kept.
+
+Rspk length refused by Magic's rules
+   At 0.5 um the kit's generator draws 0.34 um of res_high_po body, which Magic's full rules refuse (0.35 um at least), while KLayout's deck accepts it. Rspk is 0.51 um in the schematic and the layout, because LVS compares the length.
+
+LVS compares resistor lengths
+   With both gate resistors drawn at 0.5 um, LVS reports the length of xrgn against the schematic's 3 um and fails. The planted layout fault is caught by the peak_delay row as well (1.96 ns at fs_cross with the fault).
+
+Tail-width fault with the core drawn
+   A patch to the schematic alone no longer changes the simulation, because every row simulates the extracted core. The first run with it reported the fault as not caught. The fault now enters 4 tail fingers for 50 in the schematic and in the layout table alike, and redraws the layout. A mirror row that short pulled the vss trunk west under the spike row and shorted it, so the trunk keeps a fixed least x. With that, the fault reads 8 wrong periods at tt.
+
+Inner nets of the extracted core
+   The idle and stress benches failed on the extracted core with "RHS v(xdut.xcore.xspike.dm) invalid". The extracted core is flat, so xspike/dm is xspike_dm. The idle bench names it so, and the stress deck's generator flattens the nets of every drawn cell of signoff/guiska.toml.
+
+Mismatch at fs_cross
+   MISMATCH_FS_CROSS
+
 Figures against the plan's budgets
 ----------------------------------
 
-On the schematic the first cut meets every locked row at tt, ss_cold, ss_hot and ff_hot, but departs from several budgets of the plan. None of these is a row of the specification. Tail currents are read at the coil's centre tap and averaged over one carrier period.
+None of these is a row of the specification. Tail currents are read at the coil's centre tap and averaged over one carrier period (burst bench).
 
 .. list-table::
    :header-rows: 1
 
    * - Budget
      - Plan
-     - First cut
+     - First cut, schematic
+     - Drawn core, extracted
    * - oscillation threshold at tt
      - about 0.5 mA
      - about 1.5 mA (pair alone, small-signal)
+     - the same pair
    * - spike peak against threshold at the slow corners
      - 8 times or more
      - about 3.5 times (5.2 mA)
+     - 4.4 to 4.6 times (6.7 to 6.9 mA)
    * - envelope growth at the slow corners
      - 3 e-folds or more
      - 3.7 to 4.4 e-folds
+     - 5.1 to 5.3 e-folds
    * - tail peak at ff_hot
      - 12 mA at most
      - 12.2 mA
+     - 17.0 mA
    * - energy per burst at tt
      - 11 pJ
      - 17.0 pJ
+     - 16.6 pJ
    * - burst below 10% after the edge
      - 3.5 ns
      - 2.7 to 3.1 ns
+     - 2.25 to 2.66 ns
 
 Open observations
 -----------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, by hand calculation and without simulation. The table keeps each finding that held, its fix and the test or run that covers it. Findings 1 to 13 come from the first review of the plan. Findings 14 to 16 come from the second review and were each checked here with the shortest simulation that shows them. Every figure in the table is from the schematic, from ``signoff run signoff/guiska.toml`` or from ``signoff sim`` of the bench named beside it.
+The plan was reviewed twice before and during the first cut, by hand calculation and without simulation. The table keeps each finding that held, its fix and the test or run that covers it. Findings 1 to 13 come from the first review of the plan. Findings 14 to 16 come from the second review and were each checked here with the shortest simulation that shows them. Findings 17 to 20 come from a review of the first cut, read from its netlists and its own benches. Findings 21 and 22 come from the review of the dm bleed resistor, a change of architecture, by a reviewer who had only the specification and the changed part of the plan and who worked by hand and with small decks on the kit's devices. Figures up to finding 16 are from the schematic. From finding 17 on, a figure named extracted comes from ``signoff run signoff/guiska.toml`` with guiska_core extracted from its layout, and the others from ``signoff sim`` of the bench named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -108,4 +108,40 @@ The plan was reviewed twice before and during the first cut, by hand calculation
      - medium
      - Wire and bottom-plate estimates in guiska_tank (cw_lp, cw_ln, cw_outp, cw_outn) and guiska_schmitt (cw_sb). Only the core's own estimates go when it is extracted.
      - Every bench simulates them.
+     - yes
+   * - 17
+     - fs, 1.62 V, 85 C, passives high: 99.4 mV pp, 1.293 ns and 0.767 GHz on the train, three binding rows missed. The bandwidth also missed at every 85 C crossing with passives high (0.730 to 0.797 GHz). The tail current lingered near the oscillation threshold for 1 to 2 ns after the envelope peaked.
+     - high
+     - Locked corner fs_cross. A bleed resistor on dm (about 8 kohm) drains the slow end of the packet, Rspk falls to about 50 ohm, the mirror ratio rises to 6.25 and the tank capacitors were set again on the extracted core. Extracted, fs_cross gives 169 mV, 1.04 ns and 0.958 GHz.
+     - Every row at fs_cross; make crossings (doc/crossings.rst); design notes, burst length over process.
+     - yes
+   * - 18
+     - Thin margins at the locked corners before extraction (105.8 mV at ss_hot, 0.835 GHz at ff_hot, a band edge at 3.20 GHz), which the core's wiring would shrink.
+     - medium
+     - Schematic design targets of 120 mV, 0.9 GHz, 1.05 ns and 3.2 to 4.9 GHz. Extracted, the worst figures are 155 mV, 0.958 GHz, 1.061 ns and 3.21 to 4.57 GHz. The peak delay misses its 1.05 ns target by 0.011 ns at ss_hot.
+     - signoff run of both configurations with the core extracted.
+     - yes
+   * - 19
+     - The burst bench read the tail current by the kit device's internal name, which an extracted netlist does not have.
+     - medium
+     - The tail current is read at the coil's centre tap, from the drops across its two halves, and averaged over one carrier period. The coil stays a model outside the drawn core.
+     - burst bench and the startup_growth row on the extracted core; tests/test_measure.py.
+     - yes
+   * - 20
+     - sb overshoots to 2.09 V for a few tens of picoseconds at ff_hot, above 1.98 V on the driver, dump and clamp gates.
+     - low
+     - Schmitt trigger resized (sb peak 2.040 V). The inner nodes of both stacks still pass the rails when din switches (xmn3 sees 2.24 V), and no six-transistor sizing tried removed it.
+     - Project row device_voltage (stress bench at ff_hot).
+     - no, pending at 2.24 V
+   * - 21
+     - ss, 1.98 V, -20 C, passives low, with the bleed at 5 kohm: 10-dB band 1.52 GHz wide with its upper edge at 5.06 GHz (reviewer's stand-in tank), 5.13 GHz in the crossings run. Low passives raise the carrier and the cold burst is the shortest, so the band edges span about 1.84 GHz of the 1.9 GHz allowed.
+     - high
+     - Bleed raised to about 8 kohm, and the tank capacitors set on the extracted core so that ss_cold keeps 3.2 GHz at the lower edge and this crossing stays under 5.0 GHz. The 3.2 and 4.9 GHz targets cannot both hold at every crossing, and the locked rows are 3.1 and 5.0 GHz.
+     - make crossings (doc/crossings.rst); band_low and band_high rows.
+     - yes
+   * - 22
+     - The burst's end does not follow the tank. The bleed moves the threshold that ends the tail, so the time above 1.5 mA still varies from 0.84 ns (ss, 1.98 V, -20 C, passives low) to 1.48 ns (ff, 1.98 V, 85 C, passives high), and the bandwidth from 0.97 to 1.52 GHz over the corners and crossings.
+     - medium
+     - None in the circuit. The design notes describe the bleed as shortening the tail rather than handing the burst to the tank, and the spread is judged over every crossing, not at fs_cross alone.
+     - make crossings (doc/crossings.rst).
      - yes

@@ -137,6 +137,16 @@ def test_failed_run_is_never_blank():
     assert "Every run finished" not in text
 
 
+def test_source_names_the_drawn_cell():
+    corners = [BY_NAME["cross7"]]
+    results = {bench: {"cross7": crossings.Result({}, "voided")} for bench in crossings.BENCHES}
+    drawn, _ = crossings.document(corners, results, limits(), ["guiska_core"])
+    plain, _ = crossings.document(corners, results, limits())
+    assert "guiska_core extracted from its layout" in drawn.splitlines()[1]
+    assert "extracted" not in plain
+    assert "from the schematic" in plain.splitlines()[1]
+
+
 # corners and configuration
 
 def test_locked_match():
