@@ -150,7 +150,7 @@ Inner nets of the extracted core
    The idle and stress benches failed on the extracted core with "RHS v(xdut.xcore.xspike.dm) invalid". The extracted core is flat, so xspike/dm is xspike_dm. The idle bench names it so, and the stress deck's generator flattens the nets of every drawn cell of signoff/guiska.toml.
 
 Mismatch at fs_cross
-   MISMATCH_FS_CROSS
+   Outside CI, the burst bench's 20 fixed-seed mismatch samples were run once at fs_cross (``signoff sim signoff/guiska.toml burst --corner fs_cross``). The least amplitude was 151.3 mV pp and the latest peak delay 1.049 ns. At tt the sign-off's own 20 samples give 331 to 365 mV pp.
 
 Figures against the plan's budgets
 ----------------------------------
@@ -197,7 +197,7 @@ The Schmitt trigger was sized for a 20 um dump gate, and the dump switch grew to
 CPU time
 --------
 
-User CPU of one run at one corner on this machine, including the measurement script. The whole ``signoff run signoff/guiska.toml -j 2``, with 20 mismatch samples of the burst bench, the stress bench and the planted fault, took 2 min 45 s on 2 cores and 4 min 53 s of CPU.
+User CPU of one run at one corner on this machine, including the measurement script, measured with several runs at once on 8 cores. The extracted core splits every finger into its own device (176 in all), which makes each run several times slower than on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -205,28 +205,37 @@ User CPU of one run at one corner on this machine, including the measurement scr
    * - Bench
      - Length and step
      - Corner
-     - CPU
+     - First cut, schematic
+     - Drawn core, extracted
    * - train
      - 85 ns at 2 ps
      - tt
      - 7.6 s
+     - 143 s
    * - pattern
      - 310 ns at 2 ps
      - tt
      - 18.9 s
+     - 238 s
    * - pattern500
      - 160 ns at 2 ps
      - tt
      - 9.9 s
+     - 127 s
    * - idle
      - 3.5 us, 1 ns at most
      - ff_hot
      - 2.0 s
+     - 10.6 s
    * - burst
      - 15 ns at 2 ps
      - tt
      - 4.0 s
+     - 17.9 s
    * - stress
      - 85 ns at 2 ps
      - ff_hot
      - 6.8 s
+     - 83.7 s
+
+CPU_TOTALS

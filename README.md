@@ -2,7 +2,7 @@
 
 Guiska is a differential impulse-radio UWB pulse generator in SKY130, hard IP for the transmit side of a short-range radio chip. Each rising edge of a 1.8 V data input makes exactly one carrier burst in the 3.1 to 5.0 GHz band at a 100 ohm antenna feed. Between bursts the block draws only leakage.
 
-A charge packet from a MIM capacitor is dumped through a poly resistor into a diode-connected NMOS, and the mirrored current spike switches a cross-coupled NMOS pair on an LC tank for about a nanosecond. Two gate resistors of different value steer the rising tail current to one side, so every burst starts from a large seed of fixed phase. The tank then rings down through its own losses and a quench resistor. This is the pulsed-oscillator technique of the differential impulse generator in the SiGe UWB chipset paper (section IV.A, "Differential impulse generator"), moved to CMOS.
+A charge packet from a MIM capacitor is dumped through a poly resistor into a diode-connected NMOS, and the mirrored current spike switches a cross-coupled NMOS pair on an LC tank for about a nanosecond. A bleed resistor on the mirror's gate drains the slow end of the packet, so the tail current falls through the pair's oscillation threshold soon after the envelope peaks. Two gate resistors of different value steer the rising tail current to one side, so every burst starts from a large seed of fixed phase. The tank then rings down through its own losses and a quench resistor. This is the pulsed-oscillator technique of the differential impulse generator in the SiGe UWB chipset paper (section IV.A, "Differential impulse generator"), moved to CMOS.
 
 ```
               vdd                         vdd (coil centre tap)
@@ -10,39 +10,57 @@ A charge packet from a MIM capacitor is dumped through a poly resistor into a di
 din --[schmitt]-- sb --[spike]-- tail --[pair]-- lp/ln --[coil]
   50 ohm     6T      driver, steering     |      |
   100 ps             pair, clamp, Cspk,   |   [tank]-- outp/outn --> feed
-                     Rspk, diode, tail    |    MIM, trim,   100 ohm diff,
-                 \_______ guiska_core ____/      tap       0.3 pF a side
+                     Rspk, bleed, diode,  |    MIM, trim,   100 ohm diff,
+                     tail                 |    tap          0.3 pF a side
+                 \_______ guiska_core (drawn) _/
 trim0, trim1 ---------------------------------> [tank]
 ```
 
 ![Burst and spectrum at tt](doc/burst_tt.png)
 
-The plot comes from the schematic at tt (`make sim`, which runs `signoff sim signoff/guiska.toml train --corner tt`).
+The plot comes from the 100 MHz train at tt with guiska_core extracted from its layout (`make sim`, which draws the layout and runs `signoff sim signoff/guiska.toml train --corner tt`).
 
 ## Results
 
-Every figure below is from the schematic, simulated with estimated wire loads, junction areas and the kit's corner models. It is the spec/table.md of `signoff run signoff/guiska.toml` on the first-cut circuit. The core is not drawn yet, so no figure comes from an extracted layout, and the model figure does not exist yet.
+The figures below come from `signoff run signoff/guiska.toml` (its spec/table.md) with guiska_core extracted from its layout (capacitance only) and the Schmitt trigger and tank as schematics with estimated wire loads, all with the kit's corner models. The sign-off's table calls every row "on the schematic", because two of the three blocks are schematics. The core's netlist in each run is the extracted one (build/signoff/guiska/netlists/guiska_core.spice). The model row has no figure, because the burst model is not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Source |
 |---|---|---|---|---|---|---|---|
-| 10-dB bandwidth, 100 MHz train | at least 0.8 | 0.835 | GHz | ff_hot | 0.835 | 0.932 | schematic |
-| lowest frequency within 10 dB | at least 3.1 | 3.20 | GHz | ss_hot | 3.20 | 3.64 | schematic |
-| highest frequency within 10 dB | at most 5.0 | 4.47 | GHz | ff_hot | 4.03 | 4.47 | schematic |
-| feed amplitude, smallest burst | at least 100 | 105.8 | mV pp | ss_hot | 105.8 | 353.9 | schematic |
-| input to envelope peak, latest burst | at most 1.2 | 1.031 | ns | ss_hot | 0.890 | 1.031 | schematic |
-| smallest one at 250 Mb/s | at least 0.5 | 0.839 | | ss_cold | 0.839 | 0.986 | schematic |
-| largest zero at 250 Mb/s | at most 0.1 | 0.0082 | | ss_hot | 0.0051 | 0.0082 | schematic |
-| energy per burst at 100 MHz | at most 35 | 17.0 | pJ | tt | | | schematic |
-| idle current, input low | at most 2 | 0.93 | uA | ff_hot | | | schematic |
-| idle current, input high | at most 2 | 1.06 | uA | ff_hot | | | schematic |
-| lone-burst amplitude, 20 mismatch samples | at least 80 | 233 | mV pp | tt | 233 | 281 | schematic |
-| periods without exactly one burst | 0 | 0 | | all | 0 | 0 | schematic |
+| 10-dB bandwidth, 100 MHz train | at least 0.8 | 0.958 | GHz | fs_cross | 0.958 | 1.169 | extracted core |
+| lowest frequency within 10 dB | at least 3.1 | 3.21 | GHz | ss_cold | 3.21 | 3.53 | extracted core |
+| highest frequency within 10 dB | at most 5.0 | 4.57 | GHz | tt | 4.18 | 4.57 | extracted core |
+| feed amplitude, smallest burst | at least 100 | 154.6 | mV pp | ss_hot | 154.6 | 424.9 | extracted core |
+| input to envelope peak, latest burst | at most 1.2 | 1.061 | ns | ss_hot | 0.722 | 1.061 | extracted core |
+| smallest one at 250 Mb/s | at least 0.5 | 0.637 | | ss_cold | 0.637 | 0.983 | extracted core |
+| largest zero at 250 Mb/s | at most 0.1 | 0.0070 | | fs_cross | 0.0016 | 0.0070 | extracted core |
+| energy per burst at 100 MHz | at most 35 | 16.6 | pJ | tt | | | extracted core |
+| idle current, input low | at most 2 | IDLE_LOW | uA | ff_hot | | | extracted core |
+| idle current, input high | at most 2 | IDLE_HIGH | uA | ff_hot | | | extracted core |
+| lone-burst amplitude, 20 mismatch samples | at least 80 | 331 | mV pp | tt | 331 | 365 | extracted core |
+| periods without exactly one burst | 0 | 0 | | all | 0 | 0 | extracted core |
 | model against transistor bandwidth | at most 15 | | % | | | | not built |
-| 10-dB bandwidth (stretch) | at least 1.5 | 0.835 | GHz | ff_hot | 0.835 | 0.932 | schematic, missed |
-| smallest one at 500 Mb/s (stretch) | at least 0.5 | 0.078 | | ss_cold | 0.078 | 0.991 | schematic, missed |
-| largest zero at 500 Mb/s (stretch) | at most 0.1 | 0.128 | | ss_hot | 0.067 | 0.128 | schematic, missed |
+| 10-dB bandwidth (stretch) | at least 1.5 | 0.958 | GHz | fs_cross | 0.958 | 1.169 | extracted core, missed |
+| smallest one at 500 Mb/s (stretch) | at least 0.5 | 0.0014 | | ss_cold | 0.0014 | 0.944 | extracted core, missed |
+| largest zero at 500 Mb/s (stretch) | at most 0.1 | 0.091 | | fs_cross | 0.044 | 0.091 | extracted core |
 
-The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high), ss_hot (ss, 1.62 V, 85 C, high) and ff_hot (ff, 1.98 V, 85 C, low). What is not met or not built yet is listed in signoff/pending, which the test command prints.
+The project's own rows, in the same run:
+
+| Row | Limit | Worst | Unit | Where | Source |
+|---|---|---|---|---|---|
+| envelope growth at the slow corners | at least 3 | 5.14 | e-folds | ss_hot | extracted core |
+| envelope below 10% after the edge | at most 3.5 | 2.66 | ns | fs_cross | extracted core |
+| 10-dB bandwidth at fs_cross, 1.98 V | at least 0.8 | FS_HIGH | GHz | fs_cross | extracted core |
+| largest Vgs, Vgd or Vds of a 1.8 V device | at most 1.98 | DEVICE_V | V | ff_hot | extracted core, missed |
+
+`signoff run signoff/guiska_core.toml`, of kind analog, holds the drawn core to zero DRC errors in KLayout's deck and Magic's full rules, an LVS match and the locked peak delay of a lone burst, which is 1.061 ns at worst (ss_hot) against 1.2 ns with the core extracted. The core's area is 10,940 um2, the sign-off's guiska_core.area_um2.
+
+The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high), ss_hot (ss, 1.62 V, 85 C, high), ff_hot (ff, 1.98 V, 85 C, low) and fs_cross (fs, 1.62 V, 85 C, high). doc/crossings.rst holds eleven more crossings of process, supply, temperature and passives, run outside CI, where no row is missed. What is not met or not built yet is listed in signoff/pending, which the test command prints. The device-voltage row is missed there at 2.24 V, set by the Schmitt trigger's inner nodes while din switches.
+
+## Layout
+
+![guiska_core layout](doc/guiska_core_layout.png)
+
+layout/guiska_core.tcl draws guiska_core in Magic from the kit's device generators, and `make layout` writes build/layout/guiska_core.gds. The pair sits in one row of 10-finger chunks, common-centroid and mirror-symmetric about the axis between its halves, with dummies at both ends and its own substrate ring. The diode and tail are interdigitated from 2-finger chunks of one 5 um unit finger with the diode at the centre, inside a second ring. The two gate resistors are drawn by one generator at the same width and heads and differ only in length (0.5 and 3 um), so the asymmetry that seeds each burst is extracted as drawn. The lp, ln, tail and vss wires are sized for the tail current's peak at ff_hot. sb, lp, ln, vdd and vss are labelled on metal in the top cell. The picture is drawn by KLayout from the GDS with `make layout-png`.
 
 ## Use
 
@@ -50,8 +68,9 @@ On a fresh machine with the tools below, these commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make sim` | sets up the Python environment under build/, simulates the typical burst train, prints its figures and writes build/burst_tt.png |
-| `make test` | runs the measurement tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make sim` | sets up the Python environment under build/, draws the core, simulates the typical burst train, prints its figures and writes build/burst_tt.png |
+| `make test` | runs the measurement tests, draws the core, then runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
+| `make layout` | draws guiska_core and writes build/layout/guiska_core.gds |
 | `make crossings` | outside CI, runs the train, burst, schmitt and tank_ac benches at the crossings of the specified ranges and the locked corners, and writes doc/crossings.rst |
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
@@ -71,18 +90,18 @@ CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
 | Cell | File | Contents |
 |---|---|---|
 | guiska_schmitt | cells/guiska_schmitt.spice | six-transistor CMOS Schmitt trigger, din to sb |
-| guiska_spike | cells/guiska_spike.spice | driver, steering pair, dm clamp, Cspk, Rspk, diode and tail NMOS |
+| guiska_spike | cells/guiska_spike.spice | driver, steering pair, dm clamp, Cspk, Rspk, dm bleed, diode and tail NMOS |
 | guiska_pair | cells/guiska_pair.spice | cross-coupled NMOS pair, unequal gate resistors, quench resistor |
-| guiska_core | cells/guiska_core.spice | guiska_spike and guiska_pair, the unit to be drawn |
+| guiska_core | cells/guiska_core.spice, layout/guiska_core.tcl | guiska_spike and guiska_pair, drawn and extracted |
 | guiska_tank | cells/guiska_tank.spice | anti-parallel MIM tank, two switched trim units, tap capacitors |
 | guiska_coil | models/guiska_coil.spice | lumped centre-tapped coil, 2.0 nH differential, Q of 10 at 4 GHz |
 | guiska | cells/guiska.spice | top level |
 
-Inner nets keep their names in every netlist, so benches probe them as v(xdut.xcore.xspike.dm): sb, s, cs, dm, tail, gp, gn, lp and ln.
+Inner nets keep their names in every netlist: sb, s, cs, rs, dm, tail, gp, gn, lp and ln. The extracted core is flat, so benches probe its inner nets with the rest of the path joined by underscores, as v(xdut.xcore.xspike_dm).
 
 ## Benches and measurement
 
-The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm with 100 ps edges and loads the feed with 100 ohm, 0.3 pF a side and a 100 kohm bleed. train.sp, pattern.sp, pattern500.sp and stress.sp are written by `python3 -m guiska.stimulus`, which takes the save list of stress.sp from the schematic netlists, so it must be rerun after a MOSFET is added to or removed from a cell. guiska/measure.py reads each record, resamples it to 1 ps, forms the envelope from the analytic signal and prints the figures that the sign-off judges. A period counts as holding a burst only when its swing reaches 50 mV pp, half the specified minimum amplitude, so feedthrough alone is never taken for a burst. The burst bench reads the tail current at the coil's centre tap and the measurement averages it over one carrier period. guiska/stress.py flattens the netlists in cells/ and models/ to the 1.8 V MOSFETs and prints the largest Vgs, Vgd and Vds in the stress record, with the device that sets each. benches/blocks/ holds the block benches of the Schmitt trigger and the tank, which run under `signoff sim` while designing.
+The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm with 100 ps edges and loads the feed with 100 ohm, 0.3 pF a side and a 100 kohm bleed. train.sp, pattern.sp, pattern500.sp and stress.sp are written by `python3 -m guiska.stimulus`, which takes the save list of stress.sp from the schematic netlists and the drawn cells of signoff/guiska.toml, so it must be rerun after a MOSFET is added to or removed from a cell or a cell is drawn. guiska/measure.py reads each record, resamples it to 1 ps, forms the envelope from the analytic signal and prints the figures that the sign-off judges. A period counts as holding a burst only when its swing reaches 50 mV pp, half the specified minimum amplitude, so feedthrough alone is never taken for a burst. The burst bench reads the tail current at the coil's centre tap and the measurement averages it over one carrier period. guiska/stress.py flattens the netlists in cells/ and models/ to the 1.8 V MOSFETs and prints the largest Vgs, Vgd and Vds in the stress record, with the device that sets each. benches/blocks/ holds the block benches of the Schmitt trigger and the tank, which run under `signoff sim` while designing.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
@@ -100,7 +119,9 @@ The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm wit
 | SKY130 kit (sky130A) under $PDK_ROOT | device models |
 | signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | Python 3 with numpy, scipy, matplotlib and pytest | measurement and plots, installed by make into build/venv |
-| make | the two commands above |
+| Magic and netgen | drawing the core; the sign-off's extraction and LVS |
+| KLayout | the sign-off's DRC, and the layout picture |
+| make | the commands above |
 
 ## Documents
 
