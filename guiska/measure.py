@@ -436,14 +436,13 @@ def parse_arguments(argv):
     return parser.parse_args(argv)
 
 
-def run(arguments):
-    path = arguments.file
+def run_inputs(path, vdd, record_name):
+    # a run under signoff names its folder and supply in the environment
     if path is None:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise RecordError("no --file given and SIGNOFF_DIR is not set")
-        path = os.path.join(folder, f"{arguments.bench}.txt")
-    vdd = arguments.vdd
+        path = os.path.join(folder, record_name)
     if vdd is None:
         text = os.environ.get("SIGNOFF_VDD")
         if not text:
@@ -452,6 +451,11 @@ def run(arguments):
             vdd = float(text)
         except ValueError:
             raise RecordError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    return path, vdd
+
+
+def run(arguments):
+    path, vdd = run_inputs(arguments.file, arguments.vdd, f"{arguments.bench}.txt")
     if not vdd > 0:
         raise RecordError(f"vdd must be positive, got {vdd}")
 

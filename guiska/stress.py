@@ -1,13 +1,12 @@
 import argparse
 import glob
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from guiska.measure import RecordError, read_record, rising_crossings
+from guiska.measure import RecordError, read_record, rising_crossings, run_inputs
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ("cells/*.spice", "models/*.spice")
@@ -225,21 +224,7 @@ def main(argv=None):
     parser.add_argument("--root", default=str(ROOT))
     arguments = parser.parse_args(argv)
     try:
-        path = arguments.file
-        if path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise RecordError("no --file given and SIGNOFF_DIR is not set")
-            path = os.path.join(folder, "stress.txt")
-        vdd = arguments.vdd
-        if vdd is None:
-            text = os.environ.get("SIGNOFF_VDD")
-            if not text:
-                raise RecordError("no --vdd given and SIGNOFF_VDD is not set")
-            try:
-                vdd = float(text)
-            except ValueError:
-                raise RecordError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+        path, vdd = run_inputs(arguments.file, arguments.vdd, "stress.txt")
         devices = circuit_devices(arguments.root)
         record = read_record(path, (column("din"), *columns(terminal_nets(devices)).values()))
         figures, notes = measure_stress(record, devices, vdd, arguments.edges)
