@@ -82,7 +82,7 @@ def drawn_cells(config=ROOT / "signoff" / "guiska.toml"):
 
 def stress_deck(title, bits, bit_time, length):
     # every drain, gate and source net of the flattened schematic, so a device added to a cell is covered
-    nets = stress.terminal_nets(stress.circuit_devices(ROOT))
+    nets = stress.recorded_nets(stress.circuit_devices(ROOT))
     names = stress.columns(nets)
     drawn = stress.drawn_paths(drawn_cells())
     saves = "\n".join(f"save v({stress.probe(net, drawn)})" for net in nets)

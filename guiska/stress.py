@@ -165,6 +165,11 @@ def column(net):
     return "v_" + net.replace(".", "_")
 
 
+def recorded_nets(devices):
+    # din counts the edges, so it is recorded even when no MOSFET gate sits on it
+    return sorted(set(terminal_nets(devices)) | {"din"})
+
+
 def columns(nets):
     names = {net: column(net) for net in nets}
     if len(set(names.values())) != len(names):
@@ -226,7 +231,7 @@ def main(argv=None):
     try:
         path, vdd = run_inputs(arguments.file, arguments.vdd, "stress.txt")
         devices = circuit_devices(arguments.root)
-        record = read_record(path, (column("din"), *columns(terminal_nets(devices)).values()))
+        record = read_record(path, columns(recorded_nets(devices)).values())
         figures, notes = measure_stress(record, devices, vdd, arguments.edges)
     except (RecordError, NetlistError, OSError) as error:
         print(f"guiska.stress: {error}", file=sys.stderr)

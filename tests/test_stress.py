@@ -252,9 +252,10 @@ def test_committed_deck_is_generated_from_the_netlists():
 def test_deck_writes_every_terminal_net():
     deck = (ROOT / "benches" / "stress.sp").read_text()
     written = re.search(r"^wrdata stress\.txt (.*)$", deck, re.MULTILINE).group(1).split()
-    nets = stress.terminal_nets(stress.circuit_devices(ROOT))
+    nets = stress.recorded_nets(stress.circuit_devices(ROOT))
     assert sorted(written) == sorted(stress.columns(nets).values())
     assert "din" in nets
+    assert set(stress.terminal_nets(stress.circuit_devices(ROOT))) <= set(nets)
     drawn = stress.drawn_paths(stimulus.drawn_cells())
     for net in nets:
         assert f"save v({stress.probe(net, drawn)})" in deck
@@ -274,3 +275,9 @@ def test_drawn_paths_follow_the_fixture():
     assert stress.drawn_paths({"guiska_core"}) == ["xdut.xcore"]
     assert stress.drawn_paths({"guiska_spike"}) == ["xdut.xcore.xspike"]
     assert stress.drawn_paths(set()) == []
+
+
+def test_din_is_recorded_without_a_gate_on_it():
+    devices = [{"device": "xdut.xinv.xn", "drain": "xdut.mid", "gate": "xdut.inner", "source": "0"}]
+    assert "din" not in stress.terminal_nets(devices)
+    assert stress.recorded_nets(devices) == ["din", "xdut.inner", "xdut.mid"]
