@@ -40,7 +40,7 @@ sb overshoot on the rising din edge
    The rest is feedthrough of the 100 ps edge that no sizing of the six transistors removed. Three grids over the widths and feedback lengths, 88 sizings at ff_hot, stayed at 2.024 V or more, and that lowest one needs a 5 um xmp2, which slows din falling to sb to 820 ps at ff_hot. A plain inverter of about equal drive, tried in the same bench, reaches 1.997 V. Tying the feedback drains to the other stack's inner node (xmn3 to y, xmp3 to x) held y to 2.13 V but left sb unchanged and cut the hysteresis at ff_hot to under 15 mV, so it was not kept. Idle current at ff_hot did not rise. In a scratch copy of the idle bench run with gear integration it fell from 0.927 to 0.919 uA with din low and from 1.062 to 1.060 uA with din high.
 
 Inner nodes beyond the rails
-   The stress bench read 2.34 V from y to vss (xmp3) and 2.32 V from vdd to x (xmn3, x at -0.34 V) at ff_hot on the first cut, and 2.23 and 2.24 V after the resize. When din switches, both devices of a stack turn off together and leave their channel charge on the small inner node, which the junction to the well or substrate clamps about 0.3 V beyond the rail. y sits at vdd before din rises and x at vss before din falls, so the charge pushes each beyond its rail. Width scales the charge and the node capacitance alike, so y stayed between 2.20 and 2.39 V over every sizing tried, hvt pull-up devices among them. This is not fixed, and the device_voltage row is pending.
+   The stress bench read 2.34 V from y to vss (xmp3) and 2.32 V from vdd to x (xmn3, x at -0.34 V) at ff_hot on the first cut, and 2.23 and 2.24 V after the resize. When din switches, both devices of a stack turn off together and leave their channel charge on the small inner node, which the junction to the well or substrate clamps about 0.3 V beyond the rail. y sits at vdd before din rises and x at vss before din falls, so the charge pushes each beyond its rail. Width scales the charge and the node capacitance alike, so y stayed between 2.20 and 2.39 V over every sizing tried, hvt pull-up devices among them. A res_high_po in series with the trigger's input, tried on a scratch copy with the core extracted, slows the edge at the gates and brought xmn3 to 2.16 V with about 1.0 kohm and 2.12 V with about 1.7 kohm, still above 1.98 V and at the cost of input delay, so it was not kept. This is not fixed, and the device_voltage row is pending at 2.24 V with the core extracted, where the driver PMOS (2.05 V, sb below vss) and the trim switch (2.05 V) also pass 1.98 V.
 
 sb below vss while Cspk discharges
    In the stress bench at ff_hot sb falls to -0.067 V about 0.4 ns after din rises, which puts 2.05 V across the driver PMOS gate. The block bench, where cs is an ideal source, dips only to -0.027 V. So the dip comes from cs falling during the dump, coupled into sb through the dump switch's gate capacitance against the on-resistance of the pull-down stack. It is not fixed.
