@@ -34,8 +34,8 @@ The figures below come from `signoff run signoff/guiska.toml` (its spec/table.md
 | smallest one at 250 Mb/s | at least 0.5 | 0.637 | | ss_cold | 0.637 | 0.983 | extracted core |
 | largest zero at 250 Mb/s | at most 0.1 | 0.0070 | | fs_cross | 0.0016 | 0.0070 | extracted core |
 | energy per burst at 100 MHz | at most 35 | 16.6 | pJ | tt | | | extracted core |
-| idle current, input low | at most 2 | IDLE_LOW | uA | ff_hot | | | extracted core |
-| idle current, input high | at most 2 | IDLE_HIGH | uA | ff_hot | | | extracted core |
+| idle current, input low | at most 2 | 0.95 | uA | ff_hot | | | extracted core |
+| idle current, input high | at most 2 | 0.10 | uA | ff_hot | | | extracted core |
 | lone-burst amplitude, 20 mismatch samples | at least 80 | 331 | mV pp | tt | 331 | 365 | extracted core |
 | periods without exactly one burst | 0 | 0 | | all | 0 | 0 | extracted core |
 | model against transistor bandwidth | at most 15 | | % | | | | not built |
@@ -49,8 +49,8 @@ The project's own rows, in the same run:
 |---|---|---|---|---|---|
 | envelope growth at the slow corners | at least 3 | 5.14 | e-folds | ss_hot | extracted core |
 | envelope below 10% after the edge | at most 3.5 | 2.66 | ns | fs_cross | extracted core |
-| 10-dB bandwidth at fs_cross, 1.98 V | at least 0.8 | FS_HIGH | GHz | fs_cross | extracted core |
-| largest Vgs, Vgd or Vds of a 1.8 V device | at most 1.98 | DEVICE_V | V | ff_hot | extracted core, missed |
+| 10-dB bandwidth at fs_cross, 1.98 V | at least 0.8 | 0.951 | GHz | fs_cross | extracted core |
+| largest Vgs, Vgd or Vds of a 1.8 V device | at most 1.98 | 2.24 | V | ff_hot | extracted core, missed |
 
 `signoff run signoff/guiska_core.toml`, of kind analog, holds the drawn core to zero DRC errors in KLayout's deck and Magic's full rules, an LVS match and the locked peak delay of a lone burst, which is 1.061 ns at worst (ss_hot) against 1.2 ns with the core extracted. The core's area is 10,940 um2, the sign-off's guiska_core.area_um2.
 
