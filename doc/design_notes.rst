@@ -238,4 +238,4 @@ User CPU of one run at one corner on this machine, including the measurement scr
      - 6.8 s
      - 83.7 s
 
-CPU_TOTALS
+The whole ``bash .ci/run`` on a clean clone, with both configurations, the 20 mismatch samples, the stress bench and both planted faults, took 9 min 55 s on 8 cores and 53 min 29 s of user CPU.

@@ -22,7 +22,7 @@ The plot comes from the 100 MHz train at tt with guiska_core extracted from its 
 
 ## Results
 
-The figures below come from `signoff run signoff/guiska.toml` (its spec/table.md) with guiska_core extracted from its layout (capacitance only) and the Schmitt trigger and tank as schematics with estimated wire loads, all with the kit's corner models. The sign-off's table calls every row "on the schematic", because two of the three blocks are schematics. The core's netlist in each run is the extracted one (build/signoff/guiska/netlists/guiska_core.spice). The model row has no figure, because the burst model is not built yet.
+The figures below come from `signoff run signoff/guiska.toml` (its spec/table.md), run by `bash .ci/run` on a clean clone, with guiska_core extracted from its layout (capacitance only) and the Schmitt trigger and tank as schematics with estimated wire loads, all with the kit's corner models. The sign-off's table calls every row "on the schematic", because two of the three blocks are schematics. The core's netlist in each run is the extracted one (build/signoff/guiska/netlists/guiska_core.spice). The model row has no figure, because the burst model is not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Source |
 |---|---|---|---|---|---|---|---|
