@@ -40,7 +40,7 @@ sb overshoot on the rising din edge
    The rest is feedthrough of the 100 ps edge that no sizing of the six transistors removed. Three grids over the widths and feedback lengths, 88 sizings at ff_hot, stayed at 2.024 V or more, and that lowest one needs a 5 um xmp2, which slows din falling to sb to 820 ps at ff_hot. A plain inverter of about equal drive, tried in the same bench, reaches 1.997 V. Tying the feedback drains to the other stack's inner node (xmn3 to y, xmp3 to x) held y to 2.13 V but left sb unchanged and cut the hysteresis at ff_hot to under 15 mV, so it was not kept. Idle current at ff_hot did not rise. In a scratch copy of the idle bench run with gear integration it fell from 0.927 to 0.919 uA with din low and from 1.062 to 1.060 uA with din high.
 
 Inner nodes beyond the rails
-   The stress bench read 2.34 V from y to vss (xmp3) and 2.32 V from vdd to x (xmn3, x at -0.34 V) at ff_hot on the first cut, and 2.23 and 2.24 V after the resize. When din switches, both devices of a stack turn off together and leave their channel charge on the small inner node, which the junction to the well or substrate clamps about 0.3 V beyond the rail. y sits at vdd before din rises and x at vss before din falls, so the charge pushes each beyond its rail. Width scales the charge and the node capacitance alike, so y stayed between 2.20 and 2.39 V over every sizing tried, hvt pull-up devices among them. A res_high_po in series with the trigger's input, tried on a scratch copy with the core extracted, slows the edge at the gates and brought xmn3 to 2.16 V with about 1.0 kohm and 2.12 V with about 1.7 kohm, still above 1.98 V and at the cost of input delay, so it was not kept. This is not fixed, and the device_voltage row is pending at 2.24 V with the core extracted, where the driver PMOS (2.05 V, sb below vss) and the trim switch (2.05 V) also pass 1.98 V.
+   On the schematic, the stress bench read 2.34 V from y to vss (xmp3) and 2.32 V from vdd to x (xmn3, x at -0.34 V) at ff_hot on the first cut, and 2.23 and 2.24 V after the resize. When din switches, both devices of a stack turn off together and leave their channel charge on the small inner node, which the junction to the well or substrate clamps about 0.3 V beyond the rail. y sits at vdd before din rises and x at vss before din falls, so the charge pushes each beyond its rail. Width scales the charge and the node capacitance alike, so y stayed between 2.20 and 2.39 V over every sizing tried, hvt pull-up devices among them. A res_high_po in series with the trigger's input, tried on a scratch copy with the core extracted, slows the edge at the gates and brought xmn3 to 2.16 V with about 1.0 kohm and 2.12 V with about 1.7 kohm, still above 1.98 V and at the cost of input delay, so it was not kept. This is not fixed, and the device_voltage row is pending at 2.24 V with the core extracted, where the driver PMOS (2.05 V, sb below vss) and the trim switch (2.05 V) also pass 1.98 V.
 
 sb below vss while Cspk discharges
    In the stress bench at ff_hot sb falls to -0.067 V about 0.4 ns after din rises, which puts 2.05 V across the driver PMOS gate. The block bench, where cs is an ideal source, dips only to -0.027 V. So the dip comes from cs falling during the dump, coupled into sb through the dump switch's gate capacitance against the on-resistance of the pull-down stack. It is not fixed.
@@ -102,7 +102,7 @@ First burst after idle
    At every corner the first burst of the train, which starts from the operating point with a silent tank, is 1% to 3% larger than the later ones and peaks up to 10 ps later. All eight periods are judged.
 
 Tail current probe lost on extraction
-   The burst bench read the tail current as the drain current of the kit device inside xtail, a name that exists only in the schematic. The idle bench saved it too, but never measured it, so it was removed there. The burst bench now reads the current at the coil's centre tap, from the drops across its two 2.5 ohm halves, where the carrier current cancels. The coil stays a model outside the drawn core, so these nets hold once the core is extracted. The tap also carries the pair's ripple at twice the carrier and the common-mode displacement current of lp and ln. The measurement therefore averages itail over one carrier period, taken from the zero crossings of vout.
+   The burst bench read the tail current as the drain current of the kit device inside xtail, a name that exists only in the schematic. The idle bench saved it too, but never measured it, so it was removed there. The burst bench now reads the current at the coil's centre tap, from the drops across its two 2.5 ohm halves, where the carrier current cancels. The coil stays a model outside the drawn core, so these nets hold once the core is extracted. The tap also carries the pair's ripple at twice the carrier and the common-mode displacement current of lp and ln. The measurement therefore averages itail over one carrier period, taken from the zero crossings of vout. The table compares the probes on the first-cut schematic (signoff sim burst), before the bleed and the layout.
 
    .. list-table::
       :header-rows: 1
