@@ -2,16 +2,16 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TRAIN := build/signoff/guiska.sim.train/spec/train/tt/train.txt
 CROSSINGS := build/crossings
 CROSSING_CONFIG := $(CROSSINGS)/guiska_crossings.toml
 JOBS ?= 2
 
-.PHONY: sim test venv stimulus corners crossings clean layout layout-png
+.PHONY: sim test venv stimulus corners crossings spread trim datasheet clean layout layout-png
 
 sim: venv layout
 	signoff sim signoff/guiska.toml train --corner tt
-	$(PYTHON) -m guiska.plots $(TRAIN) build/burst_tt.png --label "guiska_core extracted, tt, signoff sim train"
+	$(PYTHON) -m guiska.plots burst build/burst_tt.png --spec build/signoff/guiska.sim.train/spec \
+		--label "guiska_core extracted, signoff sim train"
 
 test: venv layout
 	$(PYTHON) -m pytest -q tests
@@ -42,6 +42,36 @@ crossings: venv
 		signoff sim $(CROSSING_CONFIG) $$bench --corner $$corners -j $(JOBS) --samples 0 | tee $(CROSSINGS)/$$bench.out; \
 	done
 	$(PYTHON) -m guiska.crossings table
+
+# outside CI: the model at the locked corners and the crossings, each against its own transistor train
+spread: venv layout
+	rm -rf build/spread build/signoff/guiska_spread.sim.model
+	$(PYTHON) -m guiska.spread spread config
+	signoff validate build/spread/guiska_spread.toml
+	signoff sim build/spread/guiska_spread.toml model --corner $$($(PYTHON) -m guiska.spread spread corners) \
+		-j $(JOBS) --samples 0 | tee build/spread/model.out
+	$(PYTHON) -m guiska.spread spread table
+
+# outside CI: the four trim codes at tt, one signoff sim each, run side by side
+trim: venv layout
+	rm -rf build/trim build/signoff/guiska_trim.sim.*
+	$(PYTHON) -m guiska.spread trim config
+	signoff validate build/trim/guiska_trim.toml
+	@set -e; for bench in $$($(PYTHON) -m guiska.spread trim benches); do \
+		signoff sim build/trim/guiska_trim.toml $$bench --corner tt --samples 0 > build/trim/$$bench.out 2>&1 & \
+	done; wait
+	cat build/trim/*.out
+	$(PYTHON) -m guiska.spread trim table
+	$(PYTHON) -m guiska.datasheet trim --run "make trim on commit $$(git rev-parse --short HEAD)"
+
+# datasheet tables and plots from the last signoff run in build/signoff, named by RUN
+RUN ?= signoff run on commit $(shell git rev-parse --short HEAD)
+datasheet: venv
+	$(PYTHON) -m guiska.datasheet tables --run "$(RUN)"
+	$(PYTHON) -m guiska.plots burst doc/burst_tt.png --label "guiska_core extracted, $(RUN)"
+	$(PYTHON) -m guiska.plots corners doc/spectrum_corners.png --label "guiska_core extracted, $(RUN)"
+	$(PYTHON) -m guiska.plots pattern doc/pattern_tt.png --label "guiska_core extracted, $(RUN)"
+	$(PYTHON) -m guiska.plots psd doc/psd_tt.png --label "fitted to guiska_core extracted, $(RUN)"
 
 # guiska_core's layout: Magic draws it from the kit's device generators (layout/guiska_core.tcl)
 PDK_ROOT ?= /opt/pdk

@@ -202,9 +202,13 @@ def spectrum_band(time, values, start, length, bin_width=BIN, top=SPECTRUM_TOP, 
     size = max(int(round(1.0 / (step * bin_width))), count)
     magnitude = np.abs(np.fft.rfft(segment, size))
     frequency = np.fft.rfftfreq(size, step)
+    return band_edges(frequency, magnitude, top, drop_db)
+
+
+def band_edges(frequency, magnitude, top=SPECTRUM_TOP, drop_db=BAND_DROP_DB):
     keep = frequency <= top * (1 + 1e-9)
-    magnitude = magnitude[keep]
-    frequency = frequency[keep]
+    magnitude = np.asarray(magnitude)[keep]
+    frequency = np.asarray(frequency)[keep]
     if not np.any(magnitude > 0):
         raise RecordError("spectrum is empty")
 
@@ -286,6 +290,7 @@ def measure_train(record, vdd, period=10e-9, periods=8, energy_from=3, least_bur
         "bw10_ghz": band["bw10"] / 1e9,
         "f_low_ghz": band["f_low"] / 1e9,
         "f_high_ghz": band["f_high"] / 1e9,
+        "f_peak_ghz": band["peak"] / 1e9,
     }
 
 

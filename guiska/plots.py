@@ -1,5 +1,8 @@
 import argparse
+import json
 import sys
+import tomllib
+from pathlib import Path
 
 import matplotlib
 
@@ -7,38 +10,79 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from guiska import measure  # noqa: E402
+from guiska import measure, model, stimulus  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "guiska.limits.toml"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m guiska.plots")
-    parser.add_argument("record")
-    parser.add_argument("png")
-    parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--label", default="schematic, tt")
-    arguments = parser.parse_args(argv)
+class PlotError(ValueError):
+    pass
 
+
+# inputs from one signoff run
+
+def corner_supplies():
+    return {entry["name"]: entry["vdd"] for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+def record(spec, bench, corner, columns):
+    return measure.resample(measure.read_record(str(spec / bench / corner / f"{bench}.txt"), columns))
+
+
+def fitted_burst(spec, corner):
+    path = spec / "model" / corner / "model.json"
     try:
-        data = measure.resample(measure.read_record(arguments.record, ("vout", "vin")))
-    except measure.RecordError as error:
-        print(f"guiska.plots: {error}", file=sys.stderr)
-        return 1
-    time = data["time"]
-    edges = measure.rising_crossings(time, data["vin"], arguments.vdd / 2)
-    if len(edges) < 2:
-        print("guiska.plots: the record holds fewer than two rising din edges", file=sys.stderr)
-        return 1
-    start = edges[-1]
-    period = edges[-1] - edges[-2]
-    window = measure.span(time, start - 0.5e-9, start + 4e-9)
+        result = json.loads(path.read_text())
+        return model.Burst(**result["burst"]), result
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise PlotError(f"{path}: {error}") from None
 
+
+def last_period(data, vdd):
+    edges = measure.rising_crossings(data["time"], data["vin"], vdd / 2)
+    if len(edges) < 2:
+        raise PlotError("the record holds fewer than two rising din edges")
+    return edges[-1], edges[-1] - edges[-2]
+
+
+def spectrum_db(time, values, start, period, reference=None):
     # last whole period, zero-padded to 10 MHz bins as in the bandwidth figure
     judged = measure.span(time, start, start + period)
-    values = data["vout"][judged] - np.mean(data["vout"][judged])
+    segment = values[judged] - np.mean(values[judged])
     length = int(round(1 / (measure.BIN * measure.STEP)))
-    power = np.abs(np.fft.rfft(values, length)) ** 2
+    power = np.abs(np.fft.rfft(segment, length)) ** 2
     frequency = np.fft.rfftfreq(length, measure.STEP)
-    level = 10 * np.log10(power / power.max() + 1e-30)
+    reference = power.max() if reference is None else reference
+    return frequency, 10 * np.log10(power / reference + 1e-30), power.max()
+
+
+def band_axes(axes, floor=-40):
+    axes.axhline(-10, color="grey", lw=0.6, ls="--")
+    for edge in (3.1, 5.0):
+        axes.axvline(edge, color="grey", lw=0.6)
+    axes.set_xlim(0, 10)
+    axes.set_ylim(floor, 2)
+    axes.set_xlabel("frequency (GHz)")
+    axes.grid(alpha=0.3)
+
+
+def finish(figure, title, png):
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+    plt.close(figure)
+    print(f"wrote {png}")
+
+
+# plots
+
+def burst_plot(spec, png, label):
+    data = record(spec, "train", "tt", ("vout", "vin"))
+    time = data["time"]
+    start, period = last_period(data, corner_supplies()["tt"])
+    window = measure.span(time, start - 0.5e-9, start + 4e-9)
+    frequency, level, _ = spectrum_db(time, data["vout"], start, period)
 
     figure, (wave, spectrum) = plt.subplots(1, 2, figsize=(9, 3.2))
     wave.plot((time[window] - start) * 1e9, data["vout"][window] * 1e3, lw=0.8)
@@ -46,18 +90,86 @@ def main(argv=None):
     wave.set_ylabel("feed voltage (mV, differential)")
     wave.grid(alpha=0.3)
     spectrum.plot(frequency / 1e9, level, lw=0.8)
-    spectrum.axhline(-10, color="grey", lw=0.6, ls="--")
-    for edge in (3.1, 5.0):
-        spectrum.axvline(edge, color="grey", lw=0.6)
-    spectrum.set_xlim(0, 10)
-    spectrum.set_ylim(-40, 2)
-    spectrum.set_xlabel("frequency (GHz)")
+    band_axes(spectrum)
     spectrum.set_ylabel("power (dB, last period)")
-    spectrum.grid(alpha=0.3)
-    figure.suptitle(f"Guiska burst at 100 MHz ({arguments.label})", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(arguments.png, dpi=90)
-    print(f"wrote {arguments.png}")
+    finish(figure, f"Guiska burst at 100 MHz, tt ({label})", png)
+
+
+def corners_plot(spec, png, label):
+    supplies = corner_supplies()
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    reference = None
+    for corner, vdd in supplies.items():
+        data = record(spec, "train", corner, ("vout", "vin"))
+        start, period = last_period(data, vdd)
+        frequency, level, peak = spectrum_db(data["time"], data["vout"], start, period, reference)
+        reference = peak if reference is None else reference
+        axes.plot(frequency / 1e9, level, lw=0.8, label=corner)
+    band_axes(axes, floor=-45)
+    axes.set_ylim(-45, 12)
+    axes.set_ylabel("power (dB re tt peak)")
+    axes.legend(fontsize=8, ncol=2)
+    finish(figure, f"Train spectrum at the five corners ({label})", png)
+
+
+def pattern_plot(spec, png, label, shown=30):
+    vdd = corner_supplies()["tt"]
+    data = record(spec, "pattern", "tt", ("vout", "vin"))
+    burst, result = fitted_burst(spec, "tt")
+    bit = 4e-9
+    edges = measure.rising_crossings(data["time"], data["vin"], vdd / 2)
+    if len(edges) == 0:
+        raise PlotError("the pattern record holds no rising din edge")
+    lone = edges[0]
+    synthetic = model.pattern_record(burst, stimulus.sequence()[2 * stimulus.LEAD + 1:], bit, vdd, result["vdata"],
+                                     lead=stimulus.LEAD)
+    model_lone = measure.rising_crossings(synthetic["time"], synthetic["vin"], vdd / 2)[0]
+
+    figure, axes = plt.subplots(2, 1, figsize=(9, 4.2), sharex=True)
+    for panel, (time, vout, origin, title) in zip(axes, [
+            (data["time"], data["vout"], lone, "transistors, signoff pattern bench"),
+            (synthetic["time"], synthetic["vout"], model_lone, "model, bursts superposed")]):
+        window = measure.span(time, origin - bit, origin + shown * bit)
+        panel.plot((time[window] - origin) * 1e9, vout[window] * 1e3, lw=0.5)
+        panel.set_ylabel("feed (mV)")
+        panel.set_title(title, fontsize=9)
+        panel.grid(alpha=0.3)
+    axes[-1].set_xlabel("time after the lone one's din edge (ns)")
+    finish(figure, f"250 Mb/s return-to-zero PRBS7 pattern, tt ({label})", png)
+
+
+def psd_plot(spec, png, label):
+    burst, _ = fitted_burst(spec, "tt")
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    for rate in (100e6, 250e6):
+        frequency, dbm_per_mhz = model.power_spectral_density(burst, rate)
+        axes.plot(frequency / 1e9, dbm_per_mhz, lw=0.6, label=f"{rate / 1e6:.0f} Mb/s")
+    for edge in (3.1, 5.0):
+        axes.axvline(edge, color="grey", lw=0.6)
+    axes.set_xlim(0, 10)
+    axes.set_ylim(-90, -10)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("PSD at the feed (dBm/MHz)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    finish(figure, f"PRBS9 on-off keying into 100 ohm, model at tt ({label})", png)
+
+
+PLOTS = {"burst": burst_plot, "corners": corners_plot, "pattern": pattern_plot, "psd": psd_plot}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m guiska.plots")
+    parser.add_argument("plot", choices=sorted(PLOTS))
+    parser.add_argument("png")
+    parser.add_argument("--spec", type=Path, default=ROOT / "build" / "signoff" / "guiska" / "spec")
+    parser.add_argument("--label", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        PLOTS[arguments.plot](arguments.spec, arguments.png, arguments.label)
+    except (PlotError, measure.RecordError, OSError, KeyError) as error:
+        print(f"guiska.plots: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

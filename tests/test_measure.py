@@ -148,7 +148,7 @@ def test_command_line_train(tmp_path):
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert list(values) == ["amp_mvpp", "peak_delay_ns", "wrong_periods", "energy_pj",
-                            "bw10_ghz", "f_low_ghz", "f_high_ghz"]
+                            "bw10_ghz", "f_low_ghz", "f_high_ghz", "f_peak_ghz"]
     assert "wrong_periods = 0" in result.stdout.splitlines()
 
 
@@ -166,6 +166,7 @@ def test_gaussian_bandwidth(tmp_path):
     assert values["bw10_ghz"] == pytest.approx(2 * half / 1e9, rel=0.02)
     assert values["f_low_ghz"] == pytest.approx((CARRIER - half) / 1e9, rel=0.02)
     assert values["f_high_ghz"] == pytest.approx((CARRIER + half) / 1e9, rel=0.02)
+    assert values["f_peak_ghz"] == pytest.approx(CARRIER / 1e9, abs=0.011)
 
 
 def test_bandwidth_follows_width(tmp_path):

@@ -1,0 +1,246 @@
+import argparse
+import csv
+import json
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from guiska.crossings import simple_table
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff"
+TABLES = ROOT / "doc" / "tables"
+CODES = ("00", "01", "10", "11")
+CONFIGS = {
+    "guiska": [ROOT / "signoff" / "guiska.limits.toml", ROOT / "signoff" / "guiska.toml"],
+    "guiska_core": [ROOT / "signoff" / "guiska_core.limits.toml", ROOT / "signoff" / "guiska_core.toml"],
+}
+
+# short names for the datasheet; a row missing here is shown by its own description
+PARAMETERS = {
+    "bandwidth": "10-dB bandwidth, 100 MHz train",
+    "bandwidth_stretch": "10-dB bandwidth, 100 MHz train (stretch)",
+    "band_low": "lower 10-dB band edge",
+    "band_high": "upper 10-dB band edge",
+    "amplitude": "feed amplitude, smallest burst",
+    "peak_delay": "din to envelope peak, latest burst",
+    "pattern_ones": "smallest one at 250 Mb/s, relative",
+    "pattern_zeros": "largest zero at 250 Mb/s, relative",
+    "pattern500_ones": "smallest one at 500 Mb/s, relative (stretch)",
+    "pattern500_zeros": "largest zero at 500 Mb/s, relative (stretch)",
+    "energy": "supply energy per burst at 100 MHz",
+    "idle_low": "idle supply current, din low",
+    "idle_high": "idle supply current, din high",
+    "mismatch_amplitude": "lone-burst amplitude, 20 mismatch samples",
+    "function_typical": "periods without exactly one burst, tt",
+    "function": "periods without exactly one burst",
+    "model_agreement": "model against transistor 10-dB bandwidth",
+    "startup_growth": "envelope growth at the slow corners",
+    "burst_decay": "din to envelope below 10% of its peak",
+    "bandwidth_fs_high_supply": "10-dB bandwidth at fs_cross and 1.98 V",
+    "device_voltage": "largest Vgs, Vgd or Vds of a 1.8 V MOSFET",
+    "model_band_low": "lower 10-dB band edge of the model",
+    "model_band_high": "upper 10-dB band edge of the model",
+    "model_amplitude": "model amplitude",
+}
+UNITS = {"mV": "mV pp"}
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+# inputs
+
+def read_rows(paths):
+    rows = []
+    for path in paths:
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            rows.append(row)
+    return rows
+
+
+def read_values(path):
+    if not path.is_file():
+        raise DatasheetError(f"no {path}: run the sign-off first")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != ["row", "where", "value", "unit", "netlist"]:
+            raise DatasheetError(f"{path}: unexpected header {header}")
+        for number, line in enumerate(reader, start=2):
+            if len(line) != 5:
+                raise DatasheetError(f"{path} line {number}: {len(line)} fields")
+            name, where, text, _, _ = line
+            try:
+                value = float(text)
+            except ValueError:
+                raise DatasheetError(f"{path} line {number}: {text!r} is not a number") from None
+            values.setdefault(name, []).append((where, value))
+    return values
+
+
+def read_report(path):
+    try:
+        return json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def read_model(path):
+    try:
+        result = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    figures = result.get("figures")
+    if not isinstance(figures, dict) or not all(isinstance(value, (int, float)) for value in figures.values()):
+        raise DatasheetError(f"{path}: no figures")
+    return result
+
+
+# formatting
+
+def number(value):
+    if value == 0:
+        return "0"
+    if value == int(value) and abs(value) < 1e4:
+        return str(int(value))
+    magnitude = abs(value)
+    if magnitude >= 100:
+        return f"{value:.0f}"
+    if magnitude >= 10:
+        return f"{value:.1f}"
+    if magnitude >= 0.1:
+        return f"{value:.3g}"
+    return f"{value:.2g}"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {number(row['min'])}")
+    if "max" in row:
+        parts.append(f"at most {number(row['max'])}")
+    return " and ".join(parts)
+
+
+def worst(row, measured):
+    # the least value against a lower bound, the greatest against an upper one
+    if not measured:
+        return None
+    if "min" in row:
+        return min(measured, key=lambda item: item[1])
+    return max(measured, key=lambda item: item[1])
+
+
+def status(row, value):
+    if value is None:
+        return "not measured"
+    missed = ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
+    text = "missed" if missed else "met"
+    return f"{text} (stretch)" if row.get("stretch") else text
+
+
+def source(row, config):
+    if row["figure"].startswith("model."):
+        return "model"
+    if config == "guiska_core":
+        return "extracted layout"
+    return "extracted core"
+
+
+def electrical_table(config, rows, values):
+    lines = []
+    for row in rows:
+        if "min" not in row and "max" not in row:
+            continue
+        found = worst(row, values.get(row["name"], []))
+        where, value = found if found else ("", None)
+        unit = UNITS.get(row.get("unit", ""), row.get("unit", ""))
+        lines.append([PARAMETERS.get(row["name"], row.get("about", row["name"])), limit_text(row),
+                      "" if value is None else number(value), unit, where, source(row, config),
+                      status(row, value)])
+    return simple_table(["Parameter", "Limit", "Worst", "Unit", "Corner", "Source", "Status"], lines)
+
+
+def model_table(runs, corners):
+    lines = []
+    for corner in corners:
+        figures = read_model(runs / "guiska" / "spec" / "model" / corner / "model.json")["figures"]
+
+        def show(name, digits):
+            return f"{figures[name]:.{digits}f}" if name in figures else ""
+
+        lines.append([corner, show("f0_ghz", 3), show("tr_ns", 3), show("td_ns", 3), show("a_mv", 1),
+                      show("t0_ns", 3), f"{figures['f_low_ghz']:.2f} to {figures['f_high_ghz']:.2f}",
+                      show("bw10_ghz", 3), show("train_bw10_ghz", 3), show("bw10_error_pct", 1),
+                      show("jitter_estimate_fs", 1)])
+    return simple_table(["Corner", "f0 (GHz)", "tr (ns)", "td (ns)", "A (mV)", "t0 (ns)", "Band (GHz)",
+                         "bw10 (GHz)", "Train bw10 (GHz)", "Agreement (%)", "Jitter estimate (fs)"], lines)
+
+
+def trim_table(runs):
+    lines = []
+    for code in CODES:
+        bench = f"model_trim{code}"
+        figures = read_model(runs / f"guiska_trim.sim.{bench}" / "spec" / bench / "tt" / "model.json")["figures"]
+        lines.append([code[0], code[1], f"{figures['train_f_peak_ghz']:.2f}",
+                      f"{figures['train_f_low_ghz']:.2f} to {figures['train_f_high_ghz']:.2f}",
+                      f"{figures['train_bw10_ghz']:.3f}", f"{figures['train_amp_mvpp']:.0f}",
+                      f"{figures['f0_ghz']:.3f}", f"{figures['bw10_ghz']:.3f}"])
+    return simple_table(["trim0", "trim1", "Carrier (GHz)", "10-dB band (GHz)", "bw10 (GHz)", "Amplitude (mV pp)",
+                         "Model f0 (GHz)", "Model bw10 (GHz)"], lines)
+
+
+def generated(command, run):
+    return (f".. Generated by guiska/datasheet.py ({command}) from {run}. Do not edit; "
+            "run the command again.\n\n")
+
+
+def write_tables(runs, run, tables):
+    tables.mkdir(parents=True, exist_ok=True)
+    command = "make datasheet"
+    for config in CONFIGS:
+        rows = read_rows(CONFIGS[config])
+        values = read_values(runs / config / "spec" / "values.csv")
+        text = generated(command, run) + electrical_table(config, rows, values) + "\n"
+        (tables / f"{config}.rst").write_text(text)
+
+    report = read_report(runs / "guiska_core" / "report.json")
+    area = report.get("figures", {}).get("guiska_core.area_um2")
+    if not isinstance(area, (int, float)) or not math.isfinite(area):
+        raise DatasheetError("the guiska_core report holds no area")
+    corners = [row["name"] for row in tomllib.loads(CONFIGS["guiska"][0].read_text()).get("corner", [])]
+    text = generated(command, run) + model_table(runs, corners) + "\n"
+    (tables / "model.rst").write_text(text)
+    lines = [[f"signoff/{config}.toml", read_report(runs / config / "report.json").get("verdict", "none")]
+             for config in CONFIGS]
+    lines.append(["guiska_core.area_um2", f"{area:,.0f} um2"])
+    text = generated(command, run) + simple_table(["Configuration or figure", "Result"], lines) + "\n"
+    (tables / "summary.rst").write_text(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m guiska.datasheet")
+    parser.add_argument("part", choices=["tables", "trim"])
+    parser.add_argument("--run", required=True, help="the run that made the figures, as the tables name it")
+    parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--tables", type=Path, default=TABLES)
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.part == "tables":
+            write_tables(arguments.runs, arguments.run, arguments.tables)
+        else:
+            arguments.tables.mkdir(parents=True, exist_ok=True)
+            text = generated("make trim", arguments.run) + trim_table(arguments.runs) + "\n"
+            (arguments.tables / "trim.rst").write_text(text)
+    except (DatasheetError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"guiska.datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
