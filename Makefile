@@ -50,7 +50,7 @@ spread: venv layout
 	signoff validate build/spread/guiska_spread.toml
 	signoff sim build/spread/guiska_spread.toml model --corner $$($(PYTHON) -m guiska.spread spread corners) \
 		-j $(JOBS) --samples 0 | tee build/spread/model.out
-	$(PYTHON) -m guiska.spread spread table
+	$(PYTHON) -m guiska.spread spread table --run "make spread on commit $$(git rev-parse --short HEAD)"
 
 # outside CI: the four trim codes at tt, one signoff sim each, run side by side
 trim: venv layout

@@ -156,8 +156,11 @@ def electrical_table(config, rows, values):
     for row in rows:
         if "min" not in row and "max" not in row:
             continue
-        found = worst(row, values.get(row["name"], []))
+        measured = values.get(row["name"], [])
+        found = worst(row, measured)
         where, value = found if found else ("", None)
+        if len(measured) > 1 and all(item[1] == value for item in measured):
+            where = "every corner"
         unit = UNITS.get(row.get("unit", ""), row.get("unit", ""))
         lines.append([PARAMETERS.get(row["name"], row.get("about", row["name"])), limit_text(row),
                       "" if value is None else number(value), unit, where, source(row, config),
@@ -165,20 +168,26 @@ def electrical_table(config, rows, values):
     return simple_table(["Parameter", "Limit", "Worst", "Unit", "Corner", "Source", "Status"], lines)
 
 
-def model_table(runs, corners):
-    lines = []
+def model_tables(runs, corners):
+    fit_lines, stream_lines = [], []
     for corner in corners:
         figures = read_model(runs / "guiska" / "spec" / "model" / corner / "model.json")["figures"]
 
         def show(name, digits):
             return f"{figures[name]:.{digits}f}" if name in figures else ""
 
-        lines.append([corner, show("f0_ghz", 3), show("tr_ns", 3), show("td_ns", 3), show("a_mv", 1),
-                      show("t0_ns", 3), f"{figures['f_low_ghz']:.2f} to {figures['f_high_ghz']:.2f}",
-                      show("bw10_ghz", 3), show("train_bw10_ghz", 3), show("bw10_error_pct", 1),
-                      show("jitter_estimate_fs", 1)])
-    return simple_table(["Corner", "f0 (GHz)", "tr (ns)", "td (ns)", "A (mV)", "t0 (ns)", "Band (GHz)",
-                         "bw10 (GHz)", "Train bw10 (GHz)", "Agreement (%)", "Jitter estimate (fs)"], lines)
+        fit_lines.append([corner, show("f0_ghz", 3), show("tr_ns", 3), show("td_ns", 3), show("a_mv", 1),
+                          show("t0_ns", 3), f"{figures['f_low_ghz']:.2f} to {figures['f_high_ghz']:.2f}",
+                          show("bw10_ghz", 3), show("amp_mvpp", 0), show("bw10_error_pct", 1)])
+        stream_lines.append([corner, show("pattern_ones_min_rel", 2), show("pattern_zeros_max_rel", 4),
+                             show("pattern500_ones_min_rel", 2), show("pattern500_zeros_max_rel", 3),
+                             show("psd100_dbm_mhz", 1), show("psd250_dbm_mhz", 1), show("schmitt_vth_up", 3),
+                             show("jitter_estimate_fs", 1), show("jitter_estimate_20mv_fs", 1)])
+    fit = simple_table(["Corner", "f0 (GHz)", "tr (ns)", "td (ns)", "A (mV)", "t0 (ns)", "Band (GHz)", "bw10 (GHz)",
+                        "Amplitude (mV pp)", "Agreement (%)"], fit_lines)
+    stream = simple_table(["Corner", "250 ones", "250 zeros", "500 ones", "500 zeros", "PSD 100 (dBm/MHz)",
+                           "PSD 250 (dBm/MHz)", "Threshold (V)", "Jitter (fs)", "Jitter, 20 mV (fs)"], stream_lines)
+    return fit, stream
 
 
 def trim_table(runs):
@@ -213,8 +222,9 @@ def write_tables(runs, run, tables):
     if not isinstance(area, (int, float)) or not math.isfinite(area):
         raise DatasheetError("the guiska_core report holds no area")
     corners = [row["name"] for row in tomllib.loads(CONFIGS["guiska"][0].read_text()).get("corner", [])]
-    text = generated(command, run) + model_table(runs, corners) + "\n"
-    (tables / "model.rst").write_text(text)
+    fit, stream = model_tables(runs, corners)
+    (tables / "model.rst").write_text(generated(command, run) + fit + "\n")
+    (tables / "stream.rst").write_text(generated(command, run) + stream + "\n")
     lines = [[f"signoff/{config}.toml", read_report(runs / config / "report.json").get("verdict", "none")]
              for config in CONFIGS]
     lines.append(["guiska_core.area_um2", f"{area:,.0f} um2"])

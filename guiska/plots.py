@@ -57,8 +57,9 @@ def spectrum_db(time, values, start, period, reference=None):
     return frequency, 10 * np.log10(power / reference + 1e-30), power.max()
 
 
-def band_axes(axes, floor=-40):
-    axes.axhline(-10, color="grey", lw=0.6, ls="--")
+def band_axes(axes, floor=-40, drop=True):
+    if drop:
+        axes.axhline(-10, color="grey", lw=0.6, ls="--")
     for edge in (3.1, 5.0):
         axes.axvline(edge, color="grey", lw=0.6)
     axes.set_xlim(0, 10)
@@ -67,8 +68,8 @@ def band_axes(axes, floor=-40):
     axes.grid(alpha=0.3)
 
 
-def finish(figure, title, png):
-    figure.suptitle(title, fontsize=10)
+def finish(figure, title, label, png):
+    figure.suptitle(f"{title}\n{label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(png, dpi=90)
     plt.close(figure)
@@ -92,7 +93,7 @@ def burst_plot(spec, png, label):
     spectrum.plot(frequency / 1e9, level, lw=0.8)
     band_axes(spectrum)
     spectrum.set_ylabel("power (dB, last period)")
-    finish(figure, f"Guiska burst at 100 MHz, tt ({label})", png)
+    finish(figure, "Guiska burst at 100 MHz, tt", label, png)
 
 
 def corners_plot(spec, png, label):
@@ -105,11 +106,11 @@ def corners_plot(spec, png, label):
         frequency, level, peak = spectrum_db(data["time"], data["vout"], start, period, reference)
         reference = peak if reference is None else reference
         axes.plot(frequency / 1e9, level, lw=0.8, label=corner)
-    band_axes(axes, floor=-45)
+    band_axes(axes, floor=-45, drop=False)
     axes.set_ylim(-45, 12)
     axes.set_ylabel("power (dB re tt peak)")
     axes.legend(fontsize=8, ncol=2)
-    finish(figure, f"Train spectrum at the five corners ({label})", png)
+    finish(figure, "Train spectrum at the five corners", label, png)
 
 
 def pattern_plot(spec, png, label, shown=30):
@@ -135,7 +136,7 @@ def pattern_plot(spec, png, label, shown=30):
         panel.set_title(title, fontsize=9)
         panel.grid(alpha=0.3)
     axes[-1].set_xlabel("time after the lone one's din edge (ns)")
-    finish(figure, f"250 Mb/s return-to-zero PRBS7 pattern, tt ({label})", png)
+    finish(figure, "250 Mb/s return-to-zero PRBS7 pattern, tt", label, png)
 
 
 def psd_plot(spec, png, label):
@@ -152,7 +153,7 @@ def psd_plot(spec, png, label):
     axes.set_ylabel("PSD at the feed (dBm/MHz)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    finish(figure, f"PRBS9 on-off keying into 100 ohm, model at tt ({label})", png)
+    finish(figure, "PRBS9 on-off keying into 100 ohm, model at tt", label, png)
 
 
 PLOTS = {"burst": burst_plot, "corners": corners_plot, "pattern": pattern_plot, "psd": psd_plot}
