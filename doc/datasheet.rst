@@ -112,7 +112,7 @@ Note that superposed bursts do not see the refill of Cspk. The model's ones at 5
 Timing jitter
 -------------
 
-The timing jitter is an estimate from .noise, since ngspice devices are silent in transient and it has no periodic noise analysis. The model bench finds the Schmitt trigger's upper threshold by a rising DC sweep with sb held on its high branch, places din 10 mV below it with sb set high by .nodeset, and fails unless sb stays above 0.9 vdd there. It integrates the output noise at sb from 1 MHz to 100 GHz, refers it to the input through the gain at 1 MHz, and divides by the slew of the 100 ps input edge. The table above gives the estimate at each corner, and the same at 20 mV below the threshold. The two differ by a factor of two to three, because the gain near the threshold grows steeply as the point approaches it, so the estimate carries that uncertainty.
+The timing jitter is an estimate from .noise, since ngspice devices are silent in transient and it has no periodic noise analysis. The model bench finds the Schmitt trigger's upper threshold by a rising DC sweep of the trigger alone with sb held on its high branch. It then places din 10 mV below the threshold in the whole circuit, with sb and the trigger's inner nodes set on that branch by .nodeset, and fails unless sb stays above 0.9 vdd there. It integrates the output noise at sb from 1 MHz to 100 GHz, refers it to the input through the gain at 1 MHz, and divides by the slew of the 100 ps input edge. The table above gives the estimate at each locked corner, and the same at 20 mV below the threshold. At three cold crossings of the crossings document (ff at 1.62 V, ss at 1.98 V and sf at 1.62 V, all at -20 C) the noise point's operating point falls to sb low, so the estimate is not given there. The two differ by a factor of two to three, because the gain near the threshold grows steeply as the point approaches it, so the estimate carries that uncertainty.
 
 Trim codes
 ----------

@@ -173,7 +173,10 @@ Quench fault caught by one band edge
    The plan expected the decay constant to collapse when the quench resistor is entered a decade short (3 um, about 420 ohm). It does not, because the burst's end follows the bleed-set threshold (design review finding 22). On a scratch copy with the patch applied and the core redrawn, the fitted td fell from 0.41 to 0.35 ns at tt, the amplitude from 351 to 230 mV pp and the model's bandwidth rose from 1.15 to 1.33 GHz. The lower band edge reached 3.09 GHz at ss_cold, so model_band_low catches the fault there, by one 10 MHz bin. Every other model row held.
 
 Jitter sweep off its branch
-   A plain rising DC sweep put the upper threshold at 0.798 V at tt and 0.628 V at ss_cold. A sweep point that fails to converge restarts from gmin stepping and can land on either branch, and at those points sb sat at vdd with almost no gain. The sweep deck now sets sb high by .nodeset as well, and the threshold is refused if sb comes back high after its first fall. The thresholds of 0.868 V at tt and 0.860 V at ss_cold then match the schmitt block bench's slow ramp (0.871 V at both).
+   A plain rising DC sweep of the whole circuit put the upper threshold at 0.798 V at tt and 0.628 V at ss_cold. A sweep point that fails to converge restarts from gmin stepping and can land on either branch, and at those points sb sat at vdd with almost no gain. The sweep deck then set sb high by .nodeset as well, and the threshold is refused if sb comes back high after its first fall. The thresholds of 0.868 V at tt and 0.860 V at ss_cold matched the schmitt block bench's slow ramp (0.871 V at both).
+
+Jitter decks at the cold crossings
+   A trial of the model bench at the crossings (``signoff sim`` of the spread configuration) took more than 13 minutes at cross7 and 5 minutes at cross8, cross9 and cross11, all at -20 C, because every point of the whole-circuit sweep needed gmin stepping. The sweep now runs on the trigger alone, which has no DC load on sb, and gives the same thresholds at the locked corners in a few seconds. The noise point still holds the whole circuit, so that sb carries its real load. At cross8, cross9 and cross11 its operating point falls to sb low, which the bench refuses, even with the trigger's inner nodes set from the sweep by .nodeset. Plain Newton fails there and gmin stepping, its fallback, drops the nodesets. In scratch decks at cross8 the trim switches, whose drain and source both sit at vss, were the devices without which the point converged, and a deck of trigger, core and coil alone converged at cross8 but not at cross7. The estimate is therefore held at the five locked corners, where it converges, and the spread runs the model without it.
 
 Jitter estimate against its offset
    At 20 mV below the threshold the estimate is about three times that at 10 mV (27.8 against 9.0 fs at tt), because the low-frequency gain falls from 1.21 to 0.34. At ss_cold and 20 mV the gain is not low-pass (0.08 at 1 kHz, 0.28 near 460 MHz). Both offsets are printed at every corner, and the estimate is reported with that uncertainty.
@@ -263,5 +266,10 @@ User CPU of one run at one corner on this machine, including the measurement scr
      - ff_hot
      - 6.8 s
      - 83.7 s
+   * - model
+     - lone burst, fit and figures, jitter decks, 100 MHz train
+     - tt
+     - not built
+     - 141 s of wall time, read from the run folder's file times (14, 14, 33 and 80 s)
 
 The whole ``bash .ci/run`` on a clean clone, with both configurations, the 20 mismatch samples, the stress bench and both planted faults, took 9 min 55 s on 8 cores and 53 min 29 s of user CPU.

@@ -65,14 +65,14 @@ The plan was reviewed twice before and during the first cut, by hand calculation
      - A loaded Q of 7 to 9 cannot be reached with the coil and tap alone at 8.1 to 8.4.
      - low
      - Loaded Q 6.5 to 8 and trim switches for a unit Q of 20 or more. The tank block bench, with the running pair as 0.46 pF a side, reads a loaded Q of 7.4 to 8.5 over the corners at mid code before the quench resistor, and 3.95 GHz at tt.
-     - tank_ac block bench; model fit of the decay.
-     - bench yes, model no
+     - tank_ac block bench; model fit of the decay. The burst's end follows the bleed-set threshold (finding 22), so the fitted td (0.41 ns at tt, 0.42 to 0.49 ns at the other locked corners) is not the tank's ring-down.
+     - yes
    * - 10
      - The .noise point for the jitter estimate lies inside the hysteresis band.
      - low
-     - Upper threshold found by a rising sweep, sb set high by .nodeset, din 10 mV below, state checked.
-     - Model command.
-     - no, pending (jitter_estimate)
+     - Upper threshold found by a rising sweep, sb set high by .nodeset, din 10 mV below, state checked. The sweep itself also needs sb set high by .nodeset, because a point that fails to converge restarts from gmin stepping and can land on the low branch.
+     - Model command, which prints the threshold, sb at the point and the estimate at 10 and 20 mV at every corner. The check that 20 mV moves the estimate by less than a factor of 2 is missed at four of the five locked corners (factor 1.5 at ff_hot, 2.4 to 3.1 elsewhere), so the estimate is reported with that uncertainty.
+     - yes, the offset check missed
    * - 11
      - The idle window for din high was ambiguous.
      - low

@@ -10,6 +10,7 @@ from guiska.spice import Setup, SpiceError, run
 OFFSET = 0.010
 CHECK_OFFSET = 0.020
 SWEEP_STEP = 1e-3
+LEAST_GAIN = 0.05
 EDGE = 100e-12
 HIGH_FRACTION = 0.9
 POINTS_PER_DECADE = 50
@@ -21,6 +22,7 @@ BAND_LOW = 1e6
 BAND_HIGH = 100e9
 
 SWEEP_FILE = "jitter_sweep.txt"
+NODES = {"sb": "sb", "x": "xschmitt.x", "y": "xschmitt.y"}
 POINT_FILE = "jitter_point_{label}.txt"
 NOISE_FILE = "jitter_noise_{label}.txt"
 TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
@@ -136,7 +138,12 @@ def input_noise(frequency, onoise, inoise, low=BAND_LOW, high=BAND_HIGH):
     inoise_low = float(np.interp(math.log(low), np.log(frequency), inoise))
     if not (inoise_low > 0 and onoise_low > 0):
         raise JitterError(f"no gain from vdata to sb at {low:.3g} Hz")
-    return output / (onoise_low / inoise_low)
+
+    # a point far below the threshold has almost no gain and would refer the noise to a huge input figure
+    gain = onoise_low / inoise_low
+    if gain < LEAST_GAIN:
+        raise JitterError(f"gain from vdata to sb is {gain:.3g} at {low:.3g} Hz, so the point is not near the threshold")
+    return output / gain
 
 
 def edge_slew(vdata, rise=EDGE):
@@ -154,28 +161,33 @@ def jitter(noise, slew):
 # decks
 
 def sweep_deck(setup):
-    return f"""{CIRCUIT}
+    # the trigger alone, with no DC load on sb, because the whole circuit needs gmin stepping at every
+    # sweep point at -20 C and can leave the upper branch there
+    return f"""vsupply vdd 0 {setup.vdd:.6g}
 vdata src 0 dc 0
 rsource src din 50
+xschmitt din sb vdd 0 guiska_schmitt
 
 * sb held high, because a step that fails to converge restarts from gmin stepping, which without the
 * nodeset can land on the low branch well before the threshold
-.nodeset v(xdut.sb)={setup.vdd:.6g}
+.nodeset v(sb)={setup.vdd:.6g}
 
 .control
 set num_threads=1
-save v(din) v(xdut.sb)
+save v(din) v(sb) v(xschmitt.x) v(xschmitt.y)
 dc vdata 0 {setup.vdata:.6g} {SWEEP_STEP:.6g}
 let input = v(din)
-let output = v(xdut.sb)
+let output = v(sb)
+let inner_x = v(xschmitt.x)
+let inner_y = v(xschmitt.y)
 set wr_singlescale
 set wr_vecnames
-wrdata {SWEEP_FILE} input output
+wrdata {SWEEP_FILE} input output inner_x inner_y
 .endc
 """
 
 
-def point_deck(setup, source, label):
+def point_deck(setup, source, label, start=None):
     return f"""{CIRCUIT}
 * sparse solver named, because .noise goes wrong under KLU
 .option sparse
@@ -184,7 +196,7 @@ vdata src 0 dc {source:.6g} ac 1
 rsource src din 50
 
 * sb held high, on the upper branch of the hysteresis
-.nodeset v(xdut.sb)={setup.vdd:.6g}
+.nodeset {nodeset(setup, start)}
 
 .control
 set num_threads=1
@@ -202,6 +214,19 @@ setplot noise1
 wrdata {NOISE_FILE.format(label=label)} onoise_spectrum inoise_spectrum
 .endc
 """
+
+
+def nodeset(setup, start):
+    # the trigger's inner nodes as the sweep found them, because at -20 C Newton from sb alone fails this
+    # close to the threshold and its gmin-stepping fallback lands on the low branch
+    values = {"sb": setup.vdd} if start is None else start
+    return " ".join(f"v(xdut.{NODES[name]})={value:.6g}" for name, value in values.items())
+
+
+def branch_at(sweep, source):
+    din = sweep["input"]
+    return {name: float(np.interp(source, din, sweep[column])) for name, column in
+            (("sb", "output"), ("x", "inner_x"), ("y", "inner_y"))}
 
 
 # runs
@@ -224,17 +249,17 @@ def simulate(setup, name, title, body, outputs):
 def find_threshold(setup):
     simulate(setup, "jitter_sweep", "guiska jitter estimate, upper threshold sweep", sweep_deck(setup),
              [SWEEP_FILE])
-    sweep = read_table(setup.folder / SWEEP_FILE, ["input", "output"])
-    return upper_threshold(sweep["input"], sweep["output"], setup.vdd)
+    sweep = read_table(setup.folder / SWEEP_FILE, ["input", "output", "inner_x", "inner_y"])
+    return upper_threshold(sweep["input"], sweep["output"], setup.vdd), sweep
 
 
-def noise_point(setup, source, label):
+def noise_point(setup, source, label, start=None):
     if source <= 0:
         raise JitterError(f"noise point at din = {source:.4f} V is not above ground")
     point_file = POINT_FILE.format(label=label)
     noise_file = NOISE_FILE.format(label=label)
     text = simulate(setup, f"jitter_{label}", f"guiska jitter estimate, noise at vdata = {source:.4f} V",
-                    point_deck(setup, source, label), [point_file, noise_file])
+                    point_deck(setup, source, label, start), [point_file, noise_file])
     if not SPARSE_SOLVER.search(text):
         raise JitterError(f"jitter_{label}: the log does not show the sparse solver")
 
@@ -253,10 +278,12 @@ def estimate(setup, offset=OFFSET):
     if not (math.isfinite(offset) and offset > 0):
         raise JitterError(f"offset must be a positive voltage, got {offset}")
     slew = edge_slew(setup.vdata)
-    threshold = find_threshold(setup)
+    threshold, sweep = find_threshold(setup)
 
-    sb, noise = noise_point(setup, threshold - offset, "point")
-    _, check_noise = noise_point(setup, threshold - CHECK_OFFSET, "check")
+    point = threshold - offset
+    check = threshold - CHECK_OFFSET
+    sb, noise = noise_point(setup, point, "point", branch_at(sweep, point))
+    _, check_noise = noise_point(setup, check, "check", branch_at(sweep, check))
 
     return {
         "schmitt_vth_up": threshold,

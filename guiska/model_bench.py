@@ -35,11 +35,11 @@ def transistor_train(setup, code):
     return measure.measure_train(record, setup.vdd)
 
 
-def run(setup, reference, code):
+def run(setup, reference, code, jitter_estimate=True):
     burst, misfit = model.fit(lone_burst(setup, code), setup.vdd)
     figures = model.figures(burst, misfit, setup.vdd, setup.vdata)
 
-    if code is None:
+    if code is None and jitter_estimate:
         from guiska import jitter
         figures.update(jitter.estimate(setup))
 
@@ -60,10 +60,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m guiska.model_bench")
     parser.add_argument("--reference", choices=["tt", "always", "never"], default="tt")
     parser.add_argument("--trim", choices=TRIM_CODES)
+    parser.add_argument("--no-jitter", action="store_true")
     arguments = parser.parse_args(argv)
     try:
         setup = spice.Setup.from_environment()
-        figures = run(setup, arguments.reference, arguments.trim)
+        figures = run(setup, arguments.reference, arguments.trim, not arguments.no_jitter)
         lines = [measure.format_figure(name, value) for name, value in figures.items()]
     except (SpiceError, RecordError, OSError, ValueError) as error:
         print(f"guiska.model_bench: {error}", file=sys.stderr)

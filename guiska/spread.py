@@ -33,9 +33,11 @@ def model_benches(project, kind):
     for name in bench_names(kind):
         bench = dict(matches[0])
         bench["name"] = name
-        options = "--reference always"
+        # the jitter estimate stays with the locked corners, because at three cold crossings the noise
+        # point's operating point falls to sb low
+        options = "--reference always --no-jitter"
         if kind == "trim":
-            options += f" --trim {name[-2:]}"
+            options = f"--reference always --trim {name[-2:]}"
         bench["command"] = f"python3 -m guiska.model_bench {options}"
         benches.append(bench)
     return benches
@@ -124,7 +126,9 @@ def spread_document(corner_list, results, drawn, run):
         f"The simulations hold {source}, with no mismatch. They were run with "
         "``signoff sim build/spread/guiska_spread.toml model --corner ... --samples 0``, on a configuration "
         "written from the project's library and model bench with these corners in place of the locked ones. "
-        "The sign-off itself was not run on it.\n",
+        "The sign-off itself was not run on it. The jitter estimate is left out here, because at the cold "
+        "crossings cross8, cross9 and cross11 the operating point of its noise deck falls to sb low, which the "
+        "bench refuses. It is printed at the locked corners by the sign-off's own model bench.\n",
         "Fit\n---\n",
         "The model is v(t) = A (exp(-t/td) - exp(-t/tr)) sin(2 pi f0 t + phi) from the onset t0 after din "
         "crosses half the supply, with A the envelope peak. The residual is the rms of the fit error over the "

@@ -50,15 +50,18 @@ class FakeSpice:
         self.text = text
         self.error = error
         self.names = []
+        self.bodies = []
 
     def __call__(self, setup, name, title, body):
         self.names.append(name)
+        self.bodies.append(body)
         if self.error:
             raise self.error
         folder = setup.folder
-        if name == "jitter_sweep":
+        if name.startswith("jitter_sweep"):
             din, sb = falling_sweep(vdd=setup.vdd)
-            self.write(folder / jitter.SWEEP_FILE, {"v-sweep": din, "input": din, "output": sb})
+            self.write(folder / jitter.SWEEP_FILE, {"v-sweep": din, "input": din, "output": sb,
+                                                   "inner_x": 0.1 * sb, "inner_y": setup.vdd - 0.1 * sb})
         else:
             label = name.removeprefix("jitter_")
             self.write(folder / jitter.POINT_FILE.format(label=label),
@@ -165,6 +168,14 @@ def test_input_noise_without_gain_fails():
         jitter.input_noise(frequency, np.full_like(frequency, 1e-8), np.zeros_like(frequency))
 
 
+def test_input_noise_far_from_the_threshold_fails():
+    # a point that left the upper branch early sits far below the threshold with almost no gain
+    frequency = log_grid()
+    onoise = np.full_like(frequency, 1e-8)
+    with pytest.raises(jitter.JitterError, match="not near the threshold"):
+        jitter.input_noise(frequency, onoise, onoise / 3e-4)
+
+
 # jitter from noise and slew
 
 def test_jitter_from_noise_and_slew():
@@ -206,6 +217,9 @@ def test_estimate_on_canned_outputs(tmp_path, monkeypatch):
 
     noise = 1e-8 * math.sqrt(jitter.BAND_HIGH - jitter.BAND_LOW) / 0.5
     assert fake.names == ["jitter_sweep", "jitter_point", "jitter_check"]
+    assert "dc vdata 0 1.8 0.001" in fake.bodies[0]
+    # the point starts from the sweep's upper branch, 10 mV below the 0.805 V threshold
+    assert ".nodeset v(xdut.sb)=1.8 v(xdut.xschmitt.x)=0.18 v(xdut.xschmitt.y)=1.62" in fake.bodies[1]
     assert set(figures) == {"schmitt_vth_up", "sb_at_point", "noise_in_uv", "jitter_estimate_fs",
                             "jitter_estimate_20mv_fs"}
     assert figures["schmitt_vth_up"] == pytest.approx(0.805, abs=1e-9)
@@ -220,7 +234,7 @@ def test_decks_hold_sb_high(tmp_path):
     point = jitter.point_deck(setup, 0.805 - 0.010, "point")
     assert "vdata src 0 dc 0.795 ac 1" in point
     assert ".nodeset v(xdut.sb)=1.62" in point
-    assert ".nodeset v(xdut.sb)=1.62" in jitter.sweep_deck(setup)
+    assert ".nodeset v(sb)=1.62" in jitter.sweep_deck(setup)
 
 
 def test_estimate_with_sb_low_fails(tmp_path, monkeypatch):

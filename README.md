@@ -18,11 +18,13 @@ trim0, trim1 ---------------------------------> [tank]
 
 ![Burst and spectrum at tt](doc/burst_tt.png)
 
-The plot comes from the 100 MHz train at tt with guiska_core extracted from its layout (`make sim`, which draws the layout and runs `signoff sim signoff/guiska.toml train --corner tt`).
+The plot is the last period of the 100 MHz train at tt with guiska_core extracted from its layout, drawn by `make datasheet` from the sign-off run named in its title.
+
+A Python burst model (guiska/model.py) describes each burst as v(t) = A (exp(-t/td) - exp(-t/tr)) sin(2 pi f0 t + phi) from its onset t0, fitted to the lone burst of the transistors at the same corner. It gives the spectrum, the patterns and the power spectral density of long PRBS9 streams, and it is held to the transistors' 10-dB bandwidth at tt. doc/datasheet.rst is the reference manual, with every figure's limit, worst corner, source and run.
 
 ## Results
 
-The figures below come from `signoff run signoff/guiska.toml` (its spec/table.md), run by `bash .ci/run` on a clean clone, with guiska_core extracted from its layout (capacitance only) and the Schmitt trigger and tank as schematics with estimated wire loads, all with the kit's corner models. The sign-off's table calls every row "on the schematic", because two of the three blocks are schematics. The core's netlist in each run is the extracted one (build/signoff/guiska/netlists/guiska_core.spice). The model row has no figure, because the burst model is not built yet.
+The figures below come from `signoff run signoff/guiska.toml` (its spec/table.md), run by `bash .ci/run` on a clean clone (RUN_NAME), with guiska_core extracted from its layout (capacitance only) and the Schmitt trigger and tank as schematics with estimated wire loads, all with the kit's corner models. The sign-off's table calls every row "on the schematic", because two of the three blocks are schematics. The core's netlist in each run is the extracted one (build/signoff/guiska/netlists/guiska_core.spice). Model rows come from the burst model fitted to that circuit's lone burst at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Source |
 |---|---|---|---|---|---|---|---|
@@ -38,7 +40,7 @@ The figures below come from `signoff run signoff/guiska.toml` (its spec/table.md
 | idle current, input high | at most 2 | 0.10 | uA | ff_hot | | | extracted core |
 | lone-burst amplitude, 20 mismatch samples | at least 80 | 331 | mV pp | tt | 331 | 365 | extracted core |
 | periods without exactly one burst | 0 | 0 | | all | 0 | 0 | extracted core |
-| model against transistor bandwidth | at most 15 | | % | | | | not built |
+| model against transistor bandwidth | at most 15 | 1.79 | % | tt | | | model |
 | 10-dB bandwidth (stretch) | at least 1.5 | 0.958 | GHz | fs_cross | 0.958 | 1.169 | extracted core, missed |
 | smallest one at 500 Mb/s (stretch) | at least 0.5 | 0.0014 | | ss_cold | 0.0014 | 0.944 | extracted core, missed |
 | largest zero at 500 Mb/s (stretch) | at most 0.1 | 0.091 | | fs_cross | 0.044 | 0.091 | extracted core |
@@ -51,6 +53,11 @@ The project's own rows, in the same run:
 | envelope below 10% after the edge | at most 3.5 | 2.66 | ns | fs_cross | extracted core |
 | 10-dB bandwidth at fs_cross, 1.98 V | at least 0.8 | 0.951 | GHz | fs_cross | extracted core |
 | largest Vgs, Vgd or Vds of a 1.8 V device | at most 1.98 | 2.24 | V | ff_hot | extracted core, missed |
+| lower 10-dB band edge of the model | at least 3.1 | 3.27 | GHz | ss_hot | model |
+| upper 10-dB band edge of the model | at most 5.0 | 4.63 | GHz | ff_hot | model |
+| model amplitude | at least 100 | 158.8 | mV pp | ss_hot | model |
+
+The model bench also prints a timing-jitter estimate from .noise at the Schmitt trigger's upper threshold, 9.0 fs rms at tt (4.6 to 19.9 fs over the corners). It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient, and it grows about threefold when the operating point is moved from 10 to 20 mV below the threshold. The planted faults are caught: the tail entered with 4 fingers by function_typical, the quench resistor entered a decade short by model_band_low (3.09 GHz at ss_cold), and both gate resistors drawn at one length by the core's peak_delay.
 
 `signoff run signoff/guiska_core.toml`, of kind analog, holds the drawn core to zero DRC errors in KLayout's deck and Magic's full rules, an LVS match and the locked peak delay of a lone burst, which is 1.061 ns at worst (ss_hot) against 1.2 ns with the core extracted. The core's area is 10,940 um2, the sign-off's guiska_core.area_um2.
 
@@ -72,6 +79,9 @@ On a fresh machine with the tools below, these commands do everything:
 | `make test` | runs the measurement tests, draws the core, then runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 | `make layout` | draws guiska_core and writes build/layout/guiska_core.gds |
 | `make crossings` | outside CI, runs the train, burst, schmitt and tank_ac benches at the crossings of the specified ranges and the locked corners, and writes doc/crossings.rst |
+| `make spread` | outside CI, runs the model bench, with its transistor train, at the locked corners and the crossings, and writes doc/spread.rst |
+| `make trim` | outside CI, runs the model bench with its transistor train at tt for the four trim codes, and writes doc/tables/trim.rst |
+| `make datasheet` | after `make test`, writes the datasheet's tables in doc/tables/ and its plots from the sign-off run in build/signoff, naming the run given as RUN |
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
 
@@ -110,6 +120,9 @@ The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm wit
 | idle | din low to 1 us, then high to 3.5 us | low_ua, high_ua |
 | burst | one edge after 5 ns | amp_mvpp, peak_delay_ns, tail_peak_ma, growth_efolds, decay10_ns |
 | stress | the train stimulus, saving only the drain, gate and source nets of every MOSFET | vgs_max, vgd_max, vds_max, vmax |
+| model | a command (guiska/model_bench.py): the lone burst, the jitter decks and, at tt, the 100 MHz train, all on signoff's corner header and netlists | the fit (f0_ghz, tr_ns, td_ns, a_mv, t0_ns), the model's band, amplitude, patterns and PSD, jitter_estimate_fs, bw10_error_pct at tt |
+
+The model bench runs its decks through ngspice in its own run folder, from the corner header and the cells netlist that signoff names in $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so it sees guiska_core extracted. It fits the burst model to the lone burst at the feed by least squares, forms the train spectrum from the fitted burst's Fourier transform, superposes bursts for the PRBS9 patterns and the power spectral density, and at tt compares the model's 10-dB bandwidth with the transistor train, which the fit never sees. Any failed simulation or fit ends the command with a non-zero exit.
 
 ## Tools
 
@@ -125,4 +138,4 @@ The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm wit
 
 ## Documents
 
-doc/crossings.rst, written by `make crossings`, holds the train, burst and block figures at each crossing and locked corner, in bold where they miss a limit. doc/design_review.rst keeps the findings of the plan's design reviews and the run that covers each. doc/design_notes.rst records each design failure met while designing, with its cause and fix, and the CPU time of each bench.
+doc/datasheet.rst is the reference manual: design, ports, operating conditions, electrical characteristics, the burst model, the jitter estimate, the trim codes, layout and what was not run. Its tables in doc/tables/ are written by guiska/datasheet.py from the sign-off's spec/values.csv and the model bench's results. doc/spread.rst, written by `make spread`, holds the model's fit and figures against the transistor train at every locked corner and crossing. doc/crossings.rst, written by `make crossings`, holds the train, burst and block figures at each crossing and locked corner, in bold where they miss a limit. doc/design_review.rst keeps the findings of the plan's design reviews and the run that covers each. doc/design_notes.rst records each design failure met while designing, with its cause and fix, and the CPU time of each bench.
