@@ -122,7 +122,7 @@ The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm wit
 | stress | the train stimulus, saving only the drain, gate and source nets of every MOSFET | vgs_max, vgd_max, vds_max, vmax |
 | model | a command (guiska/model_bench.py): the lone burst, the jitter decks and, at tt, the 100 MHz train, all on signoff's corner header and netlists | the fit (f0_ghz, tr_ns, td_ns, a_mv, t0_ns), the model's band, amplitude, patterns and PSD, jitter_estimate_fs, bw10_error_pct at tt |
 
-The model bench runs its decks through ngspice in its own run folder, from the corner header and the cells netlist that signoff names in $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so it sees guiska_core extracted. It fits the burst model to the lone burst at the feed by least squares, forms the train spectrum from the fitted burst's Fourier transform, superposes bursts for the PRBS9 patterns and the power spectral density, and at tt compares the model's 10-dB bandwidth with the transistor train, which the fit never sees. Any failed simulation or fit ends the command with a non-zero exit.
+The model bench runs its decks through ngspice in its own run folder, from the corner header and the cells netlist that signoff names in $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so it sees guiska_core extracted. It fits the burst model to the lone burst at the feed by least squares, forms the train spectrum from the fitted burst's Fourier transform, superposes bursts for the PRBS9 patterns and the power spectral density, and at tt compares the model's 10-dB bandwidth with the transistor train, which the fit never sees. guiska/jitter.py writes the jitter decks: a rising DC sweep of the Schmitt trigger alone for its upper threshold, then .noise on the whole circuit 10 and 20 mV below it with sb held high. Any failed simulation or fit ends the command with a non-zero exit.
 
 ## Tools
 
