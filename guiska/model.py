@@ -3,7 +3,7 @@ from dataclasses import asdict, dataclass
 
 import numpy as np
 
-from guiska import measure
+from guiska import measure, stimulus
 from guiska.measure import RecordError
 
 EDGE = 100e-12
@@ -148,15 +148,8 @@ def train_figures(burst):
     }
 
 
-def prbs9(count, state=0x1FF):
-    # x^9 + x^5 + 1, seed all ones, output taken from stage 9
-    bits = []
-    for _ in range(count):
-        out = (state >> 8) & 1
-        feedback = out ^ ((state >> 4) & 1)
-        state = ((state << 1) | feedback) & 0x1FF
-        bits.append(out)
-    return bits
+def prbs9(count):
+    return stimulus.prbs(count, 9, 5)
 
 
 def superpose(burst, starts, stop, step):

@@ -12,15 +12,20 @@ STRESS = ("guiska terminal voltages over the burst train at 100 MHz", [1] * 8, 1
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def prbs7(count, state=0x7F):
-    # x^7 + x^6 + 1, seed all ones, output taken from stage 7
+def prbs(count, length, tap):
+    # x^length + x^tap + 1, seed all ones, output taken from the last stage
+    state = (1 << length) - 1
     bits = []
     for _ in range(count):
-        out = (state >> 6) & 1
-        feedback = out ^ ((state >> 5) & 1)
-        state = ((state << 1) | feedback) & 0x7F
+        out = (state >> (length - 1)) & 1
+        feedback = out ^ ((state >> (tap - 1)) & 1)
+        state = ((state << 1) | feedback) & ((1 << length) - 1)
         bits.append(out)
     return bits
+
+
+def prbs7(count):
+    return prbs(count, 7, 6)
 
 
 def sequence():
