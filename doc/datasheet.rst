@@ -66,14 +66,16 @@ Eleven more crossings of process, supply, temperature and passives were run outs
 Electrical characteristics
 --------------------------
 
-Each row gives its limit, its worst value over the corners where it is held and that corner, and its source. Extracted core means the guiska_core netlist extracted from the layout (capacitance only) with the Schmitt trigger and tank as schematics with estimated wire loads. Model means the burst model fitted to the lone burst of that circuit at the same corner. The energy row is held at tt and the idle rows at ff_hot, as the specification states them. The mismatch row is the least of 20 fixed-seed samples at tt. The last rows are the project's own: the start-up and decay budgets, the fs_cross crossing at 1.98 V, the rating of the 1.8 V devices, and the model's band and amplitude at every corner.
+The tables of this section and of the burst model come from ``bash .ci/run`` on a clean clone of commit 2e98e23. guiska/datasheet.py (``make datasheet``) wrote them from the sign-off's spec/values.csv and report, and from the model bench's results in the same run. Each row gives its limit, its worst value over the corners where it is held and that corner, and its source. Extracted core means the guiska_core netlist extracted from the layout (capacitance only) with the Schmitt trigger and tank as schematics with estimated wire loads. Model means the burst model fitted to the lone burst of that circuit at the same corner. The energy row is held at tt and the idle rows at ff_hot, as the specification states them. The mismatch row is the least of 20 fixed-seed samples at tt. The last rows are the project's own: the start-up and decay budgets, the fs_cross crossing at 1.98 V, the rating of the 1.8 V devices, and the model's band and amplitude at every corner.
 
 .. include:: tables/guiska.rst
 
-The device-voltage row is missed. The Schmitt trigger's inner nodes pass the rails while din switches, and the driver PMOS and a trim switch reach 2.05 V. Three recorded attempts on the trigger did not bring the inner nodes below 2.20 V. The stretch rows are printed and gate nothing. At 500 Mb/s the refill of Cspk does not finish within the 1 ns low half-bit at the slow corners.
+The device-voltage row is missed. The Schmitt trigger's inner nodes pass the rails while din switches, and the driver PMOS and a trim switch reach 2.05 V. Four recorded attempts on the trigger (a resize, 88 sizings with hvt pull-ups, the feedback drains moved to the other stack, and a series resistor at its input) brought the inner nodes no lower than 2.12 V. The stretch rows are printed and gate nothing. At 500 Mb/s the refill of Cspk does not finish within the 1 ns low half-bit at the slow corners.
 
 .. image:: spectrum_corners.png
    :alt: train spectrum at the five corners
+
+The spectra above are the last period of the 100 MHz train at each locked corner, in dB relative to the peak at tt, from the same CI run.
 
 Drawn core
 ----------
@@ -81,6 +83,8 @@ Drawn core
 guiska_core holds the spike generator, the mirror and the pair. Its own configuration holds the drawn core to zero DRC errors in KLayout's deck and Magic's full rules, an LVS match and the locked peak delay of a lone burst on the extracted netlist.
 
 .. include:: tables/guiska_core.rst
+
+The verdicts in the next table are those of the plain ``signoff run`` in that CI run. With ``signoff run --release``, run afterwards on the same clone, signoff/guiska.toml ends SIGNOFF FAIL, because the device-voltage row is still open, and signoff/guiska_core.toml ends SIGNOFF PASS.
 
 .. include:: tables/summary.rst
 
@@ -93,7 +97,7 @@ The model describes one burst as
 
 from its onset t0 after din crosses half the supply, with the difference of exponentials scaled to 1 at its own peak, so that A is the envelope peak. Its six parameters are fitted by least squares to the lone burst at the feed, simulated at the same corner with guiska_core extracted. At every corner the fit sets tr equal to td, which is the limit A (t/td) exp(1 - t/td) of the equation. The envelope of these bursts grows and decays at about the same rate, because the burst ends when the bleed takes the tail current back through the threshold, about as long after the peak as the growth took before it.
 
-From the fitted burst the model gives the spectrum of the 100 MHz train from the burst's own Fourier transform, the patterns at 250 and 500 Mb/s by superposing bursts on a PRBS9 return-to-zero stream, and the power spectral density at the feed. It is compared with the transistors on one figure, the 10-dB bandwidth of the 100 MHz train at tt, which must agree within 15%. The 100 MHz train is a separate simulation that the fit never sees.
+From the fitted burst the model gives the spectrum of the 100 MHz train from the burst's own Fourier transform, the patterns at 250 and 500 Mb/s by superposing bursts on a PRBS9 return-to-zero stream, and the power spectral density at the feed. It is compared with the transistors on one figure, the 10-dB bandwidth of the 100 MHz train at tt, which must agree within 15%. The 100 MHz train is a separate simulation that the fit never sees. The spread document gives the fit and the agreement at every locked corner and crossing (``make spread`` on commit d88118e), where the two bandwidths agree within 4.8%.
 
 .. include:: tables/model.rst
 
@@ -112,12 +116,12 @@ Note that superposed bursts do not see the refill of Cspk. The model's ones at 5
 Timing jitter
 -------------
 
-The timing jitter is an estimate from .noise, since ngspice devices are silent in transient and it has no periodic noise analysis. The model bench finds the Schmitt trigger's upper threshold by a rising DC sweep of the trigger alone with sb held on its high branch. It then places din 10 mV below the threshold in the whole circuit, with sb and the trigger's inner nodes set on that branch by .nodeset, and fails unless sb stays above 0.9 vdd there. It integrates the output noise at sb from 1 MHz to 100 GHz, refers it to the input through the gain at 1 MHz, and divides by the slew of the 100 ps input edge. The table above gives the estimate at each locked corner, and the same at 20 mV below the threshold. At three cold crossings of the crossings document (ff at 1.62 V, ss at 1.98 V and sf at 1.62 V, all at -20 C) the noise point's operating point falls to sb low, so the estimate is not given there. The two differ by a factor of two to three, because the gain near the threshold grows steeply as the point approaches it, so the estimate carries that uncertainty.
+The timing jitter is an estimate from .noise, since ngspice devices are silent in transient and it has no periodic noise analysis. The model bench finds the Schmitt trigger's upper threshold by a rising DC sweep of the trigger alone with sb held on its high branch. It then places din 10 mV below the threshold in the whole circuit, with sb and the trigger's inner nodes set on that branch by .nodeset, and fails unless sb stays above 0.9 vdd there. It integrates the output noise at sb from 1 MHz to 100 GHz, refers it to the input through the gain at 1 MHz, and divides by the slew of the 100 ps input edge. The table above gives the estimate at each locked corner, and the same at 20 mV below the threshold. The two differ by up to a factor of three (1.5 at ff_hot), because the gain near the threshold grows steeply as the point approaches it, so the estimate carries that uncertainty. At three cold crossings of the crossings document (ff at 1.62 V, ss at 1.98 V and sf at 1.62 V, all at -20 C) the operating point of the noise deck falls to sb low, which the bench refuses, so the estimate is not given there.
 
 Trim codes
 ----------
 
-Each code was run at tt on the transistors (100 MHz train) and with the model fitted at the same code. The two trim units are equal, so codes 01 and 10 give the same burst.
+Each code was run at tt on the transistors (100 MHz train) and with the model fitted at the same code, by ``make trim`` on commit d88118e, whose circuits are those of the CI run above. guiska/datasheet.py wrote the table. The two trim units are equal, so codes 01 and 10 give the same burst.
 
 .. include:: tables/trim.rst
 
@@ -138,5 +142,7 @@ The following were not run, and no figure above rests on them:
 - No block is a feedback amplifier or a self-biased circuit, so there is no stability or bias start-up analysis. The oscillator's start-up on every edge is held by the function, amplitude, peak-delay and start-up rows.
 - There is no periodic noise analysis and no transient noise. The jitter is an estimate from .noise.
 - The Schmitt trigger and the tank are not drawn, and their wire loads are estimates. The coil is a lumped model, and no electromagnetic simulation of coil, tank or feed was run.
-- Mismatch was run at tt only, in 20 fixed-seed samples of the lone burst.
+- Mismatch is held at tt only, in 20 fixed-seed samples of the lone burst. One run of the same samples at fs_cross outside CI gave 151.3 mV pp at least. The model was not fitted to mismatch samples.
+- The core was extracted for capacitance only, so wire resistance is not in its netlist. Antenna and density rules were not run on it.
+- The schmitt and tank_ac block benches are not run by the sign-off, because no row uses them.
 - The model is compared with the transistors on the 10-dB bandwidth at tt in CI, and at every locked corner and crossing in the spread document. Its pattern and power spectral density have no transistor reference beyond the 250 Mb/s plot above.

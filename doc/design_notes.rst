@@ -272,4 +272,4 @@ User CPU of one run at one corner on this machine, including the measurement scr
      - not built
      - 141 s of wall time, read from the run folder's file times (14, 14, 33 and 80 s)
 
-The whole ``bash .ci/run`` on a clean clone, with both configurations, the 20 mismatch samples, the stress bench and both planted faults, took 9 min 55 s on 8 cores and 53 min 29 s of user CPU.
+The whole ``bash .ci/run`` on a clean clone of commit 2e98e23, with both configurations, the 20 mismatch samples, the stress bench, the model bench at five corners and the three planted faults, took 9 min 23 s on 8 cores and 50 min 37 s of user CPU. The run before the model bench was added took 9 min 55 s and 53 min 29 s. The two runs differ in more than the model bench, so its own share is not read from them.

@@ -24,7 +24,7 @@ A Python burst model (guiska/model.py) describes each burst as v(t) = A (exp(-t/
 
 ## Results
 
-The figures below come from `signoff run signoff/guiska.toml` (its spec/table.md), run by `bash .ci/run` on a clean clone (RUN_NAME), with guiska_core extracted from its layout (capacitance only) and the Schmitt trigger and tank as schematics with estimated wire loads, all with the kit's corner models. The sign-off's table calls every row "on the schematic", because two of the three blocks are schematics. The core's netlist in each run is the extracted one (build/signoff/guiska/netlists/guiska_core.spice). Model rows come from the burst model fitted to that circuit's lone burst at each corner.
+The figures below come from `signoff run signoff/guiska.toml` (its spec/table.md), run by `bash .ci/run` on a clean clone of commit 2e98e23, with guiska_core extracted from its layout (capacitance only) and the Schmitt trigger and tank as schematics with estimated wire loads, all with the kit's corner models. The sign-off's table calls every row "on the schematic", because two of the three blocks are schematics. The core's netlist in each run is the extracted one (build/signoff/guiska/netlists/guiska_core.spice). Model rows come from the burst model fitted to that circuit's lone burst at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Source |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +57,9 @@ The project's own rows, in the same run:
 | upper 10-dB band edge of the model | at most 5.0 | 4.63 | GHz | ff_hot | model |
 | model amplitude | at least 100 | 158.8 | mV pp | ss_hot | model |
 
-The model bench also prints a timing-jitter estimate from .noise at the Schmitt trigger's upper threshold, 9.0 fs rms at tt (4.6 to 19.9 fs over the corners). It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient, and it grows about threefold when the operating point is moved from 10 to 20 mV below the threshold. The planted faults are caught: the tail entered with 4 fingers by function_typical, the quench resistor entered a decade short by model_band_low (3.09 GHz at ss_cold), and both gate resistors drawn at one length by the core's peak_delay.
+The model bench also prints a timing-jitter estimate from .noise at the Schmitt trigger's upper threshold, 8.9 fs rms at tt (4.6 to 19.8 fs over the locked corners). It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient, and it grows by up to three times when the operating point is moved from 10 to 20 mV below the threshold. The planted faults are caught: the tail entered with 4 fingers by function_typical, the quench resistor entered a decade short by model_band_low (3.09 GHz at ss_cold), and both gate resistors drawn at one length by the core's peak_delay.
+
+`signoff run --release` was run on each configuration in the same clone after CI. signoff/guiska.toml ends SIGNOFF FAIL, because the device-voltage row is still open (2.24 V against 1.98 V at ff_hot) and a release allows nothing open. Every other binding row is met, the stretch rows are printed, and both circuit faults are caught. signoff/guiska_core.toml ends SIGNOFF PASS. No release is cut while the device-voltage row stands.
 
 `signoff run signoff/guiska_core.toml`, of kind analog, holds the drawn core to zero DRC errors in KLayout's deck and Magic's full rules, an LVS match and the locked peak delay of a lone burst, which is 1.061 ns at worst (ss_hot) against 1.2 ns with the core extracted. The core's area is 10,940 um2, the sign-off's guiska_core.area_um2.
 
