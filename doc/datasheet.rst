@@ -104,7 +104,7 @@ From the fitted burst the model gives the spectrum of the 100 MHz train from the
 .. image:: pattern_tt.png
    :alt: 250 Mb/s pattern, transistors and model
 
-The pattern above is the 250 Mb/s PRBS7 pattern bench of the transistors at tt beside the model's bursts superposed on the same bits. The power spectral density below is computed from the model alone, for a PRBS9 on-off stream into the 100 ohm feed, by Welch's method with Hann segments of 1.5 us (a noise bandwidth of 1 MHz). The record, three PRBS9 periods, is far too long for a transistor run. The peak of each curve is a spectral line of the on-off keying at a multiple of the bit rate.
+The pattern above is the 250 Mb/s PRBS7 pattern bench of the transistors at tt beside the model's bursts superposed on the same bits. The power spectral density below is computed from the model alone, for a PRBS9 on-off stream into the 100 ohm feed, by Welch's method with Hann segments of 1.5 us (a noise bandwidth of 1 MHz). The record, three PRBS9 periods, is far too long for a transistor run. The peak of each curve is a spectral line of the on-off keying at a multiple of the bit rate, about 20 dB above the continuous part of the spectrum, because every burst starts from the same seed and so with the same phase.
 
 .. image:: psd_tt.png
    :alt: power spectral density from the model

@@ -170,7 +170,7 @@ Residual that passed two bursts
    The fit's residual was first taken relative to the envelope peak, and a record with a second burst 3.6 ns after the first passed, because the quiet part of the record diluted the error. It is now the residual's rms relative to the record's own, and a fit is refused above 35%. The transistor bursts read 11 to 15%, the two-burst case about 70%.
 
 Quench fault caught by one band edge
-   The plan expected the decay constant to collapse when the quench resistor is entered a decade short (3 um, about 420 ohm). It does not, because the burst's end follows the bleed-set threshold (design review finding 22). On a scratch copy with the patch applied and the core redrawn, the fitted td fell from 0.41 to 0.35 ns at tt, the amplitude from 351 to 230 mV pp and the model's bandwidth rose from 1.15 to 1.33 GHz. The lower band edge reached 3.09 GHz at ss_cold, so model_band_low catches the fault there, by one 10 MHz bin. Every other model row held.
+   The plan expected the decay constant to collapse when the quench resistor is entered a decade short (3 um, about 420 ohm). It does not, because the burst's end follows the bleed-set threshold (design review finding 22). On a scratch copy with the patch applied and the core redrawn, the lone burst was run at the five corners (``signoff sim signoff/guiska.toml burst``) and fitted by a first version of the fit. The fitted td fell from 0.41 to 0.35 ns at tt, the model's amplitude from 351 to 230 mV pp and its bandwidth rose from 1.15 to 1.33 GHz. The lower band edge reached 3.09 GHz at ss_cold, and the sign-off's fault check in the CI run of commit 2e98e23 reads the same 3.09 GHz there, so model_band_low catches the fault by one 10 MHz bin. No other model row failed in the scratch runs.
 
 Jitter sweep off its branch
    A plain rising DC sweep of the whole circuit put the upper threshold at 0.798 V at tt and 0.628 V at ss_cold. A sweep point that fails to converge restarts from gmin stepping and can land on either branch, and at those points sb sat at vdd with almost no gain. The sweep deck then set sb high by .nodeset as well, and the threshold is refused if sb comes back high after its first fall. The thresholds of 0.868 V at tt and 0.860 V at ss_cold matched the schmitt block bench's slow ramp (0.871 V at both).
