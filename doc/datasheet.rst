@@ -6,7 +6,7 @@ Guiska is a differential impulse-radio UWB pulse generator in SKY130, hard IP fo
 Design
 ------
 
-A six-transistor Schmitt trigger squares the data edge and drives sb. On a rising edge sb falls, and a PMOS steering switch dumps a 22 x 22 um MIM capacitor (Cspk) through a res_high_po resistor (Rspk) into a diode-connected NMOS. The tail NMOS mirrors that current spike 6.25 times into the sources of a cross-coupled NMOS pair on an LC tank. The mirrored spike peaks at 6.7 to 17 mA over the corners, four to eleven times the pair's oscillation threshold of about 1.5 mA, so the oscillation grows by 4.5 to 5.3 e-folds before the tail current falls back through the threshold (burst bench, tail current at the coil's centre tap). A res_high_po bleed of about 8 kohm on the mirror gate drains the slow end of the charge packet, so the tail current falls back through the threshold soon after the envelope peaks and the tank rings down through its own losses and a res_generic_po quench resistor of about 4.2 kohm.
+A six-transistor Schmitt trigger squares the data edge and drives sb. On a rising edge sb falls, and a PMOS steering switch dumps a 22 x 22 um MIM capacitor (Cspk) through a res_high_po resistor (Rspk) into a diode-connected NMOS. The tail NMOS mirrors that current spike 6.25 times into the sources of a cross-coupled NMOS pair on an LC tank. The mirrored spike peaks at 6.7 to 17 mA over the corners, four to eleven times the pair's oscillation threshold of about 1.5 mA, so the oscillation grows by 4.5 to 5.3 e-folds before the tail current falls back through the threshold (burst bench on the extracted core, tail current at the coil's centre tap, in the release run of commit 2e98e23). A res_high_po bleed of about 8 kohm on the mirror gate drains the slow end of the charge packet, so the tail current falls back through the threshold soon after the envelope peaks and the tank rings down through its own losses and a res_generic_po quench resistor of about 4.2 kohm.
 
 The pair's gate resistors differ in length (about 26 and 153 ohm), so the rising tail current is steered to one side and every burst starts from a large seed of fixed phase. The tank holds anti-parallel MIM capacitors, two switched trim units and the tap capacitors to the feed. The coil is a lumped centre-tapped model of 2.0 nH differential with a Q of 10 at 4 GHz, placed outside the drawn core, and its centre tap is the supply.
 
@@ -142,7 +142,7 @@ The following were not run, and no figure above rests on them:
 - No block is a feedback amplifier or a self-biased circuit, so there is no stability or bias start-up analysis. The oscillator's start-up on every edge is held by the function, amplitude, peak-delay and start-up rows.
 - There is no periodic noise analysis and no transient noise. The jitter is an estimate from .noise.
 - The Schmitt trigger and the tank are not drawn, and their wire loads are estimates. The coil is a lumped model, and no electromagnetic simulation of coil, tank or feed was run.
-- Mismatch is held at tt only, in 20 fixed-seed samples of the lone burst. One run of the same samples at fs_cross outside CI gave 151.3 mV pp at least. The model was not fitted to mismatch samples.
+- Mismatch is held at tt only, in 20 fixed-seed samples of the lone burst. One run of the same samples at fs_cross outside CI (``signoff sim signoff/guiska.toml burst --corner fs_cross``, core extracted, same circuits) gave 151.3 mV pp at least. The model was not fitted to mismatch samples.
 - The core was extracted for capacitance only, so wire resistance is not in its netlist. Antenna and density rules were not run on it.
 - The schmitt and tank_ac block benches are not run by the sign-off, because no row uses them.
 - The model is compared with the transistors on the 10-dB bandwidth at tt in CI, and at every locked corner and crossing in the spread document. Its pattern and power spectral density have no transistor reference beyond the 250 Mb/s plot above.

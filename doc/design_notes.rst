@@ -155,31 +155,31 @@ Mismatch at fs_cross
 Burst model
 -----------
 
-Figures in this part are from the model bench (``signoff sim signoff/guiska.toml model``) with guiska_core extracted, unless stated.
+Figures in this part are from the model bench with guiska_core extracted, in the sign-off run of ``bash .ci/run`` on a clean clone of commit 2e98e23, unless another run is named.
 
 Carrier from the lone burst
-   The tank block bench, with the running pair as a fixed 0.46 pF a side, gives 4.15 GHz at tt and mid code, against 4.04 GHz for the spectral peak of the extracted core's train. The extracted pair and wiring load the tank more than the estimate. The carrier is therefore fitted to the lone burst at the feed, together with the other five parameters, and the tank bench stays a design aid.
+   The tank block bench (``signoff sim signoff/guiska.toml tank_ac --corner tt``, tank schematic), with the running pair as a fixed 0.46 pF a side, gives 4.15 GHz at tt and mid code, against 4.04 GHz for the spectral peak of the extracted core's train. The extracted pair and wiring load the tank more than the estimate. The carrier is therefore fitted to the lone burst at the feed, together with the other five parameters, and the tank bench stays a design aid.
 
 Rise and decay constants equal
-   At every locked corner the least-squares fit ends with tr equal to td (0.41 ns at tt, 0.42 to 0.49 ns elsewhere). The model takes the limit of the equation there, A (t/td) exp(1 - t/td), and A is kept as the envelope peak, so that the parameter stays finite. The 10-dB bandwidth agrees with the transistor train within 5% at the five corners (1.8% at tt).
+   At every locked corner the least-squares fit ends with tr equal to td (0.41 ns at tt, 0.42 to 0.49 ns elsewhere). The model takes the limit of the equation there, A (t/td) exp(1 - t/td), and A is kept as the envelope peak, so that the parameter stays finite. The 10-dB bandwidth agrees with the transistor train within 1.8% at tt, and within 4.5% at the other locked corners in ``make spread`` on commit d88118e.
 
 Fit lost on a noisy synthetic burst
-   The first fit took its starting carrier from the median spacing of zero crossings and its onset from the envelope's 1% point. On the synthetic burst of the tests (tr 0.1 ns, td 0.5 ns, 2 mV of noise), noise crossings halved the carrier guess and the onset guess fell at the edge, and the fit ended on a local minimum with tr equal to td and 65% of the amplitude. The fit now starts from the spectral peak and from the envelope's 10% point, and it recovers every test burst within 15%.
+   The first fit took its starting carrier from the median spacing of zero crossings and its onset from the envelope's 1% point. On the synthetic burst of tests/test_model.py (tr 0.1 ns, td 0.5 ns, 2 mV of noise, run with pytest), noise crossings halved the carrier guess and the onset guess fell at the edge, and the fit ended on a local minimum with tr equal to td and 65% of the amplitude. The fit now starts from the spectral peak and from the envelope's 10% point, and it recovers every test burst within 15%.
 
 Residual that passed two bursts
-   The fit's residual was first taken relative to the envelope peak, and a record with a second burst 3.6 ns after the first passed, because the quiet part of the record diluted the error. It is now the residual's rms relative to the record's own, and a fit is refused above 35%. The transistor bursts read 11 to 15%, the two-burst case about 70%.
+   The fit's residual was first taken relative to the envelope peak, and a record with a second burst 3.6 ns after the first passed, because the quiet part of the record diluted the error. It is now the residual's rms relative to the record's own, and a fit is refused above 35%. The transistor bursts read 11 to 17% at the locked corners, and the two-burst test record about 70%.
 
 Quench fault caught by one band edge
    The plan expected the decay constant to collapse when the quench resistor is entered a decade short (3 um, about 420 ohm). It does not, because the burst's end follows the bleed-set threshold (design review finding 22). On a scratch copy with the patch applied and the core redrawn, the lone burst was run at the five corners (``signoff sim signoff/guiska.toml burst``) and fitted by a first version of the fit. The fitted td fell from 0.41 to 0.35 ns at tt, the model's amplitude from 351 to 230 mV pp and its bandwidth rose from 1.15 to 1.33 GHz. The lower band edge reached 3.09 GHz at ss_cold, and the sign-off's fault check in the CI run of commit 2e98e23 reads the same 3.09 GHz there, so model_band_low catches the fault by one 10 MHz bin. No other model row failed in the scratch runs.
 
 Jitter sweep off its branch
-   A plain rising DC sweep of the whole circuit put the upper threshold at 0.798 V at tt and 0.628 V at ss_cold. A sweep point that fails to converge restarts from gmin stepping and can land on either branch, and at those points sb sat at vdd with almost no gain. The sweep deck then set sb high by .nodeset as well, and the threshold is refused if sb comes back high after its first fall. The thresholds of 0.868 V at tt and 0.860 V at ss_cold matched the schmitt block bench's slow ramp (0.871 V at both).
+   In trial runs of the jitter decks alone (``signoff sim`` of a temporary command bench at tt and ss_cold, core extracted), a plain rising DC sweep of the whole circuit put the upper threshold at 0.798 V at tt and 0.628 V at ss_cold. A sweep point that fails to converge restarts from gmin stepping and can land on either branch, and at those points sb sat at vdd with almost no gain. The sweep deck then set sb high by .nodeset as well, and the threshold is refused if sb comes back high after its first fall. The thresholds of 0.868 V at tt and 0.860 V at ss_cold matched the schmitt block bench's slow ramp (0.871 V at both).
 
 Jitter decks at the cold crossings
    A trial of the model bench at the crossings (``signoff sim`` of the spread configuration) took more than 13 minutes at cross7 and 5 minutes at cross8, cross9 and cross11, all at -20 C, because every point of the whole-circuit sweep needed gmin stepping. The sweep now runs on the trigger alone, which has no DC load on sb, and gives the same thresholds at the locked corners in a few seconds. The noise point still holds the whole circuit, so that sb carries its real load. At cross8, cross9 and cross11 its operating point falls to sb low, which the bench refuses, even with the trigger's inner nodes set from the sweep by .nodeset. Plain Newton fails there and gmin stepping, its fallback, drops the nodesets. In scratch decks at cross8 the trim switches, whose drain and source both sit at vss, were the devices without which the point converged, and a deck of trigger, core and coil alone converged at cross8 but not at cross7. The estimate is therefore held at the five locked corners, where it converges, and the spread runs the model without it.
 
 Jitter estimate against its offset
-   At 20 mV below the threshold the estimate is about three times that at 10 mV (27.8 against 9.0 fs at tt), because the low-frequency gain falls from 1.21 to 0.34. At ss_cold and 20 mV the gain is not low-pass (0.08 at 1 kHz, 0.28 near 460 MHz). Both offsets are printed at every corner, and the estimate is reported with that uncertainty.
+   At 20 mV below the threshold the estimate is about three times that at 10 mV (27.8 against 8.9 fs at tt in the CI run), because the low-frequency gain falls from 1.21 to 0.34 (trial run at tt). In the trial run at ss_cold and 20 mV the gain is not low-pass (0.08 at 1 kHz, 0.28 near 460 MHz). Both offsets are printed at every corner, and the estimate is reported with that uncertainty.
 
 Figures against the plan's budgets
 ----------------------------------
