@@ -12,7 +12,7 @@ ROOT = crossings.ROOT
 RUNS = ROOT / "build" / "signoff"
 CODES = ("00", "01", "10", "11")
 
-# configuration name, model bench arguments, output folder, document
+# configuration name, output folder, document
 SETS = {
     "spread": ("guiska_spread", ROOT / "build" / "spread", ROOT / "doc" / "spread.rst"),
     "trim": ("guiska_trim", ROOT / "build" / "trim", None),
