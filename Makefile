@@ -73,19 +73,25 @@ datasheet: venv
 	$(PYTHON) -m guiska.plots pattern doc/pattern_tt.png --label "guiska_core extracted, $(RUN)"
 	$(PYTHON) -m guiska.plots psd doc/psd_tt.png --label "fitted to guiska_core extracted, $(RUN)"
 
-# guiska_core's layout: Magic draws it from the kit's device generators (layout/guiska_core.tcl)
+# the drawn blocks: Magic draws each from the kit's device generators (layout/guiska_*.tcl)
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/guiska_*.tcl))
 
 layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/guiska_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@grep -E "^(guiska_core bbox|wrote)" build/layout/magic.log
+	@set -e; for block in $(BLOCKS); do \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl > build/layout/$$block.log 2>&1 \
+			|| { tail -20 build/layout/$$block.log; exit 1; }; \
+		grep -E "^($$block bbox|wrote)" build/layout/$$block.log; \
+	done
 
-# doc/guiska_core_layout.png is drawn by KLayout from the GDS with the kit's layer colours:
-#   klayout -zz -r layout/render.py -rd gds=build/layout/guiska_core.gds -rd png=doc/guiska_core_layout.png
+# doc/NAME_layout.png is drawn by KLayout from each block's GDS with the kit's layer colours:
+#   klayout -zz -r layout/render.py -rd gds=build/layout/NAME.gds -rd png=doc/NAME_layout.png
 layout-png: layout
-	klayout -zz -r layout/render.py -rd gds=build/layout/guiska_core.gds -rd png=doc/guiska_core_layout.png
+	@set -e; for block in $(BLOCKS); do \
+		klayout -zz -r layout/render.py -rd gds=build/layout/$$block.gds -rd png=doc/$${block}_layout.png; \
+	done
 
 clean:
 	rm -rf build

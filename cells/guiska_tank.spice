@@ -9,8 +9,12 @@ xctankn ln lp sky130_fd_pr__cap_mim_m3_1 w=9.0 l=9.0
 * 0.12 pF a side when on and 24 fF when off, so each unit steps the tank by about 93 fF a side (3%)
 xctrim0p lp trim0p sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 xctrim0n ln trim0n sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-* 19 ohm at tt, so the unit q stays above 20 at ss_hot (24)
-xswitch0 trim0p trim0 trim0n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+* switch gate one lvt threshold below the pin, about 1.6 V at 1.98 V, so the channel can swing below vss
+* inside the 1.98 V rating; the leaker sets the follower's few nA and holds the gate low when the pin is
+xgate0 trim0 trim0 gate0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xleak0 gate0 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 60 um for the lower gate drive, so the unit q stays above 20 at ss_hot
+xswitch0 trim0p gate0 trim0n vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 * about 60 kohm each, enough to hold the off nodes at vss while loading the tank by under 2%
 xpull0p trim0p vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 xpull0n trim0n vss vss sky130_fd_pr__res_high_po w=0.35 l=60
@@ -18,7 +22,9 @@ xpull0n trim0n vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 * trim unit 1
 xctrim1p lp trim1p sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 xctrim1n ln trim1n sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-xswitch1 trim1p trim1 trim1n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xgate1 trim1 trim1 gate1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xleak1 gate1 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswitch1 trim1p gate1 trim1n vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 xpull1p trim1p vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 xpull1n trim1n vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 
