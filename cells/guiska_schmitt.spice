@@ -1,26 +1,27 @@
 .subckt guiska_schmitt din sb vdd vss
 
-* pull-down stack, wide because sb carries the dump switch gate
-* xmn1 wider than xmn2, so x falls early in the din edge and the pull-down starts before sb is pushed far above vdd
-xmn1 x din vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xmn2 sb din x vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* trigger
+* small, so that the din edge kicks t by little through xmn2 and xmp2 and the trigger stays quick into the buffer
+xmn1 x din vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmn2 t din x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* l=0.2, because with din at 1.8 V the pull-up keeps 0.18 V of drive at 1.98 V
+xmp1 y din vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmp2 t din y vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* upper threshold feedback
-* long at the ratio of 0.7/0.15, so the threshold stays and its gate area steadies x against the din edge
-xmn3 vdd sb x vss sky130_fd_pr__nfet_01v8 w=4.7 l=1 nf=1 ad=1.363 as=1.363 pd=9.98 ps=9.98
+* feedback, thick oxide
+* x and y are left floating when their stack turns off, and the channel charge pushes them about 0.3 V past
+* a rail, which puts up to 2.28 V across these two at 1.98 V
+xmn3 vdd t x vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp3 vss t y vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* pull-up stack
-* l=0.2 because with din at 1.8 V the gates keep 0.18 V of drive at 1.98 V, and at l=0.15 the stack leaks about 0.75 uA at ff_hot
-xmp1 y din vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* xmp2 sees a reverse gate drive once y falls, so it does not leak at 0.15 um; its channel charge,
-* released onto sb when din rises, set most of the overshoot at 10 um and 0.2 um
-xmp2 sb din y vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-
-* lower threshold feedback
-* long at the ratio of 0.5/0.15, so it leaks less and holds y against the din edge
-xmp3 vss sb y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire load, about 50 um of route to the driver, dump and clamp gates
-cw_sb sb vss 8f
+* buffer
+* hvt pull-ups, because a 0.15 um pfet_01v8 leaks about 50 nA/um at ff_hot
+xbn1 u t vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xbp1 u t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* the pull-down holds sb at vss while Cspk dumps through the 96 um switch that sb drives
+xbn2 sb u vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.74 ps=47.61
+* sb rises within 0.5 ns at every corner, so Cspk refills in the 1 ns low half-bit at 500 Mb/s;
+* a wider pull-up kicks the driver's output s further past vdd
+xbp2 sb u vdd vdd sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61
 
 .ends

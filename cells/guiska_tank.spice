@@ -33,9 +33,4 @@ xpull1n trim1n vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 xctapp lp outp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 xctapn ln outn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 
-* wire estimates
-cw_lp lp vss 25f
-cw_ln ln vss 25f
-cw_outp outp vss 20f
-cw_outn outn vss 20f
 .ends

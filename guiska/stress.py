@@ -13,7 +13,12 @@ NETLISTS = ("cells/*.spice", "models/*.spice")
 FIXTURE = "benches/feed.spice"
 DUT = "xdut"
 GROUND = "0"
-MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
+# each MOSFET is judged against its own oxide's rating: the 1.8 V devices by the device_voltage row,
+# the thick-oxide 5 V devices by a figure of their own
+OXIDES = (
+    ("thin", re.compile(r"^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")),
+    ("thick", re.compile(r"^sky130_fd_pr__[np]fet_g5v0d10v5$")),
+)
 KIT = "sky130_fd_pr__"
 PAIRS = (("vgs", "gate", "source"), ("vgd", "gate", "drain"), ("vds", "drain", "source"))
 
@@ -77,6 +82,13 @@ def read_subcircuits(texts):
     return cells
 
 
+def oxide(target):
+    for name, pattern in OXIDES:
+        if pattern.match(target):
+            return name
+    return None
+
+
 def flatten(cells, cell, path, nets):
     # every net of the subcircuit takes its port's net outside or its own hierarchical name inside
     definition = cells[cell]
@@ -95,13 +107,13 @@ def flatten(cells, cell, path, nets):
         mapped = [net(node) for node in nodes]
         if target in cells:
             devices += flatten(cells, target, here, mapped)
-        elif MOSFET.match(target):
+        elif oxide(target):
             if len(mapped) != 4:
                 raise NetlistError(f"{here}: a MOSFET takes four nets, got {len(mapped)}")
             drain, gate, source, _ = mapped
-            devices.append({"device": here, "drain": drain, "gate": gate, "source": source})
+            devices.append({"device": here, "drain": drain, "gate": gate, "source": source, "oxide": oxide(target)})
         elif target.startswith(KIT) and "fet" in target:
-            raise NetlistError(f"{here}: {target} is a MOSFET without a 1.8 V rating here")
+            raise NetlistError(f"{here}: {target} is a MOSFET without a rating here")
         elif not target.startswith(KIT):
             raise NetlistError(f"{here}: subcircuit {target} is not defined")
     return devices
@@ -123,7 +135,7 @@ def circuit_devices(root=ROOT):
     if cell not in cells:
         raise NetlistError(f"the fixture calls {cell}, which no netlist defines")
     devices = flatten(cells, cell, name, nets)
-    if not devices:
+    if not any(device["oxide"] == "thin" for device in devices):
         raise NetlistError(f"{cell} holds no 1.8 V MOSFET")
     return devices
 
@@ -211,11 +223,20 @@ def measure_stress(record, devices, vdd, edges=None):
         found = len(rising_crossings(record["time"], record[column("din")], vdd / 2))
         if found != edges:
             raise RecordError(f"{found} rising din edges, expected {edges}")
-    worst = worst_terminal_voltages(record, devices)
+    thin = [device for device in devices if device.get("oxide", "thin") == "thin"]
+    thick = [device for device in devices if device.get("oxide") == "thick"]
+    worst = worst_terminal_voltages(record, thin)
     figures = {f"{name}_max": value for name, (value, _, _) in worst.items()}
     figures["vmax"] = max(figures.values())
     notes = [f"largest |{name}| {value:.4f} V on {device} at {moment * 1e9:.4f} ns"
              for name, (value, device, moment) in worst.items()]
+
+    # thick-oxide devices, against their own 5 V rating
+    if thick:
+        worst = worst_terminal_voltages(record, thick)
+        figures["thick_vmax"] = max(value for value, _, _ in worst.values())
+        notes += [f"thick oxide, largest |{name}| {value:.4f} V on {device} at {moment * 1e9:.4f} ns"
+                  for name, (value, device, moment) in worst.items()]
     return figures, notes
 
 

@@ -68,9 +68,9 @@ def run_command(*arguments, env=None):
 def test_flattened_devices():
     devices = stress.circuit_devices(CASE)
     assert devices == [
-        {"device": "xdut.xinv.xn", "drain": "xdut.mid", "gate": "din", "source": "0"},
-        {"device": "xdut.xinv.xp", "drain": "xdut.mid", "gate": "din", "source": "vdd"},
-        {"device": "xdut.xload.xsw", "drain": "xdut.mid", "gate": "0", "source": "out"},
+        {"device": "xdut.xinv.xn", "drain": "xdut.mid", "gate": "din", "source": "0", "oxide": "thin"},
+        {"device": "xdut.xinv.xp", "drain": "xdut.mid", "gate": "din", "source": "vdd", "oxide": "thin"},
+        {"device": "xdut.xload.xsw", "drain": "xdut.mid", "gate": "0", "source": "out", "oxide": "thin"},
     ]
     assert stress.terminal_nets(devices) == NETS
 
@@ -81,13 +81,13 @@ def test_added_device_is_listed(tmp_path):
     text = path.read_text().replace(".ends", "xextra b a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends")
     path.write_text(text)
     devices = stress.circuit_devices(case)
-    assert {"device": "xdut.xload.xextra", "drain": "out", "gate": "xdut.mid", "source": "0"} in devices
+    assert {"device": "xdut.xload.xextra", "drain": "out", "gate": "xdut.mid", "source": "0", "oxide": "thin"} in devices
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("xinv din mid vdd vss inverter", "xinv din mid vdd vss nokit_inverter", "not defined"),
     ("xinv din mid vdd vss inverter", "xinv din mid vdd inverter", "ports"),
-    ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_g5v0d10v5", "1.8 V"),
+    ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_03v3_nvt", "without a rating"),
     ("xinv din mid vdd vss inverter", "mbare mid din vss vss nmos", "bare MOSFET"),
     (".ends", "", "no .ends|nested"),
 ])
@@ -122,6 +122,36 @@ def test_known_answer():
     assert figures["vmax"] == pytest.approx(2.1, abs=1e-3)
     assert "largest |vgs| 1.9800 V on xdut.xinv.xp" in notes[0]
     assert not any(" = " in note for note in notes)
+
+
+def test_thick_oxide_has_its_own_figure(tmp_path):
+    case = copy_case(tmp_path)
+    path = case / "cells" / "stage.spice"
+    path.write_text(path.read_text().replace("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_g5v0d10v5"))
+    devices = stress.circuit_devices(case)
+    assert {"device": "xdut.xload.xsw", "drain": "xdut.mid", "gate": "0", "source": "out", "oxide": "thick"} in devices
+    time = np.linspace(0, 30e-9, 3001)
+    mid = np.where((time > 10e-9) & (time < 10.05e-9), 3.0, 1.0)
+    figures, notes = stress.measure_stress(case_record(time, mid=mid, out=np.full_like(time, -0.5)), devices, 1.98, 2)
+
+    # mid at 3.0 V puts 3.0 V on the thin inverter and 3.5 V across the thick switch (mid to out)
+    assert figures["vmax"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["thick_vmax"] == pytest.approx(3.5, abs=1e-3)
+    assert any(note.startswith("thick oxide, largest |vds| 3.5000 V on xdut.xload.xsw") for note in notes)
+
+
+def test_thin_oxide_only_has_no_thick_figure():
+    time = np.linspace(0, 30e-9, 3001)
+    figures, _ = stress.measure_stress(case_record(time), stress.circuit_devices(CASE), 1.98, 2)
+    assert "thick_vmax" not in figures
+
+
+def test_thick_oxide_alone_refused(tmp_path):
+    case = copy_case(tmp_path)
+    for path in (case / "cells").glob("*.spice"):
+        path.write_text(re.sub(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?\b", "sky130_fd_pr__nfet_g5v0d10v5", path.read_text()))
+    with pytest.raises(stress.NetlistError, match="no 1.8 V MOSFET"):
+        stress.circuit_devices(case)
 
 
 def test_negative_excursion_counts():
