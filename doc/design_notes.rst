@@ -45,6 +45,24 @@ Inner nodes beyond the rails
 sb below vss while Cspk discharges
    In the stress bench at ff_hot sb falls to -0.067 V about 0.4 ns after din rises, which puts 2.05 V across the driver PMOS gate. The block bench, where cs is an ideal source, dips only to -0.027 V. So the dip comes from cs falling during the dump, coupled into sb through the dump switch's gate capacitance against the on-resistance of the pull-down stack. It is not fixed.
 
+Input stage within the ratings
+   The six-transistor trigger that drove sb itself was replaced by a small trigger and a two-inverter buffer (t to u to sb), whose pull-down holds sb while Cspk dumps and whose pull-up raises sb within 0.5 ns. Figures below are from the stress bench at ff_hot (``signoff sim`` of a scratch copy of signoff/guiska.toml, core extracted from the committed layout) and from the schmitt block bench, before the trigger and tank were drawn.
+
+Attempt 5, trigger and buffer with thick-oxide feedback
+   xmn3 and xmp3 became nfet_g5v0d10v5 and pfet_g5v0d10v5 (3/0.5 um), so the 0.3 V excursions of x and y past the rails fall on devices rated for 5 V (2.27 V at most), and the trim switches got their gate from a follower (below). The buffer was 30 um of nfet_01v8 and 48 um of pfet_01v8_hvt. The largest 1.8 V figure fell from 2.243 to 2.161 V (xdrvn, from s to vss). A first version with 0.15 um pfet_01v8 pull-ups drew 1.75 uA with din high at ff_hot in the block bench, against 0.004 uA for the old trigger, because that device leaks about 50 nA/um there. The pull-ups are hvt, which leak about 0.07 nA/um at the same length.
+
+Attempt 6, a slower sb rising edge
+   With the sb pull-up at 16 um, xdrvn fell to 2.104 V but the worst stayed at 2.156 V (xbn1 gate, t pushed above vdd by the din edge through the trigger), and sb rose in up to 0.61 ns.
+
+Attempt 7, a smaller trigger output
+   xmn2 and xmp2 at 5 and 6 um cut the kick on t, and xbn1 fell to 2.108 V. With the sb pull-up at 24 um the largest figure is 2.138 V, on xrech and xdrvp, where s dips below vss as sb falls. The burst bench on the schematic core gave peak delays of 0.601, 0.941 and 0.919 ns at tt, ss_hot and fs_cross, against 0.610, 0.935 and 0.923 ns with the old trigger (both read with the measurement before its envelope was averaged).
+
+Why the rating is out of reach with 1.8 V logic
+   At ff_hot the supply equals the rating, so every CMOS stage at rest already has exactly 1.98 V across its off device and its on device's gate. At each edge the input couples into the output through the gate-drain capacitance while the holding device turns off, so the node passes the rail by the charge shared before the other device takes over: 50 to 160 mV on s, t, u and sb in these runs. Any such kick exceeds 1.98 V, and it shrinks only with slower edges, which the peak delay does not allow. Thick-oxide logic would remove it, but an FO4 stage of g5v0d10v5 devices takes 420 ps at tt against 65 ps for nfet_01v8 and pfet_01v8 (a scratch inverter chain), which puts the peak delay past 1.2 ns. The row stays pending at 2.138 V.
+
+Trim switch gate
+   The trim switch that is on held its gate at the trim pin (1.98 V) while its channel, coupled to lp and ln, dipped to -70 mV, so its gate saw 2.05 V. Each switch now takes its gate from an lvt NMOS follower whose drain and gate are the trim pin, loaded by an off lvt NMOS that sets its current to a few nA. The gate sits 0.26 to 0.43 V below the pin over the corners (0.35 V at ff_hot, a scratch op run), and the switch reads 1.64 V. The switch went from 40 to 60 um for the lower drive, and the unit q is 25 at ss_hot (20 before) with a step of 3.2% (3.6% before), in the tank block bench.
+
 Spike generator
 ---------------
 

@@ -10,6 +10,7 @@ BIN = 10e6
 SPECTRUM_TOP = 20e9
 BAND_DROP_DB = 10.0
 BURST_LEVEL = 0.1
+FLAT_TOP = 0.05
 ONSET_LEVEL = 0.01
 LEAST_BURST = 50e-3
 MIN_ROWS = 3
@@ -143,16 +144,15 @@ def peak_to_peak(values):
 
 
 def carrier_period(time, values, shape, peak):
-    # median spacing of rising zero crossings while the envelope is above a quarter of its peak
-    weak = np.nonzero(shape < 0.25 * shape[peak])[0]
-    before = weak[weak < peak]
-    after = weak[weak > peak]
-    first = before[-1] + 1 if len(before) else 0
-    last = after[0] if len(after) else len(values)
-    crossings = rising_crossings(time[first:last], values[first:last], 0.0)
-    if len(crossings) < 3:
-        raise RecordError("fewer than three carrier cycles above a quarter of the envelope peak")
-    return float(np.median(np.diff(crossings)))
+    # median spacing of rising zero crossings above a quarter of the envelope peak, pooled over every burst
+    # because a short burst in a train holds only one or two whole cycles
+    spacings = []
+    for begin, end in bursts(time, shape, 0.25 * shape[peak]):
+        inside = slice(np.searchsorted(time, begin), np.searchsorted(time, end, side="right"))
+        spacings.extend(np.diff(rising_crossings(time[inside], values[inside], 0.0)))
+    if len(spacings) < 2:
+        raise RecordError("fewer than two whole carrier cycles above a quarter of the envelope peak")
+    return float(np.median(spacings))
 
 
 def moving_average(values, count):
@@ -162,6 +162,22 @@ def moving_average(values, count):
     padded = np.pad(np.asarray(values, dtype=float), (count // 2, count - 1 - count // 2), mode="edge")
     sums = np.concatenate(([0.0], np.cumsum(padded)))
     return (sums[count:] - sums[:-count]) / count
+
+
+def averaged_envelope(time, values, shape, peak):
+    # a centred mean over one carrier period removes the envelope ripple at the carrier and its harmonics
+    period = carrier_period(time, values, shape, peak)
+    count = int(round(period / (time[1] - time[0])))
+    return moving_average(shape, count), period
+
+
+def envelope_top(time, smooth, window):
+    top = window.start + int(np.argmax(smooth[window]))
+    level = (1 - FLAT_TOP) * smooth[top]
+    end = first_time_reaching(time, smooth, level, time[top], time[-1], rising=False)
+    if end is None:
+        raise RecordError(f"averaged envelope stays within {FLAT_TOP:.0%} of its peak to the end of the record")
+    return time[top], end
 
 
 def bursts(time, values, level):
@@ -260,15 +276,7 @@ def measure_train(record, vdd, period=10e-9, periods=8, energy_from=3, least_bur
     offset = float(np.mean(data["vout"][judged]))
     shape = envelope(data["vout"], offset)
     level = BURST_LEVEL * float(np.max(shape[judged]))
-
-    amplitudes = []
-    delays = []
-    for start, stop in zip(edges, ends):
-        window = span(time, start, stop)
-        amplitudes.append(peak_to_peak(data["vout"][window]))
-        peak = window.start + int(np.argmax(shape[window]))
-        delays.append(time[peak] - start)
-
+    amplitudes = [peak_to_peak(data["vout"][span(time, start, stop)]) for start, stop in zip(edges, ends)]
     counts = np.zeros(periods, dtype=int)
     for begin, _ in bursts(time[judged], shape[judged], level):
         index = int(np.searchsorted(edges, begin, side="right")) - 1
@@ -277,6 +285,16 @@ def measure_train(record, vdd, period=10e-9, periods=8, energy_from=3, least_bur
     # a period whose swing stays under half the specified 100 mV holds only feedthrough, not a burst
     counts[np.array(amplitudes) < least_burst] = 0
 
+    # with no burst at all there is no envelope peak to time, so the timing figures are left out
+    # and their rows read as not measured, while wrong_periods still counts every period
+    timing = {}
+    if np.any(counts > 0):
+        loudest = judged.start + int(np.argmax(shape[judged]))
+        smooth, _ = averaged_envelope(time, data["vout"] - offset, shape, loudest)
+        tops = [envelope_top(time, smooth, span(time, start, stop)) for start, stop in zip(edges, ends)]
+        timing["peak_delay_ns"] = max(top - start for (top, _), start in zip(tops, edges)) * 1e9
+        timing["peak_late_ns"] = max(end - start for (_, end), start in zip(tops, edges)) * 1e9
+
     energy = integrate(time, vdd * data["isup"], edges[energy_from - 1], ends[-1])
     energy /= periods - energy_from + 1
 
@@ -284,7 +302,7 @@ def measure_train(record, vdd, period=10e-9, periods=8, energy_from=3, least_bur
 
     return {
         "amp_mvpp": min(amplitudes) * 1e3,
-        "peak_delay_ns": max(delays) * 1e9,
+        **timing,
         "wrong_periods": int(np.sum(counts != 1)),
         "energy_pj": energy * 1e12,
         "bw10_ghz": band["bw10"] / 1e9,
@@ -391,8 +409,10 @@ def measure_burst(record, vdd, threshold=0.5e-3):
     shape = envelope(data["vout"], offset)
     peak = after.start + int(np.argmax(shape[after]))
 
+    smooth, period = averaged_envelope(time, data["vout"] - offset, shape, peak)
+    top, end = envelope_top(time, smooth, after)
+
     # the coil tap carries the pair's current ripple at twice the carrier, which one carrier period cancels
-    period = carrier_period(time, data["vout"] - offset, shape, peak)
     itail = moving_average(data["itail"], int(round(period / (time[1] - time[0]))))
     rise = first_time_reaching(time, itail, threshold, time[0], time[-1])
     if rise is None or rise == time[0]:
@@ -408,7 +428,8 @@ def measure_burst(record, vdd, threshold=0.5e-3):
 
     return {
         "amp_mvpp": peak_to_peak(data["vout"][after]) * 1e3,
-        "peak_delay_ns": (time[peak] - edge) * 1e9,
+        "peak_delay_ns": (top - edge) * 1e9,
+        "peak_late_ns": (end - edge) * 1e9,
         "tail_peak_ma": float(np.max(itail)) * 1e3,
         "growth_efolds": growth,
         "decay10_ns": (decay - edge) * 1e9,

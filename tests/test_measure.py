@@ -54,6 +54,40 @@ def pulse_burst(time, start, amplitude, rise=0.3e-9, decay=0.35e-9, phase=0.0):
     return amplitude * shape * np.sin(2 * np.pi * CARRIER * after + phase)
 
 
+def flat_top_shape(after, flat=0.6e-9, ramp=0.3e-9, sag=0.03, sigma=0.2e-9, step=0.5e-12):
+    # the outline is smoothed by a gaussian so that the envelope holds nothing near the carrier,
+    # which keeps the analytic envelope equal to it
+    grid = np.arange(-5 * sigma, 2 * ramp + flat + 5 * sigma, step)
+    corners = [0.0, ramp, ramp + flat, 2 * ramp + flat]
+    outline = np.interp(grid, corners, [0.0, 1 - sag, 1 - sag, 0.0], left=0.0, right=0.0)
+    dome = 1 - sag * (2 * (grid - ramp - flat / 2) / flat) ** 2
+    outline = np.where((grid > ramp) & (grid < ramp + flat), dome, outline)
+    reach = int(round(5 * sigma / step))
+    kernel = np.exp(-0.5 * (np.arange(-reach, reach + 1) * step / sigma) ** 2)
+    smooth = np.convolve(outline, kernel / kernel.sum(), mode="same")
+    return np.interp(after, grid, smooth, left=0.0, right=0.0)
+
+
+def flat_top_burst(time, start, amplitude=0.1, flat=0.6e-9, phase=0.0, carrier=CARRIER):
+    # second and third harmonics ripple the envelope at the carrier and at twice the carrier
+    angle = 2 * np.pi * carrier * (time - start)
+    wave = np.sin(angle) + 0.04 * np.sin(2 * angle + phase) + 0.06 * np.sin(3 * angle + 2 * phase)
+    return amplitude * flat_top_shape(time - start, flat) * wave
+
+
+def averaged_top(shape, begin, end, carrier=CARRIER, step=0.05e-12):
+    # peak and end of the flat top of a known envelope averaged over one carrier period
+    dense = np.arange(begin, end, step)
+    count = int(round(1 / carrier / step))
+    sums = np.concatenate(([0.0], np.cumsum(shape(dense))))
+    mean = (sums[count:] - sums[:-count]) / count
+    middle = dense[:len(mean)] + (count - 1) * step / 2
+    peak = int(np.argmax(mean))
+    below = mean[peak:] < 0.95 * mean[peak]
+    assert np.any(below)
+    return middle[peak], middle[peak + int(np.argmax(below)) - 1]
+
+
 def write_record(path, **columns):
     names = list(columns)
     table = np.column_stack([columns[name] for name in names])
@@ -147,7 +181,7 @@ def test_command_line_train(tmp_path):
     result = run_command("train", env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["amp_mvpp", "peak_delay_ns", "wrong_periods", "energy_pj",
+    assert list(values) == ["amp_mvpp", "peak_delay_ns", "peak_late_ns", "wrong_periods", "energy_pj",
                             "bw10_ghz", "f_low_ghz", "f_high_ghz", "f_peak_ghz"]
     assert "wrong_periods = 0" in result.stdout.splitlines()
 
@@ -446,11 +480,13 @@ def test_burst_figures(tmp_path):
     shape = burst_shape(dense, 0.2e-9, 0.3e-9)
     peak = int(np.argmax(shape))
     decay = dense[peak + np.argmax(shape[peak:] < 0.1 * shape[peak])]
+    top, late = averaged_top(lambda moment: burst_shape(moment, 0.2e-9, 0.3e-9), 4e-9, 10e-9)
 
     assert values["growth_efolds"] == pytest.approx(growth_between(0.2e-9, 0.3e-9), rel=0.02)
     assert values["tail_peak_ma"] == pytest.approx(2.0, rel=0.005)
     assert values["decay10_ns"] == pytest.approx((decay - edge) * 1e9, abs=0.01)
-    assert values["peak_delay_ns"] == pytest.approx((dense[peak] - edge) * 1e9, abs=0.005)
+    assert values["peak_delay_ns"] == pytest.approx((top - edge) * 1e9, abs=0.005)
+    assert values["peak_late_ns"] == pytest.approx((late - edge) * 1e9, abs=0.003)
     assert values["amp_mvpp"] == pytest.approx(dense_pp(burst_vout, 5e-9, 8e-9) * 1e3, rel=0.01)
 
 
@@ -504,4 +540,93 @@ def test_burst_tail_stuck_on_refused(tmp_path):
     record = burst_record()
     record["itail"] = np.where(record["time"] > 5.4e-9, 2e-3, record["itail"])
     with pytest.raises(measure.RecordError, match="falls back"):
+        through_file(tmp_path, measure.measure_burst, record, 1.8)
+
+
+# flat top
+
+def flat_top_record(delay=1.0e-9, phase=0.0, carrier=CARRIER, rise=5e-9, stop=12e-9):
+    time = uneven_grid(stop)
+    start = rise + delay
+    itail = np.interp(time, [start, start + 0.3e-9, start + 0.9e-9, start + 1.2e-9], [0.0, 2e-3, 2e-3, 0.0])
+    vout = flat_top_burst(time, start, phase=phase, carrier=carrier)
+    return {"time": time, "vout": vout, "vin": din(time, [rise], 5e-9), "itail": itail}
+
+
+@pytest.mark.parametrize("carrier", [4e9, 3.5e9])
+def test_flat_top_burst(tmp_path, carrier):
+    top, late = averaged_top(flat_top_shape, -1.5e-9, 2.7e-9, carrier)
+    assert top == pytest.approx(0.6e-9, abs=0.1e-12)
+
+    crests = []
+    for phase in np.arange(8) * np.pi / 4:
+        record = flat_top_record(phase=phase, carrier=carrier)
+        values = through_file(tmp_path, measure.measure_burst, record, 1.8)
+        assert values["peak_delay_ns"] == pytest.approx(1.55, abs=0.002)
+        assert values["peak_late_ns"] == pytest.approx((1.0e-9 + late - EDGE / 2) * 1e9, abs=0.004)
+
+        data = measure.resample(record)
+        crests.append(data["time"][np.argmax(measure.envelope(data["vout"]))])
+
+    # the raw envelope's crest wanders over most of a carrier period with the harmonics' phase
+    assert np.ptp(crests) > 0.7 / carrier
+
+
+def test_flat_top_train(tmp_path):
+    _, late = averaged_top(flat_top_shape, -1.5e-9, 2.7e-9)
+    record = train(amplitudes=[0.0] * 8)
+    for k in range(8):
+        record["vout"] += flat_top_burst(record["time"], 5e-9 + k * 10e-9 + 1.0e-9, phase=k * np.pi / 4)
+    values = through_file(tmp_path, measure.measure_train, record, 1.8)
+    assert values["peak_delay_ns"] == pytest.approx(1.55, abs=0.002)
+    assert values["peak_late_ns"] == pytest.approx((1.0e-9 + late - EDGE / 2) * 1e9, abs=0.004)
+    assert values["wrong_periods"] == 0
+
+
+def test_delayed_burst_moves_both_figures(tmp_path):
+    early = through_file(tmp_path, measure.measure_burst, flat_top_record(delay=1.0e-9, phase=0.7), 1.8)
+    late = through_file(tmp_path, measure.measure_burst, flat_top_record(delay=1.37e-9, phase=0.7), 1.8)
+    assert late["peak_delay_ns"] - early["peak_delay_ns"] == pytest.approx(0.37, abs=0.002)
+    assert late["peak_late_ns"] - early["peak_late_ns"] == pytest.approx(0.37, abs=0.002)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_latest_top_in_either_order(tmp_path, order):
+    # one burst peaks later and the other has the longer top, so each figure comes from its own period
+    starts = [0.8e-9, 0.4e-9][::order]
+    flats = [0.4e-9, 1.0e-9][::order]
+    record = train(periods=2, amplitudes=[0.0, 0.0])
+    expected = []
+    for k, (start, flat) in enumerate(zip(starts, flats)):
+        record["vout"] += flat_top_burst(record["time"], 5e-9 + k * 10e-9 + start, flat=flat)
+        top, late = averaged_top(lambda after: flat_top_shape(after, flat), -1.5e-9, 3e-9)
+        expected.append((start + top - EDGE / 2, start + late - EDGE / 2))
+    values = through_file(tmp_path, measure.measure_train, record, 1.8, periods=2, energy_from=1)
+    assert values["peak_delay_ns"] == pytest.approx(max(top for top, _ in expected) * 1e9, abs=0.002)
+    assert values["peak_late_ns"] == pytest.approx(max(late for _, late in expected) * 1e9, abs=0.004)
+
+
+def test_command_line_burst(tmp_path):
+    write_record(tmp_path / "burst.txt", **flat_top_record())
+    result = run_command("burst", env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["amp_mvpp", "peak_delay_ns", "peak_late_ns", "tail_peak_ma", "growth_efolds",
+                            "decay10_ns"]
+    assert values["peak_delay_ns"] == pytest.approx(1.55, abs=0.002)
+
+
+def test_train_of_feedthrough_has_no_timing(tmp_path):
+    figures = through_file(tmp_path, measure.measure_train, train(amplitudes=[0.01] * 8), 1.8)
+    assert figures["wrong_periods"] == 8
+    assert "peak_delay_ns" not in figures
+    assert "peak_late_ns" not in figures
+
+
+@pytest.mark.parametrize("cut", [6.5e-9, 6.8e-9, 7.1e-9])
+def test_cut_burst_refused(tmp_path, cut):
+    record = flat_top_record()
+    keep = record["time"] < cut
+    record = {name: values[keep] for name, values in record.items()}
+    with pytest.raises(measure.RecordError):
         through_file(tmp_path, measure.measure_burst, record, 1.8)
