@@ -31,8 +31,7 @@ set C(xcspk)  {cs vss}
 set C(xrspka) {rs dm}
 set C(xrspkb) {rs dm}
 set C(xbleed) {dm vss}
-# the spike row, west to east: passives, then two groups of MOS; a new device is added to one of the lists
-# (a new passive needs its table and connection rows too)
+# the spike row, west to east (a new passive needs its table and connection rows too)
 set spike_passives {xcspk xrspka xrspkb xbleed}
 set nmos_group {xclamp xdrvn}
 set pmos_group {xdrvp xrech xdump}
@@ -41,6 +40,7 @@ set pmos_group {xdrvp xrech xdump}
 set pair_unit 10
 set mirror_unit 2
 set dummy_nf 2
+set cgap 0.7     ;# between chunks
 
 # wide wires
 # The tail current peaks near 21 mA at ff_hot for about 0.1 ns. Every wire that carries it is sized for that
@@ -49,137 +49,22 @@ set dummy_nf 2
 set bus_h   7.0   ;# lp, ln and tail buses: met3+met4 = 21 mA, with met2 below
 set link_w  6.0   ;# tail link pair-to-mirror: met2+met3+met4 = 22 mA
 set trunk_w 7.0   ;# vss trunk: met3+met4 = 21 mA, with met2 and met5
-# the trunk stays at least this far east, so the channel still spans the spike row when the mirror is drawn shorter
-set trunk_min_x 131.0
 set rail_h  7.0   ;# vdd rail: met3+met4 = 21 mA (it carries only the spike generator's current here)
 
 set out [expr {[info exists env(GUISKA_GDS)] ? $env(GUISKA_GDS) : "build/layout/guiska_core.gds"}]
 
 source layout/primitives.tcl
 
-# rows of chunks (pair and mirror)
-# seq: list of {cell flip dir}; flip 1 = gate pads below; dir up/down = where the drain fingers go.
-# Dummies (dummy cell, gates on top, every terminal on the ring) close both ends.
-set cgap 0.7
-proc row {x0 yd seq dummy} {
-    global M cgap
-    set x $x0
-    set out {}
-    set rd [put_mos $dummy $x $yd 0]
-    lappend out [dict merge $rd {kind dummy}]
-    set x [expr {[dict get $rd xr] + $cgap}]
-    foreach c $seq {
-        lassign $c cell flip dir
-        set r [put_mos $cell $x $yd $flip]
-        lappend out [dict merge $r [list kind $cell dir $dir]]
-        set x [expr {[dict get $r xr] + $cgap}]
-    }
-    set rd [put_mos $dummy $x $yd 0]
-    lappend out [dict merge $rd {kind dummy}]
-    return $out
-}
-# wires inside a row; returns the rows' key heights
-proc row_wire {chunks} {
-    global M
-    set c0 [lindex $chunks 0]
-    set yd [dict get $c0 yd]; set yt [dict get $c0 yt]
-    # gate-pad rows above and below
-    set top {}; set bot {}
-    foreach c $chunks {
-        if {[dict get $c flip]} { set bot [dict get $c gy] } else { set top [dict get $c gy] }
-    }
-    set r [dict create yd $yd yt $yt]
-    foreach c $chunks {
-        set xs [dict get $c xs]
-        if {[dict get $c kind] eq "dummy"} {
-            # every stripe and gate pad on met1, up to the ring
-            lassign [dict get $c gy] g0 g1
-            P m1 [dict get $c xl] [expr {$yt-0.6}] [dict get $c xr] $g1
-            continue
-        }
-        # source stripes (odd) straight up to the met3 collector: met2 only on the stripes, so that no
-        # met2 lies over the drain stripes; via1 at the ends of the middle, via2 between them
-        for {set k 1} {$k < [llength $xs]} {incr k 2} {
-            set xc [lindex $xs $k]
-            set ym [expr {($yd+$yt)/2}]
-            P m2 [expr {$xc-0.14}] [expr {$yd+0.65}] [expr {$xc+0.14}] [expr {$yt-0.65}]
-            P via1 [expr {$xc-0.13}] [expr {$yd+0.65}] [expr {$xc+0.13}] [expr {$ym-0.5}]
-            P via1 [expr {$xc-0.13}] [expr {$ym+0.5}] [expr {$xc+0.13}] [expr {$yt-0.65}]
-            P via2 [expr {$xc-0.14}] [expr {$ym-0.3}] [expr {$xc+0.14}] [expr {$ym+0.3}]
-        }
-        # drain stripes (even): a via at the end toward their bus, and a met2 finger
-        for {set k 0} {$k < [llength $xs]} {incr k 2} {
-            set xc [lindex $xs $k]
-            if {[dict get $c dir] eq "up"} {
-                P via1 [expr {$xc-0.13}] [expr {$yt-0.45}] [expr {$xc+0.13}] [expr {$yt-0.05}]
-                lappend fingers_up [list $xc [expr {$yt-0.45}]]
-            } else {
-                P via1 [expr {$xc-0.13}] [expr {$yd+0.05}] [expr {$xc+0.13}] [expr {$yd+0.45}]
-                lappend fingers_dn [list $xc [expr {$yd+0.45}]]
-            }
-        }
-    }
-    if {[info exists fingers_up]} { dict set r up $fingers_up }
-    if {[info exists fingers_dn]} { dict set r dn $fingers_dn }
-    dict set r top $top
-    dict set r bot $bot
-    # extent of the real chunks, and of the whole row
-    set real [lrange $chunks 1 end-1]
-    dict set r x0 [dict get [lindex $real 0] xl]
-    dict set r x1 [dict get [lindex $real end] xr]
-    dict set r dx0 [dict get [lindex $chunks 0] xl]
-    dict set r dx1 [dict get [lindex $chunks end] xr]
-    foreach side {top bot} {
-        set xa {}; set xb {}
-        foreach c $real {
-            if {($side eq "top") != [dict get $c flip]} {
-                if {$xa eq ""} { set xa [dict get $c xl] }
-                set xb [dict get $c xr]
-            }
-        }
-        dict set r ${side}x [list $xa $xb]
-    }
-    return $r
-}
-# gate bus on met1 over a pad row, from xa to xb; returns its y range
-proc gate_bus {gy xa xb side} {
-    lassign $gy g0 g1
-    if {$side eq "top"} { set y0 $g0; set y1 [expr {$g1+0.3}] } else { set y0 [expr {$g0-0.3}]; set y1 $g1 }
-    P m1 $xa $y0 $xb $y1
-    return [list $y0 $y1]
-}
-# met2 fingers from the drain vias to a bus edge at yb
-proc fingers {list yb} {
-    foreach f $list {
-        lassign $f xc yv
-        P m2 [expr {$xc-0.13}] $yv [expr {$xc+0.13}] $yb
-    }
-}
-# the ring around a row, its dummies tied to it at the top
-proc row_ring {r chunks ytop ybot} {
-    set x0 [expr {[dict get $r dx0]-0.8}]
-    set x1 [expr {[dict get $r dx1]+0.8}]
-    ptap_ring $x0 $ybot $x1 $ytop
-    foreach c [list [lindex $chunks 0] [lindex $chunks end]] {
-        set xl [dict get $c xl]; set xr [dict get $c xr]
-        set g1 [lindex [dict get $c gy] 1]
-        P m1 $xl $g1 $xr [expr {$ytop+0.145}]
-        ring_tie [expr {($xl+$xr)/2}] $ytop
-    }
-    return [list $x0 $ybot $x1 $ytop]
-}
-
-# chunk patterns
-# the pair: A (xmp, gate bus above, drains down to lp) and B (xmn, gate bus below, drains up to ln).
-# An even number of chunks a side: A B A B | B A B A, common-centroid and mirror-symmetric about the centre;
-# an odd number: A B A | B A B, interdigitated, the mirror turning each half into the other.
+# matching
+# The pair alternates A (xmp, gate pads above, drains down to lp) and B (xmn, flipped, drains up to ln),
+# as A B A B | B A B A for an even number of chunks a side and A B A | B A B for an odd one.
 proc pair_seq {n} {
     set half {}
     for {set i 0} {$i < $n} {incr i} { lappend half [expr {$i % 2 ? "B" : "A"}] }
     if {$n % 2 == 0} { set other [lreverse $half] } else { set other [lmap h [lreverse $half] {expr {$h eq "A" ? "B" : "A"}}] }
     return [concat $half $other]
 }
-# the mirror: diode chunks at the centre, each with tail chunks between, tail chunks to both ends
+# mirror: diode chunks (D) at the centre, tail chunks (T) between them and out to both ends
 proc mirror_seq {nd nt} {
     set half {}
     set t [expr {$nt / 2}]
@@ -193,10 +78,123 @@ proc mirror_seq {nd nt} {
     return $seq
 }
 
-# build the cells
+# chunk rows
+# A row is a dummy, the chunks of seq ({cell flip dir} each) and a dummy. Sources go straight up to the
+# met3 collector, with met2 only on the source stripes to keep it off the drains.
+proc row {x yd seq dummy} {
+    global cgap
+    set r [dict create up {} down {}]
+    foreach c [list [list $dummy 0 dummy] {*}$seq [list $dummy 0 dummy]] {
+        lassign $c cell flip dir
+        set m [put_mos $cell $x $yd $flip]
+        dict with m {}
+        set x [expr {$xr + $cgap}]
+        if {$dir eq "dummy"} { dict lappend r dummies [list $xl $xr]; continue }
+        set side [expr {$flip ? "bot" : "top"}]
+        dict set r $side $gy
+        dict lappend r ${side}x $xl $xr
+        dict lappend r x $xl $xr
+        set ym [expr {($yd+$yt)/2}]
+        foreach {drain source} $xs {
+            set y [expr {$dir eq "up" ? $yt-0.45 : $yd+0.05}]
+            column via1 $drain 0.13 $y [expr {$y+0.4}]
+            dict lappend r $dir $drain
+            if {$source eq ""} break
+            column m2 $source 0.14 [expr {$yd+0.65}] [expr {$yt-0.65}]
+            column via1 $source 0.13 [expr {$yd+0.65}] [expr {$ym-0.5}]
+            column via1 $source 0.13 [expr {$ym+0.5}] [expr {$yt-0.65}]
+            column via2 $source 0.14 [expr {$ym-0.3}] [expr {$ym+0.3}]
+        }
+    }
+    foreach key {x topx botx} {
+        if {[dict exists $r $key]} { dict set r $key [list [lindex [dict get $r $key] 0] [lindex [dict get $r $key] end]] }
+    }
+    return [dict merge $r [dict create yd $yd yt $yt]]
+}
+# met2 from each drain via of a row to a bus edge at y
+proc fingers {r dir y} {
+    set yv [expr {$dir eq "up" ? [dict get $r yt]-0.45 : [dict get $r yd]+0.45}]
+    foreach x [dict get $r $dir] { column m2 $x 0.13 $yv $y }
+}
+
+# channel
+# Every spike net has a met3 track (T) in the channel between the rows above and the spike row. A device
+# terminal reaches its track by a met2 lane.
+proc track_y {n} { global T; expr {([lindex $T($n) 0]+[lindex $T($n) 1])/2} }
+proc lane {x y n} {
+    column m2 $x 0.2 $y [expr {[track_y $n]+0.2}]
+    S $x [track_y $n] 2 3
+}
+# A spike passive sits with its top at ytop. A MIM's top plate and its bottom plate's met4 strip run up on
+# met4 to their tracks, and a resistor's two heads each go east on met1 to a lane.
+proc spike_passive {name x ytop} {
+    global M C D
+    set cell gk_$name
+    lassign $M($cell) k0 l0 k1 l1
+    lassign $C($name) n1 n2
+    if {[string match cap* [dict get $D($name) gen]]} {
+        set cx [expr {$x-$k0}]
+        set cy [expr {$ytop-$l1}]
+        place $cell $cx $cy
+        foreach {xt hw n} [list $cx 0.5 $n1 [expr {$cx+$k1-0.3}] 0.25 $n2] {
+            column m4 $xt $hw [expr {$cy+$l1-1.0}] [track_y $n]
+            S $xt [track_y $n] 3 4
+        }
+        return [expr {$cx+$k1+2.0}]
+    }
+    set rx [expr {$x-$k0}]
+    set ry [expr {$ytop-1.0-$l1}]
+    place $cell $rx $ry
+    set lx [expr {$rx+$k1+0.8}]
+    foreach h [lreverse [res_heads $rx $ry $M($cell)]] n [list $n1 $n2] {
+        lassign $h x0 y0 x1 y1
+        P m1 $x0 $y0 [expr {$lx+0.2}] $y1
+        via_column via1 $lx 0.2 $y0 $y1
+        lane $lx $y0 $n
+        set lx [expr {$lx+0.9}]
+    }
+    return [expr {$lx+1.1}]
+}
+# spike MOS: drain strap high, source strap low (or onto the rail) and gate strip above, each to a lane
+proc spike_mos {name xl yd} {
+    global C rail
+    lassign $C($name) nd ng ns
+    set m [put_mos gk_$name $xl $yd 0]
+    dict with m {}
+    set drains {}; set sources {}
+    foreach {d s} $xs { lappend drains $d; if {$s ne ""} { lappend sources $s } }
+    set hs [expr {max(0.32, min(1.0, ($yt-$yd-0.4)/2))}]
+    strap $drains [expr {$yt-0.05-$hs}] [expr {$yt-0.05}] [expr {$xr+0.8}]
+    lane [expr {$xr+0.8}] [expr {$yt-0.05-$hs}] $nd
+    # narrow fingers leave no room for two straps, so the source strap goes below the diffusion
+    if {$yt-$yd >= 2*$hs+0.3} {
+        set y0 [expr {$yd+0.05}]; set y1 [expr {$yd+0.05+$hs}]
+    } else {
+        set y0 [expr {$yd-0.46}]; set y1 [expr {$yd-0.14}]
+        foreach x $sources { column m1 $x 0.13 $y0 $yd }
+    }
+    strap $sources $y0 $y1 [expr {$xr+1.7}]
+    if {$ns eq "vdd"} { lappend rail [list [expr {$xr+1.7}] $y1] } else { lane [expr {$xr+1.7}] $y0 $ns }
+    lassign $gy g0 g1
+    P m1 $xl $g0 [expr {$xr+2.8}] [expr {$g1+0.1}]
+    via_column via1 [expr {$xr+2.6}] 0.2 $g0 [expr {$g1+0.1}]
+    lane [expr {$xr+2.6}] $g0 $ng
+    return [expr {$xr+3.6}]
+}
+# a group of spike MOS with their gate pads level 1 um under ytop; returns its ring
+proc group {names x ytop} {
+    global M
+    set h 0
+    foreach n $names { set h [expr {max($h, [dict get $M(gk_$n) w]+[dict get $M(gk_$n) g1])}] }
+    set x0 $x
+    set x [expr {$x+1.0}]
+    foreach n $names { set x [spike_mos $n $x [expr {$ytop-1.0-[dict get $M(gk_$n) g1]-[dict get $M(gk_$n) w]}]] }
+    return [list $x0 [expr {$ytop-1.0-$h-1.5}] $x $ytop]
+}
+
+# cells
 foreach {name unit} [list xmp $pair_unit xmn $pair_unit xdiode $mirror_unit xtail $mirror_unit] {
-    set nf [dict get $D($name) nf]
-    if {$nf % $unit} { error "$name: nf=$nf is no multiple of its chunk of $unit fingers" }
+    if {[dict get $D($name) nf] % $unit} { error "$name: nf is no multiple of its chunk of $unit fingers" }
     mos gk_$name $name $unit
 }
 mos gk_pdum xmp $dummy_nf
@@ -207,303 +205,156 @@ foreach name [concat $spike_passives xrgp xrgn xrq] { passive gk_$name $name }
 load guiska_core -force
 box values 0 0 0 0
 
-# pair row at the origin
-set np [expr {[dict get $D(xmp) nf] / $pair_unit}]
-if {$np != [dict get $D(xmn) nf] / $pair_unit} { error "xmp and xmn differ" }
-set seq {}
-foreach s [pair_seq $np] {
-    if {$s eq "A"} { lappend seq {gk_xmp 0 down} } else { lappend seq {gk_xmn 1 up} }
-}
-set pw [dict get $M(gk_xmp) w]
-set pchunks [row 0 0 $seq gk_pdum]
-set pr [row_wire $pchunks]
-set yd 0.0
+# pair row, bottom at the origin
+set seq [lmap s [pair_seq [expr {[dict get $D(xmp) nf] / $pair_unit}]] {expr {$s eq "A" ? {gk_xmp 0 down} : {gk_xmn 1 up}}}]
+set pr [row 0 0 $seq gk_pdum]
 set yt [dict get $pr yt]
-# gate buses: gp above (xmp's pads), gn below (xmn's pads); gn runs west to its resistor on met1
+lassign [dict get $pr x] px0 px1
 set gp [gate_bus [dict get $pr top] {*}[dict get $pr topx] top]
-set gnx [dict get $pr botx]
-set gn [gate_bus [dict get $pr bot] [expr {[dict get $pr dx0]-4.0}] [lindex $gnx 1] bot]
-# ring around the pair, outside the gate buses
-set ring_t [expr {[lindex $gp 1]+0.6}]
-set ring_b [expr {[lindex $gn 0]-0.6}]
-set pring [row_ring $pr $pchunks $ring_t $ring_b]
-# ln bus above and lp bus below (met2+met3+met4, bus_h tall: 20 mA of tail current at the 1.5 mA/um of met3 and met4)
-set lnb0 [expr {$ring_t+0.6}]
-set lpb1 [expr {$ring_b-0.6}]
-# tail collector: met3+met4+met5 over the row's middle, 4.4 um tall: 23 mA at its east end,
-# where all of the tail current leaves for the mirror
+set gn [gate_bus [dict get $pr bot] [expr {[lindex [dict get $pr dummies] 0 0]-4.0}] [lindex [dict get $pr botx] 1] bot]
+set pring [row_ring $pr [expr {[lindex $gn 0]-0.6}] [expr {[lindex $gp 1]+0.6}]]
 
-# gate resistors and quench, west of the pair
+# gate resistors
+# Both have their east edge at xw. xrgp stands on the gp bus and xrgn hangs from the gn bus, which runs
+# on west to its top head. xrgp's top head reaches the ln bus above and xrgn's bottom head the lp bus below.
 set xw [expr {[lindex $pring 0]-1.5}]
-# xrgp: ln (top head) to gp (bottom head); xrgn: lp (bottom head) to gn (top head); equal width and heads
-lassign $M(gk_xrgp) a0 b0 a1 b1
-set xrgp_x [expr {$xw - $a1}]
-set xrgp_y [expr {[lindex $gp 0] - $b0}]
-place gk_xrgp $xrgp_x $xrgp_y
-lassign $M(gk_xrgn) c0 e0 c1 e1
-set xrgn_x [expr {$xw - $c1}]
-set xrgn_y [expr {[lindex $gn 1] - $e1}]
-place gk_xrgn $xrgn_x $xrgn_y
-# heads: met1 at each end of the resistor
-proc res_heads {x y bb} {
-    lassign $bb a0 b0 a1 b1
-    set hw [expr {max(0.13, ($a1-$a0)/2 - 0.05)}]
-    return [list [list [expr {$x-$hw}] [expr {$y+$b0+0.02}] [expr {$x+$hw}] [expr {$y+$b0+0.45}]] \
-                 [list [expr {$x-$hw}] [expr {$y+$b1-0.45}] [expr {$x+$hw}] [expr {$y+$b1-0.02}]]]
+foreach {name y} [list xrgp [expr {[lindex $gp 0]-[lindex $M(gk_xrgp) 1]}] xrgn [expr {[lindex $gn 1]-[lindex $M(gk_xrgn) 3]}]] {
+    set x [expr {$xw-[lindex $M(gk_$name) 2]}]
+    place gk_$name $x $y
+    lassign [res_heads $x $y $M(gk_$name)] ${name}_bot ${name}_top
 }
-lassign [res_heads $xrgp_x $xrgp_y $M(gk_xrgp)] rgp_bot rgp_top
-lassign [res_heads $xrgn_x $xrgn_y $M(gk_xrgn)] rgn_bot rgn_top
-# gp: from the bus's west end on met2 over the dummy and ring to xrgp's bottom head
-lassign [dict get $pr topx] gpa gpb
+# gp on met2 from the bus's west end over the dummy and ring to xrgp's bottom head
+set gpa [lindex [dict get $pr topx] 0]
 V via1 $gpa [lindex $gp 0] [expr {$gpa+0.4}] [lindex $gp 1]
-V via1 {*}$rgp_bot
-P m2 [lindex $rgp_bot 0] [lindex $gp 0] [expr {$gpa+0.4}] [lindex $gp 1]
-P m2 [lindex $rgp_bot 0] [lindex $rgp_bot 1] [lindex $rgp_bot 2] [lindex $gp 1]
-# gn: the met1 bus runs on to xrgn's top head
+V via1 {*}$xrgp_bot
+P m2 [lindex $xrgp_bot 0] [lindex $gp 0] [expr {$gpa+0.4}] [lindex $gp 1]
+P m2 [lindex $xrgp_bot 0] [lindex $xrgp_bot 1] [lindex $xrgp_bot 2] [lindex $gp 1]
 
-# bus tops and bottoms, tall enough to reach the resistor heads
-set lnb1 [expr {max($lnb0+$bus_h, [lindex $rgp_top 3]+0.1)}]
-set lpb0 [expr {min($lpb1-$bus_h, [lindex $rgn_bot 1]-0.1)}]
-# a met1 column west of the gate resistors takes the quench's west head down to lp
-set xv [expr {$xw - ($a1-$a0) - 1.2}]
+# ln bus above the ring, lp bus below
+set lnb0 [expr {[lindex $pring 3]+0.6}]
+set lpb1 [expr {[lindex $pring 1]-0.6}]
+set lnb1 [expr {max($lnb0+$bus_h, [lindex $xrgp_top 3]+0.1)}]
+set lpb0 [expr {min($lpb1-$bus_h, [lindex $xrgn_bot 1]-0.1)}]
+set xv [expr {$xw-([lindex $M(gk_xrgp) 2]-[lindex $M(gk_xrgp) 0])-1.2}]
 set bx0 [expr {$xv-0.6}]
-set bx1 [dict get $pr x1]
-plate {m2 m3 m4} $bx0 $lnb0 $bx1 $lnb1
-plate {m2 m3 m4} $bx0 $lpb0 $bx1 $lpb1
-fingers [dict get $pr up] $lnb0
-fingers [dict get $pr dn] $lpb1
-# resistor heads onto the buses (met1 head, via1 to the bus's met2)
-V via1 {*}$rgp_top
-V via1 {*}$rgn_bot
-# quench resistor, turned to lie along the top of the ln bus: east head down onto ln,
-# west head on met1 down the west column to lp
-lassign $M(gk_xrq) q0 r0 q1 r1
-set hq [expr {max(0.13, ($q1-$q0)/2 - 0.05)}]
-set yq [expr {$lnb1 + 1.0}]
-set xq [expr {$xv - 0.2 - $r0}]
-box values 0 0 0 0
-getcell gk_xrq 90 child 0 0 parent [I $xq] [I $yq]
-set rq_w [list [expr {$xq+$r0+0.02}] [expr {$yq-$hq}] [expr {$xq+$r0+0.45}] [expr {$yq+$hq}]]
-set rq_e [list [expr {$xq+$r1-0.45}] [expr {$yq-$hq}] [expr {$xq+$r1-0.02}] [expr {$yq+$hq}]]
+plate {m2 m3 m4} $bx0 $lnb0 $px1 $lnb1
+plate {m2 m3 m4} $bx0 $lpb0 $px1 $lpb1
+fingers $pr up $lnb0
+fingers $pr down $lpb1
+V via1 {*}$xrgp_top
+V via1 {*}$xrgn_bot
+
+# quench along the top of the ln bus, its west head down the met1 column at xv to lp
+set xq [expr {$xv-0.2-[lindex $M(gk_xrq) 1]}]
+set yq [expr {$lnb1+1.0}]
+place gk_xrq $xq $yq 90
+lassign [res_heads $xq $yq $M(gk_xrq) 1] rq_w rq_e
 V via1 {*}$rq_e
 P m2 [lindex $rq_e 0] $lnb1 [lindex $rq_e 2] [lindex $rq_e 3]
-P m1 [expr {$xv-0.25}] [expr {$lpb0+0.5}] [expr {$xv+0.25}] [lindex $rq_w 3]
+column m1 $xv 0.25 [expr {$lpb0+0.5}] [lindex $rq_w 3]
 P m1 [expr {$xv-0.25}] [lindex $rq_w 1] [lindex $rq_w 2] [lindex $rq_w 3]
-V via1 [expr {$xv-0.2}] [expr {$lpb0+0.5}] [expr {$xv+0.2}] [expr {$lpb0+1.0}]
-set xq_w [expr {$bx0-0.5}]
+via_column via1 $xv 0.2 [expr {$lpb0+0.5}] [expr {$lpb0+1.0}]
 
-# tail collector and its exit east over the dummy and ring
-set pr_x1 [lindex $pring 2]
-set link_x0 [expr {$pr_x1+1.0}]
+# tail collector and link
+# The collector is met3+met4+met5 and 4.4 um tall, for 23 mA at its east end, where all of the tail
+# current leaves over the dummy and ring for the mirror.
+set link_x0 [expr {[lindex $pring 2]+1.0}]
 set link_x1 [expr {$link_x0+$link_w}]
-plate {m3 m4 m5} [dict get $pr x0] [expr {$yd+0.3}] $link_x1 [expr {$yt-0.3}]
+plate {m3 m4 m5} $px0 0.3 $link_x1 [expr {$yt-0.3}]
 
 # mirror row, east of the link
 set nd [expr {[dict get $D(xdiode) nf] / $mirror_unit}]
 set nt [expr {[dict get $D(xtail) nf] / $mirror_unit}]
-set seq {}
-foreach s [mirror_seq $nd $nt] {
-    if {$s eq "D"} { lappend seq {gk_xdiode 1 down} } else { lappend seq {gk_xtail 1 up} }
-}
-set mx0 [expr {$link_x1+1.0+0.8+$cgap}]
-set mchunks [row $mx0 $yd $seq gk_mdum]
-set mr [row_wire $mchunks]
-# dm gate bus below, across the row and on west to the drop into the channel
-set dm [gate_bus [dict get $mr bot] [expr {[dict get $mr dx0]-2.0}] [dict get $mr x1] bot]
-set mring [row_ring $mr $mchunks [expr {[dict get $mr yt]+[lindex [dict get $M(gk_mdum) g1]]+0.9}] [expr {[lindex $dm 0]-0.6}]]
-# diode drains down onto the dm bus
-foreach f [dict get $mr dn] {
-    lassign $f xc yv
-    P m2 [expr {$xc-0.13}] $yv [expr {$xc+0.13}] [lindex $dm 0]
-    V via1 [expr {$xc-0.13}] [lindex $dm 0] [expr {$xc+0.13}] [lindex $dm 1]
-}
-# tail bus above the mirror (met2+met3+met4, bus_h: 20 mA), reaching west over the link
+set seq [lmap s [mirror_seq $nd $nt] {expr {$s eq "D" ? {gk_xdiode 1 down} : {gk_xtail 1 up}}}]
+set mr [row [expr {$link_x1+1.0+0.8+$cgap}] 0 $seq gk_mdum]
+lassign [dict get $mr x] mx0 mx1
+set mdx0 [lindex [dict get $mr dummies] 0 0]
+# dm bus below the row, on west to the drop into the channel
+set dm [gate_bus [dict get $mr bot] [expr {$mdx0-2.0}] $mx1 bot]
+set mring [row_ring $mr [expr {[lindex $dm 0]-0.6}] [expr {$yt+[dict get $M(gk_mdum) g1]+0.9}]]
+fingers $mr down [lindex $dm 0]
+foreach x [dict get $mr down] { via_column via1 $x 0.13 {*}$dm }
+# tail bus above the row, reaching west over the link
 set tb0 [expr {[lindex $mring 3]+0.6}]
 set tb1 [expr {$tb0+$bus_h}]
-plate {m2 m3 m4} $link_x0 $tb0 [dict get $mr x1] $tb1
-fingers [dict get $mr up] $tb0
-# tail link: met2+met3+met4, link_w wide, from the pair's collector up to the tail bus
-plate {m2 m3 m4} $link_x0 [expr {$yd+0.3}] $link_x1 $tb1
-# vss collector of the mirror and the ring tie under it at the east side
-set mx1 [dict get $mr x1]
-set trunk_x0 [expr {max([lindex $mring 2]+1.0, $trunk_min_x)}]
-set trunk_x1 [expr {$trunk_x0+$trunk_w}]
-plate {m3 m4 m5} [dict get $mr x0] [expr {$yd+0.3}] $trunk_x1 [expr {$yt-0.3}]
-set xe [lindex $mring 2]
-ring_tie $xe [expr {($yd+$yt)/2}]
-P m1 [expr {$xe-0.2}] [expr {$yd+0.6}] [expr {$xe+0.2}] [expr {$yt-0.6}]
-P m2 [expr {$xe-0.2}] [expr {$yd+0.6}] [expr {$xe+0.2}] [expr {$yt-0.6}]
-P via1 [expr {$xe-0.13}] [expr {$yd+0.6}] [expr {$xe+0.13}] [expr {$yd+1.6}]
-P via2 [expr {$xe-0.14}] [expr {$yt-1.6}] [expr {$xe+0.14}] [expr {$yt-0.6}]
+plate {m2 m3 m4} $link_x0 $tb0 $mx1 $tb1
+fingers $mr up $tb0
+plate {m2 m3 m4} $link_x0 0.3 $link_x1 $tb1
 
-# channel
+# channel track positions, top to bottom
 set nets {dm sb s cs rs}
-foreach n [concat $nmos_group $pmos_group $spike_passives] {
-    foreach t $C($n) { if {$t ni $nets && $t ne "vdd" && $t ne "vss"} { lappend nets $t } }
+foreach name [concat $nmos_group $pmos_group $spike_passives] {
+    foreach n $C($name) { if {$n ni $nets && $n ni {vdd vss}} { lappend nets $n } }
 }
 lappend nets vss
-set ch_top [expr {min($lpb0, [lindex $mring 1], [lindex $dm 0]) - 2.0}]
-set ch_x0 [expr {$xq_w - 1.0}]
-set ch_x1 [expr {$trunk_x0 - 1.5}]
-set y $ch_top
+set y [expr {min($lpb0, [lindex $mring 1])-2.0}]
 foreach n $nets {
-    set tw [expr {$n eq "vss" ? 2.0 : 0.8}]
-    set T($n) [list [expr {$y-$tw}] $y]
-    P m3 $ch_x0 [expr {$y-$tw}] [expr {$n eq "vss" ? $trunk_x1 : $ch_x1}] $y
-    set y [expr {$y - $tw - 0.8}]
+    set w [expr {$n eq "vss" ? 2.0 : 0.8}]
+    set T($n) [list [expr {$y-$w}] $y]
+    set y [expr {$y-$w-0.8}]
 }
-set ch_bot [expr {$y + 0.8}]
-proc track_y {n} { global T; expr {([lindex $T($n) 0]+[lindex $T($n) 1])/2} }
-# met2 lane from (x, y) up to its net's track
-proc lane {x y n} {
-    global T
-    set yt [track_y $n]
-    P m2 [expr {$x-0.2}] $y [expr {$x+0.2}] [expr {$yt+0.2}]
-    V via2 [expr {$x-0.2}] [expr {$yt-0.2}] [expr {$x+0.2}] [expr {$yt+0.2}]
-}
-# vss trunk on the east edge, from the mirror's collector down to the vss track
-plate {m2 m3 m4 m5} $trunk_x0 [lindex $T(vss) 0] $trunk_x1 [expr {$yt-0.3}]
-# dm: from the mirror's dm bus, west of its ring, on met4 down to the dm track
-set xdm [expr {[dict get $mr dx0]-1.6}]
-set ydm [expr {([lindex $dm 0]+[lindex $dm 1])/2}]
-V via1 [expr {$xdm-0.2}] [lindex $dm 0] [expr {$xdm+0.2}] [lindex $dm 1]
-V via2 [expr {$xdm-0.2}] [lindex $dm 0] [expr {$xdm+0.2}] [lindex $dm 1]
-V via3 [expr {$xdm-0.2}] [lindex $dm 0] [expr {$xdm+0.2}] [lindex $dm 1]
-P m4 [expr {$xdm-0.25}] [track_y dm] [expr {$xdm+0.25}] [lindex $dm 1]
-V via3 [expr {$xdm-0.2}] [expr {[track_y dm]-0.2}] [expr {$xdm+0.2}] [expr {[track_y dm]+0.2}]
+set ch_x0 [expr {$bx0-1.5}]
 
 # spike row
-set sr_top [expr {$ch_bot - 2.0}]
-set x [expr {$ch_x0 + 0.5}]
-# spike passives, west to east: a MIM's met4 top plate and the met4 strip of its bottom plate each run up
-# on met4 to their tracks; a resistor's two heads each go east on met1 to a met2 lane
-proc spike_passive {name x} {
-    global M C D sr_top
-    set cell gk_$name
-    lassign $M($cell) k0 l0 k1 l1
-    lassign $C($name) n1 n2
-    if {[string match cap* [dict get $D($name) gen]]} {
-        set cx [expr {$x - $k0}]
-        set cy [expr {$sr_top - $l1}]
-        place $cell $cx $cy
-        foreach {xt hw n} [list $cx 0.5 $n1 [expr {$cx + $k1 - 0.3}] 0.25 $n2] {
-            P m4 [expr {$xt-$hw}] [expr {$cy+$l1-1.0}] [expr {$xt+$hw}] [track_y $n]
-            V via3 [expr {$xt-0.2}] [expr {[track_y $n]-0.2}] [expr {$xt+0.2}] [expr {[track_y $n]+0.2}]
-        }
-        return [expr {$cx + $k1 + 2.0}]
-    }
-    set rx [expr {$x - $k0}]
-    set ry [expr {$sr_top - 1.0 - $l1}]
-    place $cell $rx $ry
-    lassign [res_heads $rx $ry $M($cell)] hb ht
-    set lx [expr {$rx + $k1 + 0.8}]
-    foreach {h n} [list $ht $n1 $hb $n2] {
-        P m1 [lindex $h 0] [lindex $h 1] [expr {$lx+0.2}] [lindex $h 3]
-        V via1 [expr {$lx-0.2}] [lindex $h 1] [expr {$lx+0.2}] [lindex $h 3]
-        lane $lx [lindex $h 1] $n
-        set lx [expr {$lx + 0.9}]
-    }
-    return [expr {$lx + 1.1}]
-}
-foreach name $spike_passives { set x [spike_passive $name $x] }
-
-# a spike MOS: drain strap (met2) high on the stripes, source strap low, gate met1 strip above; each to a lane
-# east of the device, and from the lane up to its track (vdd down to the rail instead)
-set rail_list {}
-proc spike_mos {name xl yd} {
-    global M C rail_list
-    set cell gk_$name
-    set r [put_mos $cell $xl $yd 0]
-    lassign $C($name) nd ng ns nb
-    set xs [dict get $r xs]
-    set yt [dict get $r yt]
-    set w [expr {$yt - $yd}]
-    set hs [expr {max(0.32, min(1.0, ($w-0.4)/2))}]
-    set xr [dict get $r xr]
-    set lx(d) [expr {$xr + 0.8}]
-    set lx(s) [expr {$xr + 1.7}]
-    set lx(g) [expr {$xr + 2.6}]
-    # drain strap
-    set y0 [expr {$yt-0.05-$hs}]; set y1 [expr {$yt-0.05}]
-    for {set k 0} {$k < [llength $xs]} {incr k 2} { P via1 [expr {[lindex $xs $k]-0.13}] $y0 [expr {[lindex $xs $k]+0.13}] $y1 }
-    P m2 [expr {[lindex $xs 0]-0.13}] $y0 [expr {$lx(d)+0.2}] $y1
-    lane $lx(d) $y0 $nd
-    # source strap, below the diffusion when the fingers are too narrow for two straps
-    if {$w >= 2*$hs + 0.3} {
-        set y0 [expr {$yd+0.05}]; set y1 [expr {$yd+0.05+$hs}]
-        for {set k 1} {$k < [llength $xs]} {incr k 2} { P via1 [expr {[lindex $xs $k]-0.13}] $y0 [expr {[lindex $xs $k]+0.13}] $y1 }
-    } else {
-        set y0 [expr {$yd-0.46}]; set y1 [expr {$yd-0.14}]
-        for {set k 1} {$k < [llength $xs]} {incr k 2} {
-            P m1 [expr {[lindex $xs $k]-0.13}] $y0 [expr {[lindex $xs $k]+0.13}] $yd
-            P via1 [expr {[lindex $xs $k]-0.13}] $y0 [expr {[lindex $xs $k]+0.13}] $y1
-        }
-    }
-    P m2 [expr {[lindex $xs 1]-0.13}] $y0 [expr {$lx(s)+0.2}] $y1
-    if {$ns eq "vdd"} { lappend rail_list [list $lx(s) $y1] } else { lane $lx(s) $y0 $ns }
-    # gate strip
-    lassign [dict get $r gy] g0 g1
-    P m1 [dict get $r xl] $g0 [expr {$lx(g)+0.2}] [expr {$g1+0.1}]
-    V via1 [expr {$lx(g)-0.2}] $g0 [expr {$lx(g)+0.2}] [expr {$g1+0.1}]
-    lane $lx(g) $g0 $ng
-    return [expr {$lx(g) + 1.0}]
-}
-# NMOS group: devices with their diffusion tops level, in one p-tap ring, tied to vss
-proc group {names x ytop} {
-    global M
-    set h 0
-    foreach n $names { set h [expr {max($h, [dict get $M(gk_$n) w] + [dict get $M(gk_$n) g1])}] }
-    set ydt [expr {$ytop - 1.0 - ($h - 0)}]
-    set x0 $x
-    set x [expr {$x + 1.0}]
-    foreach n $names {
-        set w [dict get $M(gk_$n) w]
-        set x [spike_mos $n $x [expr {$ydt + $h - [dict get $M(gk_$n) g1] - $w}]]
-    }
-    return [list $x0 [expr {$ydt - 1.5}] $x $ytop]
-}
-set gN [group $nmos_group $x $sr_top]
-lassign $gN gx0 gy0 gx1 gy1
+set sr_top [expr {$y+0.8-2.0}]
+set rail {}
+set x [expr {$ch_x0+0.5}]
+foreach name $spike_passives { set x [spike_passive $name $x $sr_top] }
+# NMOS group, p-tap ring tied to the vss track
+lassign [group $nmos_group $x $sr_top] gx0 gy0 gx1 gy1
 ptap_ring $gx0 $gy0 $gx1 $gy1
 ring_tie [expr {$gx0+0.5}] $gy1
 V via1 [expr {$gx0+0.3}] [expr {$gy1-0.13}] [expr {$gx0+0.7}] [expr {$gy1+0.13}]
 lane [expr {$gx0+0.5}] $gy1 vss
-set x [expr {$gx1 + 2.5}]
-set gP [group $pmos_group $x $sr_top]
-lassign $gP hx0 hy0 hx1 hy1
+# PMOS group, n-tap ring in its own nwell
+lassign [group $pmos_group [expr {$gx1+2.5}] $sr_top] hx0 hy0 hx1 hy1
 ntap_ring $hx0 $hy0 $hx1 $hy1
 P nwell [expr {$hx0-0.4}] [expr {$hy0-0.4}] [expr {$hx1+0.4}] [expr {$hy1+0.4}]
-# vdd rail below the spike row (met2+met3+met4, rail_h), PMOS sources and the n-tap ring down onto it
-set rl1 [expr {$hy0 - 1.5}]
-set rl0 [expr {$rl1 - $rail_h}]
+# vdd rail below the row, with the PMOS sources and the n-tap ring dropping onto it
+set rl1 [expr {$hy0-1.5}]
+set rl0 [expr {$rl1-$rail_h}]
 plate {m2 m3 m4} $hx0 $rl0 $hx1 $rl1
-foreach p $rail_list {
-    lassign $p lx ly
-    P m2 [expr {$lx-0.2}] $rl1 [expr {$lx+0.2}] $ly
-}
-foreach xx [list [expr {$hx0+0.5}] [expr {$hx1-0.5}]] {
-    ring_tie $xx $hy0
-    V via1 [expr {$xx-0.13}] [expr {$hy0-0.2}] [expr {$xx+0.13}] [expr {$hy0+0.2}]
-    P m2 [expr {$xx-0.2}] $rl1 [expr {$xx+0.2}] $hy0
+foreach p $rail { lassign $p x y; column m2 $x 0.2 $rl1 $y }
+foreach x [list [expr {$hx0+0.5}] [expr {$hx1-0.5}]] {
+    ring_tie $x $hy0
+    via_column via1 $x 0.13 [expr {$hy0-0.2}] [expr {$hy0+0.2}]
+    column m2 $x 0.2 $rl1 $hy0
 }
 
-# ports, on metal in the top cell
-set ports [list \
-    sb  [list [expr {$ch_x0+0.5}] [track_y sb] m3] \
-    lp  [list [expr {($bx0+$bx1)/2}] [expr {($lpb0+$lpb1)/2}] m3] \
-    ln  [list [expr {($bx0+$bx1)/2}] [expr {($lnb0+$lnb1)/2}] m3] \
-    vdd [list [expr {($hx0+$hx1)/2}] [expr {($rl0+$rl1)/2}] m3] \
-    vss [list [expr {($trunk_x0+$trunk_x1)/2}] [expr {($yd+$yt)/2 - 2.0}] m3]]
-set i 1
-foreach {n p} $ports {
-    lassign $p px py pl
-    B $px $py $px $py
-    label $n c $pl
-    port make $i
-    incr i
+# vss trunk
+# It stands east of both the mirror ring and the spike row, because the spike row's lanes rise through
+# its height to the tracks. The mirror's source collector runs east onto it.
+set trunk_x0 [expr {max([lindex $mring 2], $hx1)+1.0}]
+set trunk_x1 [expr {$trunk_x0+$trunk_w}]
+plate {m2 m3 m4 m5} $trunk_x0 [lindex $T(vss) 0] $trunk_x1 [expr {$yt-0.3}]
+plate {m3 m4 m5} $mx0 0.3 $trunk_x1 [expr {$yt-0.3}]
+set xe [lindex $mring 2]
+ring_tie $xe [expr {$yt/2}]
+column {m1 m2} $xe 0.2 0.6 [expr {$yt-0.6}]
+column via1 $xe 0.13 0.6 1.6
+column via2 $xe 0.14 [expr {$yt-1.6}] [expr {$yt-0.6}]
+# channel tracks, up to the trunk
+foreach n $nets {
+    lassign $T($n) y0 y1
+    P m3 $ch_x0 $y0 [expr {$n eq "vss" ? $trunk_x1 : $trunk_x0-1.5}] $y1
 }
 
-select top cell
+# dm drop from the mirror's bus, west of its ring, on met4 to the dm track
+set xdm [expr {$mdx0-1.6}]
+foreach via {via1 via2 via3} { via_column $via $xdm 0.2 {*}$dm }
+column m4 $xdm 0.25 [track_y dm] [lindex $dm 1]
+S $xdm [track_y dm] 3 4
+
+# ports
+set i 0
+foreach {name x y} [list sb [expr {$ch_x0+0.5}] [track_y sb] \
+        lp [expr {($bx0+$px1)/2}] [expr {($lpb0+$lpb1)/2}] ln [expr {($bx0+$px1)/2}] [expr {($lnb0+$lnb1)/2}] \
+        vdd [expr {($hx0+$hx1)/2}] [expr {($rl0+$rl1)/2}] vss [expr {($trunk_x0+$trunk_x1)/2}] [expr {$yt/2-2.0}]] {
+    B $x $y $x $y
+    label $name c m3
+    port make [incr i]
+}
+
 puts "guiska_core bbox (um): [bbox_of]"
 file mkdir [file dirname $out]
 gds write $out
