@@ -1,16 +1,12 @@
-.subckt guiska_spike sb tail vdd vss
-
-* driver
-xdrvn s sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrvp s sb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.subckt guiska_spike sb s tail vdd vss
 
 * steering pair
 * lvt dump switch, so that it keeps conducting while cs falls toward the diode voltage at ss_cold;
 * 0.6 um length, because at 0.35 um its leakage through the clamp made 12 uA of idle current at ff_hot
 xdump rs sb cs vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.6 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
-* wide enough to refill Cspk inside the 2 ns low half-bit at 250 Mb/s;
+* wide enough to refill Cspk inside the 1 ns low half-bit at 500 Mb/s (20 um took about 2 ns at ss_cold);
 * 0.25 um length, because at 0.15 um its leakage is mirrored into the tail with din high
-xrech cs s vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xrech cs s vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * spike capacitor and resistor
 * about 1 pF, large against the mirror gates on dm, so charge sharing leaves most of the packet for the diode
