@@ -149,3 +149,37 @@ proc row_ring {r ybot ytop} {
     }
     return [list $x0 $ybot $x1 $ytop]
 }
+
+# thick-oxide MOS cells
+# mos measures only thin-oxide layers, so the g5v0d10v5 cells are measured here on their mv layers,
+# into the same form; their stripes sit 0.145 um inside the diffusion as in the thin cells.
+proc mos_thick {cell name nf} {
+    global D M
+    set d $D($name)
+    set gen [dict get $d gen]
+    load $cell -force
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${gen}_draw [dict merge [sky130::sky130_fd_pr__${gen}_defaults] \
+        [list w [dict get $d w] l [dict get $d l] nf $nf m 1 guard 0 topc 1 botc 0]]
+    lassign [bbox_of] cx0 cy0 cx1 cy1
+    select area mvndiff,mvndc,mvpdiff,mvpdc,mvnfet,mvpfet
+    lassign [lmap v [select bbox] {U $v}] x0 y0 x1 y1
+    select clear
+    B $cx0 $y1 $cx1 $cy1
+    select area m1
+    lassign [lmap v [select bbox] {U $v}] gx0 g0 gx1 g1
+    select clear
+    set M($cell) [dict create x0 $x0 y0 $y0 x1 $x1 y1 $y1 nf $nf pitch [expr {($x1-$x0-0.29)/$nf}] \
+        g0 [expr {$g0-$y1}] g1 [expr {$g1-$y1}] w [expr {$y1-$y0}]]
+}
+
+# tap rows
+# a tap strip of contact type ctype on diffusion dtype along the centre line x0..x1 at y, tied to met1
+proc tap_row {ctype dtype x0 x1 y} {
+    tech unlock *
+    P li [expr {$x0-0.085}] [expr {$y-0.085}] [expr {$x1+0.085}] [expr {$y+0.085}]
+    P $ctype [expr {$x0+0.215}] [expr {$y-0.085}] [expr {$x1-0.215}] [expr {$y+0.085}]
+    P $dtype [expr {$x0-0.085}] [expr {$y-0.085}] [expr {$x1+0.085}] [expr {$y+0.085}]
+    tech revert
+    V mcon [expr {$x0+0.2}] [expr {$y-0.085}] [expr {$x1-0.2}] [expr {$y+0.085}]
+}
