@@ -1,7 +1,7 @@
 .include guiska_spike.spice
 .include guiska_pair.spice
 
-.subckt guiska_core sb s lp ln vdd vss
-xspike sb s tail vdd vss guiska_spike
+.subckt guiska_core sb lp ln vdd vss
+xspike sb tail vdd vss guiska_spike
 xpair lp ln tail vss guiska_pair
 .ends

@@ -1,4 +1,4 @@
-.subckt guiska_schmitt din sb s vdd vss
+.subckt guiska_schmitt din sb vdd vss
 
 * trigger
 * small, so that the din edge kicks t by little through xmn2 and xmp2 and the trigger stays quick into the buffer
@@ -21,14 +21,7 @@ xbp1 u t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=2
 * the pull-down holds sb at vss while Cspk dumps through the 96 um switch that sb drives
 xbn2 sb u vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.74 ps=47.61
 * sb rises within 0.5 ns at every corner, so Cspk refills in the 1 ns low half-bit at 500 Mb/s;
-* a wider pull-up lets the sb edge kick s further past vdd through the recharge gate
+* a wider pull-up kicks the driver output s further past vdd
 xbp2 sb u vdd vdd sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61
 
-* recharge gate, s = nand(t, sb)
-* s rises with t, a stage before sb opens the dump switch, and falls only once sb is high again, so the
-* recharge switch and the dump switch never conduct together; xrp1 is wide for that lead
-xrp1 s t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrp2 s sb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrn1 s t r vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrn2 r sb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends

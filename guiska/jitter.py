@@ -166,7 +166,7 @@ def sweep_deck(setup):
     return f"""vsupply vdd 0 {setup.vdd:.6g}
 vdata src 0 dc 0
 rsource src din 50
-xschmitt din sb s vdd 0 guiska_schmitt
+xschmitt din sb vdd 0 guiska_schmitt
 
 * sb held high, because a step that fails to converge restarts from gmin stepping, which without the
 * nodeset can land on the low branch well before the threshold

@@ -4,6 +4,8 @@ set D(xmp)    {gen nfet_01v8_lvt w 5 l 0.15 nf 40}
 set D(xmn)    {gen nfet_01v8_lvt w 5 l 0.15 nf 40}
 set D(xdiode) {gen nfet_01v8_lvt w 5 l 0.15 nf 8}
 set D(xtail)  {gen nfet_01v8_lvt w 5 l 0.15 nf 50}
+set D(xdrvn)  {gen nfet_01v8     w 4 l 0.15 nf 1}
+set D(xdrvp)  {gen pfet_01v8_hvt w 5 l 0.15 nf 2}
 set D(xdump)  {gen pfet_01v8_lvt w 6 l 0.6  nf 16}
 set D(xrech)  {gen pfet_01v8     w 5 l 0.25 nf 12}
 set D(xclamp) {gen nfet_01v8     w 1 l 0.15 nf 1}
@@ -19,6 +21,8 @@ set D(xrgn)   {gen res_generic_po      w 1    l 3}
 set D(xrq)    {gen res_generic_po      w 0.4  l 30}
 
 # spike-generator MOS connections, drain gate source bulk, as in cells/guiska_spike.spice
+set C(xdrvn)  {s sb vss vss}
+set C(xdrvp)  {s sb vdd vdd}
 set C(xdump)  {rs sb cs vdd}
 set C(xrech)  {cs s vdd vdd}
 set C(xclamp) {dm sb vss vss}
@@ -29,8 +33,8 @@ set C(xrspkb) {rs dm}
 set C(xbleed) {dm vss}
 # the spike row, west to east (a new passive needs its table and connection rows too)
 set spike_passives {xcspk xrspka xrspkb xbleed}
-set nmos_group {xclamp}
-set pmos_group {xrech xdump}
+set nmos_group {xclamp xdrvn}
+set pmos_group {xdrvp xrech xdump}
 
 # fingers per chunk: the pair and the mirror are built of equal chunks of one unit finger
 set pair_unit 10
@@ -343,7 +347,7 @@ S $xdm [track_y dm] 3 4
 
 # ports
 set i 0
-foreach {name x y} [list sb [expr {$ch_x0+0.5}] [track_y sb] s [expr {$ch_x0+0.5}] [track_y s] \
+foreach {name x y} [list sb [expr {$ch_x0+0.5}] [track_y sb] \
         lp [expr {($bx0+$px1)/2}] [expr {($lpb0+$lpb1)/2}] ln [expr {($bx0+$px1)/2}] [expr {($lnb0+$lnb1)/2}] \
         vdd [expr {($hx0+$hx1)/2}] [expr {($rl0+$rl1)/2}] vss [expr {($trunk_x0+$trunk_x1)/2}] [expr {$yt/2-2.0}]] {
     B $x $y $x $y

@@ -5,15 +5,11 @@ set D(xmn2) {gen nfet_01v8      w 5   l 0.15 nf 1}
 set D(xmn3) {gen nfet_g5v0d10v5 w 3   l 0.5  nf 1}
 set D(xbn1) {gen nfet_01v8      w 3   l 0.15 nf 2}
 set D(xbn2) {gen nfet_01v8      w 7.5 l 0.15 nf 4}
-set D(xrn1) {gen nfet_01v8      w 6   l 0.15 nf 1}
-set D(xrn2) {gen nfet_01v8      w 6   l 0.15 nf 1}
 set D(xmp1) {gen pfet_01v8      w 6   l 0.2  nf 2}
 set D(xmp2) {gen pfet_01v8      w 6   l 0.15 nf 1}
 set D(xmp3) {gen pfet_g5v0d10v5 w 3   l 0.5  nf 1}
 set D(xbp1) {gen pfet_01v8_hvt  w 10  l 0.15 nf 2}
 set D(xbp2) {gen pfet_01v8_hvt  w 6   l 0.15 nf 4}
-set D(xrp1) {gen pfet_01v8_hvt  w 5   l 0.15 nf 2}
-set D(xrp2) {gen pfet_01v8_hvt  w 4   l 0.15 nf 1}
 
 # connections: the net of the first, third, ... stripe from the west, the gate, and the net of the others
 set C(xmn1) {vss din x}
@@ -21,25 +17,20 @@ set C(xmn2) {x din t}
 set C(xmn3) {vdd t x}
 set C(xbn1) {vss t u}
 set C(xbn2) {vss u sb}
-set C(xrn1) {r t s}
-set C(xrn2) {vss sb r}
 set C(xmp1) {vdd din y}
 set C(xmp2) {y din t}
 set C(xmp3) {y t vss}
 set C(xbp1) {vdd t u}
 set C(xbp2) {vdd u sb}
-set C(xrp1) {vdd t s}
-set C(xrp2) {vdd sb s}
 
-# floorplan, west to east: each column has its NMOS under the channel and its PMOS over it. The recharge
-# gate's t half follows the first buffer stage, so that it shares the t buses, and its sb half follows sb.
-set columns {{xmn1 xmp1} {xmn2 xmp2} {xmn3 xmp3} {xbn1 xbp1} {xrn1 xrp1} {xbn2 xbp2} {xrn2 xrp2}}
+# floorplan, west to east: each column has its NMOS under the channel and its PMOS over it
+set columns {{xmn1 xmp1} {xmn2 xmp2} {xmn3 xmp3} {xbn1 xbp1} {xbn2 xbp2}}
 # the output stage's stripes carry sb's current, so they have met2 over their whole length
 set output {xbn2 xbp2}
-# stack nodes, on a strap at their row's far end; r passes over the output stage on met3
-set straps {x m2 y m2 r m3}
-# channel middle: a met1 arm takes each gate net's drains to its gates, and a met3 link takes s east
-set arms {din m1 t m1 u m1 sb m1 s m3}
+# stack nodes, on a strap at their row's far end
+set straps {x m2 y m2}
+# channel middle: a met1 arm takes each gate net's drains to its gates
+set arms {din m1 t m1 u m1 sb m1}
 
 # spacings and wide wires
 # The rails and the sb strap carry the buffer's peak of a few mA, sized at 0.65 mA/um on met1 and met2 and
@@ -51,7 +42,6 @@ set well_sp  2.0   ;# a thick-oxide nwell to any other nwell (nwell.8)
 set rail_h   2.0   ;# vdd and vss rails, met1+met2+met3
 set rail_gap 0.5   ;# tallest diffusion to its rail
 set sb_h     2.0   ;# sb strap, met3
-set s_h      1.2   ;# s link, met3, for the recharge switch gate
 set out build/layout/guiska_schmitt.gds
 
 source layout/primitives.tcl
@@ -178,7 +168,8 @@ foreach {net layer} $straps {
 foreach {net layer} $arms {
     set drains [expr {[info exists column_x($net)] ? $column_x($net) : {}}]
     set xs $drains
-    if {$layer eq "m1"} {
+    set gates [lmap col $columns {expr {$net in [list [lindex $C([lindex $col 0]) 1] [lindex $C([lindex $col 1]) 1]]}}]
+    if {$layer eq "m1" && 1 in $gates} {
         foreach {row side} {0 top 1 bot} {
             set gated [lmap col $columns {expr {[lindex $C([lindex $col $row]) 1] eq $net}}]
             if {![regexp {^0*1+0*$} [join $gated ""]]} { error "$net: its gates are not neighbours in the floorplan" }
@@ -194,9 +185,7 @@ foreach {net layer} $arms {
         lappend xs $bar
     }
     if {$net eq "din"} { lappend xs [expr {$xw+0.2}] }
-    if {$net eq "s"} { lappend xs [expr {$xe-0.2}] }
-    set h [expr {$net eq "s" ? $s_h/2 : 0.2}]
-    P $layer [expr {[lmin $xs]-0.2}] [expr {$ym-$h}] [expr {[lmax $xs]+0.2}] [expr {$ym+$h}]
+    P $layer [expr {[lmin $xs]-0.2}] [expr {$ym-0.2}] [expr {[lmax $xs]+0.2}] [expr {$ym+0.2}]
     set via [expr {$layer eq "m1" ? "via1" : "via2"}]
     foreach x $drains { V $via [expr {$x-0.14}] [expr {$ym-0.14}] [expr {$x+0.14}] [expr {$ym+0.14}] }
 }
@@ -211,7 +200,7 @@ foreach x $column_x(sb) { via_column via2 $x 0.14 [expr {$sb0+0.1}] -0.4 }
 set i 0
 set xl [expr {$xw+0.1}]
 set xr [expr {$xe-0.1}]
-foreach {name layer x y} [list din m1 $xl $ym sb m3 $xr [expr {$sb0+$sb_h/2}] s m3 $xr $ym \
+foreach {name layer x y} [list din m1 $xl $ym sb m3 $xr [expr {$sb0+$sb_h/2}] \
         vdd m3 $xr $RAIL(vdd) vss m3 $xr $RAIL(vss)] {
     B $x $y $x $y
     label $name c $layer

@@ -9,9 +9,11 @@ vload vddload 0 {vdd}
 * edge, then din held low and later high for the idle currents
 vsource source 0 pwl(0 0 1n 0 1.1n {vdata} 3n {vdata} 3.1n 0 60n 0 60.1n {vdata})
 rsource source din 50
-xdut din sb s vdd 0 guiska_schmitt
+xdut din sb vdd 0 guiska_schmitt
 
-* recharge, dump and clamp gates on s and sb
+* driver inverter with the recharge gate on s, dump and clamp gates on sb
+xdrivern s sb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdriverp s sb vddload vddload sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrecharge cs s vddload vddload sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 xdump dump sb cs vddload sky130_fd_pr__pfet_01v8_lvt w=96 l=0.6 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
 vcs cs 0 {vdd}
@@ -22,7 +24,7 @@ rdm vddload dm 20k
 * slow triangle on a second trigger for the thresholds
 vramp ramp 0 pwl(0 0 0.1u 0 1.1u {vdata} 2.1u 0)
 rramp ramp dinramp 50
-xramp dinramp sbramp sramp vddramp 0 guiska_schmitt
+xramp dinramp sbramp vddramp 0 guiska_schmitt
 vsupplyramp vddramp 0 {vdd}
 
 .control
