@@ -57,6 +57,12 @@ Attempt 6, a slower sb rising edge
 Attempt 7, a smaller trigger output
    xmn2 and xmp2 at 5 and 6 um cut the kick on t, and xbn1 fell to 2.108 V. With the sb pull-up at 24 um the largest figure is 2.138 V, on xrech and xdrvp, where s dips below vss as sb falls. The burst bench on the schematic core gave peak delays of 0.601, 0.941 and 0.919 ns at tt, ss_hot and fs_cross, against 0.610, 0.935 and 0.923 ns with the old trigger (both read with the measurement before its envelope was averaged).
 
+Recharge switch for 500 Mb/s
+   At 500 Mb/s the smallest one read 0.13 at ss_cold with the new input stage and the 20 um recharge switch, because Cspk refilled from about 0.9 V to only 1.25 V in the 1 ns low half-bit (a scratch copy of the pattern500 deck saving cs, s and sb). With xrech at 60 um and the driver at 4 um and 10 um (hvt pull-up), it reads 0.97 at ss_cold on the schematic core. The wider switch also stays on longer after sb opens the dump switch, so more charge flows from vdd through both switches into the diode. On the train with core and tank extracted, that raised the amplitude at ss_hot from 147 to 207 mV pp and the energy at tt from 17.3 to 20.0 pJ.
+
+Non-overlapping steering, tried and not kept
+   The recharge gate was moved into the input stage as s = nand(t, sb), so that s would rise with t, a stage before sb opens the dump switch. The 10 um hvt pull-up on t could not lift the 60 um recharge gate in that time (s reached 0.2 V only as sb fell), and the extra load on t delayed sb. On the train with core and tank extracted the amplitude at ss_hot was 147 mV pp, the peak delay 1.037 ns and the latest time within 5% of the peak 1.207 ns, past 1.2 ns. The nand's series stack also left its inner node at -0.21 V, which put 2.19 V across xrn1. The driver stays in the core, and the overlap is part of the packet.
+
 Why the rating is out of reach with 1.8 V logic
    At ff_hot the supply equals the rating, so every CMOS stage at rest already has exactly 1.98 V across its off device and its on device's gate. At each edge the input couples into the output through the gate-drain capacitance while the holding device turns off, so the node passes the rail by the charge shared before the other device takes over: 50 to 160 mV on s, t, u and sb in these runs. Any such kick exceeds 1.98 V, and it shrinks only with slower edges, which the peak delay does not allow. Thick-oxide logic would remove it, but an FO4 stage of g5v0d10v5 devices takes 420 ps at tt against 65 ps for nfet_01v8 and pfet_01v8 (a scratch inverter chain), which puts the peak delay past 1.2 ns. The row stays pending at 2.138 V.
 
