@@ -11,8 +11,8 @@ xmp2 t din y vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.5
 * feedback, thick oxide
 * x and y are left floating when their stack turns off, and the channel charge pushes them about 0.3 V past
 * a rail, which puts up to 2.28 V across these two at 1.98 V
-xmn3 vdd t x vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmp3 vss t y vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn3 vdd t x vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp3 vss t y vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * buffer
 * hvt pull-ups, because a 0.15 um pfet_01v8 leaks about 50 nA/um at ff_hot

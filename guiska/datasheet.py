@@ -15,7 +15,10 @@ CODES = ("00", "01", "10", "11")
 CONFIGS = {
     "guiska": [ROOT / "signoff" / "guiska.limits.toml", ROOT / "signoff" / "guiska.toml"],
     "guiska_core": [ROOT / "signoff" / "guiska_core.limits.toml", ROOT / "signoff" / "guiska_core.toml"],
+    "guiska_schmitt": [ROOT / "signoff" / "guiska_schmitt.limits.toml", ROOT / "signoff" / "guiska_schmitt.toml"],
+    "guiska_tank": [ROOT / "signoff" / "guiska_tank.limits.toml", ROOT / "signoff" / "guiska_tank.toml"],
 }
+DRAWN = ("guiska_schmitt", "guiska_core", "guiska_tank")
 
 # short names for the datasheet; a row missing here is shown by its own description
 PARAMETERS = {
@@ -40,6 +43,7 @@ PARAMETERS = {
     "burst_decay": "din to envelope below 10% of its peak",
     "bandwidth_fs_high_supply": "10-dB bandwidth at fs_cross and 1.98 V",
     "device_voltage": "largest Vgs, Vgd or Vds of a 1.8 V MOSFET",
+    "device_voltage_thick": "largest Vgs, Vgd or Vds of a thick-oxide MOSFET",
     "model_band_low": "lower 10-dB band edge of the model",
     "model_band_high": "upper 10-dB band edge of the model",
     "model_amplitude": "model amplitude",
@@ -144,11 +148,10 @@ def status(row, value):
 
 
 def source(row, config):
+    # every block is drawn, so every transistor figure is from the extracted layout
     if row["figure"].startswith("model."):
         return "model"
-    if config == "guiska_core":
-        return "extracted layout"
-    return "extracted core"
+    return "extracted layout"
 
 
 def electrical_table(config, rows, values):
@@ -217,17 +220,19 @@ def write_tables(runs, run, tables):
         text = generated(command, run) + electrical_table(config, rows, values) + "\n"
         (tables / f"{config}.rst").write_text(text)
 
-    report = read_report(runs / "guiska_core" / "report.json")
-    area = report.get("figures", {}).get("guiska_core.area_um2")
-    if not isinstance(area, (int, float)) or not math.isfinite(area):
-        raise DatasheetError("the guiska_core report holds no area")
+    areas = []
+    for cell in DRAWN:
+        area = read_report(runs / cell / "report.json").get("figures", {}).get(f"{cell}.area_um2")
+        if not isinstance(area, (int, float)) or not math.isfinite(area):
+            raise DatasheetError(f"the {cell} report holds no area")
+        areas.append([f"{cell}.area_um2", f"{area:,.0f} um2"])
     corners = [row["name"] for row in tomllib.loads(CONFIGS["guiska"][0].read_text()).get("corner", [])]
     fit, stream = model_tables(runs, corners)
     (tables / "model.rst").write_text(generated(command, run) + fit + "\n")
     (tables / "stream.rst").write_text(generated(command, run) + stream + "\n")
     lines = [[f"signoff/{config}.toml", read_report(runs / config / "report.json").get("verdict", "none")]
              for config in CONFIGS]
-    lines.append(["guiska_core.area_um2", f"{area:,.0f} um2"])
+    lines += areas
     text = generated(command, run) + simple_table(["Configuration or figure", "Result"], lines) + "\n"
     (tables / "summary.rst").write_text(text)
 

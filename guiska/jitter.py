@@ -22,7 +22,7 @@ BAND_LOW = 1e6
 BAND_HIGH = 100e9
 
 SWEEP_FILE = "jitter_sweep.txt"
-NODES = {"sb": "sb", "x": "xschmitt.x", "y": "xschmitt.y"}
+NODES = {"sb": "sb", "t": "xschmitt.t", "u": "xschmitt.u", "x": "xschmitt.x", "y": "xschmitt.y"}
 POINT_FILE = "jitter_point_{label}.txt"
 NOISE_FILE = "jitter_noise_{label}.txt"
 TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
@@ -137,12 +137,12 @@ def input_noise(frequency, onoise, inoise, low=BAND_LOW, high=BAND_HIGH):
     onoise_low = float(np.interp(math.log(low), np.log(frequency), onoise))
     inoise_low = float(np.interp(math.log(low), np.log(frequency), inoise))
     if not (inoise_low > 0 and onoise_low > 0):
-        raise JitterError(f"no gain from vdata to sb at {low:.3g} Hz")
+        raise JitterError(f"no gain from vdata to t at {low:.3g} Hz")
 
     # a point far below the threshold has almost no gain and would refer the noise to a huge input figure
     gain = onoise_low / inoise_low
     if gain < LEAST_GAIN:
-        raise JitterError(f"gain from vdata to sb is {gain:.3g} at {low:.3g} Hz, so the point is not near the threshold")
+        raise JitterError(f"gain from vdata to t is {gain:.3g} at {low:.3g} Hz, so the point is not near the threshold")
     return output / gain
 
 
@@ -168,21 +168,23 @@ vdata src 0 dc 0
 rsource src din 50
 xschmitt din sb vdd 0 guiska_schmitt
 
-* sb held high, because a step that fails to converge restarts from gmin stepping, which without the
-* nodeset can land on the low branch well before the threshold
-.nodeset v(sb)={setup.vdd:.6g}
+* the trigger and its buffer held on the upper branch (t and sb high), because a step that fails to converge
+* restarts from gmin stepping, which without the nodeset can land on the low branch well before the threshold
+.nodeset v(sb)={setup.vdd:.6g} v(xschmitt.t)={setup.vdd:.6g} v(xschmitt.u)=0
 
 .control
 set num_threads=1
-save v(din) v(sb) v(xschmitt.x) v(xschmitt.y)
+save v(din) v(sb) v(xschmitt.t) v(xschmitt.u) v(xschmitt.x) v(xschmitt.y)
 dc vdata 0 {setup.vdata:.6g} {SWEEP_STEP:.6g}
 let input = v(din)
 let output = v(sb)
+let inner_t = v(xschmitt.t)
+let inner_u = v(xschmitt.u)
 let inner_x = v(xschmitt.x)
 let inner_y = v(xschmitt.y)
 set wr_singlescale
 set wr_vecnames
-wrdata {SWEEP_FILE} input output inner_x inner_y
+wrdata {SWEEP_FILE} input output inner_t inner_u inner_x inner_y
 .endc
 """
 
@@ -208,8 +210,9 @@ let input = v(din)
 let output = v(xdut.sb)
 wrdata {POINT_FILE.format(label=label)} input output
 
-* noise solves the operating point again from the same nodeset and lands on the point written above
-noise v(xdut.sb) vdata dec {POINTS_PER_DECADE} {SPECTRUM_LOW:.6g} {BAND_HIGH:.6g}
+* noise solves the operating point again from the same nodeset and lands on the point written above; it is
+* taken at the trigger's output t, because the buffer after it sits at a rail this far from the threshold
+noise v(xdut.xschmitt.t) vdata dec {POINTS_PER_DECADE} {SPECTRUM_LOW:.6g} {BAND_HIGH:.6g}
 setplot noise1
 wrdata {NOISE_FILE.format(label=label)} onoise_spectrum inoise_spectrum
 .endc
@@ -219,14 +222,14 @@ wrdata {NOISE_FILE.format(label=label)} onoise_spectrum inoise_spectrum
 def nodeset(setup, start):
     # the trigger's inner nodes as the sweep found them, because at -20 C Newton from sb alone fails this
     # close to the threshold and its gmin-stepping fallback lands on the low branch
-    values = {"sb": setup.vdd} if start is None else start
+    values = {"sb": setup.vdd, "t": setup.vdd, "u": 0.0} if start is None else start
     return " ".join(f"v(xdut.{NODES[name]})={value:.6g}" for name, value in values.items())
 
 
 def branch_at(sweep, source):
     din = sweep["input"]
     return {name: float(np.interp(source, din, sweep[column])) for name, column in
-            (("sb", "output"), ("x", "inner_x"), ("y", "inner_y"))}
+            (("sb", "output"), ("t", "inner_t"), ("u", "inner_u"), ("x", "inner_x"), ("y", "inner_y"))}
 
 
 # runs
@@ -249,7 +252,7 @@ def simulate(setup, name, title, body, outputs):
 def find_threshold(setup):
     simulate(setup, "jitter_sweep", "guiska jitter estimate, upper threshold sweep", sweep_deck(setup),
              [SWEEP_FILE])
-    sweep = read_table(setup.folder / SWEEP_FILE, ["input", "output", "inner_x", "inner_y"])
+    sweep = read_table(setup.folder / SWEEP_FILE, ["input", "output", "inner_t", "inner_u", "inner_x", "inner_y"])
     return upper_threshold(sweep["input"], sweep["output"], setup.vdd), sweep
 
 

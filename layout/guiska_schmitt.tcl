@@ -2,12 +2,12 @@
 # MOS: generator, finger width w, length l, fingers nf (the schematic's w is nf fingers of this width)
 set D(xmn1) {gen nfet_01v8      w 5   l 0.15 nf 2}
 set D(xmn2) {gen nfet_01v8      w 5   l 0.15 nf 1}
-set D(xmn3) {gen nfet_g5v0d10v5 w 3   l 0.5  nf 1}
+set D(xmn3) {gen nfet_g5v0d10v5 w 6   l 0.5  nf 1}
 set D(xbn1) {gen nfet_01v8      w 3   l 0.15 nf 2}
 set D(xbn2) {gen nfet_01v8      w 7.5 l 0.15 nf 4}
 set D(xmp1) {gen pfet_01v8      w 6   l 0.2  nf 2}
 set D(xmp2) {gen pfet_01v8      w 6   l 0.15 nf 1}
-set D(xmp3) {gen pfet_g5v0d10v5 w 3   l 0.5  nf 1}
+set D(xmp3) {gen pfet_g5v0d10v5 w 6   l 0.5  nf 1}
 set D(xbp1) {gen pfet_01v8_hvt  w 10  l 0.15 nf 2}
 set D(xbp2) {gen pfet_01v8_hvt  w 6   l 0.15 nf 4}
 

@@ -61,7 +61,7 @@ def test_table_row_shows_worst_and_source():
     table = datasheet.electrical_table("guiska", rows, values)
     lines = {line.split("  ")[0]: line for line in table.splitlines()}
     amplitude = lines["feed amplitude, smallest burst"]
-    assert " 155 " in amplitude and "ss_hot" in amplitude and "extracted core" in amplitude
+    assert " 155 " in amplitude and "ss_hot" in amplitude and "extracted layout" in amplitude
     band = lines["upper 10-dB band edge of the model"]
     assert " 4.63 " in band and " model " in band and band.endswith("met")
 
