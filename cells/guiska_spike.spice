@@ -9,9 +9,10 @@ xdrvp s sb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 p
 
 * steering pair
 * lvt dump switch, so that it keeps conducting while cs falls toward the diode voltage at ss_cold;
-* 0.7 um length, because its leakage through the clamp sets the idle current with din low, which is highest
-* for this device at fs, 85 C (2.26 uA at 1.98 V with 96/0.6 um)
-xdump rs sb cs vdd sky130_fd_pr__pfet_01v8_lvt w=104 l=0.7 nf=16 ad=15.08 as=16.97 pd=108.64 ps=122.22
+* 0.6 um length, because at 0.35 um its leakage through the clamp made 12 uA of idle current at ff_hot.
+* This device leaks most at fs and 85 C, where it sets 2.26 uA with din low at 1.98 V; 0.7 um meets 2 uA there
+* but delays the burst by about 40 ps
+xdump rs sb cs vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.6 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
 * wide enough to refill Cspk inside the 1 ns low half-bit at 500 Mb/s (20 um took about 2 ns at ss_cold);
 * 0.25 um length, because at 0.15 um its leakage is mirrored into the tail with din high
 xrech cs s vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06

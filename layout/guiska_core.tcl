@@ -6,7 +6,7 @@ set D(xdiode) {gen nfet_01v8_lvt w 5 l 0.15 nf 8}
 set D(xtail)  {gen nfet_01v8_lvt w 5 l 0.15 nf 50}
 set D(xdrvn)  {gen nfet_01v8     w 4 l 0.15 nf 1}
 set D(xdrvp)  {gen pfet_01v8_hvt w 5 l 0.15 nf 2}
-set D(xdump)  {gen pfet_01v8_lvt w 6.5 l 0.7 nf 16}
+set D(xdump)  {gen pfet_01v8_lvt w 6 l 0.6  nf 16}
 set D(xrech)  {gen pfet_01v8     w 5 l 0.25 nf 12}
 set D(xclamp) {gen nfet_01v8     w 1 l 0.15 nf 1}
 # passives: w and l as in the schematic (res_high_po only at the kit's widths)

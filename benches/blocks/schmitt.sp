@@ -15,7 +15,7 @@ xdut din sb vdd 0 guiska_schmitt
 xdrivern s sb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdriverp s sb vddload vddload sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrecharge cs s vddload vddload sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-xdump dump sb cs vddload sky130_fd_pr__pfet_01v8_lvt w=104 l=0.7 nf=16 ad=15.08 as=16.97 pd=108.64 ps=122.22
+xdump dump sb cs vddload sky130_fd_pr__pfet_01v8_lvt w=96 l=0.6 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
 vcs cs 0 {vdd}
 rdump dump 0 1k
 xclamp dm sb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
