@@ -43,12 +43,12 @@ set dummy_nf 2
 set cgap 0.7     ;# between chunks
 
 # wide wires
-# The tail current peaks near 21 mA at ff_hot for about 0.1 ns. Every wire that carries it is sized for that
+# The tail current peaks near 24 mA at ff_hot for about 0.1 ns. Every wire that carries it is sized for that
 # peak as if it were DC, at 0.65 mA/um (met1, met2), 1.5 mA/um (met3, met4) and 2.3 mA/um (met5), which are
 # estimates for SKY130's aluminium because the kit publishes no limits. The mean at 100 MHz is under 1 mA.
-set bus_h   7.0   ;# lp, ln and tail buses: met3+met4 = 21 mA, with met2 below
-set link_w  6.0   ;# tail link pair-to-mirror: met2+met3+met4 = 22 mA
-set trunk_w 7.0   ;# vss trunk: met3+met4 = 21 mA, with met2 and met5
+set bus_h   8.0   ;# lp, ln and tail buses: met3+met4 = 24 mA, with met2 below
+set link_w  7.0   ;# tail link pair-to-mirror: met2+met3+met4 = 25 mA
+set trunk_w 8.0   ;# vss trunk: met3+met4 = 24 mA, with met2 and met5
 set rail_h  7.0   ;# vdd rail: met3+met4 = 21 mA (it carries only the spike generator's current here)
 
 set out [expr {[info exists env(GUISKA_GDS)] ? $env(GUISKA_GDS) : "build/layout/guiska_core.gds"}]

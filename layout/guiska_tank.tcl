@@ -16,7 +16,7 @@ set D(leak)   {gen nfet_01v8_lvt w 1 l 0.15 nf 1}       ;# xleakN
 set D(pull)   {gen res_high_po_0p35 w 0.35 l 60 seg 3}  ;# xpullNp, xpullNn: seg equal straight bars in series (odd)
 
 # wires and clearances
-set bus_w   7.0  ;# lp and ln spines, met3+met4, as the core's buses
+set bus_w   7.0  ;# lp and ln spines, met3+met4, for the tank current of a few mA
 set link_w  3.0  ;# met4 links of the tank caps' bottom plates to the far spine
 set strap_w 2.0  ;# met3 straps of the trim caps' bottom plates to their switch
 set out_w   2.0  ;# outp and outn, met3, as the macro's wire estimate
