@@ -20,8 +20,8 @@ xbn1 u t vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58
 xbp1 u t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * the pull-down holds sb at vss while Cspk dumps through the 96 um switch that sb drives
 xbn2 sb u vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.74 ps=47.61
-* sb rises within 0.5 ns at every corner, so Cspk refills in the 1 ns low half-bit at 500 Mb/s;
-* a wider pull-up kicks the driver output s further past vdd
+* sb rises within 0.6 ns of din falling at every corner, which leaves Cspk most of the 1 ns low half-bit
+* at 500 Mb/s to refill; a wider pull-up kicks the driver output s further past vdd
 xbp2 sb u vdd vdd sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.74 ps=38.61
 
 .ends
