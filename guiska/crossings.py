@@ -356,13 +356,16 @@ def bench_section(bench, corners, results, limits):
     return f"{bench}\n{'-' * len(bench)}\n\nThe {bench} bench holds the {text}.\n\n{table}\n"
 
 
-def document(corners, results, limits, drawn=()):
+def document(corners, results, limits, drawn=(), cells=()):
     crossings = [corner for corner in corners if not corner.locked]
     locked = [corner for corner in corners if corner.locked]
     failures = [(bench, corner.name, results[bench][corner.name].failure)
                 for bench in BENCHES for corner in corners if results[bench][corner.name].failure]
 
-    if drawn:
+    if drawn and cells and set(cells) <= set(drawn):
+        source = (f"every block ({', '.join(sorted(drawn))}) extracted from its layout (capacitance only) "
+                  "and the wires between the blocks estimated in the top level")
+    elif drawn:
         source = (f"{', '.join(sorted(drawn))} extracted from its layout (capacitance only) and the other blocks "
                   "from the schematic with estimated wire loads")
     else:
@@ -428,7 +431,8 @@ def main(argv=None):
             limits = read_limits([limits_file, project_file])
             results = {bench: bench_results(bench, corners, arguments.outputs, arguments.runs) for bench in BENCHES}
             drawn = [entry["name"] for entry in project_file.get("cell", []) if entry.get("layout")]
-            text, failures = document(corners, results, limits, drawn)
+            cells = project_file.get("library", {}).get("cells", [])
+            text, failures = document(corners, results, limits, drawn, cells)
             arguments.document.write_text(text)
             for bench, name, reason in failures:
                 print(f"guiska.crossings: {bench} at {name} failed: {reason}", file=sys.stderr)

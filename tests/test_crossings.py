@@ -145,6 +145,12 @@ def test_source_names_the_drawn_cell():
     assert "guiska_core extracted from its layout" in drawn.splitlines()[1]
     assert "extracted" not in plain
     assert "from the schematic" in plain.splitlines()[1]
+    cells = ["guiska_schmitt", "guiska_core", "guiska_tank"]
+    every, _ = crossings.document(corners, results, limits(), cells, cells)
+    assert "every block (guiska_core, guiska_schmitt, guiska_tank) extracted" in every.splitlines()[1]
+    assert "from the schematic" not in every.splitlines()[1]
+    partly, _ = crossings.document(corners, results, limits(), ["guiska_core"], cells)
+    assert "the other blocks from the schematic" in partly.splitlines()[1]
 
 
 # corners and configuration
