@@ -25,6 +25,11 @@ while not it.at_end():
     it.next()
 bbox = view.cellview(0).cell.dbbox()
 view.zoom_box(bbox.enlarged(1.0, 1.0))
-height = int(width * (bbox.height() + 2.0) / (bbox.width() + 2.0))
+# the longer side of the picture gets the given size, so a tall cell stays small too
+aspect = (bbox.height() + 2.0) / (bbox.width() + 2.0)
+if aspect > 1:
+    width, height = int(width / aspect), width
+else:
+    height = int(width * aspect)
 view.save_image(png, width, height)
 print("wrote", png, width, "x", height)
