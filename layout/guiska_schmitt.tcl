@@ -52,7 +52,7 @@ proc lmax {values} { tcl::mathfunc::max {*}$values }
 
 # device cells
 foreach name [array names D] {
-    [expr {[thick $name] ? "mos_thick" : "mos"}] gs_$name $name [dict get $D($name) nf]
+    mos gs_$name $name [dict get $D($name) nf]
 }
 
 load guiska_schmitt -force

@@ -59,10 +59,18 @@ proc mos {cell name nf} {
     set gen [dict get $d gen]
     load $cell -force
     box values 0 0 0 0
+    # thick-oxide cells have their own diffusion layers and take no contact-spacing options
+    if {[string match *g5v0* $gen]} {
+        set extra {}
+        set layers mvndiff,mvndc,mvpdiff,mvpdc,mvnfet,mvpfet
+    } else {
+        set extra {min_allc 0 min_effl 0.26}
+        set layers ndiff,ndiffc,pdiff,pdiffc,nfet,nfetlvt,pfet,pfetlvt
+    }
     sky130::sky130_fd_pr__${gen}_draw [dict merge [sky130::sky130_fd_pr__${gen}_defaults] \
-        [list w [dict get $d w] l [dict get $d l] nf $nf m 1 guard 0 topc 1 botc 0 min_allc 0 min_effl 0.26]]
+        [list w [dict get $d w] l [dict get $d l] nf $nf m 1 guard 0 topc 1 botc 0] $extra]
     lassign [bbox_of] cx0 cy0 cx1 cy1
-    select area ndiff,ndiffc,pdiff,pdiffc,nfet,nfetlvt,pfet,pfetlvt
+    select area $layers
     lassign [lmap v [select bbox] {U $v}] x0 y0 x1 y1
     select clear
     B $cx0 $y1 $cx1 $cy1
@@ -148,29 +156,6 @@ proc row_ring {r ybot ytop} {
         ring_tie [expr {($xl+$xr)/2}] $ytop
     }
     return [list $x0 $ybot $x1 $ytop]
-}
-
-# thick-oxide MOS cells
-# mos measures only thin-oxide layers, so the g5v0d10v5 cells are measured here on their mv layers,
-# into the same form; their stripes sit 0.145 um inside the diffusion as in the thin cells.
-proc mos_thick {cell name nf} {
-    global D M
-    set d $D($name)
-    set gen [dict get $d gen]
-    load $cell -force
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__${gen}_draw [dict merge [sky130::sky130_fd_pr__${gen}_defaults] \
-        [list w [dict get $d w] l [dict get $d l] nf $nf m 1 guard 0 topc 1 botc 0]]
-    lassign [bbox_of] cx0 cy0 cx1 cy1
-    select area mvndiff,mvndc,mvpdiff,mvpdc,mvnfet,mvpfet
-    lassign [lmap v [select bbox] {U $v}] x0 y0 x1 y1
-    select clear
-    B $cx0 $y1 $cx1 $cy1
-    select area m1
-    lassign [lmap v [select bbox] {U $v}] gx0 g0 gx1 g1
-    select clear
-    set M($cell) [dict create x0 $x0 y0 $y0 x1 $x1 y1 $y1 nf $nf pitch [expr {($x1-$x0-0.29)/$nf}] \
-        g0 [expr {$g0-$y1}] g1 [expr {$g1-$y1}] w [expr {$y1-$y0}]]
 }
 
 # tap rows
