@@ -1,9 +1,8 @@
-# guiska_tank: the tank capacitors, the two trim units and the taps to the feed (cells/guiska_tank.spice), drawn
-# from the kit's generators. Mirrored about x = 0, lp west and ln east; west to east:
-#   lp spine | MIMs, top plates on lp | p-tap ring: pull resistors, trim units on the axis, pull resistors | mirror
-# MIM rows, north to south: tank (lp and ln enter from the north edge), trim1, trim0, tap (outp and outn leave
-# south, with trim0, vss and trim1). In the ring the two trim units face each other: unit 0 grows up from its
-# south side, unit 1 down from its north side, each with its gate follower and leaker next to the ring.
+# floorplan, mirrored about x = 0 with lp west and ln east
+# West to east: the lp spine, a column of MIMs with their top plates on lp, then a p-tap ring that holds the
+# pull resistors and both trim units on the axis. MIM rows, north to south: tank, trim1, trim0, tap. lp and ln
+# enter from the north edge; outp, outn, trim0, vss and trim1 leave from the south. The two trim units face
+# each other in the ring, unit 0 from its south side and unit 1 from its north side.
 source layout/primitives.tcl
 
 # device table: one row for each matched set (p and n side, and both trim units)
