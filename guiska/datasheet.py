@@ -44,6 +44,7 @@ PARAMETERS = {
     "bandwidth_fs_high_supply": "10-dB bandwidth at fs_cross and 1.98 V",
     "device_voltage": "largest Vgs, Vgd or Vds of a 1.8 V MOSFET",
     "device_voltage_thick": "largest Vgs, Vgd or Vds of a thick-oxide MOSFET",
+    "schmitt_hysteresis": "trigger hysteresis",
     "model_band_low": "lower 10-dB band edge of the model",
     "model_band_high": "upper 10-dB band edge of the model",
     "model_amplitude": "model amplitude",
@@ -164,7 +165,9 @@ def electrical_table(config, rows, values):
         where, value = found if found else ("", None)
         if len(measured) > 1 and all(item[1] == value for item in measured):
             where = "every corner"
-        unit = UNITS.get(row.get("unit", ""), row.get("unit", ""))
+        unit = row.get("unit", "")
+        if "amp" in row["figure"]:
+            unit = UNITS.get(unit, unit)
         lines.append([PARAMETERS.get(row["name"], row.get("about", row["name"])), limit_text(row),
                       "" if value is None else number(value), unit, where, source(row, config),
                       status(row, value)])

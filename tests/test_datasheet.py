@@ -66,6 +66,15 @@ def test_table_row_shows_worst_and_source():
     assert " 4.63 " in band and " model " in band and band.endswith("met")
 
 
+def test_peak_to_peak_only_on_amplitudes():
+    rows = [{"name": "amplitude", "figure": "train.amp_mvpp", "min": 100, "unit": "mV"},
+            {"name": "schmitt_hysteresis", "figure": "schmitt.hysteresis_mv", "min": 50, "unit": "mV"}]
+    values = {"amplitude": [("ss_hot", 219.5)], "schmitt_hysteresis": [("ff_hot", 68.1)]}
+    lines = {line.split("  ")[0]: line for line in datasheet.electrical_table("guiska", rows, values).splitlines()}
+    assert " mV pp " in lines["feed amplitude, smallest burst"]
+    assert " mV pp " not in lines["trigger hysteresis"] and " mV " in lines["trigger hysteresis"]
+
+
 def test_model_result_needs_figures(tmp_path):
     path = write(tmp_path / "model.json", json.dumps({"figures": {"bw10_ghz": "wide"}}))
     with pytest.raises(DatasheetError, match="no figures"):
