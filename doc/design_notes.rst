@@ -6,6 +6,8 @@ Each failure met while designing is kept here with its cause and fix. Figures ar
 Schmitt trigger
 ---------------
 
+The first three notes concern the six-transistor trigger that drove sb itself, which the input stage after them replaced.
+
 sb overshoot on the rising din edge
    In the schmitt block bench sb rose to 2.089 V at ff_hot, 0.11 V above the supply, for about 60 ps after din began to rise (1.900 V at tt). The driver, dump switch and clamp gates saw the same. Zero-volt sources on every terminal at sb, in a scratch copy of the bench, showed where the charge came from: 12.9 fC through xmp2 and 2.9 fC through the overlap of xmn2, against about 0.12 pF on sb. The din edge turns the pull-up stack off, and its channel charge and that of y, which is pushed above sb, flow onto sb while the hysteresis still holds the pull-down off. The pull-down conducts only once xmn1 has pulled x down, which took until din reached 1.2 V at ff_hot. xmp2 is now 8 um at 0.15 um. Its length does not set leakage, because with din high its gate sits above its source. xmn1 is 14 um, so x falls sooner, and both feedback devices are longer at their former width-to-length ratio (xmn3 4.7/1 um, xmp3 2/0.6 um), which keeps the thresholds and adds capacitance at x and y. sb now peaks at 2.040 V at ff_hot.
 
@@ -46,28 +48,34 @@ sb below vss while Cspk discharges
    In the stress bench at ff_hot sb falls to -0.067 V about 0.4 ns after din rises, which puts 2.05 V across the driver PMOS gate. The block bench, where cs is an ideal source, dips only to -0.027 V. So the dip comes from cs falling during the dump, coupled into sb through the dump switch's gate capacitance against the on-resistance of the pull-down stack. It is not fixed.
 
 Input stage within the ratings
-   The six-transistor trigger that drove sb itself was replaced by a small trigger and a two-inverter buffer (t to u to sb), whose pull-down holds sb while Cspk dumps and whose pull-up raises sb within 0.5 ns. Figures below are from the stress bench at ff_hot (``signoff sim`` of a scratch copy of signoff/guiska.toml, core extracted from the committed layout) and from the schmitt block bench, before the trigger and tank were drawn.
+   The six-transistor trigger that drove sb itself was replaced by a small trigger and a two-inverter buffer (t to u to sb). The buffer's pull-down holds sb at vss while Cspk dumps (sb dips to -0.03 V against -0.07 V before), and its pull-up raises sb within 0.6 ns of din falling (0.59 to 1.13 ns before). Attempts 5 to 7 were run with the stress bench at ff_hot (``signoff sim`` of a scratch copy of signoff/guiska.toml, with the core extracted from its committed layout and the trigger and tank as schematics) and with the schmitt block bench.
 
 Attempt 5, trigger and buffer with thick-oxide feedback
-   xmn3 and xmp3 became nfet_g5v0d10v5 and pfet_g5v0d10v5 (3/0.5 um), so the 0.3 V excursions of x and y past the rails fall on devices rated for 5 V (2.27 V at most), and the trim switches got their gate from a follower (below). The buffer was 30 um of nfet_01v8 and 48 um of pfet_01v8_hvt. The largest 1.8 V figure fell from 2.243 to 2.161 V (xdrvn, from s to vss). A first version with 0.15 um pfet_01v8 pull-ups drew 1.75 uA with din high at ff_hot in the block bench, against 0.004 uA for the old trigger, because that device leaks about 50 nA/um there. The pull-ups are hvt, which leak about 0.07 nA/um at the same length.
+   xmn3 and xmp3 became nfet_g5v0d10v5 and pfet_g5v0d10v5, so the 0.3 V excursions of x and y past the rails fall on devices rated for 5 V (2.27 V at most), and the trim switches got their gate from a follower (below). The buffer was 30 um of nfet_01v8 and 48 um of pfet_01v8_hvt. The largest 1.8 V figure fell from 2.243 to 2.161 V (xdrvn, from s to vss). A first version with 0.15 um pfet_01v8 pull-ups drew 1.75 uA with din high at ff_hot in the block bench, against 0.004 uA for the old trigger, because that device leaks about 50 nA/um there. The pull-ups are hvt, which leak about 0.07 nA/um at the same length.
 
 Attempt 6, a slower sb rising edge
    With the sb pull-up at 16 um, xdrvn fell to 2.104 V but the worst stayed at 2.156 V (xbn1 gate, t pushed above vdd by the din edge through the trigger), and sb rose in up to 0.61 ns.
 
 Attempt 7, a smaller trigger output
-   xmn2 and xmp2 at 5 and 6 um cut the kick on t, and xbn1 fell to 2.108 V. With the sb pull-up at 24 um the largest figure is 2.138 V, on xrech and xdrvp, where s dips below vss as sb falls. The burst bench on the schematic core gave peak delays of 0.601, 0.941 and 0.919 ns at tt, ss_hot and fs_cross, against 0.610, 0.935 and 0.923 ns with the old trigger (both read with the measurement before its envelope was averaged).
+   xmn2 and xmp2 at 5 and 6 um cut the kick on t, and xbn1 fell to 2.108 V. With the sb pull-up at 24 um the largest figure was 2.138 V, on xrech and xdrvp, where s dips below vss as sb falls. The burst bench on the schematic core gave peak delays of 0.601, 0.941 and 0.919 ns at tt, ss_hot and fs_cross, against 0.610, 0.935 and 0.923 ns with the old trigger (both read with the measurement before its envelope was averaged). With the wider recharge switch and every block extracted the figure is 2.122 V (``signoff sim signoff/guiska.toml stress --corner ff_hot`` on commit aa3d16d), on xrech, with xbn1 at 2.09 V.
+
+Why the rating is out of reach with 1.8 V logic
+   At ff_hot the supply equals the rating, so every CMOS stage at rest already has exactly 1.98 V across its off device and across its on device's gate. At each edge the input couples into the output through the gate-drain capacitance while the holding device turns off, so the node passes the rail by the charge shared before the other device takes over: 50 to 160 mV on s, t, u and sb in these runs. Any such kick exceeds 1.98 V, and it shrinks only with slower edges, which the peak delay does not allow. Thick-oxide logic would remove it, but an FO4 stage of g5v0d10v5 devices takes 420 ps at tt against 65 ps for nfet_01v8 and pfet_01v8 (a scratch inverter chain), which puts the peak delay past 1.2 ns. The row stays pending at 2.122 V.
+
+Trim switch gate
+   The trim switch that is on held its gate at the trim pin (1.98 V) while its channel, coupled to lp and ln, dipped to -70 mV, so its gate saw 2.05 V. Each switch now takes its gate from an lvt NMOS follower whose drain and gate are the trim pin, loaded by an off lvt NMOS that sets its current to a few nA. The gate sits 0.26 to 0.43 V below the pin over the corners (0.35 V at ff_hot, a scratch op run), and the switch reads 1.64 V. The switch went from 40 to 60 um for the lower drive, and the unit q is 25 at ss_hot (20 before) with a step of 3.2% (3.6% before), in the tank block bench.
 
 Recharge switch for 500 Mb/s
-   At 500 Mb/s the smallest one read 0.13 at ss_cold with the new input stage and the 20 um recharge switch, because Cspk refilled from about 0.9 V to only 1.25 V in the 1 ns low half-bit (a scratch copy of the pattern500 deck saving cs, s and sb). With xrech at 60 um and the driver at 4 um and 10 um (hvt pull-up), it reads 0.97 at ss_cold on the schematic core. The wider switch also stays on longer after sb opens the dump switch, so more charge flows from vdd through both switches into the diode. On the train with core and tank extracted, that raised the amplitude at ss_hot from 147 to 207 mV pp and the energy at tt from 17.3 to 20.0 pJ.
+   At 500 Mb/s the smallest one read 0.13 at ss_cold with the new input stage and the 20 um recharge switch, because Cspk refilled from about 0.9 V to only 1.25 V in the 1 ns low half-bit (a scratch copy of the pattern500 deck saving cs, s and sb). With xrech at 60 um and the driver at 4 um and 10 um (hvt pull-up), it reads 0.97 at ss_cold on the schematic core and 0.80 with every block extracted. The wider switch also stays on longer after sb opens the dump switch, so more charge flows from vdd through both switches into the diode. With core and tank extracted that raised the amplitude at ss_hot from 147 to 207 mV pp, the energy at tt from 17.3 to 20.0 pJ and the tail peak at ff_hot from about 17 to 24 mA. The energy misses its design target of 16.6 pJ by 3.6 pJ (the row allows 35 pJ), and the core's tail, lp, ln and vss wires were widened for 24 mA.
 
 Non-overlapping steering, tried and not kept
    The recharge gate was moved into the input stage as s = nand(t, sb), so that s would rise with t, a stage before sb opens the dump switch. The 10 um hvt pull-up on t could not lift the 60 um recharge gate in that time (s reached 0.2 V only as sb fell), and the extra load on t delayed sb. On the train with core and tank extracted the amplitude at ss_hot was 147 mV pp, the peak delay 1.037 ns and the latest time within 5% of the peak 1.207 ns, past 1.2 ns. The nand's series stack also left its inner node at -0.21 V, which put 2.19 V across xrn1. The driver stays in the core, and the overlap is part of the packet.
 
-Why the rating is out of reach with 1.8 V logic
-   At ff_hot the supply equals the rating, so every CMOS stage at rest already has exactly 1.98 V across its off device and its on device's gate. At each edge the input couples into the output through the gate-drain capacitance while the holding device turns off, so the node passes the rail by the charge shared before the other device takes over: 50 to 160 mV on s, t, u and sb in these runs. Any such kick exceeds 1.98 V, and it shrinks only with slower edges, which the peak delay does not allow. Thick-oxide logic would remove it, but an FO4 stage of g5v0d10v5 devices takes 420 ps at tt against 65 ps for nfet_01v8 and pfet_01v8 (a scratch inverter chain), which puts the peak delay past 1.2 ns. The row stays pending at 2.138 V.
+Hysteresis at ff_hot
+   With 3 um feedback devices the trigger's hysteresis was 22 mV at ff_hot (0.900 and 0.878 V), and a din ramp that paused at 0.92 V and dipped to 0.88 V gave two bursts there. The feedback devices are now 6 um, which gives 68 mV at ff_hot and 119 to 317 mV at the other corners (schmitt block bench, trigger extracted), for 5 ps more delay. The project row schmitt_hysteresis holds 50 mV at every corner.
 
-Trim switch gate
-   The trim switch that is on held its gate at the trim pin (1.98 V) while its channel, coupled to lp and ln, dipped to -70 mV, so its gate saw 2.05 V. Each switch now takes its gate from an lvt NMOS follower whose drain and gate are the trim pin, loaded by an off lvt NMOS that sets its current to a few nA. The gate sits 0.26 to 0.43 V below the pin over the corners (0.35 V at ff_hot, a scratch op run), and the switch reads 1.64 V. The switch went from 40 to 60 um for the lower drive, and the unit q is 25 at ss_hot (20 before) with a step of 3.2% (3.6% before), in the tank block bench.
+Idle current at fs and 1.98 V
+   With din low the lvt dump switch leaks through the clamp, most at fs and 85 C: 2.26 uA at 1.98 V and 1.96 uA at 1.62 V (idle bench, core extracted), against 0.80 uA at ff_hot. At 0.7 um and 104 um the switch gave 1.33 uA there, but it moved the latest time within 5% of the envelope peak at ss_hot from 1.17 to 1.224 ns, past 1.2 ns, and 128 um at 0.7 um won back only 13 ps on the schematic. The switch stays at 96/0.6 um, and the crossing is listed in signoff/pending. The specification states the idle current at the fast corner.
 
 Spike generator
 ---------------
@@ -205,6 +213,57 @@ Jitter decks at the cold crossings
 Jitter estimate against its offset
    At 20 mV below the threshold the estimate is about three times that at 10 mV (27.8 against 8.9 fs at tt in the CI run), because the low-frequency gain falls from 1.21 to 0.34 (trial run at tt). In the trial run at ss_cold and 20 mV the gain is not low-pass (0.08 at 1 kHz, 0.28 near 460 MHz). Both offsets are printed at every corner, and the estimate is reported with that uncertainty.
 
+Every block drawn
+-----------------
+
+Figures in this part are from ``signoff sim`` of the bench named, with guiska_schmitt, guiska_core and guiska_tank extracted from their layouts (capacitance only) and the wires between them estimated in cells/guiska.spice, unless stated.
+
+Tank capacitors after the tank was drawn
+   Extracted, the tank's own wiring is 60.6 fF on each of lp and ln against the 25 fF estimated, matched within 0.1% between the sides. With the 9.0 um tank capacitors the lower band edge fell to 3.14 GHz at ss_cold and ss_hot, and the peak delay at ss_hot rose by about 20 ps. At 8.6 um the edge is 3.23 GHz at ss_cold and ss_hot, and the upper edge reaches 4.81 GHz at the ss, 1.98 V, -20 C, passives low crossing (``make crossings``). The core's wires were later widened for 24 mA, which added 1.5 fF to lp and ln.
+
+Quench fault lost in the retune
+   With the tank at 8.6 um the quench fault (the quench resistor a decade short) put the model's lower band edge at 3.10 GHz at ss_cold, 3.12 GHz at ss_hot and 3.11 GHz at fs_cross (``signoff sim ... model`` on a scratch copy with the patch applied and the layout redrawn), which meets the 3.1 GHz row, so the fault was no longer caught. It was replaced by another slip in the same part of the design, the tank capacitors entered 12.6 um square for 8.6 um in the schematic and the tank's layout table, which puts the model's lower band edge at 2.70 GHz at ss_cold in the same kind of scratch run.
+
+Jitter decks with the buffer
+   The threshold sweep of the trigger alone left its upper branch at ss_cold once the trigger drove a buffer: sb fell at din = 0.629 V and was high again at 0.638 V, because a point that needed gmin stepping lost the nodeset. The sweep now also sets t high and u low. The noise point then read a gain of 5.6e-9 from din to sb, because 10 mV below the threshold the buffer holds sb at the rail. The noise is now taken at t, the trigger's own output. In the CI run of commit f612fd7 the estimate is 33.6 fs at ss_cold and 19.2 fs at ss_hot, against 119.7 and 47.8 fs at 20 mV below the threshold.
+
+Peak delay from the averaged envelope
+   The measurement now takes the envelope peak after averaging the envelope over one carrier period, and also prints the latest time at which the averaged envelope is within 5% of its peak. The carrier period is the median spacing of zero crossings over every stretch where the envelope is above a quarter of its peak, because a short burst in a train holds only one or two whole cycles. On the three burst records of one trial run at tt, ss_hot and fs_cross the peak moved from 0.601, 0.941 and 0.919 ns to 0.680, 0.885 and 0.873 ns, and on the tt record the raw envelope ripples by about 5% over its top. With no burst in a train record, the timing figures are left out and their rows read as not measured, while the count of wrong periods still reads 8, so the tail-width fault stays caught by function_typical.
+
+Core layout script
+   The core's script took its drawing helpers from layout/primitives.tcl, which the trigger's and tank's scripts share, and went from 615 to 362 lines. The vss trunk stands 1 um east of the wider of the mirror's ring and the spike row, in place of a fixed least x. A KLayout XOR of the GDS before and after that change showed no difference, and with the tail-width fault's 4-finger mirror the core still draws with no DRC error.
+
+Outside CI
+   The burst bench's 20 fixed-seed mismatch samples at ss_hot (``signoff sim signoff/guiska.toml burst --corner ss_hot`` on commit a771cc6) gave 210.5 mV pp at least, a latest peak of 1.028 ns and a latest time within 5% of the peak of 1.188 ns. The stress bench at the cold crossings with the supply at 1.98 V read 2.152 V (ff, -20 C, passives low), 2.120 V (ss, -20 C, passives low), 2.141 V (ff, -20 C, passives high) and 2.109 V (sf, -20 C, typical passives) on the 1.8 V devices, each on xrech as s dips below vss, and 2.26 V at most on the thick-oxide devices. In ``make crossings`` every row holds at every crossing except the energy row, which the specification states at tt: 42.3 pJ at ff, 1.98 V, 85 C, passives high and 35.8 pJ at ff_hot.
+
+Design targets
+   The targets set for this stage, against the figures with every block extracted at the five locked corners:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Target
+        - Figure
+        - Where
+      * - amplitude at least 150 mV pp
+        - 219.5 mV pp
+        - ss_hot
+      * - 10-dB bandwidth at least 0.95 GHz
+        - 0.968 GHz
+        - fs_cross
+      * - peak delay at most 1.06 ns
+        - 1.014 ns
+        - ss_hot
+      * - band edges within 3.2 and 4.9 GHz
+        - 3.23 to 4.52 GHz
+        - ss_cold, ss_hot and tt
+      * - energy at tt at most 16.6 pJ
+        - 20.2 pJ, missed by 3.6 pJ
+        - tt
+      * - idle current at ff_hot at most 0.95 uA
+        - 0.80 uA with din low
+        - ff_hot
+
 Figures against the plan's budgets
 ----------------------------------
 
@@ -217,83 +276,68 @@ None of these is a row of the specification. Tail currents are read at the coil'
      - Plan
      - First cut, schematic
      - Drawn core, extracted
+     - Every block extracted
    * - oscillation threshold at tt
      - about 0.5 mA
      - about 1.5 mA (pair alone, small-signal)
+     - the same pair
      - the same pair
    * - spike peak against threshold at the slow corners
      - 8 times or more
      - about 3.5 times (5.2 mA)
      - 4.4 to 4.6 times (6.7 to 6.9 mA)
+     - 5.6 to 6.0 times (8.4 to 9.0 mA)
    * - envelope growth at the slow corners
      - 3 e-folds or more
      - 3.7 to 4.4 e-folds
      - 5.1 to 5.3 e-folds
+     - 5.2 to 5.8 e-folds
    * - tail peak at ff_hot
      - 12 mA at most
      - 12.2 mA
      - 17.0 mA
+     - 24.0 mA
    * - energy per burst at tt
      - 11 pJ
      - 17.0 pJ
      - 16.6 pJ
+     - 20.2 pJ
    * - burst below 10% after the edge
      - 3.5 ns
      - 2.7 to 3.1 ns
      - 2.25 to 2.66 ns
+     - 2.29 to 2.64 ns
 
 Open observations
 -----------------
 
-The Schmitt trigger was sized for a 20 um dump gate, and the dump switch grew to 96 um at 0.6 um length. With that load in the schmitt block bench, din rising to sb falling takes 85 to 125 ps over the corners (96 ps at tt, against the plan's 60 ps), and din falling to sb rising takes 0.59 to 1.13 ns. The slow falling edge delays the clamp and the refill, which is part of why the 500 Mb/s stretch rows miss at the slow corners.
+The recharge switch conducts for the driver's delay after sb opens the dump switch, so part of each packet comes from vdd through both switches. It raises the amplitude at the slow corners and the margin of the peak delay, and costs about 3 pJ per burst at tt and a 24 mA tail peak at ff_hot. A gate that keeps the two switches apart would have to lead sb by a buffer stage, which delayed the burst past 1.2 ns at ss_hot in the one version tried.
 
 CPU time
 --------
 
-User CPU of one run at one corner on this machine, including the measurement script, measured with several runs at once on 8 cores. The extracted core splits every finger into its own device (176 in all), which makes each run several times slower than on the schematic.
+The whole ``bash .ci/run`` on a clean clone of commit f612fd7, with an empty HOME and nothing beside the clone, took 12 min 37 s of wall time on 8 cores. Its checks took, in wall time with signoff running several simulations at once:
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Length and step
-     - Corner
-     - First cut, schematic
-     - Drawn core, extracted
-   * - train
-     - 85 ns at 2 ps
-     - tt
-     - 7.6 s
-     - 143 s
-   * - pattern
-     - 310 ns at 2 ps
-     - tt
-     - 18.9 s
-     - 238 s
-   * - pattern500
-     - 160 ns at 2 ps
-     - tt
-     - 9.9 s
-     - 127 s
-   * - idle
-     - 3.5 us, 1 ns at most
-     - ff_hot
-     - 2.0 s
-     - 10.6 s
-   * - burst
-     - 15 ns at 2 ps
-     - tt
-     - 4.0 s
-     - 17.9 s
-   * - stress
-     - 85 ns at 2 ps
-     - ff_hot
-     - 6.8 s
-     - 83.7 s
-   * - model
-     - lone burst, fit and figures, jitter decks, 100 MHz train
-     - tt
-     - not built
-     - 141 s of wall time, read from the run folder's file times (14, 14, 33 and 80 s)
+   * - Configuration
+     - Check
+     - Wall time
+   * - guiska (every row, 20 mismatch samples, model bench at five corners)
+     - spec
+     - 433 s
+   * - guiska (tail-width and tank-size faults)
+     - faults
+     - 116 s
+   * - guiska_core
+     - drc, lvs, pex, spec, faults
+     - 51 s
+   * - guiska_schmitt
+     - drc, lvs, pex, spec
+     - 23 s
+   * - guiska_tank
+     - drc, lvs, pex, spec
+     - 103 s
 
-The whole ``bash .ci/run`` on a clean clone of commit 2e98e23, with both configurations, the 20 mismatch samples, the stress bench, the model bench at five corners and the three planted faults, took 9 min 23 s on 8 cores and 50 min 37 s of user CPU. The run before the model bench was added took 9 min 55 s and 53 min 29 s. The two runs differ in more than the model bench, so its own share is not read from them.
+The run before the trigger and tank were drawn took 9 min 23 s (commit 2e98e23). Every extracted block splits each finger into its own device, which makes each run several times slower than on the schematics: the 100 MHz train at tt took 143 s of CPU with the core alone extracted (commit 2e98e23), against 7.6 s on the first cut's schematics.

@@ -145,3 +145,91 @@ The plan was reviewed twice before and during the first cut, by hand calculation
      - None in the circuit. The design notes describe the bleed as shortening the tail rather than handing the burst to the tank, and the spread is judged over every crossing, not at fs_cross alone.
      - make crossings (doc/crossings.rst).
      - yes
+
+Review of the input stage and the drawn tank
+--------------------------------------------
+
+Findings 23 to 29 restate the open points of the review of the drawn core, with what became of each. Findings 30 to 34 come from a review of the new input stage and the drawn tank by a reviewer who had only the specification, the changed part of the plan and the sources, and who ran the benches on them. That reviewer first saw an intermediate version whose recharge gate was nand(t, sb) in the input stage (finding 34). Figures come from ``bash .ci/run`` on a clean clone of commit f612fd7, with every block extracted, unless a run is named beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Runs
+   * - 23
+     - The device-voltage row is missed at 2.24 V at ff_hot: the trigger's inner nodes pass the rails (xmn3, xmp3), sb dips below vss during the dump (driver PMOS 2.05 V) and a trim switch's gate sees 2.05 V.
+     - high
+     - Thick-oxide feedback devices (2.19 V against their 5 V rating), a buffer whose pull-down holds sb, and trim switch gates from a follower one threshold below the pin (1.64 V). The row is still missed at 2.123 V, because at 1.98 V every thin-oxide CMOS node that an edge kicks past a rail exceeds the rating; seven attempts and the reasoning are in the design notes.
+     - Project rows device_voltage and device_voltage_thick (stress bench at ff_hot); the cold crossings at 1.98 V outside CI.
+     - no, pending at 2.123 V
+   * - 24
+     - The lower band edge was 3.21 GHz at ss_cold with the tank and the lp, ln wiring estimated (25 fF a side); drawn, the tank's wiring is 60.6 fF a side and the edge fell to 3.14 GHz.
+     - high
+     - Tank capacitors set again to 8.6 um with every block extracted: 3.23 GHz at ss_cold, and 4.81 GHz at the ss, 1.98 V, -20 C, passives low crossing (make crossings on commit a771cc6).
+     - Row band_low of guiska_tank.toml and guiska.toml; make crossings.
+     - yes
+   * - 25
+     - The quench fault was caught by one 10 MHz bin, and after the retune its model band edge reads 3.10 GHz at ss_cold, on the limit, so it is no longer caught.
+     - medium
+     - Replaced by another slip: the tank capacitors entered 12.6 um square for 8.6 um in the schematic and the layout table, which puts the model's lower band edge at 2.69 GHz at ss_cold.
+     - Fault tests/faults/tank_size.patch against model_band_low, in CI.
+     - yes
+   * - 26
+     - sb rose 0.59 to 1.13 ns after din fell, so at 500 Mb/s the smallest one read 0.0014 at ss_cold.
+     - medium
+     - Buffer on sb (0.33 to 0.58 ns), and a recharge switch of 60 um with a driver of 4 and 10 um: 0.78 at least at the slow corners with every block extracted.
+     - Stretch rows pattern500_ones and pattern500_zeros, printed.
+     - yes
+   * - 27
+     - The core's layout script was 615 lines with its own drawing helpers and a fixed trunk coordinate.
+     - low
+     - layout/primitives.tcl holds the drawing primitives for the three block scripts. The core's script is 362 lines and places the vss trunk east of the widest of its rows, which the tail-width fault's short mirror showed to hold.
+     - make layout; DRC and LVS in each drawn block's configuration.
+     - yes
+   * - 28
+     - The peak delay was the argmax of the raw envelope, which hops between near-equal crests a carrier period apart.
+     - high
+     - The envelope is averaged over one carrier period before its peak is taken, and peak_late_ns gives the latest time within 5% of the peak. With every block extracted the latest peak is 1.014 ns and the latest 5% point 1.173 ns, both at ss_hot.
+     - tests/test_measure.py (flat-topped bursts with harmonic ripple); train and burst benches.
+     - yes
+   * - 29
+     - Through a package the burst current closes through the bond wires, and the block holds no decoupling of its own.
+     - high
+     - None here: the decoupling belongs to the drawn macro, which is listed in signoff/pending.
+     - none yet
+     - no
+   * - 30
+     - The input stage still misses device_voltage (2.19 V on the nand version): the nand's series node floated to -0.22 V, the din edge lifts t to vdd + 0.11 V, and the falling sb pushes rs below vss before the dump switch conducts.
+     - high
+     - The nand was dropped, so its floating node is gone. The kicks on t, s and rs remain (finding 23).
+     - device_voltage row.
+     - no, pending
+   * - 31
+     - The recharge and dump switches conduct together at every rising edge: in the nand version s crossed half supply 40 to 76 ps after sb, and 126 fC, a tenth of the packet, flowed through both at ff_hot.
+     - medium
+     - Kept with the driver in the core. The overlap adds charge from vdd to the packet: amplitude at ss_hot 219.5 mV pp, energy 20.2 pJ at tt (35 pJ allowed), tail peak 24 mA at ff_hot, for which the core's wires were widened. A non-overlapping gate was tried and delayed the burst past 1.2 ns at ss_hot (design notes).
+     - energy row; burst bench tail_peak_ma.
+     - yes
+   * - 32
+     - With din low the idle current is 2.26 uA at fs, 1.98 V, 85 C, and 1.96 uA at fs_cross, against 2 uA. The lvt dump switch leaks most at fs.
+     - medium
+     - Listed, not mended: a 0.7 um dump switch gave 1.33 uA but moved the latest 5% point at ss_hot to 1.224 ns. The specification states the idle current at the fast corner (0.80 uA at ff_hot).
+     - idle bench at fs_cross, 1.98 V (signoff sim, outside CI); signoff/pending.
+     - no, listed
+   * - 33
+     - The trigger had 22 mV of hysteresis at ff_hot, and a slow din edge that dips by 40 mV near the threshold gives two bursts.
+     - medium
+     - Feedback devices at 6 um: 68 mV at ff_hot, 119 to 317 mV elsewhere.
+     - Project row schmitt_hysteresis (schmitt block bench, every corner).
+     - yes
+   * - 34
+     - signoff/pending and a comment in the trigger described the old trigger and an sb rise time that the drawn stage does not meet.
+     - low
+     - Both rewritten from this design's runs.
+     - signoff/pending printed by CI.
+     - yes
