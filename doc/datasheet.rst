@@ -150,7 +150,7 @@ guiska_core (11,385 um2) holds the pair in one row of 10-finger chunks, common-c
 .. image:: guiska_tank_layout.png
    :alt: guiska_tank layout
 
-guiska_tank (3,582 um2) is mirrored about the axis between lp and ln: the anti-parallel tank capacitors, the two trim units with their switches, followers and leakers on the axis, and the tap capacitors. Extracted, lp and ln carry 60.7 and 60.6 fF of wiring.
+guiska_tank (3,582 um2) is mirrored about the axis between lp and ln: the anti-parallel tank capacitors, the two trim units with their switches, followers and leakers on the axis, and the tap capacitors. Extracted, lp and ln carry 59.1 and 59.0 fF of wiring.
 
 .. image:: guiska_schmitt_layout.png
    :alt: guiska_schmitt layout

@@ -219,7 +219,7 @@ Every block drawn
 Figures in this part are from ``signoff sim`` of the bench named, with guiska_schmitt, guiska_core and guiska_tank extracted from their layouts (capacitance only) and the wires between them estimated in cells/guiska.spice, unless stated.
 
 Tank capacitors after the tank was drawn
-   Extracted, the tank's own wiring is 60.6 fF on each of lp and ln against the 25 fF estimated, matched within 0.1% between the sides. With the 9.0 um tank capacitors the lower band edge fell to 3.14 GHz at ss_cold and ss_hot, and the peak delay at ss_hot rose by about 20 ps. At 8.6 um the edge is 3.23 GHz at ss_cold and ss_hot, and the upper edge reaches 4.81 GHz at the ss, 1.98 V, -20 C, passives low crossing (``make crossings``). The core's wires were later widened for 24 mA, which added 1.5 fF to lp and ln.
+   Extracted, the tank's own wiring is 60.6 fF on each of lp and ln against the 25 fF estimated (59.0 fF with the final 8.6 um capacitors), matched within 0.1% between the sides. With the 9.0 um tank capacitors the lower band edge fell to 3.14 GHz at ss_cold and ss_hot, and the peak delay at ss_hot rose by about 20 ps. At 8.6 um the edge is 3.23 GHz at ss_cold and ss_hot, and the upper edge reaches 4.81 GHz at the ss, 1.98 V, -20 C, passives low crossing (``make crossings``). The core's wires were later widened for 24 mA, which added 1.5 fF to lp and ln.
 
 Quench fault lost in the retune
    With the tank at 8.6 um the quench fault (the quench resistor a decade short) put the model's lower band edge at 3.10 GHz at ss_cold, 3.12 GHz at ss_hot and 3.11 GHz at fs_cross (``signoff sim ... model`` on a scratch copy with the patch applied and the layout redrawn), which meets the 3.1 GHz row, so the fault was no longer caught. It was replaced by another slip in the same part of the design, the tank capacitors entered 12.6 um square for 8.6 um in the schematic and the tank's layout table, which puts the model's lower band edge at 2.70 GHz at ss_cold in the same kind of scratch run.

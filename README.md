@@ -89,7 +89,7 @@ Each block is drawn in Magic from the kit's device generators by its own script 
 |---|---|---|
 | guiska_schmitt | 343 um2 | din enters on the west, sb leaves on the east on a 2 um met3 strap. Each column holds an NMOS under the channel and a PMOS over it, in signal order: trigger, thick-oxide feedback (xmp3 in its own n-well), then the two buffer stages. |
 | guiska_core | 11,385 um2 | The pair sits in one row of 10-finger chunks, common-centroid and mirror-symmetric about the axis between its halves, with dummies at both ends. The diode and tail are interdigitated from 2-finger chunks with the diode at the centre. The two gate resistors are drawn by one generator at the same width and heads and differ only in length (0.5 and 3 um), so the asymmetry that seeds each burst is extracted as drawn. The lp, ln, tail and vss wires are sized for the 24 mA tail peak at ff_hot. |
-| guiska_tank | 3,582 um2 | Mirrored about the axis between lp (west) and ln (east): the anti-parallel tank capacitors, the two trim units (MIMs mirrored, switch, follower and leaker on the axis, pull resistors mirrored) and the tap capacitors. Extracted, lp and ln carry 60.7 and 60.6 fF of wiring. |
+| guiska_tank | 3,582 um2 | Mirrored about the axis between lp (west) and ln (east): the anti-parallel tank capacitors, the two trim units (MIMs mirrored, switch, follower and leaker on the axis, pull resistors mirrored) and the tap capacitors. Extracted, lp and ln carry 59.1 and 59.0 fF of wiring. |
 
 Ports are labelled on metal in each top cell: din, sb, vdd and vss in the trigger; sb, lp, ln, vdd and vss in the core; lp, ln, outp, outn, trim0, trim1 and vss in the tank.
 
