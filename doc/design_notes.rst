@@ -63,7 +63,7 @@ Why the rating is out of reach with 1.8 V logic
    At ff_hot the supply equals the rating, so every CMOS stage at rest already has exactly 1.98 V across its off device and across its on device's gate. At each edge the input couples into the output through the gate-drain capacitance while the holding device turns off, so the node passes the rail by the charge shared before the other device takes over: 50 to 160 mV on s, t, u and sb in these runs. Any such kick exceeds 1.98 V, and it shrinks only with slower edges, which the peak delay does not allow. Thick-oxide logic would remove it, but an FO4 stage of g5v0d10v5 devices takes 420 ps at tt against 65 ps for nfet_01v8 and pfet_01v8 (a scratch inverter chain), which puts the peak delay past 1.2 ns. The row stays pending at 2.122 V.
 
 Trim switch gate
-   The trim switch that is on held its gate at the trim pin (1.98 V) while its channel, coupled to lp and ln, dipped to -70 mV, so its gate saw 2.05 V. Each switch now takes its gate from an lvt NMOS follower whose drain and gate are the trim pin, loaded by an off lvt NMOS that sets its current to a few nA. The gate sits 0.26 to 0.43 V below the pin over the corners (0.35 V at ff_hot, a scratch op run), and the switch reads 1.64 V. The switch went from 40 to 60 um for the lower drive, and the unit q is 25 at ss_hot (20 before) with a step of 3.2% (3.6% before), in the tank block bench.
+   The trim switch that is on held its gate at the trim pin (1.98 V) while its channel, coupled to lp and ln, dipped to -70 mV, so its gate saw 2.05 V. Each switch now takes its gate from an lvt NMOS follower whose drain and gate are the trim pin, loaded by an off lvt NMOS that sets its current to a few nA. The gate sits 0.26 to 0.43 V below the pin over the corners (0.35 V at ff_hot, a scratch op run on the schematic), and the switch reads 1.64 V in the stress bench (core extracted, tank schematic, on commit 369e5dc). The switch went from 40 to 60 um for the lower drive, and the unit q is 25 at ss_hot (20 before) with a step of 3.2% (3.6% before), in the tank block bench on the tank schematic at the same commit.
 
 Recharge switch for 500 Mb/s
    At 500 Mb/s the smallest one read 0.13 at ss_cold with the new input stage and the 20 um recharge switch, because Cspk refilled from about 0.9 V to only 1.25 V in the 1 ns low half-bit (a scratch copy of the pattern500 deck saving cs, s and sb). With xrech at 60 um and the driver at 4 um and 10 um (hvt pull-up), it reads 0.97 at ss_cold on the schematic core and 0.80 with every block extracted. The wider switch also stays on longer after sb opens the dump switch, so more charge flows from vdd through both switches into the diode. With core and tank extracted that raised the amplitude at ss_hot from 147 to 207 mV pp, the energy at tt from 17.3 to 20.0 pJ and the tail peak at ff_hot from about 17 to 24 mA. The energy misses its design target of 16.6 pJ by 3.6 pJ (the row allows 35 pJ), and the core's tail, lp, ln and vss wires were widened for 24 mA.
@@ -72,10 +72,10 @@ Non-overlapping steering, tried and not kept
    The recharge gate was moved into the input stage as s = nand(t, sb), so that s would rise with t, a stage before sb opens the dump switch. The 10 um hvt pull-up on t could not lift the 60 um recharge gate in that time (s reached 0.2 V only as sb fell), and the extra load on t delayed sb. On the train with core and tank extracted the amplitude at ss_hot was 147 mV pp, the peak delay 1.037 ns and the latest time within 5% of the peak 1.207 ns, past 1.2 ns. The nand's series stack also left its inner node at -0.21 V, which put 2.19 V across xrn1. The driver stays in the core, and the overlap is part of the packet.
 
 Hysteresis at ff_hot
-   With 3 um feedback devices the trigger's hysteresis was 22 mV at ff_hot (0.900 and 0.878 V), and a din ramp that paused at 0.92 V and dipped to 0.88 V gave two bursts there. The feedback devices are now 6 um, which gives 68 mV at ff_hot and 119 to 317 mV at the other corners (schmitt block bench, trigger extracted), for 5 ps more delay. The project row schmitt_hysteresis holds 50 mV at every corner.
+   With 3 um feedback devices the trigger's hysteresis was 22 mV at ff_hot (0.900 and 0.878 V, schmitt block bench on the schematic of commit 92560ec), and a din ramp that paused at 0.92 V and dipped to 0.88 V gave two bursts there. The feedback devices are now 6 um, which gives 68 mV at ff_hot and 119 to 317 mV at the other corners (schmitt block bench with the trigger extracted, in the CI run of commit f612fd7), for 5 ps more delay on the schematic. The project row schmitt_hysteresis holds 50 mV at every corner.
 
 Idle current at fs and 1.98 V
-   With din low the lvt dump switch leaks through the clamp, most at fs and 85 C: 2.26 uA at 1.98 V and 1.96 uA at 1.62 V (idle bench, core extracted), against 0.80 uA at ff_hot. At 0.7 um and 104 um the switch gave 1.33 uA there, but it moved the latest time within 5% of the envelope peak at ss_hot from 1.17 to 1.224 ns, past 1.2 ns, and 128 um at 0.7 um won back only 13 ps on the schematic. The switch stays at 96/0.6 um, and the crossing is listed in signoff/pending. The specification states the idle current at the fast corner.
+   With din low the lvt dump switch leaks through the clamp, most at fs and 85 C: 2.26 uA at 1.98 V and 1.96 uA at 1.62 V (idle bench with core and tank extracted, signoff sim on commit 9d7fdbd), against 0.80 uA at ff_hot in the CI run of commit f612fd7. At 0.7 um and 104 um the switch gave 1.33 uA there, but it moved the latest time within 5% of the envelope peak at ss_hot from 1.17 to 1.224 ns, past 1.2 ns (idle and train benches, every block extracted, signoff sim on commit 5aad712), and 128 um at 0.7 um won back only 13 ps on the schematic. The switch stays at 96/0.6 um, and the crossing is listed in signoff/pending. The specification states the idle current at the fast corner.
 
 Spike generator
 ---------------
