@@ -6,7 +6,7 @@ CROSSINGS := build/crossings
 CROSSING_CONFIG := $(CROSSINGS)/guiska_crossings.toml
 JOBS ?= 2
 
-.PHONY: sim test venv stimulus corners crossings spread trim datasheet clean layout layout-png
+.PHONY: sim test venv stimulus corners crossings spread trim datasheet clean layout layout-png lef
 
 sim: venv layout
 	signoff sim signoff/guiska.toml train --corner tt
@@ -76,7 +76,8 @@ datasheet: venv
 # the drawn blocks: Magic draws each from the kit's device generators (layout/guiska_*.tcl)
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/guiska_*.tcl))
+# the macro reads the GDS of the three blocks, so it is drawn last
+BLOCKS := guiska_schmitt guiska_core guiska_tank guiska_macro
 
 layout:
 	mkdir -p build/layout
@@ -92,6 +93,10 @@ layout-png: layout
 	@set -e; for block in $(BLOCKS); do \
 		klayout -zz -r layout/render.py -rd gds=build/layout/$$block.gds -rd png=doc/$${block}_layout.png; \
 	done
+
+# the macro's script writes its LEF abstract (pins on metal, an obstruction over the rest) beside its GDS
+lef: layout
+	@grep -c "^  PIN " build/lef/guiska_macro.lef | xargs echo "pins in build/lef/guiska_macro.lef:"
 
 clean:
 	rm -rf build

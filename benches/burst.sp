@@ -8,14 +8,14 @@ rsource src din 50
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(din) i(vsup) v(vdd) v(xdut.xcoil.midp) v(xdut.xcoil.midn)
+save v(outp) v(outn) v(din) i(vsup) v(xdut.ct) v(xdut.xcoil.midp) v(xdut.xcoil.midn)
 tran 2p 15n 0 2p
 let vout = v(outp) - v(outn)
 let vin = v(din)
 let isup = -i(vsup)
 * tail current from the coil's centre tap, across its two 2.5 ohm halves (rhp, rhn), where the carrier
 * current cancels; the coil stays a model outside the drawn core, so these nets hold once the core is extracted
-let itail = (v(vdd) - v(xdut.xcoil.midp))/2.5 + (v(vdd) - v(xdut.xcoil.midn))/2.5
+let itail = (v(xdut.ct) - v(xdut.xcoil.midp))/2.5 + (v(xdut.ct) - v(xdut.xcoil.midn))/2.5
 set wr_singlescale
 set wr_vecnames
 wrdata burst.txt vout vin isup itail

@@ -8,14 +8,14 @@ rsource src din 50
 
 .control
 set num_threads=1
-* guiska_core is extracted, and its inner nets are flat (xspike/dm is xspike_dm)
-save v(outp) v(outn) v(din) i(vsup) v(xdut.xcore.xspike_dm)
+* the macro is extracted, and its inner nets are flat (xcore/xspike/dm is xcore_xspike_dm)
+save v(outp) v(outn) v(din) i(vsup) v(xdut.xmacro.xcore_xspike_dm)
 * only mean currents over 0.5 us are judged, so a coarse step is enough
 tran 1n 3.5u 0 1n
 let vout = v(outp) - v(outn)
 let vin = v(din)
 let isup = -i(vsup)
-let dm = v(xdut.xcore.xspike_dm)
+let dm = v(xdut.xmacro.xcore_xspike_dm)
 set wr_singlescale
 set wr_vecnames
 wrdata idle.txt vout vin isup dm

@@ -116,10 +116,7 @@ From the fitted burst the model gives the spectrum of the 100 MHz train from the
 .. image:: pattern_tt.png
    :alt: 250 Mb/s pattern, transistors and model
 
-The pattern above is the 250 Mb/s PRBS7 pattern bench of the transistors at tt beside the model's bursts superposed on the same bits. The power spectral density below is computed from the model alone, for a PRBS9 on-off stream into the 100 ohm feed, by Welch's method with Hann segments of 1.5 us (a noise bandwidth of 1 MHz). The record, three PRBS9 periods, is far too long for a transistor run. The peak of each curve is a spectral line of the on-off keying at a multiple of the bit rate, about 20 dB above the continuous part of the spectrum, because every burst starts from the same seed and so with the same phase.
-
-.. image:: psd_tt.png
-   :alt: power spectral density from the model
+The pattern above is the 250 Mb/s PRBS7 pattern bench of the transistors at tt beside the model's bursts superposed on the same bits.
 
 .. include:: tables/stream.rst
 
@@ -129,6 +126,20 @@ Timing jitter
 -------------
 
 The timing jitter is an estimate from .noise, since ngspice devices are silent in transient and it has no periodic noise analysis. The model bench finds the Schmitt trigger's upper threshold by a rising DC sweep of the trigger and its buffer alone, with t and sb held on their high branch. It then places din 10 mV below the threshold in the whole circuit, with the trigger's nodes set on that branch by .nodeset, and fails unless sb stays above 0.9 vdd there. It integrates the output noise at the trigger's output t from 1 MHz to 100 GHz, refers it to the input through the gain at 1 MHz, and divides by the slew of the 100 ps input edge. The noise is taken at t, because this far below the threshold the buffer holds sb at the rail. The table above gives the estimate at each locked corner, and the same at 20 mV below the threshold. The two differ by 1.6 to 3.6 times, because the gain near the threshold grows steeply as the point approaches it, so the estimate carries that uncertainty. The estimate was not run at the crossings.
+
+Emission
+--------
+
+The power spectral density at the feed is computed from the burst model in closed form. The stream is on-off keyed at the bit rate R, and its PRBS is taken as independent bits, each a one with probability p = 1/2. With X(f) the Fourier transform of the fitted burst, the two-sided spectrum of the stream holds a continuous part R p (1 - p) \|X(f)\|^2 and a line of power R^2 p^2 \|X(kR)\|^2 at every multiple kR of the bit rate. The figures are the one-sided power delivered to the 100 ohm feed in 1 MHz, in which the continuous part is integrated over the 1 MHz and each line is counted whole in the 1 MHz that holds it. No window is applied, so the figures carry neither the scatter of a spectral estimate nor the loss of a line that falls between its bins. A Welch estimate of three PRBS9 periods is kept in the tests as a cross-check.
+
+With p = 1/2 every line stands 10 log(R / 1 MHz) above the continuous part, 20 dB at 100 Mb/s and 24 dB at 250 Mb/s, because every burst starts from the same seed and so with the same phase. The peak in the 3.1 to 5.0 GHz band is therefore the line nearest the carrier, and it grows nearly as R^2. The compliant rate is the highest bit rate at which that peak stays under the FCC indoor limit of -41.3 dBm/MHz (47 CFR 15.517). It is found by stepping the rate up from 2 Mb/s in 1 Mb/s steps and bisecting the first step over the limit to 1 kb/s. The limit applies to the radiated EIRP, while the figures are taken at the feed, because the antenna gain and the feed loss are left out.
+
+.. image:: psd_tt.png
+   :alt: power spectral density from the model
+
+The plot above gives the continuous part at tt and, at each multiple of the bit rate, the level of the 1 MHz that holds the line.
+
+.. include:: tables/emission.rst
 
 Trim codes
 ----------

@@ -43,6 +43,20 @@ CROSSINGS = [
     Corner("cross9", "ss", 1.98, -20, "low"),
     Corner("cross10", "ss", 1.62, 85, "low"),
     Corner("cross11", "sf", 1.62, -20, "typical"),
+    # the rest of every supply, temperature and passives combination at ff and fs
+    Corner("cross12", "ff", 1.62, -20, "low"),
+    Corner("cross13", "ff", 1.62, 85, "low"),
+    Corner("cross14", "ff", 1.98, -20, "high"),
+    Corner("cross15", "fs", 1.62, -20, "low"),
+    Corner("cross16", "fs", 1.62, -20, "high"),
+    Corner("cross17", "fs", 1.62, 85, "low"),
+    Corner("cross18", "fs", 1.98, -20, "low"),
+    Corner("cross19", "fs", 1.98, -20, "high"),
+    Corner("cross20", "fs", 1.98, 85, "low"),
+    # idle current at 85 C at the process corners and supplies not met above
+    Corner("cross21", "ss", 1.98, 85, "high"),
+    Corner("cross22", "sf", 1.62, 85, "typical"),
+    Corner("cross23", "sf", 1.98, 85, "typical"),
 ]
 
 # bench, what it holds, figures in table order
@@ -55,6 +69,8 @@ BENCHES = {
                 ["tpd_rise_ps", "tpd_fall_ps", "sb_peak", "vth_up", "vth_down", "idle_low_ua", "idle_high_ua"]),
     "tank_ac": ("tank block at mid code (trim10)",
                 ["f0_ghz_trim10", "q_loaded_trim10"]),
+    "idle": ("whole circuit, din held low, then high",
+             ["low_ua", "high_ua"]),
 }
 
 FIGURE_LIST = re.compile(r"^[A-Za-z_]\w*=\S+(, [A-Za-z_]\w*=\S+)*( and \d+ more)?$")
@@ -362,7 +378,10 @@ def document(corners, results, limits, drawn=(), cells=()):
     failures = [(bench, corner.name, results[bench][corner.name].failure)
                 for bench in BENCHES for corner in corners if results[bench][corner.name].failure]
 
-    if drawn and cells and set(cells) <= set(drawn):
+    if "guiska_macro" in drawn:
+        source = ("the whole macro (guiska_macro) extracted from its layout (capacitance only), and the block "
+                  "benches on their own blocks extracted")
+    elif drawn and cells and set(cells) <= set(drawn):
         source = (f"every block ({', '.join(sorted(drawn))}) extracted from its layout (capacitance only) "
                   "and the wires between the blocks estimated in the top level")
     elif drawn:

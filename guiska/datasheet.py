@@ -17,8 +17,9 @@ CONFIGS = {
     "guiska_core": [ROOT / "signoff" / "guiska_core.limits.toml", ROOT / "signoff" / "guiska_core.toml"],
     "guiska_schmitt": [ROOT / "signoff" / "guiska_schmitt.limits.toml", ROOT / "signoff" / "guiska_schmitt.toml"],
     "guiska_tank": [ROOT / "signoff" / "guiska_tank.limits.toml", ROOT / "signoff" / "guiska_tank.toml"],
+    "guiska_macro": [ROOT / "signoff" / "guiska_macro.limits.toml", ROOT / "signoff" / "guiska_macro.toml"],
 }
-DRAWN = ("guiska_schmitt", "guiska_core", "guiska_tank")
+DRAWN = ("guiska_schmitt", "guiska_core", "guiska_tank", "guiska_macro")
 
 # short names for the datasheet; a row missing here is shown by its own description
 PARAMETERS = {
@@ -43,13 +44,21 @@ PARAMETERS = {
     "burst_decay": "din to envelope below 10% of its peak",
     "bandwidth_fs_high_supply": "10-dB bandwidth at fs_cross and 1.98 V",
     "device_voltage": "largest Vgs, Vgd or Vds of a 1.8 V MOSFET",
+    "device_voltage_held": "largest Vgs, Vgd or Vds of a 1.8 V MOSFET, held at its best",
     "device_voltage_thick": "largest Vgs, Vgd or Vds of a thick-oxide MOSFET",
+    "package_ones": "smallest one at 250 Mb/s through the package, relative",
+    "package_zeros": "largest zero at 250 Mb/s through the package, relative",
+    "package_amplitude": "smallest burst at 250 Mb/s through the package",
+    "package_peak_delay": "din to envelope peak through the package, latest burst",
+    "supply_impedance": "rail impedance at the block through the package, 1 MHz to 1 GHz",
     "schmitt_hysteresis": "trigger hysteresis",
     "model_band_low": "lower 10-dB band edge of the model",
     "model_band_high": "upper 10-dB band edge of the model",
     "model_amplitude": "model amplitude",
 }
 UNITS = {"mV": "mV pp"}
+PACKAGE = ("rail_min_v", "rail_max_v", "burst_min_mvpp", "peak_delay_ns", "ones_min_rel", "zeros_max_rel", "vmax")
+EMISSION = ("psd100_dbm_mhz", "psd100_line_db", "psd250_dbm_mhz", "psd250_line_db", "emission_rate_mbps")
 
 
 class DatasheetError(ValueError):
@@ -187,13 +196,65 @@ def model_tables(runs, corners):
                           show("bw10_ghz", 3), show("amp_mvpp", 0), show("bw10_error_pct", 1)])
         stream_lines.append([corner, show("pattern_ones_min_rel", 2), show("pattern_zeros_max_rel", 4),
                              show("pattern500_ones_min_rel", 2), show("pattern500_zeros_max_rel", 3),
-                             show("psd100_dbm_mhz", 1), show("psd250_dbm_mhz", 1), show("schmitt_vth_up", 3),
-                             show("jitter_estimate_fs", 1), show("jitter_estimate_20mv_fs", 1)])
+                             show("schmitt_vth_up", 3), show("jitter_estimate_fs", 1),
+                             show("jitter_estimate_20mv_fs", 1)])
     fit = simple_table(["Corner", "f0 (GHz)", "tr (ns)", "td (ns)", "A (mV)", "t0 (ns)", "Band (GHz)", "bw10 (GHz)",
                         "Amplitude (mV pp)", "Agreement (%)"], fit_lines)
-    stream = simple_table(["Corner", "250 ones", "250 zeros", "500 ones", "500 zeros", "PSD 100 (dBm/MHz)",
-                           "PSD 250 (dBm/MHz)", "Threshold (V)", "Jitter (fs)", "Jitter, 20 mV (fs)"], stream_lines)
+    stream = simple_table(["Corner", "250 ones", "250 zeros", "500 ones", "500 zeros", "Threshold (V)",
+                           "Jitter (fs)", "Jitter, 20 mV (fs)"], stream_lines)
     return fit, stream
+
+
+def emission_table(runs, corners):
+    lines = []
+    for corner in corners:
+        path = runs / "guiska" / "spec" / "model" / corner / "model.json"
+        figures = read_model(path)["figures"]
+        missing = [name for name in EMISSION if name not in figures]
+        if missing:
+            raise DatasheetError(f"{path}: no {', '.join(missing)}, run the model bench again")
+        if not all(math.isfinite(figures[name]) for name in EMISSION):
+            raise DatasheetError(f"{path}: an emission figure is not finite")
+        lines.append([corner] + [f"{figures[name]:.1f}" for name in EMISSION])
+    caption = ("The figures of each corner come from the model fitted to the transistors' lone burst at that corner, "
+               "for an on-off PRBS into the 100 ohm feed, in closed form with no window. The peak is taken in 1 MHz "
+               "over the 3.1 to 5.0 GHz band with the lines, and the line column gives the highest line over the "
+               "continuous spectrum in the same 1 MHz. The compliant rate is the highest at which the peak stays "
+               "under -41.3 dBm/MHz (47 CFR 15.517). The antenna gain and the feed loss are left out.\n\n")
+    table = simple_table(["Corner", "Peak, 100 Mb/s (dBm/MHz)", "Line, 100 Mb/s (dB)", "Peak, 250 Mb/s (dBm/MHz)",
+                          "Line, 250 Mb/s (dB)", "Compliant rate (Mb/s)"], lines)
+    return caption + table
+
+
+def printed_figures(path, names):
+    figures = {}
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    for line in lines:
+        name, equals, text = line.partition(" = ")
+        if equals and name in names:
+            try:
+                figures[name] = float(text)
+            except ValueError:
+                raise DatasheetError(f"{path}: {line!r} holds no number") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def package_table(runs, corners):
+    # the package bench's printed figures, of which only some are rows
+    lines = []
+    for corner in corners:
+        figures = printed_figures(runs / "guiska" / "spec" / "package" / corner / "post.log", PACKAGE)
+        lines.append([corner, f"{figures['rail_min_v']:.3f} to {figures['rail_max_v']:.3f}",
+                      f"{figures['burst_min_mvpp']:.0f}", f"{figures['peak_delay_ns']:.3f}",
+                      f"{figures['ones_min_rel']:.3f}", f"{figures['zeros_max_rel']:.4f}", f"{figures['vmax']:.3f}"])
+    return simple_table(["Corner", "Rail at the block (V)", "Smallest burst (mV pp)", "Latest peak (ns)",
+                         "Smallest one", "Largest zero", "Largest 1.8 V device voltage (V)"], lines)
 
 
 def trim_table(runs):
@@ -233,6 +294,8 @@ def write_tables(runs, run, tables):
     fit, stream = model_tables(runs, corners)
     (tables / "model.rst").write_text(generated(command, run) + fit + "\n")
     (tables / "stream.rst").write_text(generated(command, run) + stream + "\n")
+    (tables / "emission.rst").write_text(generated(command, run) + emission_table(runs, corners) + "\n")
+    (tables / "package.rst").write_text(generated(command, run) + package_table(runs, corners) + "\n")
     lines = [[f"signoff/{config}.toml", read_report(runs / config / "report.json").get("verdict", "none")]
              for config in CONFIGS]
     lines += areas

@@ -22,7 +22,9 @@ BAND_LOW = 1e6
 BAND_HIGH = 100e9
 
 SWEEP_FILE = "jitter_sweep.txt"
-NODES = {"sb": "sb", "t": "xschmitt.t", "u": "xschmitt.u", "x": "xschmitt.x", "y": "xschmitt.y"}
+# the trigger's nets inside the extracted macro, which is flat (xschmitt/t is xschmitt_t)
+MACRO = "xdut.xmacro"
+NODES = {"sb": "sb", "t": "xschmitt_t", "u": "xschmitt_u", "x": "xschmitt_x", "y": "xschmitt_y"}
 POINT_FILE = "jitter_point_{label}.txt"
 NOISE_FILE = "jitter_noise_{label}.txt"
 TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
@@ -162,8 +164,10 @@ def jitter(noise, slew):
 
 def sweep_deck(setup):
     # the trigger alone, with no DC load on sb, because the whole circuit needs gmin stepping at every
-    # sweep point at -20 C and can leave the upper branch there
-    return f"""vsupply vdd 0 {setup.vdd:.6g}
+    # sweep point at -20 C and can leave the upper branch there. Its schematic serves, because the drawn
+    # trigger is extracted only inside the macro, and extraction adds capacitance, which a DC sweep does not see.
+    return f""".include cells/guiska_schmitt.spice
+vsupply vdd 0 {setup.vdd:.6g}
 vdata src 0 dc 0
 rsource src din 50
 xschmitt din sb vdd 0 guiska_schmitt
@@ -207,12 +211,12 @@ set wr_vecnames
 
 op
 let input = v(din)
-let output = v(xdut.sb)
+let output = v({MACRO}.sb)
 wrdata {POINT_FILE.format(label=label)} input output
 
 * noise solves the operating point again from the same nodeset and lands on the point written above; it is
 * taken at the trigger's output t, because the buffer after it sits at a rail this far from the threshold
-noise v(xdut.xschmitt.t) vdata dec {POINTS_PER_DECADE} {SPECTRUM_LOW:.6g} {BAND_HIGH:.6g}
+noise v({MACRO}.{NODES['t']}) vdata dec {POINTS_PER_DECADE} {SPECTRUM_LOW:.6g} {BAND_HIGH:.6g}
 setplot noise1
 wrdata {NOISE_FILE.format(label=label)} onoise_spectrum inoise_spectrum
 .endc
@@ -223,7 +227,7 @@ def nodeset(setup, start):
     # the trigger's inner nodes as the sweep found them, because at -20 C Newton from sb alone fails this
     # close to the threshold and its gmin-stepping fallback lands on the low branch
     values = {"sb": setup.vdd, "t": setup.vdd, "u": 0.0} if start is None else start
-    return " ".join(f"v(xdut.{NODES[name]})={value:.6g}" for name, value in values.items())
+    return " ".join(f"v({MACRO}.{NODES[name]})={value:.6g}" for name, value in values.items())
 
 
 def branch_at(sweep, source):

@@ -21,6 +21,7 @@ BENCH_COLUMNS = {
     "pattern500": ("vout", "vin"),
     "idle": ("vin", "isup"),
     "burst": ("vout", "vin", "itail"),
+    "package": ("vout", "vin", "rail"),
 }
 
 
@@ -374,6 +375,35 @@ def measure_pattern(record, vdd, bit=4e-9, lead=5, bits=64):
     }
 
 
+def measure_package(record, vdd, bit=4e-9, lead=3, bits=32):
+    figures = measure_pattern(record, vdd, bit, lead, bits)
+    data = resample(record)
+    time = data["time"]
+    edges = rising_crossings(time, data["vin"], vdd / 2)
+    stop = edges[-1] + bit
+    require_cover(data, edges[0], stop, "the last one")
+
+    # the rail from one bit before the lone one, after the supply has settled from the operating point
+    judged = span(time, edges[0] - bit, stop)
+    rail = data["rail"][judged]
+
+    # every one, the lone one too, timed from its own din edge on the envelope averaged over a carrier period
+    offset = float(np.mean(data["vout"][judged]))
+    shape = envelope(data["vout"], offset)
+    loudest = judged.start + int(np.argmax(shape[judged]))
+    smooth, _ = averaged_envelope(time, data["vout"] - offset, shape, loudest)
+    tops = [envelope_top(time, smooth, span(time, edge, edge + bit)) for edge in edges]
+
+    return {
+        **figures,
+        "burst_min_mvpp": min(figures["ones_min_mv"], figures["lone_mvpp"]),
+        "peak_delay_ns": max(top - edge for (top, _), edge in zip(tops, edges)) * 1e9,
+        "peak_late_ns": max(end - edge for (_, end), edge in zip(tops, edges)) * 1e9,
+        "rail_min_v": float(np.min(rail)),
+        "rail_max_v": float(np.max(rail)),
+    }
+
+
 def measure_idle(record, vdd, low=(0.5e-6, 1.0e-6), high=(3.0e-6, 3.5e-6), edge=1.0e-6):
     time = record["time"]
     vin = record["vin"]
@@ -493,6 +523,8 @@ def run(arguments):
     if bench in ("pattern", "pattern500"):
         bit = arguments.bit_ns if arguments.bit_ns is not None else (4.0 if bench == "pattern" else 2.0)
         return measure_pattern(record, vdd, bit * 1e-9, arguments.lead, arguments.bits)
+    if bench == "package":
+        return measure_package(record, vdd, (arguments.bit_ns or 4.0) * 1e-9, arguments.lead, arguments.bits)
     if bench == "idle":
         return measure_idle(record, vdd)
     return measure_burst(record, vdd, arguments.threshold_ma * 1e-3)

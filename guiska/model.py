@@ -1,4 +1,5 @@
 import math
+import numbers
 from dataclasses import asdict, dataclass
 
 import numpy as np
@@ -15,8 +16,25 @@ PSD_PERIODS = 3
 LEAST_FIT = 0.35
 TWO_PI = 2 * math.pi
 
+# emission into the feed
+LOAD = 100.0
+RESOLUTION = 1e6
+BAND = (3.1e9, 5.0e9)
+RATES = (100e6, 250e6)
+RATE_STEP = 1e6
+RATE_TOP = 500e6
+# FCC indoor UWB limit (47 CFR 15.517). It is an EIRP but is held against the power delivered to the feed,
+# because the antenna's gain and the feed's loss are left out.
+LIMIT_DBM_MHZ = -41.3
+# three-point Gauss-Legendre nodes and weights on [-1, 1]
+GAUSS = ((-math.sqrt(0.6), 5 / 9), (0.0, 8 / 9), (math.sqrt(0.6), 5 / 9))
+
 
 class FitError(RecordError):
+    pass
+
+
+class EmissionError(ValueError):
     pass
 
 
@@ -186,8 +204,9 @@ def pattern_figures(burst, bit, vdd, vdata, bits=None):
     return {"ones_min_rel": figures["ones_min_rel"], "zeros_max_rel": figures["zeros_max_rel"]}
 
 
-def power_spectral_density(burst, rate, load=100.0):
-    # on-off keying of the PRBS9 at the feed, Welch segments whose Hann window has a 1 MHz noise bandwidth
+def welch_estimate(burst, rate, load=LOAD):
+    # cross-check of the closed form, on-off keying of three PRBS9 periods at the feed in Welch segments
+    # whose Hann window has a 1 MHz noise bandwidth
     from scipy.signal import welch
 
     bits = prbs9(511) * PSD_PERIODS
@@ -199,11 +218,147 @@ def power_spectral_density(burst, rate, load=100.0):
     return frequency, dbm_per_mhz
 
 
-def psd_figures(burst):
+# emission of a stream of independent symbols, in closed form
+
+def on_off(burst):
+    return [(0.5, None), (0.5, burst.spectrum)]
+
+
+def check_rate(rate, least=0.0):
+    if not (isinstance(rate, numbers.Real) and math.isfinite(rate) and rate > least):
+        raise EmissionError(f"bit rate {rate} must be a number above {least:g} b/s")
+
+
+def symbol_moments(symbols, frequency):
+    # mean spectrum E X and mean energy density E|X|^2 over the symbols, None sending nothing
+    if not symbols:
+        raise EmissionError("no symbols")
+    frequency = np.asarray(frequency, dtype=float)
+    mean = np.zeros(frequency.shape, dtype=complex)
+    energy = np.zeros(frequency.shape)
+    total = 0.0
+    for probability, spectrum in symbols:
+        if not (isinstance(probability, numbers.Real) and 0 <= probability <= 1):
+            raise EmissionError(f"symbol probability {probability} is not between 0 and 1")
+        total += probability
+        if spectrum is None:
+            continue
+        if not callable(spectrum):
+            raise EmissionError(f"symbol spectrum {spectrum!r} is neither None nor a function of frequency")
+        with np.errstate(invalid="ignore"):
+            value = np.broadcast_to(np.asarray(spectrum(frequency), dtype=complex), frequency.shape)
+        if not np.all(np.isfinite(value)):
+            raise EmissionError("a symbol spectrum is not finite")
+        mean += probability * value
+        energy += probability * np.abs(value) ** 2
+    if not math.isclose(total, 1.0, abs_tol=1e-9):
+        raise EmissionError(f"symbol probabilities add up to {total:.6g}, not 1")
+    return mean, energy
+
+
+def continuous_density(symbols, rate, frequency):
+    # two-sided, V^2/Hz, S_c(f) = R (E|X|^2 - |E X|^2)
+    check_rate(rate)
+    mean, energy = symbol_moments(symbols, frequency)
+    return rate * np.maximum(energy - np.abs(mean) ** 2, 0.0)
+
+
+def line_power(symbols, rate, frequency):
+    # two-sided, V^2, R^2 |E X(k R)|^2 for frequencies at multiples k R
+    check_rate(rate)
+    mean, _ = symbol_moments(symbols, frequency)
+    return rate ** 2 * np.abs(mean) ** 2
+
+
+def continuous_watts(symbols, rate, centres, load=LOAD):
+    # one-sided power into the load within the 1 MHz around each centre
+    centres = np.asarray(centres, dtype=float)
+    total = np.zeros(centres.shape)
+    for node, weight in GAUSS:
+        total += weight / 2 * continuous_density(symbols, rate, centres + node * RESOLUTION / 2)
+    return 2 * total * RESOLUTION / load
+
+
+def line_watts(symbols, rate, harmonics, load=LOAD):
+    return 2 * line_power(symbols, rate, np.asarray(harmonics) * rate) / load
+
+
+def dbm(watts):
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(np.asarray(watts) / 1e-3)
+
+
+def harmonics_within(rate, low, high):
+    return np.arange(math.ceil(low / rate - 1e-9), math.floor(high / rate + 1e-9) + 1)
+
+
+def emission_spectrum(symbols, rate, low, high, step=RESOLUTION, load=LOAD):
+    # in dBm/MHz, each line counted whole together with the continuous part in its own 1 MHz
+    check_rate(rate, RESOLUTION)
+    frequency = np.arange(low, high + step / 2, step)
+    harmonics = harmonics_within(rate, max(low, rate), high)
+    lines = line_watts(symbols, rate, harmonics, load)
+    under = continuous_watts(symbols, rate, harmonics * rate, load)
+    return {
+        "frequency": frequency,
+        "continuous": dbm(continuous_watts(symbols, rate, frequency, load)),
+        "line_frequency": harmonics * rate,
+        "line": dbm(lines),
+        "line_under": dbm(under),
+        "line_total": dbm(lines + under),
+    }
+
+
+def band_emission(symbols, rate, band=BAND, load=LOAD):
+    # peak over the band with the lines, the continuous part's own peak, and the highest line over
+    # the continuous part in its 1 MHz
+    spectrum = emission_spectrum(symbols, rate, *band, load=load)
+    continuous = float(np.max(spectrum["continuous"]))
+    if len(spectrum["line"]) == 0:
+        return {"peak": continuous, "continuous": continuous, "line": -math.inf}
+    highest = int(np.argmax(spectrum["line"]))
+    return {
+        "peak": max(continuous, float(np.max(spectrum["line_total"]))),
+        "continuous": continuous,
+        "line": float(spectrum["line"][highest] - spectrum["line_under"][highest]),
+    }
+
+
+def compliant_rate(symbols, limit=LIMIT_DBM_MHZ, top=RATE_TOP, step=RATE_STEP, band=BAND, load=LOAD):
+    # The rate is stepped up from 2 Mb/s and the first step over the limit is bisected to 1 kb/s. The lines
+    # move with the rate, so a compliant rate above a failing one is not reported.
+    def clear(rate):
+        return band_emission(symbols, rate, band, load)["peak"] <= limit
+
+    passing = 0.0
+    for rate in np.arange(2 * RESOLUTION, top + step / 2, step):
+        if not clear(float(rate)):
+            failing = float(rate)
+            break
+        passing = float(rate)
+    else:
+        return passing
+    if passing == 0.0:
+        return 0.0
+    while failing - passing > 1e3:
+        middle = (passing + failing) / 2
+        if clear(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing
+
+
+def emission_figures(burst):
+    symbols = on_off(burst)
     figures = {}
-    for rate, name in ((100e6, "psd100_dbm_mhz"), (250e6, "psd250_dbm_mhz")):
-        _, dbm_per_mhz = power_spectral_density(burst, rate)
-        figures[name] = float(np.max(dbm_per_mhz))
+    for rate in RATES:
+        name = f"{rate / 1e6:.0f}"
+        result = band_emission(symbols, rate)
+        figures[f"psd{name}_dbm_mhz"] = result["peak"]
+        figures[f"psd_continuous{name}_dbm_mhz"] = result["continuous"]
+        figures[f"psd{name}_line_db"] = result["line"]
+    figures["emission_rate_mbps"] = compliant_rate(symbols) / 1e6
     return figures
 
 
@@ -225,7 +380,7 @@ def figures(burst, misfit, vdd, vdata):
     for bit, name in ((4e-9, "pattern"), (2e-9, "pattern500")):
         for key, value in pattern_figures(burst, bit, vdd, vdata).items():
             result[f"{name}_{key}"] = value
-    result.update(psd_figures(burst))
+    result.update(emission_figures(burst))
     return result
 
 

@@ -141,19 +141,25 @@ def pattern_plot(spec, png, label, shown=30):
 
 def psd_plot(spec, png, label):
     burst, _ = fitted_burst(spec, "tt")
+    symbols = model.on_off(burst)
     figure, axes = plt.subplots(figsize=(6, 3.4))
-    for rate in (100e6, 250e6):
-        frequency, dbm_per_mhz = model.power_spectral_density(burst, rate)
-        axes.plot(frequency / 1e9, dbm_per_mhz, lw=0.6, label=f"{rate / 1e6:.0f} Mb/s")
-    for edge in (3.1, 5.0):
-        axes.axvline(edge, color="grey", lw=0.6)
+    for rate, colour in zip(model.RATES, ("C0", "C1")):
+        spectrum = model.emission_spectrum(symbols, rate, 0.0, 10e9, step=5e6)
+        axes.plot(spectrum["frequency"] / 1e9, spectrum["continuous"], lw=0.8, color=colour,
+                  label=f"{rate / 1e6:.0f} Mb/s")
+        axes.vlines(spectrum["line_frequency"] / 1e9, spectrum["line_under"], spectrum["line_total"], lw=0.6,
+                    color=colour)
+        axes.plot(spectrum["line_frequency"] / 1e9, spectrum["line_total"], ".", ms=3, color=colour)
+    axes.axhline(model.LIMIT_DBM_MHZ, color="C3", lw=0.8, ls="--", label="-41.3 dBm/MHz")
+    for edge in model.BAND:
+        axes.axvline(edge / 1e9, color="grey", lw=0.6)
     axes.set_xlim(0, 10)
     axes.set_ylim(-90, -10)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("PSD at the feed (dBm/MHz)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    finish(figure, "PRBS9 on-off keying into 100 ohm, model at tt", label, png)
+    finish(figure, "On-off PRBS into 100 ohm, closed form from the model at tt", label, png)
 
 
 PLOTS = {"burst": burst_plot, "corners": corners_plot, "pattern": pattern_plot, "psd": psd_plot}
@@ -168,7 +174,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         PLOTS[arguments.plot](arguments.spec, arguments.png, arguments.label)
-    except (PlotError, measure.RecordError, OSError, KeyError) as error:
+    except (PlotError, measure.RecordError, model.EmissionError, OSError, KeyError) as error:
         print(f"guiska.plots: {error}", file=sys.stderr)
         return 1
     return 0

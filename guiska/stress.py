@@ -126,12 +126,12 @@ def dut_call(text, name=DUT):
     raise NetlistError(f"no instance {name} in the fixture")
 
 
-def circuit_devices(root=ROOT):
+def circuit_devices(root=ROOT, fixture=FIXTURE):
     paths = sorted(path for pattern in NETLISTS for path in glob.glob(str(Path(root) / pattern)))
     if not paths:
         raise NetlistError(f"no netlists under {root}")
     cells = read_subcircuits(Path(path).read_text() for path in paths)
-    name, nets, cell = dut_call((Path(root) / FIXTURE).read_text())
+    name, nets, cell = dut_call((Path(root) / fixture).read_text())
     if cell not in cells:
         raise NetlistError(f"the fixture calls {cell}, which no netlist defines")
     devices = flatten(cells, cell, name, nets)
@@ -151,16 +151,19 @@ def instance_paths(cells, cell, path):
     return found
 
 
-def drawn_paths(drawn, root=ROOT):
+def drawn_paths(drawn, root=ROOT, fixture=FIXTURE):
     paths = sorted(path for pattern in NETLISTS for path in glob.glob(str(Path(root) / pattern)))
     cells = read_subcircuits(Path(path).read_text() for path in paths)
-    name, _, cell = dut_call((Path(root) / FIXTURE).read_text())
+    name, _, cell = dut_call((Path(root) / fixture).read_text())
+    if cell in drawn:
+        return [name]
     return [here for here, target in instance_paths(cells, cell, name) if target in drawn]
 
 
 def probe(net, drawn):
-    # an extracted cell is flat, so its inner nets carry the rest of the path joined by underscores (x1/n is x1_n)
-    for path in drawn:
+    # an extracted cell is flat, so its inner nets carry the rest of the path joined by underscores (x1/n is x1_n);
+    # the outermost drawn cell is the one extracted, because a drawn cell inside it is flattened into it
+    for path in sorted(drawn, key=lambda path: path.count(".")):
         if net.startswith(path + "."):
             return path + "." + net[len(path) + 1:].replace(".", "_")
     return net
@@ -248,10 +251,12 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--edges", type=int, default=8)
     parser.add_argument("--root", default=str(ROOT))
+    parser.add_argument("--fixture", default=FIXTURE)
+    parser.add_argument("--record", default="stress.txt")
     arguments = parser.parse_args(argv)
     try:
-        path, vdd = run_inputs(arguments.file, arguments.vdd, "stress.txt")
-        devices = circuit_devices(arguments.root)
+        path, vdd = run_inputs(arguments.file, arguments.vdd, arguments.record)
+        devices = circuit_devices(arguments.root, arguments.fixture)
         record = read_record(path, columns(recorded_nets(devices)).values())
         figures, notes = measure_stress(record, devices, vdd, arguments.edges)
     except (RecordError, NetlistError, OSError) as error:

@@ -87,7 +87,8 @@ proc passive {cell name} {
     load $cell -force
     box values 0 0 0 0
     set p [dict merge [sky130::sky130_fd_pr__${gen}_defaults] [list w [dict get $d w] l [dict get $d l] guard 0]]
-    if {[string match cap* $gen]} { set p [dict merge $p {nx 1 ny 1}] }
+    # a MIM row may give an array of nx by ny units
+    if {[string match cap* $gen]} { set p [dict merge $p {nx 1 ny 1} [dict filter $d key nx ny]] }
     sky130::sky130_fd_pr__${gen}_draw $p
     set M($cell) [bbox_of]
 }

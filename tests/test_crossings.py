@@ -151,6 +151,9 @@ def test_source_names_the_drawn_cell():
     assert "from the schematic" not in every.splitlines()[1]
     partly, _ = crossings.document(corners, results, limits(), ["guiska_core"], cells)
     assert "the other blocks from the schematic" in partly.splitlines()[1]
+    whole, _ = crossings.document(corners, results, limits(), ["guiska_macro", "guiska_schmitt"], ["guiska_macro"])
+    assert "the whole macro (guiska_macro) extracted from its layout" in whole.splitlines()[1]
+    assert "estimated" not in whole.splitlines()[1]
 
 
 # corners and configuration
@@ -180,8 +183,9 @@ def test_config_replaces_locked_corners():
     config = tomllib.loads(crossings.crossing_config(project, limits_file, crossings.CROSSINGS))
     assert "include" not in config and "spec" not in config and "fault" not in config
     names = [corner["name"] for corner in config["corner"]]
-    assert names[:11] == [f"cross{index}" for index in range(1, 12)]
-    assert names[11:] == [corner["name"] for corner in limits_file["corner"]]
+    count = len(crossings.CROSSINGS)
+    assert names[:count] == [f"cross{index}" for index in range(1, count + 1)]
+    assert names[count:] == [corner["name"] for corner in limits_file["corner"]]
     assert all(corner["params"] == {"vdata": 1.8} for corner in config["corner"])
     assert "res" not in config["corner"][10]
     assert config["corner"][6]["res"] == config["corner"][6]["cap"] == "low"

@@ -1,4 +1,6 @@
 import json
+import shutil
+from pathlib import Path
 
 import pytest
 
@@ -6,6 +8,8 @@ from guiska import crossings, datasheet, spread
 from guiska.datasheet import DatasheetError
 
 HEADER = "row,where,value,unit,netlist\n"
+CASES = Path(__file__).resolve().parent / "cases"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "fs_cross")
 
 
 def write(path, text):
@@ -81,6 +85,42 @@ def test_model_result_needs_figures(tmp_path):
         datasheet.read_model(path)
 
 
+# emission table
+
+def model_runs(tmp_path, change=None):
+    for corner in CORNERS:
+        folder = tmp_path / "guiska" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "model.json", folder / "model.json")
+    if change:
+        path = tmp_path / "guiska" / "spec" / "model" / "ss_hot" / "model.json"
+        result = json.loads(path.read_text())
+        change(result["figures"])
+        path.write_text(json.dumps(result))
+    return tmp_path
+
+
+def test_emission_table(tmp_path):
+    text = datasheet.emission_table(model_runs(tmp_path), CORNERS)
+    caption, table = text.split("\n\n")
+    assert "closed form with no window" in caption and "antenna gain and the feed loss are left out" in caption
+    rows = {line.split()[0]: line.split() for line in table.splitlines()[3:-1]}
+    assert list(rows) == list(CORNERS)
+    assert rows["ss_hot"][1:] == ["-31.0", "20.0", "-23.0", "24.0", "30.1"]
+
+
+def test_emission_table_needs_the_closed_form(tmp_path):
+    runs = model_runs(tmp_path, lambda figures: figures.pop("emission_rate_mbps"))
+    with pytest.raises(DatasheetError, match="ss_hot.*no emission_rate_mbps"):
+        datasheet.emission_table(runs, CORNERS)
+
+
+def test_emission_table_refuses_infinity(tmp_path):
+    runs = model_runs(tmp_path, lambda figures: figures.update(psd250_line_db=float("-inf")))
+    with pytest.raises(DatasheetError, match="not finite"):
+        datasheet.emission_table(runs, CORNERS)
+
+
 # spread runs
 
 def spread_run(tmp_path, corner="tt", vdd=1.8, status_line=None):
@@ -117,3 +157,44 @@ def test_voided_spread_run_reported(tmp_path):
 def test_spread_run_not_made(tmp_path):
     figures, failure = spread.read_result(tmp_path, "guiska_spread", "model", TT, tmp_path)
     assert figures is None and failure == "signoff sim was not run"
+
+
+POST = """ones_min_rel = 0.96164
+zeros_max_rel = 0.00796885
+burst_min_mvpp = 213.266
+peak_delay_ns = 1.01202
+rail_min_v = 1.58886
+rail_max_v = 1.62033
+largest |vgs| 1.8434 V on xdut.xcore.xspike.xrech at 110.2190 ns
+vmax = 1.8434
+"""
+
+
+def package_runs(tmp_path, text=POST):
+    for corner in CORNERS:
+        folder = tmp_path / "guiska" / "spec" / "package" / corner
+        folder.mkdir(parents=True)
+        write(folder / "post.log", text)
+    return tmp_path
+
+
+def test_package_table(tmp_path):
+    table = datasheet.package_table(package_runs(tmp_path), CORNERS)
+    row = next(line for line in table.splitlines() if line.startswith("ss_hot"))
+    assert "1.589 to 1.620" in row and "213" in row and "1.012" in row and "1.843" in row
+
+
+@pytest.mark.parametrize("text, message", [
+    (POST.replace("rail_max_v = 1.62033\n", ""), "no rail_max_v"),
+    (POST.replace("vmax = 1.8434", "vmax = garbled"), "holds no number"),
+])
+def test_package_table_refuses_a_garbled_log(tmp_path, text, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.package_table(package_runs(tmp_path, text), CORNERS)
+
+
+def test_package_table_needs_every_corner(tmp_path):
+    runs = package_runs(tmp_path)
+    (runs / "guiska" / "spec" / "package" / "fs_cross" / "post.log").unlink()
+    with pytest.raises(DatasheetError, match="fs_cross"):
+        datasheet.package_table(runs, CORNERS)

@@ -220,9 +220,9 @@ def test_estimate_on_canned_outputs(tmp_path, monkeypatch):
     assert fake.names == ["jitter_sweep", "jitter_point", "jitter_check"]
     assert "dc vdata 0 1.8 0.001" in fake.bodies[0]
     # the point starts from the sweep's upper branch, 10 mV below the 0.805 V threshold
-    assert (".nodeset v(xdut.sb)=1.8 v(xdut.xschmitt.t)=1.8 v(xdut.xschmitt.u)=0 "
-            "v(xdut.xschmitt.x)=0.18 v(xdut.xschmitt.y)=1.62") in fake.bodies[1]
-    assert "noise v(xdut.xschmitt.t) vdata" in fake.bodies[1]
+    assert (".nodeset v(xdut.xmacro.sb)=1.8 v(xdut.xmacro.xschmitt_t)=1.8 v(xdut.xmacro.xschmitt_u)=0 "
+            "v(xdut.xmacro.xschmitt_x)=0.18 v(xdut.xmacro.xschmitt_y)=1.62") in fake.bodies[1]
+    assert "noise v(xdut.xmacro.xschmitt_t) vdata" in fake.bodies[1]
     assert set(figures) == {"schmitt_vth_up", "sb_at_point", "noise_in_uv", "jitter_estimate_fs",
                             "jitter_estimate_20mv_fs"}
     assert figures["schmitt_vth_up"] == pytest.approx(0.805, abs=1e-9)
@@ -236,7 +236,7 @@ def test_decks_hold_sb_high(tmp_path):
     setup = make_setup(tmp_path, vdd=1.62)
     point = jitter.point_deck(setup, 0.805 - 0.010, "point")
     assert "vdata src 0 dc 0.795 ac 1" in point
-    assert ".nodeset v(xdut.sb)=1.62" in point
+    assert ".nodeset v(xdut.xmacro.sb)=1.62" in point
     assert ".nodeset v(sb)=1.62 v(xschmitt.t)=1.62 v(xschmitt.u)=0" in jitter.sweep_deck(setup)
 
 

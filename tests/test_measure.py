@@ -630,3 +630,70 @@ def test_cut_burst_refused(tmp_path, cut):
     record = {name: values[keep] for name, values in record.items()}
     with pytest.raises(measure.RecordError):
         through_file(tmp_path, measure.measure_burst, record, 1.8)
+
+
+# package
+
+def package_record(delays=None, rail=None, lead=3, bits=16, bit=4e-9, start=10e-9):
+    sequence = [0] * lead + [1] + [0] * lead + prbs7(bits)
+    stop = start + len(sequence) * bit + 2e-9
+    time = uneven_grid(stop)
+    rises = [start + k * bit for k, value in enumerate(sequence) if value]
+    delays = delays or [0.6e-9] * len(rises)
+    vout = np.zeros_like(time)
+    for rise, delay in zip(rises, delays):
+        vout += flat_top_burst(time, rise + EDGE / 2 + delay, amplitude=0.1, phase=0.3)
+    level = np.full_like(time, 1.8) if rail is None else rail(time)
+    record = {"time": time, "vout": vout, "vin": din(time, rises, bit / 2), "rail": level}
+    return record, rises
+
+
+def test_package_figures(tmp_path):
+    _, late = averaged_top(flat_top_shape, -1.5e-9, 2.7e-9)
+    record, _ = package_record(rail=lambda time: 1.8 - 0.05 * np.sin(2 * np.pi * 125e6 * time))
+    values = through_file(tmp_path, measure.measure_package, record, 1.8, bits=16)
+    assert values["peak_delay_ns"] == pytest.approx(1.2, abs=0.002)
+    assert values["peak_late_ns"] == pytest.approx((0.6e-9 + late) * 1e9, abs=0.004)
+    assert values["rail_min_v"] == pytest.approx(1.75, abs=0.001)
+    assert values["rail_max_v"] == pytest.approx(1.85, abs=0.001)
+    assert values["ones_min_rel"] == pytest.approx(1.0, abs=0.01)
+    assert values["zeros_max_rel"] < 0.01
+    assert values["burst_min_mvpp"] == pytest.approx(values["lone_mvpp"], rel=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_package_latest_burst_in_either_order(tmp_path, order):
+    record, rises = package_record()
+    delays = [0.6e-9] * len(rises)
+    delays[[2, -1][::order][0]] = 0.9e-9
+    record, _ = package_record(delays=delays)
+    values = through_file(tmp_path, measure.measure_package, record, 1.8, bits=16)
+    assert values["peak_delay_ns"] == pytest.approx(1.5, abs=0.002)
+
+
+def test_package_smallest_burst_and_rail_dip(tmp_path):
+    record, rises = package_record(rail=lambda time: 1.8 - 0.2 * ((time > 50e-9) & (time < 51e-9)))
+    weak = (record["time"] > rises[4]) & (record["time"] < rises[4] + 4e-9)
+    record["vout"] = np.where(weak, 0.4 * record["vout"], record["vout"])
+    values = through_file(tmp_path, measure.measure_package, record, 1.8, bits=16)
+    assert values["ones_min_rel"] == pytest.approx(0.4, abs=0.01)
+    assert values["burst_min_mvpp"] == pytest.approx(0.4 * values["lone_mvpp"], rel=0.02)
+    assert values["rail_min_v"] == pytest.approx(1.6, abs=0.001)
+
+
+def test_package_truncated_refused(tmp_path):
+    record, rises = package_record()
+    keep = record["time"] < rises[-1] + 1e-9
+    record = {name: values[keep] for name, values in record.items()}
+    with pytest.raises(measure.RecordError):
+        through_file(tmp_path, measure.measure_package, record, 1.8, bits=16)
+
+
+def test_package_without_rail_refused(tmp_path):
+    record, _ = package_record()
+    del record["rail"]
+    write_record(tmp_path / "package.txt", **record)
+    result = run_command("package", "--lead", 3, "--bits", 16,
+                         env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
+    assert result.returncode != 0
+    assert "rail" in result.stderr

@@ -168,20 +168,21 @@ def test_pattern_record_edges_on_grid():
     assert np.allclose(np.diff(edges), [24e-9, 8e-9], atol=2e-12)
 
 
-def test_psd_holds_the_burst_power():
+def test_welch_estimate_holds_the_burst_power():
     burst = known(rise=0.1e-9, decay=0.4e-9, amplitude=0.2)
     time = np.arange(0.0, 10e-9, 0.5e-12)
     energy = np.sum(burst.wave(time) ** 2) * 0.5e-12 / 100.0
     for rate in (100e6, 250e6):
-        frequency, dbm_per_mhz = model.power_spectral_density(burst, rate)
+        frequency, dbm_per_mhz = model.welch_estimate(burst, rate)
         watts_per_hz = 10 ** (dbm_per_mhz / 10) * 1e-3 / 1e6
         total = np.sum(watts_per_hz) * (frequency[1] - frequency[0])
         assert total == pytest.approx(energy * rate * 256 / 511, rel=0.05)
 
 
 def test_psd_peaks_at_the_carrier():
-    frequency, dbm_per_mhz = model.power_spectral_density(known(carrier=4.2e9), 100e6)
-    assert frequency[np.argmax(dbm_per_mhz)] == pytest.approx(4.2e9, rel=0.05)
+    spectrum = model.emission_spectrum(model.on_off(known(carrier=4.2e9)), 100e6, 0.0, 10e9)
+    assert spectrum["frequency"][np.argmax(spectrum["continuous"])] == pytest.approx(4.2e9, rel=0.01)
+    assert spectrum["line_frequency"][np.argmax(spectrum["line_total"])] == pytest.approx(4.2e9)
 
 
 # agreement and bench plumbing

@@ -301,10 +301,26 @@ def test_probe_flattens_nets_inside_a_drawn_cell():
     assert stress.probe("xdut.xcore.xspike.dm", []) == "xdut.xcore.xspike.dm"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_probe_flattens_into_the_outermost_drawn_cell(order):
+    drawn = ["xdut.xmacro", "xdut.xmacro.xcore"][::order]
+    assert stress.probe("xdut.xmacro.xcore.xspike.dm", drawn) == "xdut.xmacro.xcore_xspike_dm"
+    assert stress.probe("xdut.xmacro.sb", drawn) == "xdut.xmacro.sb"
+
+
 def test_drawn_paths_follow_the_fixture():
-    assert stress.drawn_paths({"guiska_core"}) == ["xdut.xcore"]
-    assert stress.drawn_paths({"guiska_spike"}) == ["xdut.xcore.xspike"]
+    assert stress.drawn_paths({"guiska_macro"}) == ["xdut.xmacro"]
+    assert stress.drawn_paths({"guiska_core"}) == ["xdut.xmacro.xcore"]
+    assert stress.drawn_paths({"guiska_spike"}) == ["xdut.xmacro.xcore.xspike"]
     assert stress.drawn_paths(set()) == []
+
+
+def test_package_deck_writes_every_terminal_net():
+    deck = (ROOT / "benches" / "package.sp").read_text()
+    written = re.search(r"^wrdata package\.txt (.*)$", deck, re.MULTILINE).group(1).split()
+    nets = stress.recorded_nets(stress.circuit_devices(ROOT, "benches/package.spice"))
+    assert sorted(written) == sorted(["vout", "vin", "rail", *stress.columns(nets).values()])
+    assert "vsspin" in nets and "0" not in nets
 
 
 def test_din_is_recorded_without_a_gate_on_it():
