@@ -1,9 +1,9 @@
 .subckt guiska_tank lp ln outp outn trim0 trim1 vss
 
 * tank capacitors, anti-parallel
-* about 0.16 pF each, set with every block extracted: the core adds about 75 fF a side and the tank wiring 60 fF
-xctankp lp ln sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
-xctankn ln lp sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+* about 0.14 pF each, set with the whole macro extracted, where the core, the tank and the macro wiring add about 150 fF a side
+xctankp lp ln sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15
+xctankn ln lp sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15
 
 * trim unit 0
 * 0.12 pF a side when on and 24 fF when off, so each unit steps the tank by about 93 fF a side (3%)

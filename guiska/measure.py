@@ -401,6 +401,8 @@ def measure_package(record, vdd, bit=4e-9, lead=3, bits=32):
         "peak_late_ns": max(end - edge for (_, end), edge in zip(tops, edges)) * 1e9,
         "rail_min_v": float(np.min(rail)),
         "rail_max_v": float(np.max(rail)),
+        "rail_droop_mv": (vdd - float(np.min(rail))) * 1e3,
+        "rail_rise_mv": (float(np.max(rail)) - vdd) * 1e3,
     }
 
 

@@ -6,7 +6,7 @@
 source layout/primitives.tcl
 
 # device table: one row for each matched set (p and n side, and both trim units)
-set D(ctank)  {gen cap_mim_m3_1 w 8.6 l 8.6}            ;# xctankp, xctankn
+set D(ctank)  {gen cap_mim_m3_1 w 8.15 l 8.15}          ;# xctankp, xctankn
 set D(ctrim)  {gen cap_mim_m3_1 w 7.5 l 7.5}            ;# xctrim0p, xctrim0n, xctrim1p, xctrim1n
 set D(ctap)   {gen cap_mim_m3_1 w 9.8 l 9.8}            ;# xctapp, xctapn
 set D(switch) {gen nfet_01v8     w 5 l 0.15 nf 12}      ;# xswitchN (w per finger, 60 um in all)

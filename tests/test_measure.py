@@ -656,6 +656,8 @@ def test_package_figures(tmp_path):
     assert values["peak_late_ns"] == pytest.approx((0.6e-9 + late) * 1e9, abs=0.004)
     assert values["rail_min_v"] == pytest.approx(1.75, abs=0.001)
     assert values["rail_max_v"] == pytest.approx(1.85, abs=0.001)
+    assert values["rail_droop_mv"] == pytest.approx(50, abs=1)
+    assert values["rail_rise_mv"] == pytest.approx(50, abs=1)
     assert values["ones_min_rel"] == pytest.approx(1.0, abs=0.01)
     assert values["zeros_max_rel"] < 0.01
     assert values["burst_min_mvpp"] == pytest.approx(values["lone_mvpp"], rel=0.01)
@@ -679,6 +681,8 @@ def test_package_smallest_burst_and_rail_dip(tmp_path):
     assert values["ones_min_rel"] == pytest.approx(0.4, abs=0.01)
     assert values["burst_min_mvpp"] == pytest.approx(0.4 * values["lone_mvpp"], rel=0.02)
     assert values["rail_min_v"] == pytest.approx(1.6, abs=0.001)
+    assert values["rail_droop_mv"] == pytest.approx(200, abs=1)
+    assert values["rail_rise_mv"] == pytest.approx(0, abs=1)
 
 
 def test_package_truncated_refused(tmp_path):
