@@ -1,11 +1,15 @@
 # floorplan, mirrored about the core's pair axis (y = 0) with lp south and ln north
-# West to east: the pins, the tank turned (90v) so that its spines run east, the lp and ln links, the trigger
-# under the lp link, and the core. The decoupling array lies under all of them, with a band along its top that
-# carries ct on met4+met5 over vss on met3; every block drops its ct and vss straps onto that band.
-# Every pin is on the west edge, where the coil sits: ln, outn, trim1, trim0, outp, lp, then ct, vss, din, vdd.
-# The links from the spines to the core's buses are mirror images. The tank's vss leaves between its trim wires
-# and crosses both spines' pin wires on a met5 lane that is symmetric about the axis, then drops to met3 south
-# of lp, so that lp and ln see the same crossing.
+# West to east: lp, ln and ct on the west edge, where the coil sits, then the tank turned (90v) so that its
+# spines run east, the feed lanes, the lp and ln links, the trigger under the lp link, the core, and a column
+# east of the core with the supply filter turned upright. The decoupling array lies under all of them, with a
+# band along its top that carries ct on met4+met5 over vss on met3. ct leaves the west edge just south of lp.
+# outp and outn rise to met5 beside the tank, close in on the axis as a pair, run east over the tank and turn
+# north between the tank and the links to their pins on the north edge. Both cross the ln plate there and
+# nothing else of lp or ln. outp rises one pair pitch east of outn, which makes up for its outer lane at the
+# turn, so the two are of equal length.
+# The trims and the tank's vss leave the tank's west side on met3 and pass under lp's pin wire on met2. The
+# trims and din run east on met2 tracks under the band to their pins on the east edge. vss comes off the
+# core's trunk and vdd enters the filter's east head, each on a met3+met4 plate from the east edge.
 source layout/primitives.tcl
 
 # device table
@@ -21,14 +25,15 @@ set core_bus   8.0   ;# the core's lp and ln buses
 set core_rail  7.0   ;# the core's vdd rail
 set core_trunk 8.0   ;# the core's vss trunk
 set strap_w    16.0  ;# ct strap from the core's vdd rail
-set out_w      2.0   ;# outp and outn
+set out_w      2.0   ;# outp and outn, met5
+set out_pitch  4.0   ;# outp to outn, centre to centre
 set trim_w     0.4   ;# trim0, trim1 and the tank's vss
+set din_w      0.5
 set track_w    0.8   ;# sb
-set pin_l      2.0   ;# bare pin metal at the west edge (vias would cut the LEF pin short)
-set vss_w      3.0   ;# vss lane east of the pins
+set pin_l      2.0   ;# bare pin metal at the edge (vias would cut the LEF pin short)
+set supply_w   8.0   ;# vss plate from the core's trunk
 set ct_w       10.0  ;# ct lane from the band up to the ct pin
 set ct_h       8.0   ;# ct pin wire
-set vdd_h      3.0   ;# vdd pin wire, met2
 set band_h     6.0
 set gap        3.0   ;# a block to a wire
 set reach      3.0   ;# a wire's overlap into a block's own wire
@@ -80,12 +85,16 @@ select clear
 load guiska_macro -force
 box values 0 0 0 0
 
-# tank, its axis on y = 0
+# tank, its axis on y = 0, east of the drops of outn and outp
+set xn [expr {$pin_l + 2.0}]
+set xp [expr {$xn + $out_pitch}]
 lassign $BB(guiska_tank) a0 b0 a1 b1
-set tx0 [expr {$pin_l + $vss_w + $gap}]
+set tx0 [expr {$xp + $gap}]
 put guiska_tank [expr {$tx0 - $b0}] [expr {-([lindex $L(guiska_tank,lp) 0] + [lindex $L(guiska_tank,ln) 0]) / 2}] 1
-lassign [edges guiska_tank] - - tx1 -
-set xl0 [expr {$tx1 + $gap}]
+lassign [edges guiska_tank] - - tx1 yn
+set Xn [expr {$tx1 + $gap + $out_w/2}]
+set Xp [expr {$Xn + $out_pitch}]
+set xl0 [expr {$Xp + $out_w/2 + $gap}]
 set xl1 [expr {$xl0 + $bus_w}]
 set xd [expr {$xl1 + 1.5}]   ;# din's drop
 
@@ -98,7 +107,7 @@ lassign [edges guiska_schmitt] sx0 sy0 sx1 -
 set xj [expr {$sx1 + 1.2}]   ;# sb's jog
 set cx0 [expr {$xj + $track_w/2 + 1.2}]
 put guiska_core [expr {$cx0 - [lindex $BB(guiska_core) 0]}] $ycore
-lassign [edges guiska_core] - cy0 - -
+lassign [edges guiska_core] - cy0 cx1 -
 
 # lp and ln: spine to link to the core's bus, and the spine's other end to its pin
 foreach n {lp ln} {
@@ -113,9 +122,17 @@ foreach n {lp ln} {
     plate {m3 m4} $pin_l [expr {$ys-$h}] $tx0 [expr {$ys+$h}]
     P {m3 m4} $tx0 [expr {$ys-$h}] [expr {$tx0+$reach}] [expr {$ys+$h}]
 }
-foreach {n w} [list outp $out_w outn $out_w trim0 $trim_w trim1 $trim_w] {
+
+# outp and outn: up to met5 at their drop, to the axis, east over the tank and north to the edge
+set half [expr {$out_w/2}]
+foreach {n x X s} [list outn $xn $Xn 1 outp $xp $Xp -1] {
     set y [lindex [at guiska_tank $n] 1]
-    P m3 0 [expr {$y-$w/2}] $tx0 [expr {$y+$w/2}]
+    set ya [expr {$s*$out_pitch/2}]
+    P m3 [expr {$x-$half}] [expr {$y-$half}] $tx0 [expr {$y+$half}]
+    S $x $y 3 5
+    P m5 [expr {$x-$half}] $y [expr {$x+$half}] [expr {$ya-$s*$half}]
+    P m5 [expr {$x-$half}] [expr {$ya-$half}] [expr {$X+$half}] [expr {$ya+$half}]
+    P m5 [expr {$X-$half}] [expr {$ya-$half}] [expr {$X+$half}] $yn
 }
 
 # sb: east from the trigger, up the jog and into the core's track
@@ -126,53 +143,32 @@ P m3 [expr {$x-0.1}] [expr {$y-$t}] [expr {$xj+$t}] [expr {$y+$t}]
 P m3 [expr {$xj-$t}] [expr {min($y,$yc)-$t}] [expr {$xj+$t}] [expr {max($y,$yc)+$t}]
 P m3 [expr {$xj-$t}] [expr {$yc-$t}] [expr {$cx0+$reach}] [expr {$yc+$t}]
 
-# vss lane: met5 across both pin wires and symmetric about the tank's vss, on a stack there and another
-# just south of lp (its met4 0.3 um clear of lp's, its met5 reaching 1.01 um from its centre)
-set xv [expr {$pin_l + $vss_w/2}]
-set yv [expr {[lindex [at guiska_tank lp] 1] - $bus_w/2 - 1.3}]
-set ye [expr {$yv - 1.01}]
-set yt [lindex [at guiska_tank vss] 1]
-P m3 $xv [expr {$yt-$trim_w/2}] $tx0 [expr {$yt+$trim_w/2}]
-S $xv $yt 3 5
-S $xv $yv 3 5
-P m5 $pin_l $ye [expr {$pin_l+$vss_w}] [expr {2*$yt-$ye}]
-
-# pins south of lp: ct (met4+met5, east to its lane, 1.6 um of met5 spacing under the vss lane), vss (met3),
-# din and vdd (met2)
-set yc1 [expr {$ye - 1.6}]
+# ct pin wire, south of lp, east to its lane
+set yc1 [expr {[lindex [at guiska_tank lp] 1] - $bus_w/2 - $gap}]
 set yc0 [expr {$yc1 - $ct_h}]
 set xc1 [expr {$tx0 + $ct_w}]
 P {m4 m5} 0 $yc0 $pin_l $yc1
 plate {m4 m5} $pin_l $yc0 $xc1 $yc1
-set yvss [expr {$yc0 - 3.0}]
-P m3 0 [expr {$yvss-2.0}] [expr {$pin_l+$vss_w}] [expr {$yvss+2.0}]
-set ydin [expr {$yvss - 3.5}]
-lassign [at guiska_schmitt din] x y
-P m1 [expr {$xd-0.2}] [expr {$y-0.15}] $x [expr {$y+0.15}]
-V via1 [expr {$xd-0.13}] [expr {$y-0.13}] [expr {$xd+0.13}] [expr {$y+0.13}]
-P m2 [expr {$xd-0.25}] [expr {$ydin-0.25}] [expr {$xd+0.25}] [expr {$y+0.2}]
-P m2 0 [expr {$ydin-0.25}] [expr {$xd+0.25}] [expr {$ydin+0.25}]
 
-# supply filter east of the ct lane: vdd from its top head west to the pin, ct from its bottom head down
-set yr1 [expr {$ydin - 1.5}]
+# supply filter east of the core, upright, its bottom level with the core's
 lassign $M(gm_filter) a0 b0 a1 b1
-set rx [expr {$xc1 + $gap - $a0}]
-set ry [expr {$yr1 - 1.0 - $b1}]
-place gm_filter $rx $ry
-lassign [res_heads $rx $ry $M(gm_filter)] hb ht
-foreach via {via1 via2 via3} { V $via {*}$hb }
-V via1 {*}$ht
-P m2 [lindex $ht 0] [lindex $ht 1] [lindex $ht 2] $yr1
-P m2 0 [expr {$yr1-$vdd_h}] [lindex $ht 0] $yr1
+set rx [expr {$cx1 + $gap - $b0}]
+set ry [expr {$cy0 + $a1}]
+place gm_filter $rx $ry 90
+lassign [res_heads $rx $ry $M(gm_filter) 1] hw he
+foreach via {via1 via2 via3} { V $via {*}$hw; V $via {*}$he }
+set fx0 [expr {$rx + $b0}]
+set fx1 [expr {$rx + $b1}]
 
-# band and decoupling array
-set ytop [expr {min($cy0, $sy0, $ry+$b0) - $gap}]
+# band, decoupling array and the east edge
+set ytop [expr {min($cy0, $sy0) - $gap}]
 set yb0 [expr {$ytop - $band_h}]
 lassign $M(gm_decap) a0 b0 a1 b1
 set ax [expr {-$a0}]
 set ay [expr {$yb0 - 0.5 - $b1}]
 place gm_decap $ax $ay
 plate {m4 m5} 0 $yb0 [expr {$ax+$a1}] $ytop
+set xe [expr {max($ax + $a1, $fx1 + $reach + $pin_l)}]
 # top plates up into the band, between the bottom plates' met4 strips; vss on a met3 sheet under it all
 lassign $CAP c0 - c1 -
 set nx [dict get $D(xdecap) nx]
@@ -186,9 +182,7 @@ lassign $M3 m0 n0 m1 -
 P m3 [expr {$ax+$m0}] [expr {$ay+$n0}] [expr {$ax+$m1}] $ytop
 
 # straps onto the band
-P m3 $pin_l $yb0 [expr {$pin_l+$vss_w}] $yv
 plate {m4 m5} $tx0 $yb0 $xc1 $yc1
-P m4 [lindex $hb 0] $yb0 [lindex $hb 2] [lindex $hb 3]
 # trigger: ct on met4 from its top rail over its west end, vss on met3 from its bottom rail
 lassign [at guiska_schmitt vdd] - y
 Vfill via3 [expr {$sx0+0.3}] [expr {$y-1.0}] [expr {$sx0+4.3}] [expr {$y+1.0}]
@@ -206,15 +200,56 @@ set s [expr {$core_trunk/2}]
 P m3 [expr {$x-$s}] $yb0 [expr {$x+$s}] $y
 P m4 [expr {$x-$s}] [expr {$ytop+0.5}] [expr {$x+$s}] $y
 Vfill via3 [expr {$x-$s}] [expr {$ytop+0.5}] [expr {$x+$s}] $cy0
+# filter: ct on met4 from the west head over the resistor, short of the east head's vias
+P m4 $fx0 $yb0 [expr {[lindex $he 0]-0.5}] [lindex $hw 3]
 
-# ports, on the west edge, with their direction and use for the LEF abstract
+# vss and vdd plates to the east edge
+set h [expr {$supply_w/2}]
+set yvss [lindex [at guiska_core vss] 1]
+P {m3 m4} [expr {$cx1-$reach}] [expr {$yvss-$h}] $cx1 [expr {$yvss+$h}]
+plate {m3 m4} $cx1 [expr {$yvss-$h}] [expr {$xe-$pin_l}] [expr {$yvss+$h}]
+plate {m3 m4} [lindex $he 2] [lindex $he 1] [expr {$xe-$pin_l}] [lindex $he 3]
+foreach {y0 y1} [list [expr {$yvss-$h}] [expr {$yvss+$h}] [lindex $he 1] [lindex $he 3]] {
+    P {m3 m4} [expr {$xe-$pin_l}] $y0 $xe $y1
+}
+
+# tracks under the band, din on top and the trims 3 um below it, clear of din's edges
+set ydin [expr {$ytop - 1.0}]
+array set track [list trim0 [expr {$ytop - 4.0}] trim1 [expr {$ytop - 5.0}]]
+
+# trims and the tank's vss: west on met3 to their drops, then south on met2 under lp and ct, the trims
+# east along their tracks and vss up onto the band's met3
+set t [expr {$trim_w/2}]
+foreach {n x} [list vss [expr {$pin_l+1.0}] trim1 [expr {$pin_l+2.0}] trim0 [expr {$pin_l+3.0}]] {
+    set y [lindex [at guiska_tank $n] 1]
+    set yt [expr {$n eq "vss" ? $ydin : $track($n)}]
+    P m3 [expr {$x-$t}] [expr {$y-$t}] $tx0 [expr {$y+$t}]
+    via_column via2 $x 0.14 [expr {$y-0.5}] [expr {$y+0.5}]
+    P m2 [expr {$x-$t}] [expr {$yt-$t}] [expr {$x+$t}] $y
+    if {$n eq "vss"} {
+        via_column via2 $x 0.14 [expr {$yt-0.5}] [expr {$yt+0.5}]
+    } else {
+        P m2 [expr {$x-$t}] [expr {$yt-$t}] $xe [expr {$yt+$t}]
+    }
+}
+
+# din: from the trigger's west end down its drop to the top track
+lassign [at guiska_schmitt din] x y
+set t [expr {$din_w/2}]
+P m1 [expr {$xd-0.2}] [expr {$y-0.15}] $x [expr {$y+0.15}]
+V via1 [expr {$xd-0.13}] [expr {$y-0.13}] [expr {$xd+0.13}] [expr {$y+0.13}]
+P m2 [expr {$xd-$t}] [expr {$ydin-$t}] [expr {$xd+$t}] [expr {$y+0.2}]
+P m2 [expr {$xd-$t}] [expr {$ydin-$t}] $xe [expr {$ydin+$t}]
+
+# ports at the edges, with their direction and use for the LEF abstract
+set xpin [expr {$xe - 0.5}]
 set i 0
-foreach {n layer y class} [list vdd m2 [expr {$yr1-$vdd_h/2}] inout vss m3 $yvss inout din m2 $ydin input \
-        trim0 m3 [lindex [at guiska_tank trim0] 1] input trim1 m3 [lindex [at guiska_tank trim1] 1] input \
-        outp m3 [lindex [at guiska_tank outp] 1] output outn m3 [lindex [at guiska_tank outn] 1] output \
-        lp m4 [lindex [at guiska_tank lp] 1] inout ln m4 [lindex [at guiska_tank ln] 1] inout \
-        ct m4 [expr {($yc0+$yc1)/2}] inout] {
-    B 0.5 $y 0.5 $y
+foreach {n layer x y class} [list vdd m4 $xpin $ry inout vss m4 $xpin $yvss inout din m2 $xpin $ydin input \
+        trim0 m2 $xpin $track(trim0) input trim1 m2 $xpin $track(trim1) input \
+        outp m5 $Xp [expr {$yn-0.5}] output outn m5 $Xn [expr {$yn-0.5}] output \
+        lp m4 0.5 [lindex [at guiska_tank lp] 1] inout ln m4 0.5 [lindex [at guiska_tank ln] 1] inout \
+        ct m4 0.5 [expr {($yc0+$yc1)/2}] inout] {
+    B $x $y $x $y
     label $n c $layer
     port make [incr i]
     port $n class $class
