@@ -10,6 +10,7 @@ from guiska.crossings import simple_table
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
+LEF = ROOT / "build" / "lef" / "guiska_macro.lef"
 TABLES = ROOT / "doc" / "tables"
 CODES = ("00", "01", "10", "11")
 CONFIGS = {
@@ -260,6 +261,62 @@ def package_table(runs, corners):
                          "Smallest one", "Largest zero", "Largest 1.8 V device voltage (V)"], lines)
 
 
+def read_lef(path):
+    # size and pins of the macro's abstract, in um from its lower-left corner
+    try:
+        words = path.read_text().split()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    origin = size = None
+    pins, pin, layer = {}, None, None
+    for index, word in enumerate(words):
+        following = words[index + 1:index + 6]
+        if word == "ORIGIN":
+            origin = tuple(float(value) for value in following[:2])
+        elif word == "SIZE":
+            size = (float(following[0]), float(following[2]))
+        elif word == "PIN":
+            pin = following[0]
+            pins[pin] = {"direction": "", "use": "SIGNAL", "shapes": []}
+        elif pin and word == "DIRECTION":
+            pins[pin]["direction"] = following[0].lower()
+        elif pin and word == "USE":
+            pins[pin]["use"] = following[0]
+        elif pin and word == "LAYER":
+            layer = following[0]
+        elif pin and word == "RECT":
+            pins[pin]["shapes"].append((layer, [float(value) for value in following[:4]]))
+        elif word == "END" and following[:1] == [pin]:
+            pin = None
+    if origin is None or size is None:
+        raise DatasheetError(f"{path}: no ORIGIN or SIZE")
+    if not pins or any(not pin["shapes"] for pin in pins.values()):
+        raise DatasheetError(f"{path}: a pin without a shape, or no pin")
+    for pin in pins.values():
+        pin["shapes"] = [(layer, [box[0] + origin[0], box[1] + origin[1], box[2] + origin[0], box[3] + origin[1]])
+                         for layer, box in pin["shapes"]]
+    return size, pins
+
+
+def pin_table(path):
+    (width, height), pins = read_lef(path)
+    lines = []
+    for name, pin in pins.items():
+        for layer, (x0, y0, x1, y1) in pin["shapes"]:
+            edges = [edge for edge, touches in (("west", x0 <= 0.001), ("east", x1 >= width - 0.001),
+                                                ("south", y0 <= 0.001), ("north", y1 >= height - 0.001)) if touches]
+            if not edges:
+                raise DatasheetError(f"{path}: pin {name} does not reach the block's edge")
+            if edges[0] in ("west", "east"):
+                place = f"y {y0:.2f} to {y1:.2f}"
+            else:
+                place = f"x {x0:.2f} to {x1:.2f}"
+            lines.append([name, pin["direction"], layer, edges[0], place])
+    caption = (f"The block is {width:.2f} by {height:.2f} um ({width * height:,.0f} um2). Positions are in um from its "
+               "lower-left corner, along the edge that each pin reaches.\n\n")
+    return caption + simple_table(["Pin", "Direction", "Layer", "Edge", "Position (um)"], lines)
+
+
 def trim_table(runs):
     lines = []
     for code in CODES:
@@ -278,7 +335,7 @@ def generated(command, run):
             "run the command again.\n\n")
 
 
-def write_tables(runs, run, tables):
+def write_tables(runs, run, tables, lef=LEF):
     tables.mkdir(parents=True, exist_ok=True)
     command = "make datasheet"
     for config in CONFIGS:
@@ -299,6 +356,7 @@ def write_tables(runs, run, tables):
     (tables / "stream.rst").write_text(generated(command, run) + stream + "\n")
     (tables / "emission.rst").write_text(generated(command, run) + emission_table(runs, corners) + "\n")
     (tables / "package.rst").write_text(generated(command, run) + package_table(runs, corners) + "\n")
+    (tables / "pins.rst").write_text(generated(command, run) + pin_table(lef) + "\n")
     lines = [[f"signoff/{config}.toml", read_report(runs / config / "report.json").get("verdict", "none")]
              for config in CONFIGS]
     lines += areas
@@ -312,10 +370,11 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run that made the figures, as the tables name it")
     parser.add_argument("--runs", type=Path, default=RUNS)
     parser.add_argument("--tables", type=Path, default=TABLES)
+    parser.add_argument("--lef", type=Path, default=LEF)
     arguments = parser.parse_args(argv)
     try:
         if arguments.part == "tables":
-            write_tables(arguments.runs, arguments.run, arguments.tables)
+            write_tables(arguments.runs, arguments.run, arguments.tables, arguments.lef)
         else:
             arguments.tables.mkdir(parents=True, exist_ok=True)
             text = generated("make trim", arguments.run) + trim_table(arguments.runs) + "\n"

@@ -198,3 +198,30 @@ def test_package_table_needs_every_corner(tmp_path):
     (runs / "guiska" / "spec" / "package" / "fs_cross" / "post.log").unlink()
     with pytest.raises(DatasheetError, match="fs_cross"):
         datasheet.package_table(runs, CORNERS)
+
+
+def test_pin_table_from_the_abstract():
+    table = datasheet.pin_table(CASES / "macro.lef")
+    assert "200.00 by 150.00 um (30,000 um2)" in table
+    rows = {line.split()[0]: line.split() for line in table.splitlines() if line[:1].isalpha() and "=" not in line}
+    assert rows["vdd"][1:4] == ["inout", "met4", "east"] and "y 40.00 to 60.00" in " ".join(rows["vdd"])
+    assert rows["lp"][1:4] == ["inout", "met3", "west"] and "y 110.00 to 117.00" in " ".join(rows["lp"])
+    assert rows["outp"][1:4] == ["output", "met5", "north"] and "x 70.00 to 72.00" in " ".join(rows["outp"])
+
+
+def test_pin_off_the_edge_refused(tmp_path):
+    text = (CASES / "macro.lef").read_text().replace("RECT 70.000 30.000 72.000 50.000", "RECT 70.000 30.000 72.000 40.000")
+    with pytest.raises(DatasheetError, match="outp does not reach"):
+        datasheet.pin_table(write(tmp_path / "macro.lef", text))
+
+
+@pytest.mark.parametrize("change", [("SIZE 200.000 BY 150.000 ;", ""), ("RECT 0.000 10.000 5.000 17.000 ;", "")])
+def test_garbled_abstract_refused(tmp_path, change):
+    text = (CASES / "macro.lef").read_text().replace(*change)
+    with pytest.raises(DatasheetError):
+        datasheet.pin_table(write(tmp_path / "macro.lef", text))
+
+
+def test_missing_abstract_refused(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.pin_table(tmp_path / "absent.lef")
