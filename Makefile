@@ -11,7 +11,7 @@ JOBS ?= 2
 sim: venv layout
 	signoff sim signoff/guiska.toml train --corner tt
 	$(PYTHON) -m guiska.plots burst build/burst_tt.png --spec build/signoff/guiska.sim.train/spec \
-		--label "every block extracted, signoff sim train"
+		--label "the whole macro extracted, signoff sim train"
 
 test: venv layout
 	$(PYTHON) -m pytest -q tests
@@ -68,10 +68,10 @@ trim: venv layout
 RUN ?= signoff run on commit $(shell git rev-parse --short HEAD)
 datasheet: venv
 	$(PYTHON) -m guiska.datasheet tables --run "$(RUN)"
-	$(PYTHON) -m guiska.plots burst doc/burst_tt.png --label "every block extracted, $(RUN)"
-	$(PYTHON) -m guiska.plots corners doc/spectrum_corners.png --label "every block extracted, $(RUN)"
-	$(PYTHON) -m guiska.plots pattern doc/pattern_tt.png --label "every block extracted, $(RUN)"
-	$(PYTHON) -m guiska.plots psd doc/psd_tt.png --label "fitted to every block extracted, $(RUN)"
+	$(PYTHON) -m guiska.plots burst doc/burst_tt.png --label "the whole macro extracted, $(RUN)"
+	$(PYTHON) -m guiska.plots corners doc/spectrum_corners.png --label "the whole macro extracted, $(RUN)"
+	$(PYTHON) -m guiska.plots pattern doc/pattern_tt.png --label "the whole macro extracted, $(RUN)"
+	$(PYTHON) -m guiska.plots psd doc/psd_tt.png --label "fitted to the whole macro extracted, $(RUN)"
 
 # the drawn blocks: Magic draws each from the kit's device generators (layout/guiska_*.tcl)
 PDK_ROOT ?= /opt/pdk
