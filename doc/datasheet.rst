@@ -1,21 +1,23 @@
 Guiska datasheet
 ================
 
-Guiska is a differential impulse-radio UWB pulse generator in SKY130, hard IP for the transmit side of a short-range radio chip. Each rising edge of a 1.8 V data input makes exactly one carrier burst of about a nanosecond in the 3.1 to 5.0 GHz band at a 100 ohm antenna feed. Between bursts the block draws only leakage, so its supply current follows the data rate.
+Guiska is a differential impulse-radio UWB pulse generator in SKY130, hard IP for the transmit side of a short-range radio chip. Each rising edge of a 1.8 V data input makes exactly one carrier burst of about a nanosecond in the 3.1 to 5.0 GHz band at a 100 ohm antenna feed. Between bursts the block draws only leakage, so its supply current follows the data rate. It is delivered as one drawn block, guiska_macro, which holds its own supply decoupling and is placed beside the coil and the antenna pad.
 
 Design
 ------
 
-A six-transistor Schmitt trigger squares the data edge, and a two-inverter buffer drives sb. On a rising edge sb falls, and a PMOS steering switch dumps a 22 x 22 um MIM capacitor (Cspk) through a res_high_po resistor (Rspk) into a diode-connected NMOS. The recharge PMOS, whose gate follows sb through an inverter, is still on for that inverter's delay, so a part of the packet comes straight from vdd through both switches. The tail NMOS mirrors the current spike 6.25 times into the sources of a cross-coupled NMOS pair on an LC tank. The mirrored spike peaks at 8.4 to 24 mA over the corners (14.5 mA at tt), five to sixteen times the pair's oscillation threshold of about 1.5 mA, so the oscillation grows by 4.0 to 5.8 e-folds before the tail current falls back through the threshold (burst bench with every block extracted, tail current at the coil's centre tap, in the CI run of commit f612fd7). A res_high_po bleed of about 8 kohm on the mirror gate drains the slow end of the charge packet, so the tail current falls back through the threshold soon after the envelope peaks and the tank rings down through its own losses and a res_generic_po quench resistor of about 4.2 kohm.
+A six-transistor Schmitt trigger squares the data edge, and a two-inverter buffer drives sb. On a rising edge sb falls, and a PMOS steering switch dumps a 22 x 22 um MIM capacitor (Cspk) through a res_high_po resistor (Rspk) into a diode-connected NMOS. The recharge PMOS, whose gate follows sb through an inverter, is still on for that inverter's delay, so a part of the packet comes straight from vdd through both switches. The tail NMOS mirrors the current spike 6.25 times into the sources of a cross-coupled NMOS pair on an LC tank. The mirrored spike peaks at 8.4 to 23.5 mA over the corners (14.3 mA at tt), five to sixteen times the pair's oscillation threshold of about 1.5 mA, so the oscillation grows by 4.0 to 5.9 e-folds before the tail current falls back through the threshold (burst bench with the whole macro extracted, tail current at the coil's centre tap, in the CI run of commit 32ba954). A res_high_po bleed of about 8 kohm on the mirror gate drains the slow end of the charge packet, so the tail current falls back through the threshold soon after the envelope peaks and the tank rings down through its own losses and a res_generic_po quench resistor of about 4.2 kohm.
 
-The pair's gate resistors differ in length (about 26 and 153 ohm), so the rising tail current is steered to one side and every burst starts from a large seed of fixed phase. The tank holds anti-parallel MIM capacitors, two switched trim units and the tap capacitors to the feed. The coil is a lumped centre-tapped model of 2.0 nH differential with a Q of 10 at 4 GHz, placed outside the drawn core, and its centre tap is the supply.
+The pair's gate resistors differ in length (about 26 and 153 ohm), so the rising tail current is steered to one side and every burst starts from a large seed of fixed phase. The tank holds anti-parallel MIM capacitors, two switched trim units and the tap capacitors to the feed. The coil is a lumped centre-tapped model of 2.0 nH differential with a Q of 10 at 4 GHz, placed outside the drawn block, and its centre tap lands on the block's decoupled rail ct.
 
 On a falling edge sb rises within 0.6 ns. A small NMOS clamps the mirror gate to vss, which cuts the tail, and the recharge PMOS refills Cspk from vdd within the 1 ns low half-bit of 500 Mb/s. The block then holds no bias current at either input level. The trigger's feedback devices are thick-oxide (g5v0d10v5), because its inner nodes pass the rails by about 0.3 V when din switches, and each trim switch takes its gate from a follower one threshold below its trim pin, so that its channel can swing below vss.
+
+The trigger and the core run from ct, a rail inside the block that 56 MIM units of 30 by 30 um (about 100 pF) hold to vss and that a res_generic_po filter of about 5 ohm (48 by 5 um) feeds from the vdd pin. The burst's tail current flows from ct through the coil into the pair and returns through vss, so it closes through the decoupling and not through the package.
 
 .. image:: burst_tt.png
    :alt: burst and spectrum at tt
 
-The burst and its spectrum above are the last period of the 100 MHz train at tt with every block extracted from its layout. The run is named in the plot's title.
+The burst and its spectrum above are the last period of the 100 MHz train at tt with the whole macro extracted from its layout. The run is named in the plot's title.
 
 Ports
 -----
@@ -23,16 +25,23 @@ Ports
 ========  =========  ==============================================================================
 Port      Direction  Description
 ========  =========  ==============================================================================
-vdd       supply     1.62 to 1.98 V, also the coil's centre tap
+vdd       supply     1.62 to 1.98 V, into the supply filter
 vss       ground
 din       input      data, 1.8 V CMOS from 50 ohm with 100 ps edges, one burst for each rising edge
 trim0     input      static band trim, switches one trim unit onto both tank sides when high
 trim1     input      as trim0, a second equal unit
 outp      output     differential feed through the tap capacitors
 outn      output     differential feed through the tap capacitors
+lp        inout      the coil's terminal on the p side
+ln        inout      the coil's terminal on the n side
+ct        inout      the decoupled rail inside the block, for the coil's centre tap
 ========  =========  ==============================================================================
 
-Mid code is trim0 high and trim1 low. Every figure of the electrical characteristics is taken at mid code.
+Mid code is trim0 high and trim1 low. Every figure of the electrical characteristics is taken at mid code. The coil's centre tap must land on ct, and nothing else may be connected to ct. The pins are on metal at the block's edge, as the table below gives them, written by ``make datasheet`` from the LEF of the same run.
+
+.. include:: tables/pins.rst
+
+lp, ln and ct face the coil on the west edge. The feed pins leave on the north edge and the other pins on the east edge, so that no signal or supply has to pass under the coil's winding.
 
 Operating conditions
 --------------------
@@ -45,7 +54,8 @@ temperature             -20 to 85 C
 data level              1.8 V at every supply, 100 ps edges, 50 ohm source
 trim pins               static levels at vss or vdd
 feed                    100 ohm differential with 0.3 pF from each side to vss
-coil                    2.0 nH differential, Q of 10 at 4 GHz, centre tap at vdd
+coil                    2.0 nH differential, Q of 10 at 4 GHz, centre tap on ct
+package                 a bond wire of at most 1.3 nH in each of vdd and vss (shown with 1 nH and 0.1 ohm)
 data rate               up to 250 Mb/s return-to-zero, pulses half a bit wide (500 Mb/s in the stretch rows)
 ======================  ==================================================================
 
@@ -61,18 +71,31 @@ ff_hot    ff       1.98        85 C         low
 fs_cross  fs       1.62        85 C         high
 ========  =======  ==========  ===========  ====================
 
-Eleven more crossings of process, supply, temperature and passives were run outside CI with every block extracted and are listed in the crossings document. Every row holds there except the energy row, which the specification states at tt: 42.3 pJ at ff, 1.98 V, 85 C, passives high.
+23 more crossings of process, supply, temperature and passives, every combination of supply, temperature and passives at ff and fs among them, were run outside CI with the whole macro extracted and are listed in the crossings document. Every row holds there except the energy row, which the specification states at tt (41.6 pJ at ff, 1.98 V, 85 C, passives high), and the idle current with din low at fs, 1.98 V, 85 C (2.26 uA), which it states at the fast corner.
+
+Supply and package
+------------------
+
+The block holds all the decoupling that its bursts need: 56 MIM units of 30 by 30 um from ct to vss, about 100 pF at typical and 90 to 112 pF over the capacitor corners, and a res_generic_po filter of about 5 ohm from the vdd pin to ct. The MIM capacitors leak nothing in the kit's model, and the idle rows are taken with them in place. A burst draws its charge from the decoupling, and the filter refills it between bursts. The filter also damps the resonance of the decoupling with the bond wires, whose loop through vdd and vss holds 2 nH, so that sqrt(L/C) is about 4.5 ohm and the loop's Q stays near 1. The kit's model of res_generic_po gives the body's resistance alone, so the contacts of its heads add a little to it in silicon, which only adds damping.
+
+The block was shown with one bond wire of 1 nH and 0.1 ohm in each of vdd and vss, from a supply held ideal on the board (benches/package.spice). Through that package the 250 Mb/s pattern keeps its ones and zeros, its smallest burst and its latest peak inside the specification's limits at every corner, and the rail at the block stays within 100 mV of the supply:
+
+.. include:: tables/package.rst
+
+The impedance from ct to vss inside the block, from 1 MHz to 1 GHz through the same package, stays under an 8 ohm target at every locked corner, at 6.5 ohm at most (ff_hot, supply bench). At low frequency it is the filter and the wires, 4.8 to 6.3 ohm over the corners, and where the loop resonates, at 150 to 300 MHz, it rises above that at tt, ss_cold and ff_hot only. The filter drops about 20 mV at ff_hot under a run of ones at 250 Mb/s, whose average current is about 4.1 mA in the package bench.
+
+The integrator must add nothing inside or beside the block, but must keep the bond wire or package inductance at most 1.3 nH in each of vdd and vss, for example with two wires in parallel where one is longer. With 1.5 nH the impedance reaches 8.6 ohm at ff_hot and with 2 nH 10.8 ohm, and the rail then rings further. Every package row still held from 0.5 to 2 nH at ss_hot and ff_hot in one sweep outside CI, which the design notes give, but no row is held above 1 nH.
 
 Electrical characteristics
 --------------------------
 
-The tables of this section and of the burst model come from ``bash .ci/run`` on a clean clone of commit f612fd7. guiska/datasheet.py (``make datasheet``) wrote them from the sign-off's spec/values.csv and reports, and from the model bench's results in the same run. Each row gives its limit, its worst value over the corners where it is held and that corner, and its source. Extracted layout means guiska_schmitt, guiska_core and guiska_tank each extracted from its layout (capacitance only), with the wires between them estimated in the top level. Model means the burst model fitted to the lone burst of that circuit at the same corner. The energy row is held at tt and the idle rows at ff_hot, as the specification states them. The mismatch row is the least of 20 fixed-seed samples at tt. The last rows are the project's own: the start-up and decay budgets, the fs_cross crossing at 1.98 V, the rating of the 1.8 V devices and of the thick-oxide devices, the trigger's hysteresis, and the model's band and amplitude at every corner.
+The tables of this section and of the burst model come from ``bash .ci/run`` on a clean clone of commit 32ba954. guiska/datasheet.py (``make datasheet``) wrote them from the sign-off's spec/values.csv and reports, and from the model bench's results in the same run. Each row gives its limit, its worst value over the corners where it is held and that corner, and its source. Extracted layout means the whole macro, guiska_macro, extracted from its layout (capacitance only), with the coil's model outside it. Model means the burst model fitted to the lone burst of that circuit at the same corner. The energy row is held at tt and the idle rows at ff_hot, as the specification states them. The mismatch row is the least of 20 fixed-seed samples at tt. The last rows are the project's own: the pattern, burst, droop and device voltage through the package and the rail's impedance, the start-up and decay budgets, the fs_cross crossing at 1.98 V, the rating of the 1.8 V devices with the two rows that hold its best figures, the rating of the thick-oxide devices, the trigger's hysteresis, and the model's band and amplitude at every corner.
 
 .. include:: tables/guiska.rst
 
-The device-voltage row is missed at 2.12 V. At ff_hot the supply equals the 1.98 V rating, so every CMOS stage at rest already holds the full rating across its off device and its on device's gate, and each fast edge kicks its output past the rail through the gate-drain capacitance. The largest figures are on the recharge PMOS and the driver, as s dips below vss when sb falls, and on the buffer's first NMOS, as the din edge lifts t. The seven recorded attempts are in the design notes. The stretch bandwidth row is printed and gates nothing.
+The device-voltage row is missed at 2.12 V and is out of reach. At ff_hot the supply equals the 1.98 V rating, so every CMOS stage at rest already holds the full rating across its off device and its on device's gate, and each fast edge kicks its output past the rail through the gate-drain capacitance. The largest figures are on the recharge PMOS and the driver, as s dips below vss when sb falls, and on the buffer's first NMOS, as the din edge lifts t. The kit's own sky130_fd_sc_hd inverters, inv_1, inv_4 and inv_16 driving four inv_16 from a 100 ps edge, put 2.029 V across an off device at ff_hot (bench inverters). The row keeps its limit and carries out_of_reach with the records of three of the seven attempts that the design notes describe. Two held rows keep the design at its best figures, 2.13 V at ff_hot and 2.16 V at ff_hot moved to -20 C, where the kick is larger. The stretch bandwidth row is printed and gates nothing.
 
-With din low the idle current is 2.26 uA at fs, 1.98 V and 85 C, where the lvt dump switch leaks most, against 0.80 uA at ff_hot (idle bench outside CI). The specification states the idle current at the fast corner.
+With din low the idle current is 1.96 uA at fs, 1.62 V, 85 C and 2.26 uA at fs, 1.98 V, 85 C, where the lvt dump switch leaks most, against 0.80 uA at ff_hot (idle bench at the crossings, outside CI). The specification states the idle current at the fast corner.
 
 .. image:: spectrum_corners.png
    :alt: train spectrum at the five corners
@@ -82,7 +105,11 @@ The spectra above are the last period of the 100 MHz train at each locked corner
 Drawn blocks
 ------------
 
-Each drawn block has its own configuration of kind analog, which holds it to zero DRC errors in KLayout's deck and Magic's full rules, an LVS match and one locked row on its extracted netlist, with the other blocks as schematics (in guiska_tank's, the core is extracted too, because its wiring loads lp and ln as much as the tank's own).
+guiska_macro and each of its three blocks has its own configuration of kind analog, which holds it to zero DRC errors in KLayout's deck and Magic's full rules, an LVS match and one locked row on its extracted netlist. The macro's configuration also checks its LEF. The blocks' configurations take the other blocks and the macro's own devices as schematics (in guiska_tank's, the core is extracted too, because its wiring loads lp and ln as much as the tank's own).
+
+guiska_macro, the bandwidth of the 100 MHz train on the whole block:
+
+.. include:: tables/guiska_macro.rst
 
 guiska_schmitt, the function on the 100 MHz train:
 
@@ -96,7 +123,7 @@ guiska_tank, the lower band edge of the 100 MHz train:
 
 .. include:: tables/guiska_tank.rst
 
-The verdicts in the next table are those of the plain ``signoff run`` in that CI run. With ``signoff run --release``, run afterwards on the same clone, signoff/guiska.toml ends SIGNOFF FAIL, because the device-voltage row is still open, and the configurations of the three drawn blocks end SIGNOFF PASS.
+The verdicts in the next table are those of the plain ``signoff run`` in that CI run. With ``signoff run --release``, run afterwards on each configuration in the same clone, the configurations of the four drawn blocks end SIGNOFF PASS and signoff/guiska.toml ends SIGNOFF OPEN, because the device-voltage row, which carries out_of_reach, stands as unmet. No other row is open.
 
 .. include:: tables/summary.rst
 
@@ -107,9 +134,9 @@ The model describes one burst as
 
    v(t) = A (exp(-t/td) - exp(-t/tr)) sin(2 pi f0 t + phi)
 
-from its onset t0 after din crosses half the supply, with the difference of exponentials scaled to 1 at its own peak, so that A is the envelope peak. Its six parameters are fitted by least squares to the lone burst at the feed, simulated at the same corner with every block extracted. At every corner the fit sets tr equal to td, which is the limit A (t/td) exp(1 - t/td) of the equation. The envelope of these bursts grows and decays at about the same rate, because the burst ends when the bleed takes the tail current back through the threshold, about as long after the peak as the growth took before it.
+from its onset t0 after din crosses half the supply, with the difference of exponentials scaled to 1 at its own peak, so that A is the envelope peak. Its six parameters are fitted by least squares to the lone burst at the feed, simulated at the same corner with the whole macro extracted. At every corner the fit sets tr equal to td, which is the limit A (t/td) exp(1 - t/td) of the equation. The envelope of these bursts grows and decays at about the same rate, because the burst ends when the bleed takes the tail current back through the threshold, about as long after the peak as the growth took before it.
 
-From the fitted burst the model gives the spectrum of the 100 MHz train from the burst's own Fourier transform, the patterns at 250 and 500 Mb/s by superposing bursts on a PRBS9 return-to-zero stream, and the power spectral density at the feed. It is compared with the transistors on one figure, the 10-dB bandwidth of the 100 MHz train at tt, which must agree within 15%. The 100 MHz train is a separate simulation that the fit never sees. The spread document gives the fit and the agreement at every locked corner and crossing (``make spread`` on commit 34df40c), where the two bandwidths agree within 6.2%.
+From the fitted burst the model gives the spectrum of the 100 MHz train from the burst's own Fourier transform, the patterns at 250 and 500 Mb/s by superposing bursts on a PRBS9 return-to-zero stream, and the power spectral density at the feed. It is compared with the transistors on one figure, the 10-dB bandwidth of the 100 MHz train at tt, which must agree within 15%. The 100 MHz train is a separate simulation that the fit never sees. The spread document gives the fit and the agreement at every locked corner and crossing (``make spread`` on commit f7858fd, whose circuits are those of the CI run above), where the two bandwidths agree within 6.2% at every one of the 28 corners.
 
 .. include:: tables/model.rst
 
@@ -120,7 +147,7 @@ The pattern above is the 250 Mb/s PRBS7 pattern bench of the transistors at tt b
 
 .. include:: tables/stream.rst
 
-Note that superposed bursts do not see the refill of Cspk. The model's ones at 500 Mb/s therefore stay near the lone burst, where the transistors' fall to 0.78 at ss_hot, and its fitted tail decays more slowly than the transistors' after the tail is cut, so its zeros at 500 Mb/s read higher. Neither is a row.
+Note that superposed bursts do not see the refill of Cspk. The model's ones at 500 Mb/s therefore stay near the lone burst, where the transistors' fall to 0.74 at ss_hot, and its fitted tail decays more slowly than the transistors' after the tail is cut, so its zeros at 500 Mb/s read higher. Neither is a row.
 
 Timing jitter
 -------------
@@ -144,14 +171,38 @@ The plot above gives the continuous part at tt and, at each multiple of the bit 
 Trim codes
 ----------
 
-Each code was run at tt on the transistors (100 MHz train, every block extracted) and with the model fitted at the same code, by ``make trim`` on commit f5c5bd9, whose circuits are those of the CI run above. guiska/datasheet.py wrote the table. The two trim units are equal, so codes 01 and 10 give the same burst.
+Each code was run at tt on the transistors (100 MHz train, the whole macro extracted) and with the model fitted at the same code, by ``make trim`` on commit f7858fd, whose circuits are those of the CI run above. guiska/datasheet.py wrote the table. The two trim units are equal, so codes 01 and 10 give the same burst.
 
 .. include:: tables/trim.rst
+
+Views
+-----
+
+=====================  ==========================================  ==========================================================
+View                   File                                        Made by
+=====================  ==========================================  ==========================================================
+schematic netlist      cells/guiska_macro.spice and its blocks     written by hand, one block a file
+bench netlist          cells/guiska.spice                          written by hand: guiska_macro and the coil's model
+coil model             models/guiska_coil.spice                    written by hand
+layout                 build/layout/guiska_macro.gds               ``make layout`` (Magic, layout/guiska_macro.tcl)
+abstract               build/lef/guiska_macro.lef                  ``make lef`` (Magic's lef write from the same script)
+symbol                 symbols/guiska_macro.sym                    xschem symbol, written by hand
+extracted netlist      build/signoff/guiska_macro/netlists/        ``signoff run signoff/guiska_macro.toml`` (Magic,
+                                                                   capacitance only, flat)
+burst model            guiska/model.py                             fitted at each corner by the model bench
+=====================  ==========================================  ==========================================================
+
+The symbol's pins and the LEF's pins follow the schematic's port order, which tests/test_views.py checks. The GDS, LEF and extracted netlist are built, not committed.
 
 Layout and area
 ---------------
 
-Each block is drawn in Magic from the kit's device generators and extracted for capacitance only. The ports are labelled on metal in each top cell. The blocks are not yet placed and wired as one macro.
+Each block is drawn in Magic from the kit's device generators and extracted for capacitance only. The ports are labelled on metal in each top cell.
+
+.. image:: guiska_macro_layout.png
+   :alt: guiska_macro layout
+
+guiska_macro (87,760 um2, 268.0 by 327.5 um) places the other three blocks from their own sizes. The tank sits at the west end, turned so that its spines run east, and the lp and ln links to the core are mirror images about the pair's axis. Extracted, lp and ln carry 155.6 and 155.0 fF and outp and outn 33.1 fF each. The trigger sits under the lp link, so sb reaches the core without crossing it. The decoupling array of 8 by 7 MIM units lies under the blocks, with a band along its top that carries ct on met4 and met5 over vss on met3. Every block drops its ct and vss straps onto that band, and the core's tail and vss wires reach it at the shortest distance, so the tail current's loop through the coil, the pair and the decoupling stays inside the block. The supply filter stands upright east of the core. The core's two gate resistors are still extracted at their drawn lengths, 0.5 and 3 um.
 
 .. image:: guiska_core_layout.png
    :alt: guiska_core layout
@@ -161,7 +212,7 @@ guiska_core (11,385 um2) holds the pair in one row of 10-finger chunks, common-c
 .. image:: guiska_tank_layout.png
    :alt: guiska_tank layout
 
-guiska_tank (3,582 um2) is mirrored about the axis between lp and ln: the anti-parallel tank capacitors, the two trim units with their switches, followers and leakers on the axis, and the tap capacitors. Extracted, lp and ln carry 59.1 and 59.0 fF of wiring.
+guiska_tank (3,552 um2) is mirrored about the axis between lp and ln: the anti-parallel tank capacitors, the two trim units with their switches, followers and leakers on the axis, and the tap capacitors.
 
 .. image:: guiska_schmitt_layout.png
    :alt: guiska_schmitt layout
@@ -176,8 +227,10 @@ The following were not run, and no figure above rests on them:
 - Guiska has no logic. The trim pins are static levels and the data edge comes from outside, so there is no logic bench, reset test or OpenROAD flow.
 - No block is a feedback amplifier or a self-biased circuit, so there is no stability or bias start-up analysis. The oscillator's start-up on every edge is held by the function, amplitude, peak-delay and start-up rows.
 - There is no periodic noise analysis and no transient noise. The jitter is an estimate from .noise.
-- The blocks are drawn one by one, and the wires between them (sb, lp, ln, outp and outn) are estimates in the top level until the macro is drawn. The coil is a lumped model, and no electromagnetic simulation of coil, tank or feed was run. No package or supply network was simulated: every bench feeds vdd and vss from ideal sources.
-- Mismatch is held at tt only, in 20 fixed-seed samples of the lone burst. One run of the same samples at ss_hot outside CI (``signoff sim signoff/guiska.toml burst --corner ss_hot`` on commit a771cc6, whose circuits are those of the CI run) gave 210.5 mV pp at least, a latest peak of 1.028 ns and a latest time within 5% of the peak of 1.188 ns. The model was not fitted to mismatch samples.
-- The blocks were extracted for capacitance only, so wire resistance is not in their netlists. Antenna and density rules were not run on them.
-- The tank_ac block bench is not run by the sign-off, because no row uses it.
+- The coil is a lumped model, and no electromagnetic simulation of coil, tank, feed or the coil's coupling to the block's wires was run. The package is one bond wire in each supply, with no pad capacitance, no mutual inductance and no bond wire on din, the trims or the feed.
+- Every bench but the package and supply benches feeds vdd and vss from ideal sources. The package rows are held at 1 nH in each supply only. The sweep from 0.5 to 2 nH ran once outside CI, at ss_hot and ff_hot.
+- Mismatch is held at tt only, in 20 fixed-seed samples of the lone burst. One run of the same samples at ss_hot outside CI (``signoff sim signoff/guiska.toml burst --corner ss_hot`` on commit f7858fd, whose circuits are those of the CI run) gave 213.7 mV pp at least, a latest peak of 1.015 ns and a latest time within 5% of the peak of 1.169 ns. The model was not fitted to mismatch samples.
+- The blocks were extracted for capacitance only, so wire resistance is not in their netlists, and the supply filter's contacts are not in the kit's model of res_generic_po. Antenna and density rules were not run on them, and electromigration was judged by hand from the wire widths.
+- Gate tunnelling through the thin oxides is not in the kit's models, so the idle rows leave it out.
+- The tank_ac and inverters benches are not run by the sign-off, because no row uses them.
 - The model is compared with the transistors on the 10-dB bandwidth at tt in CI, and at every locked corner and crossing in the spread document. Its pattern and power spectral density have no transistor reference beyond the 250 Mb/s plot above.

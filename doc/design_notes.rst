@@ -342,6 +342,51 @@ Decoupling taken out, and bond wires from 0.5 to 2 nH
 
    The supply bench over the same sweep (every locked corner) kept the impedance under the 8 ohm target up to 1 nH at every corner, but read 8.63 ohm at 1.5 nH and 10.77 ohm at 2 nH at ff_hot, and 9.44 ohm at 2 nH at tt. The damping was set for the 1 nH package of the benches, so the datasheet states bond wires of at most 1.3 nH in each supply for that target. A reviewer's run with 3 nH put 2.150 V across the 1.8 V devices at ff_hot.
 
+Pins under the coil and a narrow supply entry
+   The first macro put all ten pins on the west edge, where the coil sits, so the feed, the data edge, the trims and both supplies would have had to pass under its winding, and vdd entered on 3 um of met2 that carried the whole supply current, about 1.4 mA/um on average over a run of ones at 250 Mb/s at ff_hot (commit e828743). lp, ln and ct now stay on the west edge, outp and outn leave on the north edge as a pair of equal length, and din, the trims, vdd and vss leave on the east edge, with vdd on a 47.9 um and vss on an 8 um plate of met3 and met4 (commit 4373f5d). The feed wires went from 15.1 to 33.1 fF each, and lp and ln from 152.7 and 148.9 fF to 155.6 and 155.0 fF, now matched within 0.4%.
+
+Attempt records for out_of_reach
+   The first out_of_reach entry of the device-voltage row named its attempts in words, and the sign-off refused it, because out_of_reach names the files of three different attempts' records. The records are in doc/records/, one a file, each with its change, run and figure.
+
+Mismatch at ss_hot
+   The burst bench's 20 fixed-seed mismatch samples at ss_hot (``signoff sim signoff/guiska.toml burst --corner ss_hot`` on commit f7858fd, outside CI) gave 213.7 mV pp at least, a latest peak of 1.015 ns and a latest time within 5% of the peak of 1.169 ns, against 210.5 mV pp, 1.028 ns and 1.188 ns before the tank capacitors were set again.
+
+Design targets with the whole macro
+   The targets set for the macro, against the CI run of commit 32ba954 at the five locked corners and ``make crossings`` on commit 4373f5d, whose circuits are the same:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Target
+        - Figure
+        - Where
+      * - amplitude at least 150 mV pp
+        - 224 mV pp
+        - ss_hot
+      * - 10-dB bandwidth at least 0.95 GHz
+        - 0.987 GHz at the locked corners, 0.971 GHz over the crossings
+        - fs_cross, ff, 1.62 V, 85 C, passives high
+      * - peak delay at most 1.06 ns
+        - 1.005 ns
+        - ss_hot
+      * - latest time within 5% of the peak at most 1.15 ns
+        - 1.159 ns, missed by 9 ps
+        - ss_hot
+      * - band edges within 3.2 and 4.9 GHz at the locked corners
+        - 3.28 to 4.59 GHz
+        - ss_cold and tt
+      * - band edges within 3.2 and 4.9 GHz at every crossing
+        - 3.16 to 4.88 GHz, the lower edge missed by 40 MHz
+        - ff, 1.98 V, -20 C, passives high, and ss, 1.98 V, -20 C, passives low
+      * - idle current at most 1.6 uA at 85 C at every process corner and either supply, din low or high
+        - 2.26 uA at fs, 1.98 V and 1.96 uA at fs, 1.62 V, missed by 0.66 and 0.36 uA; 0.80 uA at most elsewhere
+        - fs, 85 C
+      * - no row missed at make crossings
+        - the energy row, which the specification states at tt, reads 41.6 pJ at ff, 1.98 V, 85 C, passives high and 35.3 pJ at ff_hot, and the idle row, stated at ff_hot, reads 2.26 uA at fs, 1.98 V, 85 C. Every other row holds.
+        - every crossing
+
+   The lower band edge and the idle current at fs are the two targets that the circuit does not meet. The band's spread over the crossings (1.72 GHz) leaves no carrier that meets both edges' targets, and the dump switch that meets the idle target costs about 50 ps of the 5% point at ss_hot.
+
 Figures against the plan's budgets
 ----------------------------------
 
@@ -394,7 +439,7 @@ The recharge switch conducts for the driver's delay after sb opens the dump swit
 CPU time
 --------
 
-The whole ``bash .ci/run`` on a clean clone of commit f612fd7, with an empty HOME and nothing beside the clone, took 12 min 37 s of wall time on 8 cores. Its checks took, in wall time with signoff running several simulations at once:
+The whole ``bash .ci/run`` on a clean clone of commit 32ba954, with an empty HOME and nothing beside the clone, took 14 min 39 s of wall time and 80.4 CPU-minutes of user time on 8 cores (``time bash .ci/run``), against 23 min 51 s and 135 CPU-minutes for the CI run of commit 0569a14, before the macro. The budget is 30 minutes and 160 CPU-minutes. The 4 ps step of the long benches saved more than the macro and the package bench added. An earlier run on commit e828743 took 11 min 50 s and 62.6 CPU-minutes, before the package device-voltage, rail-droop and cold device-voltage rows were added. The checks took, in wall time with signoff running several simulations at once:
 
 .. list-table::
    :header-rows: 1
@@ -404,18 +449,75 @@ The whole ``bash .ci/run`` on a clean clone of commit f612fd7, with an empty HOM
      - Wall time
    * - guiska (every row, 20 mismatch samples, model bench at five corners)
      - spec
-     - 433 s
+     - 484 s
    * - guiska (tail-width and tank-size faults)
      - faults
-     - 116 s
+     - 110 s
    * - guiska_core
      - drc, lvs, pex, spec, faults
-     - 51 s
+     - 84 s
+   * - guiska_macro
+     - drc, lvs, pex, lef, spec
+     - 157 s
    * - guiska_schmitt
      - drc, lvs, pex, spec
-     - 23 s
+     - 19 s
    * - guiska_tank
      - drc, lvs, pex, spec
-     - 103 s
+     - 77 s
 
-The run before the trigger and tank were drawn took 9 min 23 s (commit 2e98e23). Every extracted block splits each finger into its own device, which makes each run several times slower than on the schematics: the 100 MHz train at tt took 143 s of CPU with the core alone extracted (commit 2e98e23), against 7.6 s on the first cut's schematics.
+Each bench of signoff/guiska.toml was also run alone at one corner with one thread (``/usr/bin/time signoff sim signoff/guiska.toml BENCH --corner CORNER --samples 0 -j 1`` on commit f7858fd, whose circuits are those of the CI run), with the whole macro extracted. The CPU time includes signoff's own set-up of a few seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Runs
+     - User CPU
+   * - train
+     - tt
+     - 2 (also at 1.98 V, for the fs_cross row's at)
+     - 129 s
+   * - pattern
+     - tt
+     - 1
+     - 192 s
+   * - pattern500
+     - tt
+     - 1
+     - 134 s
+   * - package
+     - tt
+     - 1
+     - 126 s
+   * - stress
+     - ff_hot
+     - 2 (85 C and -20 C)
+     - 234 s
+   * - burst
+     - tt
+     - 1
+     - 31 s
+   * - model (lone burst, jitter decks, train)
+     - tt
+     - 1
+     - 109 s
+   * - idle
+     - ff_hot
+     - 1
+     - 20 s
+   * - supply
+     - tt
+     - 1
+     - 10 s
+   * - inverters
+     - ff_hot
+     - 1
+     - 14 s
+   * - schmitt
+     - tt
+     - 1
+     - 5 s
+
+The burst bench runs 25 times in signoff/guiska.toml (five corners and 20 mismatch samples at tt) and ten times in the core's configuration with its fault, the train six times in signoff/guiska.toml, once more for the tail-width fault and five times in each of the macro's, the tank's and the trigger's configurations, the model bench ten times with the tank-size fault, and every other long bench at five corners. The pattern bench is the longest single run. Every extracted block splits each finger into its own device, which makes each run several times slower than on the schematics: the 100 MHz train at tt took 143 s of CPU with the core alone extracted at a 2 ps step (commit 2e98e23), against 7.6 s on the first cut's schematics.

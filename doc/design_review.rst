@@ -233,3 +233,85 @@ Findings 23 to 29 restate the open points of the review of the drawn core, with 
      - Both rewritten from this design's runs.
      - signoff/pending printed by CI.
      - yes
+
+Review of the whole macro
+-------------------------
+
+Findings 35 to 39 come from a review of the drawn macro, its supply network and its routing by a reviewer who had only the specification, the changed part of the plan and the sources, and who ran the benches on the extracted macro of commit e828743, one corner at a time. Findings 40 to 45 restate the points that the plan for the macro carried, with what became of each. Figures come from ``bash .ci/run`` on a clean clone of commit 32ba954, with the whole macro extracted, unless a run is named beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Runs
+   * - 35
+     - The held device-voltage figure is passed cold. At ff, 1.98 V, -20 C, passives low the stress bench read 2.151 V, against 2.121 V at ff_hot and the 2.13 V that device_voltage_held holds at ff_hot alone, on xrech and xdrvp as s dips below vss.
+     - medium
+     - A second held row, device_voltage_held_cold, at 2.16 V at ff_hot moved to -20 C, its best figure rounded up. The kick on s grows cold, and slower edges cost the peak delay (attempts 5 to 7 in the design notes), so the figure itself was not lowered.
+     - Project row device_voltage_held_cold (stress bench, ff_hot at -20 C): 2.15 V.
+     - yes
+   * - 36
+     - The supply network is damped for the bench's 1 nH bond wires only. The supply bench at ff_hot read 8.63 ohm at 1.5 nH and 10.77 ohm at 2 nH against the 8 ohm target, and a run with 3 nH put 2.150 V across the 1.8 V devices, while no row held the device voltage under the package.
+     - medium
+     - The datasheet states bond wires of at most 1.3 nH in each supply for the impedance target. Outside CI every package row held from 0.5 to 2 nH at ss_hot and ff_hot (the sweep in the design notes). The project row package_device_voltage holds 2.13 V at ff_hot through the package. More capacitance, for example MOS capacitance under the MIM array, was not added in this revision.
+     - Project rows supply_impedance (6.53 ohm at ff_hot) and package_device_voltage (2.12 V); bond-wire sweep outside CI.
+     - yes at 1 nH
+   * - 37
+     - The vdd pin and its wire to the filter were 3 um of met2 and carried the whole supply current, 4.1 mA on average over a run of ones at 250 Mb/s at ff_hot and 13 mA at the peak, about 1.4 mA/um. The vss lane was 3 um of met3 with the same current.
+     - medium
+     - vdd enters the filter's head on a 47.9 um plate of met3 and met4, and vss leaves the core's trunk on an 8 um plate of met3 and met4, both on the east edge (commit 4373f5d).
+     - guiska_macro.toml (DRC, LVS, LEF); the pin table from the LEF.
+     - yes
+   * - 38
+     - Every pin lay on the west edge, in the shadow of the coil, which is about 180 um across and centred on the lp and ln axis. The feed, the 100 ps data edge, the trims and both supplies would have had to run under the winding to reach the chip.
+     - medium
+     - Only lp, ln and ct stay on the west edge. outp and outn leave on the north edge as a pair of equal length, and din, trim0, trim1, vdd and vss on the east edge (commit 4373f5d). The feed wires are now 33.1 fF each, against 15.1 fF before.
+     - The pin table in the datasheet, written from the LEF; guiska_macro.toml.
+     - yes
+   * - 39
+     - The impedance row claimed to bound a droop that it does not bound. The droop is set by each burst's charge against the decoupling: the rail fell by 81 mV at ff_hot with 1 nH and by 99 mV with 3 nH, while the impedance row passed.
+     - low
+     - Project row package_rail_droop, at most 100 mV below the supply at every corner, and the impedance row's reason removed.
+     - Project row package_rail_droop: 81.9 mV at ff_hot.
+     - yes
+   * - 40
+     - The device-voltage row is missed at 2.12 V at ff_hot after seven attempts. The kit's own sky130_fd_sc_hd inverters (inv_1, inv_4 and inv_16 driving four inv_16 from a 100 ps edge) put 2.029 V across an off device at ff_hot, and dip to -27 mV.
+     - high
+     - Out of reach for any CMOS logic of the kit at the top supply. The row keeps its limit and carries out_of_reach with the records of attempts 5 to 7, and device_voltage_held and device_voltage_held_cold hold the best figures.
+     - device_voltage (printed, unmet, may stand at a release); bench inverters (``signoff sim signoff/guiska.toml inverters --corner ff_hot``).
+     - yes
+   * - 41
+     - With din low the idle current is 1.96 uA at fs, 1.62 V, 85 C and 2.26 uA at fs, 1.98 V, 85 C, against the 1.6 uA design target with the decoupling, through the lvt dump switch. ff_hot reads 0.80 uA.
+     - medium
+     - Not mended. A 0.7 um dump switch meets it (1.33 uA) but moves the latest time within 5% of the envelope peak at ss_hot by about 50 ps. The decoupling is MIM and leaks nothing in the kit's model. The crossing is listed in signoff/pending.
+     - Idle bench at the crossings (``make crossings``).
+     - listed
+   * - 42
+     - CI took 135 CPU-minutes before the macro, and the macro and the package bench add to it, against a budget of 160 CPU-minutes and 30 minutes wall.
+     - medium
+     - The train, pattern, pattern500 and package benches take a 4 ps maximum step for 2 ps, which moved the train's figures at tt by 0.2% at most for half its CPU time. CI took 14 min 39 s wall and 80.4 CPU-minutes.
+     - ``time bash .ci/run`` on a clean clone of commit 32ba954.
+     - yes
+   * - 43
+     - The latest time within 5% of the envelope peak was 1.173 ns at ss_hot, 27 ps from 1.2 ns, and the sb route across the macro adds delay.
+     - medium
+     - The tank capacitors at 8.15 um raised the carrier by about 2% and took the figure to 1.159 ns at ss_hot, 9 ps over the 1.15 ns design target. The envelope peak itself is at 1.01 ns there.
+     - Train bench at ss_hot (peak_late_ns printed).
+     - yes
+   * - 44
+     - A decoupling sized on one burst's droop resonates with the bond wires near 200 to 350 MHz with a Q near 2 to 10, inside the spectrum of a 250 Mb/s stream. With a 2 ohm filter the supply bench read 9.9 ohm at 347 MHz at tt, and the rail at ff_hot rose 47 mV over the supply.
+     - high
+     - A 5 ohm filter in series with the vdd pin damps the loop (Q about 1 with 1 nH in each supply), and about 100 pF of MIM holds the rail at ct, where the coil's centre tap lands.
+     - Project rows supply_impedance, package_rail_droop and the package rows at every corner.
+     - yes
+   * - 45
+     - The power spectral density was a Welch estimate, whose maximum over the band's bins sits a few dB above the continuous level and which loses up to 1.4 dB on a line between bins.
+     - medium
+     - The emission figures are computed in closed form from the fitted burst's spectrum, with the continuous part and the lines apart and each line counted whole in its 1 MHz. The Welch estimate is kept only as a cross-check in the tests.
+     - tests/test_emission.py; the emission table in the datasheet.
+     - yes

@@ -101,8 +101,11 @@ def failure_table(failures):
 
 
 def spread_document(corner_list, results, drawn, run):
-    source = (f"{', '.join(drawn)} extracted from its layout (capacitance only), the Schmitt trigger and tank "
-              "from the schematic")
+    if "guiska_macro" in drawn:
+        source = "the whole macro (guiska_macro) extracted from its layout (capacitance only)"
+    else:
+        source = (f"{', '.join(drawn)} extracted from its layout (capacitance only), the Schmitt trigger and tank "
+                  "from the schematic")
     fit_rows, figure_rows, failures = [], [], []
     for corner in corner_list:
         figures, failure = results[corner.name]
