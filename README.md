@@ -36,6 +36,8 @@ A Python burst model (guiska/model.py) describes each burst as v(t) = A (exp(-t/
 | highest PRBS rate under -41.3 dBm/MHz at the feed | 30.3 Mb/s at tt, 22.7 Mb/s at ff_hot | model |
 | block size | 268.0 by 327.5 um (87,760 um2) | layout |
 
+The figures are the worst over the five locked corners in `bash .ci/run` on a clean clone of commit 32ba954, with the whole macro extracted, and the compliant rate comes from the model fitted in the same run. The rate leaves out the antenna's gain and the feed's loss.
+
 ## Status
 
 | Block | Schematic | Schematic simulation | Layout | DRC | LVS | Extracted simulation |
