@@ -439,7 +439,7 @@ The recharge switch conducts for the driver's delay after sb opens the dump swit
 CPU time
 --------
 
-The whole ``bash .ci/run`` on a clean clone of commit 32ba954, with an empty HOME and nothing beside the clone, took 14 min 39 s of wall time and 80.4 CPU-minutes of user time on 8 cores (``time bash .ci/run``), against 23 min 51 s and 135 CPU-minutes for the CI run of commit 0569a14, before the macro. The budget is 30 minutes and 160 CPU-minutes. The 4 ps step of the long benches saved more than the macro and the package bench added. An earlier run on commit e828743 took 11 min 50 s and 62.6 CPU-minutes, before the package device-voltage, rail-droop and cold device-voltage rows were added. The checks took, in wall time with signoff running several simulations at once:
+The whole ``bash .ci/run`` on a clean clone of commit 32ba954, with an empty HOME and nothing beside the clone, took 14 min 39 s of wall time and 80.4 CPU-minutes of user time on 8 cores (``time bash .ci/run``), against 23 min 51 s and 135 CPU-minutes for the CI run of commit 0569a14, before the macro. The budget is 30 minutes and 160 CPU-minutes. The 4 ps step of the long benches saved more than the macro and the package bench added. A run on commit 6488b93, which changed only documents and signoff/pending since, took 14 min 42 s and 83.6 CPU-minutes with the same figures. An earlier run on commit e828743 took 11 min 50 s and 62.6 CPU-minutes, before the package device-voltage, rail-droop and cold device-voltage rows were added. The checks took, in wall time with signoff running several simulations at once:
 
 .. list-table::
    :header-rows: 1
