@@ -71,7 +71,7 @@ ff_hot    ff       1.98        85 C         low
 fs_cross  fs       1.62        85 C         high
 ========  =======  ==========  ===========  ====================
 
-23 more crossings of process, supply, temperature and passives, every combination of supply, temperature and passives at ff and fs among them, were run outside CI with the whole macro extracted and are listed in the crossings document. Every row holds there except the energy row, which the specification states at tt (41.6 pJ at ff, 1.98 V, 85 C, passives high), and the idle current with din low at fs, 1.98 V, 85 C (2.26 uA), which it states at the fast corner.
+23 more crossings of process, supply, temperature and passives, every combination of supply, temperature and passives at ff and fs among them, were run outside CI with the whole macro extracted (``make crossings`` on commit 4373f5d, whose circuits are those of the CI run) and are listed in the crossings document. Every row holds there except the energy row, which the specification states at tt (41.6 pJ at ff, 1.98 V, 85 C, passives high), and the idle current with din low at fs, 1.98 V, 85 C (2.26 uA), which it states at the fast corner.
 
 Supply and package
 ------------------
@@ -82,9 +82,9 @@ The block was shown with one bond wire of 1 nH and 0.1 ohm in each of vdd and vs
 
 .. include:: tables/package.rst
 
-The impedance from ct to vss inside the block, from 1 MHz to 1 GHz through the same package, stays under an 8 ohm target at every locked corner, at 6.5 ohm at most (ff_hot, supply bench). At low frequency it is the filter and the wires, 4.8 to 6.3 ohm over the corners, and where the loop resonates, at 150 to 300 MHz, it rises above that at tt, ss_cold and ff_hot only. The filter drops about 20 mV at ff_hot under a run of ones at 250 Mb/s, whose average current is about 4.1 mA in the package bench.
+The impedance from ct to vss inside the block, from 1 MHz to 1 GHz through the same package, stays under an 8 ohm target at every locked corner, at 6.5 ohm at most (ff_hot, supply bench). At low frequency it is the filter and the wires, 4.8 to 6.3 ohm over the corners, and where the loop resonates, at 150 to 300 MHz, it rises above that at tt, ss_cold and ff_hot only. The filter drops about 20 mV at ff_hot under a run of ones at 250 Mb/s, whose average current is about 4.1 mA (package bench at ff_hot, extracted layout, ``signoff sim`` on commit e828743, whose supply network is this one).
 
-The integrator must add nothing inside or beside the block, but must keep the bond wire or package inductance at most 1.3 nH in each of vdd and vss, for example with two wires in parallel where one is longer. With 1.5 nH the impedance reaches 8.6 ohm at ff_hot and with 2 nH 10.8 ohm, and the rail then rings further. Every package row still held from 0.5 to 2 nH at ss_hot and ff_hot in one sweep outside CI, which the design notes give, but no row is held above 1 nH.
+The integrator must add nothing inside or beside the block, but must keep the bond wire or package inductance at most 1.3 nH in each of vdd and vss, for example with two wires in parallel where one is longer. With 1.5 nH the impedance reaches 8.6 ohm at ff_hot and with 2 nH 10.8 ohm, and the rail then rings further. Every package row still held from 0.5 to 2 nH at ss_hot and ff_hot in one sweep outside CI (extracted layout, ``signoff sim`` with ``--at lbond=...`` on commit 4373f5d), which the design notes give, but no row is held above 1 nH.
 
 Electrical characteristics
 --------------------------
@@ -93,7 +93,7 @@ The tables of this section and of the burst model come from ``bash .ci/run`` on 
 
 .. include:: tables/guiska.rst
 
-The device-voltage row is missed at 2.12 V and is out of reach. At ff_hot the supply equals the 1.98 V rating, so every CMOS stage at rest already holds the full rating across its off device and its on device's gate, and each fast edge kicks its output past the rail through the gate-drain capacitance. The largest figures are on the recharge PMOS and the driver, as s dips below vss when sb falls, and on the buffer's first NMOS, as the din edge lifts t. The kit's own sky130_fd_sc_hd inverters, inv_1, inv_4 and inv_16 driving four inv_16 from a 100 ps edge, put 2.029 V across an off device at ff_hot (bench inverters). The row keeps its limit and carries out_of_reach with the records of three of the seven attempts that the design notes describe. Two held rows keep the design at its best figures, 2.13 V at ff_hot and 2.16 V at ff_hot moved to -20 C, where the kick is larger. The stretch bandwidth row is printed and gates nothing.
+The device-voltage row is missed at 2.12 V and is out of reach. At ff_hot the supply equals the 1.98 V rating, so every CMOS stage at rest already holds the full rating across its off device and its on device's gate, and each fast edge kicks its output past the rail through the gate-drain capacitance. The largest figures are on the recharge PMOS and the driver, as s dips below vss when sb falls, and on the buffer's first NMOS, as the din edge lifts t. The kit's own sky130_fd_sc_hd inverters, inv_1, inv_4 and inv_16 driving four inv_16 from a 100 ps edge, put 2.029 V across an off device at ff_hot (``signoff sim signoff/guiska.toml inverters --corner ff_hot`` on commit f7858fd, the kit's cells from their netlists). The row keeps its limit and carries out_of_reach with the records of three of the seven attempts that the design notes describe. Two held rows keep the design at its best figures, 2.13 V at ff_hot and 2.16 V at ff_hot moved to -20 C, where the kick is larger. The stretch bandwidth row is printed and gates nothing.
 
 With din low the idle current is 1.96 uA at fs, 1.62 V, 85 C and 2.26 uA at fs, 1.98 V, 85 C, where the lvt dump switch leaks most, against 0.80 uA at ff_hot (idle bench at the crossings, outside CI). The specification states the idle current at the fast corner.
 
@@ -202,7 +202,7 @@ Each block is drawn in Magic from the kit's device generators and extracted for 
 .. image:: guiska_macro_layout.png
    :alt: guiska_macro layout
 
-guiska_macro (87,760 um2, 268.0 by 327.5 um) places the other three blocks from their own sizes. The tank sits at the west end, turned so that its spines run east, and the lp and ln links to the core are mirror images about the pair's axis. Extracted, lp and ln carry 155.6 and 155.0 fF and outp and outn 33.1 fF each. The trigger sits under the lp link, so sb reaches the core without crossing it. The decoupling array of 8 by 7 MIM units lies under the blocks, with a band along its top that carries ct on met4 and met5 over vss on met3. Every block drops its ct and vss straps onto that band, and the core's tail and vss wires reach it at the shortest distance, so the tail current's loop through the coil, the pair and the decoupling stays inside the block. The supply filter stands upright east of the core. The core's two gate resistors are still extracted at their drawn lengths, 0.5 and 3 um.
+guiska_macro (87,760 um2, 268.0 by 327.5 um) places the other three blocks from their own sizes. The tank sits at the west end, turned so that its spines run east, and the lp and ln links to the core are mirror images about the pair's axis. In the extracted netlist of ``signoff run signoff/guiska_macro.toml`` on commit 4373f5d, lp and ln carry 155.6 and 155.0 fF and outp and outn 33.1 fF each. The trigger sits under the lp link, so sb reaches the core without crossing it. The decoupling array of 8 by 7 MIM units lies under the blocks, with a band along its top that carries ct on met4 and met5 over vss on met3. Every block drops its ct and vss straps onto that band, and the core's tail and vss wires reach it at the shortest distance, so the tail current's loop through the coil, the pair and the decoupling stays inside the block. The supply filter stands upright east of the core. The core's two gate resistors are still extracted at their drawn lengths, 0.5 and 3 um.
 
 .. image:: guiska_core_layout.png
    :alt: guiska_core layout

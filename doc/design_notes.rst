@@ -270,7 +270,7 @@ Whole macro
 Figures in this part are from ``signoff sim`` of the bench named, with the whole macro extracted from layout/guiska_macro.tcl (capacitance only), unless stated.
 
 Burst current through the package
-   With one bond wire of 1 nH and 0.1 ohm in each supply and no decoupling in the block, the package bench lost most bursts at ss_hot. The smallest burst read 19.6 mV pp, the smallest one 0.20 of the lone burst, and the rail at the block swung from 1.36 to 1.81 V. At ff_hot it swung from 1.49 to 2.31 V and put 2.32 V across the 1.8 V devices (a scratch copy of commit 0569a14 with the macro as a schematic over the three extracted blocks, the decoupling cut to one 2 um MIM and the filter to 0.2 ohm). The tail current closed through the package. The macro now holds a decoupled rail ct, which feeds the trigger and the core and takes the coil's centre tap, with 56 MIM units of 30 by 30 um (about 100 pF) from ct to vss and a filter resistor from the vdd pin to ct.
+   With one bond wire of 1 nH and 0.1 ohm in each supply and no decoupling in the block, the package bench lost most bursts at ss_hot. The smallest burst read 19.6 mV pp, the smallest one 0.20 of the lone burst, and the rail at the block swung from 1.36 to 1.81 V. At ff_hot it swung from 1.49 to 2.31 V and put 2.32 V across the 1.8 V devices (a scratch copy of the work that became commit e828743, with the macro as a schematic over the three extracted blocks, the decoupling cut to one 2 um MIM and the filter to 0.2 ohm). The tail current closed through the package. The macro now holds a decoupled rail ct, which feeds the trigger and the core and takes the coil's centre tap, with 56 MIM units of 30 by 30 um (about 100 pF) from ct to vss and a filter resistor from the vdd pin to ct.
 
 An underdamped supply filter
    A 2 ohm filter (res_generic_po, 24 by 1 um) on about 100 pF let the rail at ff_hot rise to 2.027 V, 47 mV over the supply, after each run of ones, and the supply bench read 9.9 ohm at 347 MHz at tt. The loop through both bond wires holds 2 nH, so sqrt(L/C) is about 4.5 ohm, and 2.2 ohm in series leaves a Q near 2. With about 5 ohm (48 by 5 um) the rail stayed within 1.894 and 1.988 V at ff_hot, and the impedance peaked at 6.0 to 6.8 ohm over tt, ss_cold and ff_hot. 4 ohm raised the peak to 6.6 ohm at tt and 7.5 ohm at ff_hot, 6 ohm raised it to 6.9 ohm at ss_cold, and 50 pF with 5 ohm let the rail reach 2.013 V at ff_hot (the same scratch setup). The filter stays at 48 by 5 um. The kit's model of res_generic_po gives its body alone, so the contacts of its two heads add to the drawn value in silicon, which only adds damping.
@@ -279,7 +279,7 @@ Device voltage beside the kit's inverters
    The kit's own standard cells, sky130_fd_sc_hd inv_1, inv_4 and inv_16 driving four inv_16 from a 100 ps edge, peak at 2.029 V and dip to -27 mV at ff_hot, which puts 2.029 V across an off device (``signoff sim signoff/guiska.toml inverters --corner ff_hot``, the kit's cells from their netlists). The block reads 2.121 V there with the whole macro extracted, on xrech and xdrvp as s dips below vss when sb falls. No CMOS logic of the kit meets the 1.98 V of the device_voltage row at the top supply, so the row carries out_of_reach with the records of attempts 5 to 7 (doc/records/) and keeps its limit. device_voltage_held holds the figure to 2.13 V at ff_hot, and device_voltage_held_cold to 2.16 V at ff_hot moved to -20 C, where the figure is 2.151 V, because the kick on s is larger cold.
 
 Maximum time step
-   The train, pattern, pattern500 and package benches take a 4 ps maximum step for 2 ps. On the train at tt with the three blocks extracted (a scratch copy of commit e828743's parent, whose macro was a schematic), the amplitude moved from 419.64 to 419.38 mV pp, the peak delay from 0.7738 to 0.7758 ns and the bandwidth from 1.1156 to 1.1144 GHz, for 89 s of CPU against 166 s (two runs). The stress bench keeps 2 ps, because it reads the few millivolts by which an edge kicks a node past a rail, and the burst bench keeps 2 ps for the model's fit.
+   The train, pattern, pattern500 and package benches take a 4 ps maximum step for 2 ps. On the train at tt with the three blocks extracted (a scratch copy of the work that became commit e828743, with the macro as a schematic over the three extracted blocks), the amplitude moved from 419.64 to 419.38 mV pp, the peak delay from 0.7738 to 0.7758 ns and the bandwidth from 1.1156 to 1.1144 GHz, for 89 s of CPU against 166 s (two runs). The stress bench keeps 2 ps, because it reads the few millivolts by which an edge kicks a node past a rail, and the burst bench keeps 2 ps for the model's fit.
 
 Tank capacitors with the macro extracted
    The macro's wiring adds about 17 fF to lp and 16 fF to ln. With the 8.6 um tank capacitors the lower band edge fell to 3.11 GHz at ff, 1.98 V, -20 C, passives high and 3.16 GHz at ff, 1.98 V, 85 C, passives high, while the upper edge reached 4.80 GHz at ss, 1.98 V, -20 C, passives low (``make crossings`` on commit 954fdd4). The two edges over the crossings span 1.69 GHz, so no carrier meets both design targets of 3.2 and 4.9 GHz, and the carrier was raised until the margins to the 3.1 and 5.0 GHz rows came out about equal. At 8.35 um the three crossings read 3.14, 3.19 and 4.85 GHz, and at 8.15 um 3.16, 3.21 and 4.89 GHz, with the peak delay at ss_hot at 1.003 ns for 1.018 ns and the bandwidth at fs_cross at 0.99 GHz for 0.96 GHz (train bench on a scratch copy). The tank capacitors are 8.15 um.

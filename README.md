@@ -4,7 +4,7 @@ Guiska is a differential impulse-radio UWB pulse generator in SKY130, hard IP fo
 
 A Schmitt trigger with a two-inverter buffer squares the data edge into sb. A charge packet from a MIM capacitor is then dumped through a poly resistor into a diode-connected NMOS, and the mirrored current spike switches a cross-coupled NMOS pair on an LC tank for about a nanosecond. A bleed resistor on the mirror's gate drains the slow end of the packet, so the tail current falls through the pair's oscillation threshold soon after the envelope peaks. Two gate resistors of different value steer the rising tail current to one side, so every burst starts from a large seed of fixed phase. The tank then rings down through its own losses and a quench resistor. This is the pulsed-oscillator technique of the differential impulse generator in the SiGe UWB chipset paper (section IV.A, "Differential impulse generator"), moved to CMOS.
 
-The trigger and the core run from ct, a rail inside the block that about 100 pF of MIM decoupling holds to vss and that a 5 ohm poly filter feeds from the vdd pin. The coil's centre tap lands on the ct pin, so the burst's tail current, up to 24 mA for about a nanosecond, closes through the decoupling and not through the package.
+The trigger and the core run from ct, a rail inside the block that about 100 pF of MIM decoupling holds to vss and that a 5 ohm poly filter feeds from the vdd pin. The coil's centre tap lands on the ct pin, so the burst's tail current, up to 23.5 mA for about a nanosecond at ff_hot (burst bench, extracted layout, CI run of commit 32ba954), closes through the decoupling and not through the package.
 
 ```
  vdd --[filter, 5 ohm]--+-- ct (pin) ------------------------- coil centre tap
@@ -99,17 +99,17 @@ The project's own rows, in the same run:
 
 The package rows come from the 250 Mb/s pattern sent through one bond wire of 1 nH and 0.1 ohm in each supply (benches/package.spice), and the impedance row from an AC run through the same package. The model bench also prints a timing-jitter estimate from .noise at the trigger's output, which is an estimate because ngspice has no periodic noise analysis and its devices are silent in transient. The planted faults are caught in the same run: the tail entered with 4 fingers by function_typical, the tank capacitors entered 12.6 um square for 8.15 um by model_band_low, and both gate resistors drawn at one length by the core's peak_delay.
 
-The device-voltage row is out of reach for any CMOS logic of the kit at the top supply, where the supply equals the 1.98 V rating. The kit's own sky130_fd_sc_hd inverters put 2.03 V across an off device at ff_hot (benches/blocks/inverters.sp). The row keeps its limit and carries out_of_reach with the records of three attempts (doc/records/), and the held rows keep the design at its best figure.
+The device-voltage row is out of reach for any CMOS logic of the kit at the top supply, where the supply equals the 1.98 V rating. The kit's own sky130_fd_sc_hd inverters put 2.03 V across an off device at ff_hot (benches/blocks/inverters.sp, `signoff sim signoff/guiska.toml inverters --corner ff_hot` on commit f7858fd, the kit's cells from their netlists). The row keeps its limit and carries out_of_reach with the records of three attempts (doc/records/), and the held rows keep the design at its best figure.
 
 guiska_macro, guiska_core, guiska_schmitt and guiska_tank end SIGNOFF PASS. signoff/guiska.toml ends SIGNOFF OPEN, because the device-voltage row is open. `signoff run --release`, run afterwards on each configuration in the same clone, ends SIGNOFF PASS on the four drawn blocks' configurations and SIGNOFF OPEN on signoff/guiska.toml, where the out-of-reach device-voltage row stands as unmet. No other row is open.
 
-The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high), ss_hot (ss, 1.62 V, 85 C, high), ff_hot (ff, 1.98 V, 85 C, low) and fs_cross (fs, 1.62 V, 85 C, high). doc/crossings.rst holds 23 more crossings, every combination of supply, temperature and passives at ff and fs among them, run outside CI with the whole macro extracted. Every row holds there except the energy row, which the specification states at tt (41.6 pJ at ff, 1.98 V, 85 C, passives high), and the idle current with din low at fs, 1.98 V, 85 C (2.26 uA, where the specification states it at the fast corner). What is not met or not built yet is listed in signoff/pending, which the test command prints.
+The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high), ss_hot (ss, 1.62 V, 85 C, high), ff_hot (ff, 1.98 V, 85 C, low) and fs_cross (fs, 1.62 V, 85 C, high). doc/crossings.rst holds 23 more crossings (`make crossings` on commit 4373f5d, whose circuits are those of the CI run), every combination of supply, temperature and passives at ff and fs among them, run outside CI with the whole macro extracted. Every row holds there except the energy row, which the specification states at tt (41.6 pJ at ff, 1.98 V, 85 C, passives high), and the idle current with din low at fs, 1.98 V, 85 C (2.26 uA, where the specification states it at the fast corner). What is not met or not built yet is listed in signoff/pending, which the test command prints.
 
 ## Layout
 
 ![guiska_macro layout](doc/guiska_macro_layout.png)
 
-guiska_macro is 268.0 by 327.5 um (87,760 um2). The coil's terminals lp and ln and its centre tap ct are on the west edge, where the coil is placed. The feed pins outp and outn leave on the north edge as a pair of equal length, and din, trim0, trim1, vdd and vss on the east edge, away from the coil. The tank sits at the west end, turned so that its spines run east, and the lp and ln links to the core are mirror images about the pair's axis; extracted, lp and ln carry 155.6 and 155.0 fF and outp and outn 33.1 fF each. The decoupling array of 8 by 7 MIM units lies under the blocks, with a band along its top that carries ct on met4 and met5 over vss on met3, onto which every block drops its straps. The pin table with each pin's layer and position is in the datasheet.
+guiska_macro is 268.0 by 327.5 um (87,760 um2). The coil's terminals lp and ln and its centre tap ct are on the west edge, where the coil is placed. The feed pins outp and outn leave on the north edge as a pair of equal length, and din, trim0, trim1, vdd and vss on the east edge, away from the coil. The tank sits at the west end, turned so that its spines run east, and the lp and ln links to the core are mirror images about the pair's axis; in the extracted netlist of `signoff run signoff/guiska_macro.toml` on commit 4373f5d, lp and ln carry 155.6 and 155.0 fF and outp and outn 33.1 fF each. The decoupling array of 8 by 7 MIM units lies under the blocks, with a band along its top that carries ct on met4 and met5 over vss on met3, onto which every block drops its straps. The pin table with each pin's layer and position is in the datasheet.
 
 | guiska_schmitt | guiska_core | guiska_tank |
 |---|---|---|
