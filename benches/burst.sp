@@ -5,6 +5,7 @@ guiska lone burst
 
 vdata src 0 pulse(0 {vdata} 5n 100p 100p 4.9n 20n)
 rsource src din 50
+vpol pol 0 0
 
 .control
 set num_threads=1

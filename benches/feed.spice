@@ -1,8 +1,8 @@
-* supply, trim at mid code, device under test and antenna feed
+* supply, trim at mid code, device under test and antenna feed; each deck drives pol
 vsup vdd 0 {vdd}
 vtrim0 trim0 0 {vdd}
 vtrim1 trim1 0 0
-xdut vdd 0 din trim0 trim1 outp outn guiska
+xdut vdd 0 din pol trim0 trim1 outp outn guiska
 
 rfeed outp outn 100
 cfeedp outp 0 0.3p

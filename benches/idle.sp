@@ -5,6 +5,7 @@ guiska idle current
 
 vdata src 0 pwl(0 0 1u 0 1.0001u {vdata})
 rsource src din 50
+vpol pol 0 0
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ lwirevdd board vddbond {lbond}
 rwirevdd vddbond vddpin {rbond}
 lwirevss 0 vssbond {lbond}
 rwirevss vssbond vsspin {rbond}
-xdut vddpin vsspin din vddpin vsspin outp outn lp ln ct guiska_macro
+xdut vddpin vsspin din pol vddpin vsspin outp outn lp ln ct guiska_macro
 xcoil lp ln ct guiska_coil
 
 rfeed outp outn 100

@@ -7,6 +7,7 @@ guiska supply impedance at the block, through the package
 
 vdata src 0 0
 rsource src din 50
+vpol pol 0 0
 
 * 1 A of test current across the rail, din held low
 iprobe ct vsspin dc 0 ac 1

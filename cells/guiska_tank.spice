@@ -1,4 +1,4 @@
-.subckt guiska_tank lp ln outp outn trim0 trim1 vss
+.subckt guiska_tank lp ln outp outn trim0 trim1 pol vdd vss
 
 * tank capacitors, anti-parallel
 * about 0.14 pF each, set with the whole macro extracted, where the core, the tank and the macro wiring add about 150 fF a side
@@ -30,7 +30,39 @@ xpull1n trim1n vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 
 * tap to the feed
 * 0.2 pF feeds about 0.21 of the tank voltage and costs about 2.2 kohm differential
-xctapp lp outp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-xctapn ln outn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+xctapp lp tapp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+xctapn ln tapn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+
+* polarity crossover
+* the straight pair conducts with pol low and the crossed pair with pol high, so each tap node and each feed
+* pin sees one on and one off switch in either state and the tank is loaded the same way
+* 40 um: about 20 ohm on at tt, and 12% of the amplitude lost to its resistance and junctions together
+xstraightp tapp gatel outp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
+xstraightn tapn gatel outn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
+xcrossp tapp gateh outn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
+xcrossn tapn gateh outp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
+
+* pol buffer
+* long and hvt in the first stage, to hold the current with pol at mid-supply to under a microampere
+xpolan polb pol vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+xpolap polb pol vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1
+* hvt, because a 0.15 um pfet_01v8 leaks about 50 nA at ff_hot when off
+xpolbn polt polb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xpolbp polt polb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+
+* gate rail
+* one lvt threshold below vdd at the leaker's few nA, as the trim followers, so that an on switch's channel
+* can swing below vss inside the rating
+xrail vdd vdd rail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
+xrailleak rail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+* about 3.4 pF, so that charging two switch gates drops the rail by about 0.08 V, and the burst after a pol
+* change is within 2% of the one before
+xreservoir vss rail vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=2
+
+* switch drivers
+xdrivelp gatel polt rail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xdriveln gatel polt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xdrivehp gateh polb rail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xdrivehn gateh polb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
 .ends

@@ -34,6 +34,10 @@ def prbs7(count):
     return prbs(count, 7, 6)
 
 
+def prbs9(count):
+    return prbs(count, 9, 5)
+
+
 def sequence(lead=LEAD, bits=BITS):
     return [0] * lead + [1] + [0] * lead + prbs7(bits)
 
@@ -50,10 +54,27 @@ def pwl_points(bits, bit_time):
     return points
 
 
-def source(bits, bit_time):
-    points = pwl_points(bits, bit_time)
-    pwl = "\n".join(f"+ {time * 1e9:.4f}n {level}" for time, level in points)
-    return f"vdata src 0 pwl(\n{pwl}\n+ )\nrsource src din 50"
+def pol_points(levels, bit_time):
+    # pol takes each bit's level in the middle of the low half of the bit before, after the last burst has died
+    points = [(0.0, "0")]
+    for index in range(1, len(levels)):
+        if levels[index] == levels[index - 1]:
+            continue
+        change = START + (index - 0.25) * bit_time
+        points += [(change, "0" if levels[index] else "{vdata}"), (change + EDGE, "{vdata}" if levels[index] else "0")]
+    return points
+
+
+def pwl(name, plus, points):
+    rows = "\n".join(f"+ {time * 1e9:.4f}n {level}" for time, level in points)
+    return f"{name} {plus} 0 pwl(\n{rows}\n+ )"
+
+
+def source(bits, bit_time, pol=None):
+    text = pwl("vdata", "src", pwl_points(bits, bit_time)) + "\nrsource src din 50"
+    if pol is None:
+        return text + "\nvpol pol 0 0"
+    return text + "\n" + pwl("vpolarity", "psrc", pol_points(pol, bit_time)) + "\nrpol psrc pol 50"
 
 
 def deck_text(title, origin, stimulus, saves, length, copies, record, columns, fixture="benches/feed.spice", step="4p"):
@@ -101,24 +122,32 @@ def stress_probes(fixture):
     return saves, copies, [names[net] for net in nets]
 
 
-def stress_deck(title, bits, bit_time, length):
+def stress_deck(title, bits, bit_time, length, pol=None, record="stress.txt"):
     saves, copies, listed = stress_probes("benches/feed.spice")
     origin = " from the netlists in cells/ and models/ and the drawn cells of signoff/guiska.toml"
-    return deck_text(title, origin, source(bits, bit_time), "\n".join(saves), length, "\n".join(copies),
-                     "stress.txt", " ".join(listed), step=STRESS_STEP)
+    return deck_text(title, origin, source(bits, bit_time, pol), "\n".join(saves), length, "\n".join(copies),
+                     record, " ".join(listed), step=STRESS_STEP)
+
+
+def package_sequence(lead=PACKAGE_LEAD, bits=PACKAGE_BITS):
+    # a lone one with pol low, a lone one with pol high, then the pattern with pol from a second PRBS
+    data = [0] * lead + [1] + [0] * lead + [1] + [0] * lead + prbs7(bits)
+    pol = [0] * (lead + 1) + [1] * (2 * lead + 1) + prbs9(bits)
+    return data, pol
 
 
 def package_deck():
     # the pattern through the bond wires, with the rail at the block and every device net for the stress figure
     saves, copies, listed = stress_probes(PACKAGE_FIXTURE)
     saves = ["save v(outp) v(outn)"] + saves
-    copies = ["let vout = v(outp) - v(outn)", "let vin = v(din)", "let rail = v(ct) - v(vsspin)"] + copies
-    bits = sequence(PACKAGE_LEAD, PACKAGE_BITS)
+    copies = ["let vout = v(outp) - v(outn)", "let vin = v(din)", "let rail = v(ct) - v(vsspin)",
+              "let vpol = v(pol)"] + copies
+    bits, pol = package_sequence()
     length = f"{(START + (len(bits) + 2) * 4e-9) * 1e9:.0f}n"
     origin = " from the netlists in cells/ and models/ and the drawn cells of signoff/guiska.toml"
-    return deck_text("guiska return-to-zero pattern at 250 Mb/s through the package", origin, source(bits, 4e-9),
-                     "\n".join(saves), length, "\n".join(copies), "package.txt", " ".join(["vout", "vin", "rail"] + listed),
-                     PACKAGE_FIXTURE)
+    return deck_text("guiska return-to-zero pattern at 250 Mb/s through the package, pol scrambled", origin,
+                     source(bits, 4e-9, pol), "\n".join(saves), length, "\n".join(copies), "package.txt",
+                     " ".join(["vout", "vin", "rail", "vpol"] + listed), PACKAGE_FIXTURE)
 
 
 def main():
@@ -131,7 +160,10 @@ def main():
         path = ROOT / "benches" / f"{name}.sp"
         path.write_text(deck(name, title, bits, bit_time, length, supply))
         print(f"wrote {path.relative_to(ROOT)}")
-    for name, text in (("stress", stress_deck(*STRESS)), ("package", package_deck())):
+    title, bits, bit_time, length = STRESS
+    alternate = [index % 2 for index in range(len(bits))]
+    stress_pol = stress_deck(title + ", pol changing between bursts", bits, bit_time, length, alternate, "stress_pol.txt")
+    for name, text in (("stress", stress_deck(*STRESS)), ("stress_pol", stress_pol), ("package", package_deck())):
         path = ROOT / "benches" / f"{name}.sp"
         path.write_text(text)
         print(f"wrote {path.relative_to(ROOT)}")

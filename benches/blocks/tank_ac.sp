@@ -7,9 +7,10 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vtrim0 trim0 vss 0
 vtrim1 trim1 vss 0
+vpol pol vss 0
 
 * tank with coil, the running pair as 0.46 pF a side to vss (the carrier of the train bench at tt)
-xtank lp ln outp outn trim0 trim1 vss guiska_tank
+xtank lp ln outp outn trim0 trim1 pol vdd vss guiska_tank
 xcoil lp ln vdd guiska_coil
 cpairp lp vss 0.46p
 cpairn ln vss 0.46p
@@ -24,7 +25,7 @@ rbleedp outp vss 100k
 rbleedn outn vss 100k
 
 * tank alone, 1 V differential, for its own admittance
-xprobe probep proben probeoutp probeoutn trim0 trim1 vss guiska_tank
+xprobe probep proben probeoutp probeoutn trim0 trim1 pol vdd vss guiska_tank
 vprobep probep vdd dc 0 ac 0.5
 vproben proben vdd dc 0 ac 0.5 180
 rprobefeed probeoutp probeoutn 100
