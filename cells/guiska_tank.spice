@@ -43,12 +43,14 @@ xcrossp tapp gateh outn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
 xcrossn tapn gateh outp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
 
 * pol buffer
-* long and hvt in the first stage, to hold the current with pol at mid-supply to under a microampere
-xpolan polb pol vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
-xpolap polb pol vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1
-* hvt, because a 0.15 um pfet_01v8 leaks about 50 nA at ff_hot when off
-xpolbn polt polb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xpolbp polt polb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+* long and hvt in the first stage, to hold the current that it draws with pol at mid-supply to about 0.8 uA at ff_hot
+xpolan pola pol vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+xpolap pola pol vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1
+* hvt pull-ups, because a 0.15 um pfet_01v8 leaks about 50 nA/um at ff_hot when off
+xpolbn polt pola vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xpolbp polt pola vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
+xpolcn polb polt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xpolcp polb polt vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15
 
 * gate rail
 * one lvt threshold below vdd at the leaker's few nA, as the trim followers, so that an on switch's channel
@@ -60,9 +62,10 @@ xrailleak rail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 xreservoir vss rail vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=2
 
 * switch drivers
-xdrivelp gatel polt rail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-xdriveln gatel polt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xdrivehp gateh polb rail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-xdrivehn gateh polb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* 16 um, so that the pair's gates (about 0.15 pF) follow a pol edge 0.4 ns before din at ss_cold
+xdrivelp gatel polt rail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
+xdriveln gatel polt vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
+xdrivehp gateh polb rail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
+xdrivehn gateh polb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
 
 .ends

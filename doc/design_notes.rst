@@ -521,3 +521,32 @@ Each bench of signoff/guiska.toml was also run alone at one corner with one thre
      - 5 s
 
 The burst bench runs 25 times in signoff/guiska.toml (five corners and 20 mismatch samples at tt) and ten times in the core's configuration with its fault, the train six times in signoff/guiska.toml, once more for the tail-width fault and five times in each of the macro's, the tank's and the trigger's configurations, the model bench ten times with the tank-size fault, and every other long bench at five corners. The pattern bench is the longest single run. Every extracted block splits each finger into its own device, which makes each run several times slower than on the schematics: the 100 MHz train at tt took 143 s of CPU with the core alone extracted at a 2 ps step (commit 2e98e23), against 7.6 s on the first cut's schematics.
+
+Polarity mode
+-------------
+
+Figures in this part are from ``signoff sim signoff/guiska.toml inversion --schematic`` on a scratch copy of the work that became the polarity mode, at tt unless a corner is named, until the tank is drawn again.
+
+Choice of the inverting element
+   Three routes were compared by reading and by estimate before any was simulated. A second seed against the gate-resistor seed cannot give an exact negative, because the two seeds follow different devices and drift apart over corners and mismatch, and with pol between levels they cancel and no burst starts. A capacitive kick timed by the trigger lands 100 to 200 ps before the tail rises, which is over 100 degrees of carrier. Switching which gate resistor is long would need a switch in series with the 26 ohm resistor of a few ohms. gp and gn sit at ct and swing to about vdd + 0.35 V, so an nfet_01v8 cannot be turned on there and a pfet_01v8 would see about 2.3 V, above the 2.13 V that the 1.8 V devices are held to. A thick-oxide pfet of a few ohms would add hundreds of femtofarads to gp and gn beside the pair's own gate capacitance. The crossover after the tap capacitors was chosen. It leaves the seed, the burst's timing and every locked row's circuit as they were, its channels sit near vss, and its two states load lp, ln, outp and outn alike by construction.
+
+Switch gates from NMOS pull-ups
+   The first cut drove each pair's gate from an nfet pull-up with its gate on the buffered pol, so that the gate stopped one threshold below the supply. Its final level is reached only through subthreshold current. Four nanoseconds after pol rose, gateh stood at 1.11 V while gatel, settled from the operating point, stood at 1.47 V, and the pol-high burst read 0.85 of the pol-low one with 20 um switches (0.91 with 40 um and a 10 um pull-up, 0.97 with 80 um). The on-resistance of the crossover sets the amplitude more than its size suggests, about 15% a volt of gate drive.
+
+A gate rail with a reservoir
+   Both pairs are now driven by CMOS inverters from one rail, an lvt follower from the supply held by an lvt leaker, like the trim switches' gates, so that both gates rise to the same level. Charging two 40 um gates pulls about 0.2 pC from the rail. Without a reservoir (the first deck had the MOS capacitor's gate on vss by mistake) the pol-high burst read 0.74 of the pol-low one. With an nfet_01v8 of 2 by 10 um by 5 um on the rail it read 0.967, by 10 um 0.980 and by 20 um (about 3.4 pF) 0.986, with the rail falling from 1.525 to 1.432 V. The reservoir is 2 by 10 by 20 um.
+
+First burst after the operating point
+   At ss_cold and ss_hot the first burst after the operating point differs from the next by 8 to 11 degrees of carrier and 2 to 3% in amplitude, with pol held low throughout (correlation 0.983 and 0.990). The second and third bursts of the same run agree to a correlation of 0.9999. The state of the block after its operating point is not that of a running stream. The inversion bench therefore sends one burst first and compares the second (pol low) with the third (pol high).
+
+Leakage of the pol buffer
+   With pol low the idle current at ff_hot rose by 53 nA over the block without the mode, from the 1 um, 0.15 um pfet_01v8 of the second inverter, which is off then. As an hvt device it costs 1 nA in either state.
+
+pol held at mid-supply
+   A CMOS input at mid-supply conducts from rail to rail. At ff_hot with pol at 0.99 V the idle current with din low read 5.74 uA with a first inverter of 0.42 by 0.5 um devices (regular threshold), 6.23 uA with thick-oxide devices, whose thresholds at ff_hot are no higher, 1.54 uA with an nfet of 0.42 by 1 um and an hvt pfet of 0.42 by 1 um, and 1.14 uA with 4 um and 2 um lengths, which took 1.4 ns from the pol edge to the switch gates at ss_cold against 0.7 ns. The first inverter is 0.42 by 1 um with an hvt pfet. The figure with pol at mid-supply is a record, not a row, because pol is a CMOS level.
+
+Amplitude cost of the crossover
+   The crossover's resistance and junctions take the lone burst at tt from 476 to 419 mV pp on the schematic. The amplitude row (100 mV) keeps its margin.
+
+pol setup time at ss_cold
+   With 2 um drivers and a two-inverter buffer (the first 0.42 by 1 um), the pair's gates took about 3 ns to reach the rail at ss_cold. With pol rising 1 ns before din the pol-high burst read a correlation of -0.90 and 0.60 of the pol-low amplitude at ss_cold, and at 0.5 ns 0.33 of it (``signoff sim ... inversion --at poledge=...`` on the schematic, five corners). That leaves no window in a 250 Mb/s stream, where the previous burst rings for about 2.6 ns of the 4 ns bit. The buffer now has three stages tapering from 0.42 to 4 um, and the drivers are 16 um pfets and 6 um nfets. At 0.4 ns of setup the correlation is -0.997 and the ratio 0.988 at ss_cold, and every corner holds the inversion rows from 0.4 ns. The first stage stays small, so the current with pol at mid-supply does not change (1.54 uA with din low at ff_hot).

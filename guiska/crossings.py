@@ -71,6 +71,11 @@ BENCHES = {
                 ["f0_ghz_trim10", "q_loaded_trim10"]),
     "idle": ("whole circuit, din held low, then high",
              ["low_ua", "high_ua"]),
+    "idle_pol": ("whole circuit with pol high, din held low, then high",
+                 ["low_ua", "high_ua"]),
+    "inversion": ("whole circuit, a lone burst with pol low and one with pol high",
+                  ["correlation", "delay_difference_ps", "amplitude_ratio", "high_mvpp", "high_peak_delay_ns",
+                   "high_bandwidth_ghz", "high_f_low_ghz", "high_f_high_ghz"]),
 }
 
 FIGURE_LIST = re.compile(r"^[A-Za-z_]\w*=\S+(, [A-Za-z_]\w*=\S+)*( and \d+ more)?$")

@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 from guiska.crossings import simple_table
+from guiska.model import STREAM_TOP
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
@@ -62,7 +63,13 @@ PARAMETERS = {
 }
 UNITS = {"mV": "mV pp"}
 PACKAGE = ("rail_min_v", "rail_max_v", "burst_min_mvpp", "peak_delay_ns", "ones_min_rel", "zeros_max_rel", "vmax")
-EMISSION = ("psd100_dbm_mhz", "psd100_line_db", "psd250_dbm_mhz", "psd250_line_db", "emission_rate_mbps")
+# the same columns for each stream
+EMISSION = {
+    "on-off": ("psd100_dbm_mhz", "psd100_line_db", "psd250_dbm_mhz", "psd250_line_db", "emission_line_db",
+               "emission_rate_mbps"),
+    "scrambled": ("scrambled_psd100_dbm_mhz", "scrambled_psd100_line_db", "scrambled_psd250_dbm_mhz",
+                  "scrambled_psd250_line_db", "scrambled_line_db", "scrambled_rate_mbps"),
+}
 
 
 class DatasheetError(ValueError):
@@ -214,19 +221,30 @@ def emission_table(runs, corners):
     for corner in corners:
         path = runs / "guiska" / "spec" / "model" / corner / "model.json"
         figures = read_model(path)["figures"]
-        missing = [name for name in EMISSION if name not in figures]
-        if missing:
-            raise DatasheetError(f"{path}: no {', '.join(missing)}, run the model bench again")
-        if not all(math.isfinite(figures[name]) for name in EMISSION):
-            raise DatasheetError(f"{path}: an emission figure is not finite")
-        lines.append([corner] + [f"{figures[name]:.1f}" for name in EMISSION])
-    caption = ("The figures of each corner come from the model fitted to the transistors' lone burst at that corner, "
-               "for an on-off PRBS into the 100 ohm feed, in closed form with no window. The peak is taken in 1 MHz "
-               "over the 3.1 to 5.0 GHz band with the lines, and the line column gives the highest line over the "
-               "continuous spectrum in the same 1 MHz. The compliant rate is the highest at which the peak stays "
-               "under -41.3 dBm/MHz (47 CFR 15.517). The antenna gain and the feed loss are left out.\n\n")
-    table = simple_table(["Corner", "Peak, 100 Mb/s (dBm/MHz)", "Line, 100 Mb/s (dB)", "Peak, 250 Mb/s (dBm/MHz)",
-                          "Line, 250 Mb/s (dB)", "Compliant rate (Mb/s)"], lines)
+        for stream, names in EMISSION.items():
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise DatasheetError(f"{path}: no {', '.join(missing)}, run the model bench again")
+            if not all(math.isfinite(figures[name]) for name in names):
+                raise DatasheetError(f"{path}: an emission figure of the {stream} stream is not finite")
+            cells = [f"{figures[name]:.1f}" for name in names]
+            if stream == "scrambled" and figures[names[-1]] >= STREAM_TOP / 1e6:
+                cells[-1] = f"at least {STREAM_TOP / 1e6:.0f}"
+            lines.append([corner, stream] + cells)
+    caption = ("The figures of each corner come from the model fitted to the lone bursts of the extracted layout at "
+               "that corner, with pol low and with pol high, for a PRBS into the 100 ohm feed in closed form with no "
+               "window. The on-off stream keys din by the PRBS with pol held low. The scrambled stream takes pol from "
+               "a second, independent PRBS, so each one is the pol-low or the pol-high burst at even odds. The peak "
+               "is taken in 1 MHz over the 3.1 to 5.0 GHz band with the lines. A line column gives the line of "
+               "highest power in the band, as its height over the continuous spectrum in the same 1 MHz, and the "
+               "column to 250 Mb/s gives the highest of these over every rate from 2 to 250 Mb/s in 1 Mb/s steps. "
+               "The compliant rate is the highest at which the peak stays under -41.3 dBm/MHz (47 CFR 15.517). It is "
+               "searched up to 500 Mb/s for the on-off stream and up to 250 Mb/s for the scrambled stream, where "
+               "\"at least 250\" means the search ended at its top and not at the limit. The antenna gain and the "
+               "feed loss are left out.\n\n")
+    table = simple_table(["Corner", "Stream", "Peak, 100 Mb/s (dBm/MHz)", "Line, 100 Mb/s (dB)",
+                          "Peak, 250 Mb/s (dBm/MHz)", "Line, 250 Mb/s (dB)", "Line, to 250 Mb/s (dB)",
+                          "Compliant rate (Mb/s)"], lines)
     return caption + table
 
 

@@ -14,6 +14,9 @@ FLAT_TOP = 0.05
 ONSET_LEVEL = 0.01
 LEAST_BURST = 50e-3
 MIN_ROWS = 3
+# the compared bursts of the inversion bench are read over this much time after their own din crossings,
+# which the 22 ns record holds after its last edge at 18 ns
+INVERSION_SPAN = 3.5e-9
 
 BENCH_COLUMNS = {
     "train": ("vout", "vin", "isup"),
@@ -21,7 +24,8 @@ BENCH_COLUMNS = {
     "pattern500": ("vout", "vin"),
     "idle": ("vin", "isup"),
     "burst": ("vout", "vin", "itail"),
-    "package": ("vout", "vin", "rail"),
+    "package": ("vout", "vin", "rail", "vpol"),
+    "inversion": ("vout", "vin", "vpol"),
 }
 
 
@@ -88,14 +92,18 @@ def resample(record, step=STEP):
     return result
 
 
-def envelope(values, offset=0.0):
+def analytic(values, offset=0.0, padding=0):
     # scipy takes over a second to import, so a refused record does not wait for it
     from scipy.fft import next_fast_len
     from scipy.signal import hilbert
 
+    # padding appends zeros, so that a short segment does not wrap around onto its own start
     length = len(values)
-    analytic = hilbert(np.asarray(values) - offset, next_fast_len(length))
-    return np.abs(analytic[:length])
+    return hilbert(np.asarray(values, dtype=float) - offset, next_fast_len(length + padding))[:length]
+
+
+def envelope(values, offset=0.0):
+    return np.abs(analytic(values, offset))
 
 
 # time helpers
@@ -147,10 +155,18 @@ def peak_to_peak(values):
 def carrier_period(time, values, shape, peak):
     # median spacing of rising zero crossings above a quarter of the envelope peak, pooled over every burst
     # because a short burst in a train holds only one or two whole cycles
+    return pooled_period(carrier_spacings(time, values, shape, 0.25 * shape[peak]))
+
+
+def carrier_spacings(time, values, shape, level):
     spacings = []
-    for begin, end in bursts(time, shape, 0.25 * shape[peak]):
+    for begin, end in bursts(time, shape, level):
         inside = slice(np.searchsorted(time, begin), np.searchsorted(time, end, side="right"))
         spacings.extend(np.diff(rising_crossings(time[inside], values[inside], 0.0)))
+    return spacings
+
+
+def pooled_period(spacings):
     if len(spacings) < 2:
         raise RecordError("fewer than two whole carrier cycles above a quarter of the envelope peak")
     return float(np.median(spacings))
@@ -201,6 +217,46 @@ def require_cover(record, start, stop, what):
         raise RecordError(
             f"record covers {time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns, "
             f"{what} needs {start * 1e9:.4g} to {stop * 1e9:.4g} ns")
+
+
+# bursts compared across din edges
+
+def aligned_burst(data, edge, length, what):
+    # the output on a grid of its own from a din crossing, so that bursts timed from different edges line up
+    # sample by sample; each segment's own mean is taken off, as the feed's offset can follow pol
+    require_cover(data, edge, edge + length, what)
+    after = np.arange(int(round(length / STEP))) * STEP
+    values = np.interp(edge + after, data["time"], data["vout"])
+    values = values - np.mean(values)
+    return after, values, analytic(values, padding=len(values))
+
+
+def burst_window(shape, level=BURST_LEVEL):
+    # from the first to the last sample where the envelope exceeds the level of its peak
+    top = float(np.max(shape))
+    if not top > 0:
+        raise RecordError("no burst to compare against")
+    above = np.nonzero(shape > level * top)[0]
+    return slice(int(above[0]), int(above[-1]) + 1)
+
+
+def correlation(first, second):
+    norm = math.sqrt(float(np.sum(first**2)) * float(np.sum(second**2)))
+    if not norm > 0:
+        raise RecordError("a compared burst is silent over the window")
+    return float(np.sum(first * second)) / norm
+
+
+def aligned_tops(after, segments):
+    # the peak and end of the flat top of each segment's envelope averaged over a carrier period, as in
+    # measure_burst; the period is pooled over the segments, each above a quarter of its own peak, as one
+    # short burst may hold too few cycles
+    spacings = []
+    for values, shape in segments:
+        spacings.extend(carrier_spacings(after, values, shape, 0.25 * float(np.max(shape))))
+    count = int(round(pooled_period(spacings) / (after[1] - after[0])))
+    whole = slice(0, len(after))
+    return [envelope_top(after, moving_average(shape, count), whole) for _, shape in segments]
 
 
 # spectrum
@@ -313,24 +369,10 @@ def measure_train(record, vdd, period=10e-9, periods=8, energy_from=3, least_bur
     }
 
 
-def measure_pattern(record, vdd, bit=4e-9, lead=5, bits=64):
-    data = resample(record)
+def bit_swings(data, lone, bit, lead, last_bit):
+    # every bit's swing from the lone one (bit lead) to bit last_bit, each window one bit long and moved
+    # by the onset delay of the lone burst
     time = data["time"]
-    edges = rising_crossings(time, data["vin"], vdd / 2)
-    if len(edges) == 0:
-        raise RecordError("no rising din edge")
-    lone = edges[0]
-    last_bit = 2 * lead + bits
-
-    ones = set()
-    for edge in edges:
-        index = lead + int(round((edge - lone) / bit))
-        expected = lone + (index - lead) * bit
-        if abs(edge - expected) > bit / 4 or index > last_bit or index in ones:
-            raise RecordError(f"rising din edge at {edge * 1e9:.4g} ns is off the bit grid")
-        if lead < index <= 2 * lead:
-            raise RecordError(f"rising din edge at {edge * 1e9:.4g} ns in the zeros after the lone one")
-        ones.add(index)
 
     # lone burst onset from its own bit and the quiet bits after it
     search_end = lone + (lead + 1) * bit
@@ -354,6 +396,34 @@ def measure_pattern(record, vdd, bit=4e-9, lead=5, bits=64):
     for index in range(lead, last_bit + 1):
         start, stop = window(index)
         swings[index] = peak_to_peak(data["vout"][span(time, start, stop)])
+    return swings, delay
+
+
+def place_on_grid(edges, bit, lead, last_bit, quiet):
+    # bit index of every rising din edge, the first being the lone one at index lead
+    lone = edges[0]
+    ones = {}
+    for edge in edges:
+        index = lead + int(round((edge - lone) / bit))
+        expected = lone + (index - lead) * bit
+        if abs(edge - expected) > bit / 4 or index > last_bit or index in ones:
+            raise RecordError(f"rising din edge at {edge * 1e9:.4g} ns is off the bit grid")
+        if index in quiet:
+            raise RecordError(f"rising din edge at {edge * 1e9:.4g} ns in the zeros after a lone one")
+        ones[index] = float(edge)
+    return ones
+
+
+def measure_pattern(record, vdd, bit=4e-9, lead=5, bits=64):
+    data = resample(record)
+    time = data["time"]
+    edges = rising_crossings(time, data["vin"], vdd / 2)
+    if len(edges) == 0:
+        raise RecordError("no rising din edge")
+    last_bit = 2 * lead + bits
+    ones = place_on_grid(edges, bit, lead, last_bit, set(range(lead + 1, 2 * lead + 1)))
+
+    swings, delay = bit_swings(data, edges[0], bit, lead, last_bit)
     reference = swings[lead]
     if reference <= 0:
         raise RecordError("lone burst has no swing")
@@ -376,10 +446,51 @@ def measure_pattern(record, vdd, bit=4e-9, lead=5, bits=64):
 
 
 def measure_package(record, vdd, bit=4e-9, lead=3, bits=32):
-    figures = measure_pattern(record, vdd, bit, lead, bits)
+    # lead zeros, a lone one with pol low (bit lead), lead zeros, a lone one with pol high, lead zeros,
+    # then the pattern bits, each one with the pol level it finds at its din crossing
     data = resample(record)
     time = data["time"]
     edges = rising_crossings(time, data["vin"], vdd / 2)
+    if len(edges) == 0:
+        raise RecordError("no rising din edge")
+    lone_high = 2 * lead + 1
+    first_bit = 3 * lead + 2
+    last_bit = first_bit + bits - 1
+    quiet = set(range(lead + 1, lone_high)) | set(range(lone_high + 1, first_bit))
+    ones = place_on_grid(edges, bit, lead, last_bit, quiet)
+    if lone_high not in ones:
+        raise RecordError("no lone one with pol high after the lone one with pol low")
+    high = {index: value_at(time, data["vpol"], edge) > vdd / 2 for index, edge in ones.items()}
+    if high[lead]:
+        raise RecordError(f"pol is not low at the first lone one ({ones[lead] * 1e9:.4g} ns)")
+    if not high[lone_high]:
+        raise RecordError(f"pol is not high at the second lone one ({ones[lone_high] * 1e9:.4g} ns)")
+
+    swings, delay = bit_swings(data, edges[0], bit, lead, last_bit)
+    reference = {False: swings[lead], True: swings[lone_high]}
+    if min(reference.values()) <= 0:
+        raise RecordError("a lone burst has no swing")
+
+    pattern = [index for index in range(first_bit, last_bit + 1) if index in ones]
+    zeros = [index for index in range(lead + 1, last_bit + 1) if index not in ones]
+    if not pattern:
+        raise RecordError("no one among the pattern bits")
+    one_swings = [swings[index] for index in pattern]
+    one_rel = [swings[index] / reference[high[index]] for index in pattern]
+    zero_swings = [swings[index] for index in zeros]
+
+    # each pattern one against the lone burst of its own pol, both from their own din crossings, where the
+    # lone burst's envelope exceeds 10% of its peak
+    lone_bursts = {}
+    for index in (lead, lone_high):
+        _, values, analytic_signal = aligned_burst(data, ones[index], bit, "a lone burst")
+        lone_bursts[high[index]] = values, burst_window(np.abs(analytic_signal))
+    correlations = []
+    for index in pattern:
+        values, inside = lone_bursts[high[index]]
+        _, own, _ = aligned_burst(data, ones[index], bit, "a pattern one")
+        correlations.append(correlation(own[inside], values[inside]))
+
     stop = edges[-1] + bit
     require_cover(data, edges[0], stop, "the last one")
 
@@ -387,7 +498,7 @@ def measure_package(record, vdd, bit=4e-9, lead=3, bits=32):
     judged = span(time, edges[0] - bit, stop)
     rail = data["rail"][judged]
 
-    # every one, the lone one too, timed from its own din edge on the envelope averaged over a carrier period
+    # every one, the lone ones too, timed from its own din edge on the envelope averaged over a carrier period
     offset = float(np.mean(data["vout"][judged]))
     shape = envelope(data["vout"], offset)
     loudest = judged.start + int(np.argmax(shape[judged]))
@@ -395,14 +506,71 @@ def measure_package(record, vdd, bit=4e-9, lead=3, bits=32):
     tops = [envelope_top(time, smooth, span(time, edge, edge + bit)) for edge in edges]
 
     return {
-        **figures,
-        "burst_min_mvpp": min(figures["ones_min_mv"], figures["lone_mvpp"]),
+        "ones_min_rel": min(one_rel),
+        "zeros_max_rel": max(zero_swings) / reference[False],
+        "ones_min_mv": min(one_swings) * 1e3,
+        "zeros_max_mv": max(zero_swings) * 1e3,
+        "lone_mvpp": reference[False] * 1e3,
+        "lone_high_mvpp": reference[True] * 1e3,
+        "lone_delay_ns": delay * 1e9,
+        "burst_min_mvpp": min(min(one_swings), *reference.values()) * 1e3,
         "peak_delay_ns": max(top - edge for (top, _), edge in zip(tops, edges)) * 1e9,
         "peak_late_ns": max(end - edge for (_, end), edge in zip(tops, edges)) * 1e9,
         "rail_min_v": float(np.min(rail)),
         "rail_max_v": float(np.max(rail)),
         "rail_droop_mv": (vdd - float(np.min(rail))) * 1e3,
         "rail_rise_mv": (float(np.max(rail)) - vdd) * 1e3,
+        "polarity_correlation_min": min(correlations),
+        "wrong_polarity": sum(1 for value in correlations if value < 0),
+        "ones_high": sum(1 for index in pattern if high[index]),
+        "ones_low": sum(1 for index in pattern if not high[index]),
+    }
+
+
+def measure_inversion(record, vdd, length=INVERSION_SPAN):
+    # the first burst brings the block from its operating point to a running state; the second (pol low)
+    # and the third (pol high) are compared, each read from its own din crossing
+    data = resample(record)
+    time = data["time"]
+    edges = rising_crossings(time, data["vin"], vdd / 2)
+    if len(edges) != 3:
+        raise RecordError(f"{len(edges)} rising din edges, expected 3")
+    _, low_edge, high_edge = edges
+    if value_at(time, data["vpol"], low_edge) >= vdd / 2:
+        raise RecordError(f"pol is not low at the second din edge ({low_edge * 1e9:.4g} ns)")
+    if value_at(time, data["vpol"], high_edge) <= vdd / 2:
+        raise RecordError(f"pol is not high at the third din edge ({high_edge * 1e9:.4g} ns)")
+
+    after, low, z_low = aligned_burst(data, low_edge, length, "the pol-low burst")
+    _, high, z_high = aligned_burst(data, high_edge, length, "the pol-high burst")
+    inside = burst_window(np.abs(z_low))
+    phase = math.degrees(float(np.angle(np.sum(z_high[inside] * np.conj(z_low[inside])))))
+    if phase <= -180.0:
+        phase += 360.0
+
+    (low_top, _), (high_top, _) = aligned_tops(after, [(low, np.abs(z_low)), (high, np.abs(z_high))])
+
+    low_pp = peak_to_peak(data["vout"][span(time, low_edge, low_edge + length)])
+    high_pp = peak_to_peak(data["vout"][span(time, high_edge, high_edge + length)])
+    if not low_pp > 0:
+        raise RecordError("the pol-low burst has no swing")
+
+    # a lone burst's energy spectrum stands where the train's lines stand, and in dB its 10-dB band is the same
+    band = spectrum_band(time, data["vout"], high_edge, length)
+
+    return {
+        "correlation": correlation(high[inside], low[inside]),
+        "phase_deg": phase,
+        "phase_error_deg": 180.0 - abs(phase),
+        "delay_difference_ps": abs(high_top - low_top) * 1e12,
+        "amplitude_ratio": high_pp / low_pp,
+        "low_mvpp": low_pp * 1e3,
+        "high_mvpp": high_pp * 1e3,
+        "low_peak_delay_ns": low_top * 1e9,
+        "high_peak_delay_ns": high_top * 1e9,
+        "high_bandwidth_ghz": band["bw10"] / 1e9,
+        "high_f_low_ghz": band["f_low"] / 1e9,
+        "high_f_high_ghz": band["f_high"] / 1e9,
     }
 
 
@@ -529,6 +697,8 @@ def run(arguments):
         return measure_package(record, vdd, (arguments.bit_ns or 4.0) * 1e-9, arguments.lead, arguments.bits)
     if bench == "idle":
         return measure_idle(record, vdd)
+    if bench == "inversion":
+        return measure_inversion(record, vdd)
     return measure_burst(record, vdd, arguments.threshold_ma * 1e-3)
 
 

@@ -23,6 +23,8 @@ BAND = (3.1e9, 5.0e9)
 RATES = (100e6, 250e6)
 RATE_STEP = 1e6
 RATE_TOP = 500e6
+# the line sweep of both streams and the scrambled stream's compliant rate stop here
+STREAM_TOP = 250e6
 # FCC indoor UWB limit (47 CFR 15.517). It is an EIRP but is held against the power delivered to the feed,
 # because the antenna's gain and the feed's loss are left out.
 LIMIT_DBM_MHZ = -41.3
@@ -224,6 +226,14 @@ def on_off(burst):
     return [(0.5, None), (0.5, burst.spectrum)]
 
 
+def scrambled(low, high):
+    # din on-off keyed by one PRBS and pol by another, independent one, so a one is either burst at even odds
+    for burst in (low, high):
+        if not isinstance(burst, Burst):
+            raise EmissionError(f"the scrambled stream needs a pol-low and a pol-high burst, not {burst!r}")
+    return [(0.5, None), (0.25, low.spectrum), (0.25, high.spectrum)]
+
+
 def check_rate(rate, least=0.0):
     if not (isinstance(rate, numbers.Real) and math.isfinite(rate) and rate > least):
         raise EmissionError(f"bit rate {rate} must be a number above {least:g} b/s")
@@ -237,7 +247,11 @@ def symbol_moments(symbols, frequency):
     mean = np.zeros(frequency.shape, dtype=complex)
     energy = np.zeros(frequency.shape)
     total = 0.0
-    for probability, spectrum in symbols:
+    for symbol in symbols:
+        try:
+            probability, spectrum = symbol
+        except (TypeError, ValueError):
+            raise EmissionError(f"symbol {symbol!r} is not a probability and a spectrum") from None
         if not (isinstance(probability, numbers.Real) and 0 <= probability <= 1):
             raise EmissionError(f"symbol probability {probability} is not between 0 and 1")
         total += probability
@@ -349,16 +363,44 @@ def compliant_rate(symbols, limit=LIMIT_DBM_MHZ, top=RATE_TOP, step=RATE_STEP, b
     return passing
 
 
-def emission_figures(burst):
-    symbols = on_off(burst)
+def highest_line(symbols, top=STREAM_TOP, step=RATE_STEP, band=BAND, load=LOAD):
+    # the line figure of band_emission at each rate step from 2 Mb/s, and the rate that gives its highest
+    best, where = -math.inf, 0.0
+    for rate in np.arange(2 * RESOLUTION, top + step / 2, step):
+        line = band_emission(symbols, float(rate), band, load)["line"]
+        if line > best:
+            best, where = line, float(rate)
+    return best, where
+
+
+def rate_figures(symbols, prefix=""):
     figures = {}
     for rate in RATES:
         name = f"{rate / 1e6:.0f}"
         result = band_emission(symbols, rate)
-        figures[f"psd{name}_dbm_mhz"] = result["peak"]
-        figures[f"psd_continuous{name}_dbm_mhz"] = result["continuous"]
-        figures[f"psd{name}_line_db"] = result["line"]
+        figures[f"{prefix}psd{name}_dbm_mhz"] = result["peak"]
+        figures[f"{prefix}psd_continuous{name}_dbm_mhz"] = result["continuous"]
+        figures[f"{prefix}psd{name}_line_db"] = result["line"]
+    return figures
+
+
+def emission_figures(burst):
+    symbols = on_off(burst)
+    figures = rate_figures(symbols)
     figures["emission_rate_mbps"] = compliant_rate(symbols) / 1e6
+    line, rate = highest_line(symbols)
+    figures["emission_line_db"] = line
+    figures["emission_line_rate_mbps"] = rate / 1e6
+    return figures
+
+
+def scrambled_figures(low, high):
+    symbols = scrambled(low, high)
+    figures = rate_figures(symbols, "scrambled_")
+    figures["scrambled_rate_mbps"] = compliant_rate(symbols, top=STREAM_TOP) / 1e6
+    line, rate = highest_line(symbols)
+    figures["scrambled_line_db"] = line
+    figures["scrambled_line_rate_mbps"] = rate / 1e6
     return figures
 
 
@@ -381,6 +423,24 @@ def figures(burst, misfit, vdd, vdata):
         for key, value in pattern_figures(burst, bit, vdd, vdata).items():
             result[f"{name}_{key}"] = value
     result.update(emission_figures(burst))
+    return result
+
+
+def polarity_figures(low, high, misfit):
+    result = {f"high_{name}": value for name, value in fit_figures(high, misfit).items()}
+    shape = train_figures(high)
+    for name in ("bw10_ghz", "f_peak_ghz", "amp_mvpp"):
+        result[f"high_{name}"] = shape[name]
+
+    # Each fitted phase is taken from its own onset, and 10 ps of onset is 14 degrees of carrier, so the
+    # two bursts are compared by their spectra at the pol-low carrier instead.
+    reference = complex(low.spectrum(low.carrier))
+    if not abs(reference) > 0:
+        raise EmissionError("the pol-low burst has no spectrum at its own carrier")
+    ratio = complex(high.spectrum(low.carrier)) / reference
+    result["polarity_phase_deg"] = math.degrees(math.atan2(ratio.imag, ratio.real)) % 360
+    result["polarity_amplitude_pct"] = (high.amplitude / low.amplitude - 1) * 100
+    result.update(scrambled_figures(low, high))
     return result
 
 

@@ -30,12 +30,14 @@ def record(spec, bench, corner, columns):
     return measure.resample(measure.read_record(str(spec / bench / corner / f"{bench}.txt"), columns))
 
 
-def fitted_burst(spec, corner):
+def fitted_burst(spec, corner, key="burst"):
     path = spec / "model" / corner / "model.json"
     try:
         result = json.loads(path.read_text())
-        return model.Burst(**result["burst"]), result
-    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        return model.Burst(**result[key]), result
+    except KeyError:
+        raise PlotError(f"{path}: no {key}, run the model bench again") from None
+    except (OSError, json.JSONDecodeError, TypeError) as error:
         raise PlotError(f"{path}: {error}") from None
 
 
@@ -140,26 +142,30 @@ def pattern_plot(spec, png, label, shown=30):
 
 
 def psd_plot(spec, png, label):
-    burst, _ = fitted_burst(spec, "tt")
-    symbols = model.on_off(burst)
-    figure, axes = plt.subplots(figsize=(6, 3.4))
-    for rate, colour in zip(model.RATES, ("C0", "C1")):
-        spectrum = model.emission_spectrum(symbols, rate, 0.0, 10e9, step=5e6)
-        axes.plot(spectrum["frequency"] / 1e9, spectrum["continuous"], lw=0.8, color=colour,
-                  label=f"{rate / 1e6:.0f} Mb/s")
-        axes.vlines(spectrum["line_frequency"] / 1e9, spectrum["line_under"], spectrum["line_total"], lw=0.6,
-                    color=colour)
-        axes.plot(spectrum["line_frequency"] / 1e9, spectrum["line_total"], ".", ms=3, color=colour)
-    axes.axhline(model.LIMIT_DBM_MHZ, color="C3", lw=0.8, ls="--", label="-41.3 dBm/MHz")
-    for edge in model.BAND:
-        axes.axvline(edge / 1e9, color="grey", lw=0.6)
-    axes.set_xlim(0, 10)
-    axes.set_ylim(-90, -10)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("PSD at the feed (dBm/MHz)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    finish(figure, "On-off PRBS into 100 ohm, closed form from the model at tt", label, png)
+    low, _ = fitted_burst(spec, "tt")
+    high, _ = fitted_burst(spec, "tt", "burst_high")
+    streams = (("on-off, pol low", model.on_off(low)), ("scrambled, pol from its own PRBS", model.scrambled(low, high)))
+    figure, panels = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
+    for axes, (title, symbols) in zip(panels, streams):
+        for rate, colour in zip(model.RATES, ("C0", "C1")):
+            spectrum = model.emission_spectrum(symbols, rate, 0.0, 10e9, step=5e6)
+            axes.plot(spectrum["frequency"] / 1e9, spectrum["continuous"], lw=0.8, color=colour,
+                      label=f"{rate / 1e6:.0f} Mb/s")
+            axes.vlines(spectrum["line_frequency"] / 1e9, spectrum["line_under"], spectrum["line_total"], lw=0.6,
+                        color=colour)
+            axes.plot(spectrum["line_frequency"] / 1e9, spectrum["line_total"], ".", ms=3, color=colour)
+        axes.axhline(model.LIMIT_DBM_MHZ, color="C3", lw=0.8, ls="--", label="-41.3 dBm/MHz")
+        for edge in model.BAND:
+            axes.axvline(edge / 1e9, color="grey", lw=0.6)
+        axes.set_xlim(0, 10)
+        axes.set_ylim(-90, -10)
+        axes.set_xlabel("frequency (GHz)")
+        axes.set_title(title, fontsize=9)
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("PSD at the feed (dBm/MHz)")
+    panels[0].legend(fontsize=8)
+    finish(figure, "PRBS into 100 ohm, closed form from the model at tt, antenna gain and feed loss left out",
+           label, png)
 
 
 PLOTS = {"burst": burst_plot, "corners": corners_plot, "pattern": pattern_plot, "psd": psd_plot}

@@ -9,6 +9,8 @@ BITS = 64
 PACKAGE_LEAD = 3
 PACKAGE_BITS = 32
 PACKAGE_FIXTURE = "benches/package.spice"
+# the pol PRBS9 starts at its 44th bit, where the 13 ones of the pattern take pol high 6 times and change it 10 times
+POL_OFFSET = 43
 START = 2e-9
 EDGE = 100e-12
 # a 4 ps step holds the train's figures within 0.2% of a 2 ps step at half the CPU time; the stress figure keeps
@@ -132,7 +134,7 @@ def stress_deck(title, bits, bit_time, length, pol=None, record="stress.txt"):
 def package_sequence(lead=PACKAGE_LEAD, bits=PACKAGE_BITS):
     # a lone one with pol low, a lone one with pol high, then the pattern with pol from a second PRBS
     data = [0] * lead + [1] + [0] * lead + [1] + [0] * lead + prbs7(bits)
-    pol = [0] * (lead + 1) + [1] * (2 * lead + 1) + prbs9(bits)
+    pol = [0] * (lead + 1) + [1] * (2 * lead + 1) + prbs9(POL_OFFSET + bits)[POL_OFFSET:]
     return data, pol
 
 
