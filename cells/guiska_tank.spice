@@ -54,12 +54,12 @@ xpolcp polb polt vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15
 
 * gate rail
 * one lvt threshold below vdd at the leaker's few nA, as the trim followers, so that an on switch's channel
-* can swing below vss inside the rating
-xrail vdd vdd rail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
+* can swing below vss inside the rating; 20 um, because the follower's source rides about 1.4 V over its body
+* and it must refill the rail between pol changes at 250 Mb/s
+xrail vdd vdd rail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4
 xrailleak rail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-* about 3.4 pF, so that charging two switch gates drops the rail by about 0.08 V, and the burst after a pol
-* change is within 2% of the one before
-xreservoir vss rail vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=2
+* about 3.4 pF, so that charging two switch gates (about 0.3 pC) drops the rail by under 0.1 V
+xreservoir vss rail vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=2
 
 * switch drivers
 * 16 um, so that the pair's gates (about 0.15 pF) follow a pol edge 0.4 ns before din at ss_cold

@@ -534,7 +534,7 @@ Switch gates from NMOS pull-ups
    The first cut drove each pair's gate from an nfet pull-up with its gate on the buffered pol, so that the gate stopped one threshold below the supply. Its final level is reached only through subthreshold current. Four nanoseconds after pol rose, gateh stood at 1.11 V while gatel, settled from the operating point, stood at 1.47 V, and the pol-high burst read 0.85 of the pol-low one with 20 um switches (0.91 with 40 um and a 10 um pull-up, 0.97 with 80 um). The on-resistance of the crossover sets the amplitude more than its size suggests, about 15% a volt of gate drive.
 
 A gate rail with a reservoir
-   Both pairs are now driven by CMOS inverters from one rail, an lvt follower from the supply held by an lvt leaker, like the trim switches' gates, so that both gates rise to the same level. Charging two 40 um gates pulls about 0.2 pC from the rail. Without a reservoir (the first deck had the MOS capacitor's gate on vss by mistake) the pol-high burst read 0.74 of the pol-low one. With an nfet_01v8 of 2 by 10 um by 5 um on the rail it read 0.967, by 10 um 0.980 and by 20 um (about 3.4 pF) 0.986, with the rail falling from 1.525 to 1.432 V. The reservoir is 2 by 10 by 20 um.
+   Both pairs are now driven by CMOS inverters from one rail, an lvt follower from the supply held by an lvt leaker, like the trim switches' gates, so that both gates rise to the same level. Without a reservoir (the first deck had the MOS capacitor's gate on vss by mistake) the pol-high burst read 0.74 of the pol-low one. With an nfet_01v8 reservoir 10 um wide on the rail it read 0.967 at 5 um long (about 0.4 pF), 0.980 at 10 um and 0.986 at 20 um (about 1.7 pF), with the rail falling from 1.525 to 1.432 V.
 
 First burst after the operating point
    At ss_cold and ss_hot the first burst after the operating point differs from the next by 8 to 11 degrees of carrier and 2 to 3% in amplitude, with pol held low throughout (correlation 0.983 and 0.990). The second and third bursts of the same run agree to a correlation of 0.9999. The state of the block after its operating point is not that of a running stream. The inversion bench therefore sends one burst first and compares the second (pol low) with the third (pol high).
@@ -550,3 +550,6 @@ Amplitude cost of the crossover
 
 pol setup time at ss_cold
    With 2 um drivers and a two-inverter buffer (the first 0.42 by 1 um), the pair's gates took about 3 ns to reach the rail at ss_cold. With pol rising 1 ns before din the pol-high burst read a correlation of -0.90 and 0.60 of the pol-low amplitude at ss_cold, and at 0.5 ns 0.33 of it (``signoff sim ... inversion --at poledge=...`` on the schematic, five corners). That leaves no window in a 250 Mb/s stream, where the previous burst rings for about 2.6 ns of the 4 ns bit. The buffer now has three stages tapering from 0.42 to 4 um, and the drivers are 16 um pfets and 6 um nfets. At 0.4 ns of setup the correlation is -0.997 and the ratio 0.988 at ss_cold, and every corner holds the inversion rows from 0.4 ns. The first stage stays small, so the current with pol at mid-supply does not change (1.54 uA with din low at ff_hot).
+
+Gate rail under a scrambled stream
+   In the 250 Mb/s package pattern with pol scrambled (its deck run by hand on the schematic at tt without the stress probes, which name the extracted nets), each pol change took about 0.16 V from the rail, and the 4 um follower, whose source rides about 1.4 V over its body, gave little of it back before the next change. After six changes in six bits the rail stood near 1.0 V against 1.5 V at rest, and the smallest one fell to 0.805 of the lone burst (356 mV pp against 443). A pfet diode from the supply instead of the follower let the ones vanish, because the kit's pfet_01v8 conducts only about 4 uA at 0.97 V across it (20 by 0.5 um), so the rail sank to 0.78 V. The reservoir doubled to 20 by 20 um (about 3.4 pF) gave 0.888, the follower at 20 um 0.920, both together 0.939 with the rail at 1.05 V at least, and a 40 um follower 0.946. A 20 um follower of 0.15 um length gave 0.948 but held the rail at 1.65 V at rest at tt, too close to the rating at ff_hot. The follower is 20 by 0.5 um and the reservoir 20 by 20 um. The inversion rows at the five corners were unchanged by this (correlation -0.9996 or lower, ratio 0.994 or more at 0.4 ns of setup, schematic), and the idle current at ff_hot stayed at 0.777 uA with din low.

@@ -200,6 +200,7 @@ def point_deck(setup, source, label, start=None):
 
 vdata src 0 dc {source:.6g} ac 1
 rsource src din 50
+vpol pol 0 0
 
 * sb held high, on the upper branch of the hysteresis
 .nodeset {nodeset(setup, start)}

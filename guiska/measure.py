@@ -14,8 +14,7 @@ FLAT_TOP = 0.05
 ONSET_LEVEL = 0.01
 LEAST_BURST = 50e-3
 MIN_ROWS = 3
-# the compared bursts of the inversion bench are read over this much time after their own din crossings,
-# which the 22 ns record holds after its last edge at 18 ns
+# the inversion record ends 4 ns after its last din edge at 18 ns
 INVERSION_SPAN = 3.5e-9
 
 BENCH_COLUMNS = {
@@ -97,7 +96,7 @@ def analytic(values, offset=0.0, padding=0):
     from scipy.fft import next_fast_len
     from scipy.signal import hilbert
 
-    # padding appends zeros, so that a short segment does not wrap around onto its own start
+    # zero padding keeps a short segment from wrapping onto its own start
     length = len(values)
     return hilbert(np.asarray(values, dtype=float) - offset, next_fast_len(length + padding))[:length]
 
@@ -222,17 +221,17 @@ def require_cover(record, start, stop, what):
 # bursts compared across din edges
 
 def aligned_burst(data, edge, length, what):
-    # the output on a grid of its own from a din crossing, so that bursts timed from different edges line up
-    # sample by sample; each segment's own mean is taken off, as the feed's offset can follow pol
+    # every segment starts on a grid sample at its din crossing, so bursts from different edges line up
     require_cover(data, edge, edge + length, what)
     after = np.arange(int(round(length / STEP))) * STEP
     values = np.interp(edge + after, data["time"], data["vout"])
+
+    # the feed offset can follow pol, so each segment loses its own mean
     values = values - np.mean(values)
     return after, values, analytic(values, padding=len(values))
 
 
 def burst_window(shape, level=BURST_LEVEL):
-    # from the first to the last sample where the envelope exceeds the level of its peak
     top = float(np.max(shape))
     if not top > 0:
         raise RecordError("no burst to compare against")
@@ -248,13 +247,13 @@ def correlation(first, second):
 
 
 def aligned_tops(after, segments):
-    # the peak and end of the flat top of each segment's envelope averaged over a carrier period, as in
-    # measure_burst; the period is pooled over the segments, each above a quarter of its own peak, as one
-    # short burst may hold too few cycles
+    # the carrier period is pooled over the segments because one short burst can hold too few cycles
     spacings = []
     for values, shape in segments:
         spacings.extend(carrier_spacings(after, values, shape, 0.25 * float(np.max(shape))))
     count = int(round(pooled_period(spacings) / (after[1] - after[0])))
+
+    # flat tops of the averaged envelopes
     whole = slice(0, len(after))
     return [envelope_top(after, moving_average(shape, count), whole) for _, shape in segments]
 
@@ -446,13 +445,13 @@ def measure_pattern(record, vdd, bit=4e-9, lead=5, bits=64):
 
 
 def measure_package(record, vdd, bit=4e-9, lead=3, bits=32):
-    # lead zeros, a lone one with pol low (bit lead), lead zeros, a lone one with pol high, lead zeros,
-    # then the pattern bits, each one with the pol level it finds at its din crossing
     data = resample(record)
     time = data["time"]
     edges = rising_crossings(time, data["vin"], vdd / 2)
     if len(edges) == 0:
         raise RecordError("no rising din edge")
+
+    # lone ones with pol low and high, each followed by lead zeros, then the pattern
     lone_high = 2 * lead + 1
     first_bit = 3 * lead + 2
     last_bit = first_bit + bits - 1
@@ -460,12 +459,14 @@ def measure_package(record, vdd, bit=4e-9, lead=3, bits=32):
     ones = place_on_grid(edges, bit, lead, last_bit, quiet)
     if lone_high not in ones:
         raise RecordError("no lone one with pol high after the lone one with pol low")
-    high = {index: value_at(time, data["vpol"], edge) > vdd / 2 for index, edge in ones.items()}
-    if high[lead]:
+
+    pol_high = {index: value_at(time, data["vpol"], edge) > vdd / 2 for index, edge in ones.items()}
+    if pol_high[lead]:
         raise RecordError(f"pol is not low at the first lone one ({ones[lead] * 1e9:.4g} ns)")
-    if not high[lone_high]:
+    if not pol_high[lone_high]:
         raise RecordError(f"pol is not high at the second lone one ({ones[lone_high] * 1e9:.4g} ns)")
 
+    # swings against the lone one of the same pol
     swings, delay = bit_swings(data, edges[0], bit, lead, last_bit)
     reference = {False: swings[lead], True: swings[lone_high]}
     if min(reference.values()) <= 0:
@@ -476,29 +477,28 @@ def measure_package(record, vdd, bit=4e-9, lead=3, bits=32):
     if not pattern:
         raise RecordError("no one among the pattern bits")
     one_swings = [swings[index] for index in pattern]
-    one_rel = [swings[index] / reference[high[index]] for index in pattern]
+    relative_swings = [swings[index] / reference[pol_high[index]] for index in pattern]
     zero_swings = [swings[index] for index in zeros]
 
-    # each pattern one against the lone burst of its own pol, both from their own din crossings, where the
-    # lone burst's envelope exceeds 10% of its peak
+    # correlation with the lone burst of the same pol
     lone_bursts = {}
     for index in (lead, lone_high):
-        _, values, analytic_signal = aligned_burst(data, ones[index], bit, "a lone burst")
-        lone_bursts[high[index]] = values, burst_window(np.abs(analytic_signal))
+        _, lone, z_lone = aligned_burst(data, ones[index], bit, "a lone burst")
+        lone_bursts[pol_high[index]] = lone, burst_window(np.abs(z_lone))
     correlations = []
     for index in pattern:
-        values, inside = lone_bursts[high[index]]
-        _, own, _ = aligned_burst(data, ones[index], bit, "a pattern one")
-        correlations.append(correlation(own[inside], values[inside]))
+        lone, inside = lone_bursts[pol_high[index]]
+        _, burst, _ = aligned_burst(data, ones[index], bit, "a pattern one")
+        correlations.append(correlation(burst[inside], lone[inside]))
 
     stop = edges[-1] + bit
     require_cover(data, edges[0], stop, "the last one")
 
-    # the rail from one bit before the lone one, after the supply has settled from the operating point
+    # the rail from one bit before the first lone one, after the supply has settled from the operating point
     judged = span(time, edges[0] - bit, stop)
     rail = data["rail"][judged]
 
-    # every one, the lone ones too, timed from its own din edge on the envelope averaged over a carrier period
+    # envelope top of every one, lone ones included
     offset = float(np.mean(data["vout"][judged]))
     shape = envelope(data["vout"], offset)
     loudest = judged.start + int(np.argmax(shape[judged]))
@@ -506,7 +506,7 @@ def measure_package(record, vdd, bit=4e-9, lead=3, bits=32):
     tops = [envelope_top(time, smooth, span(time, edge, edge + bit)) for edge in edges]
 
     return {
-        "ones_min_rel": min(one_rel),
+        "ones_min_rel": min(relative_swings),
         "zeros_max_rel": max(zero_swings) / reference[False],
         "ones_min_mv": min(one_swings) * 1e3,
         "zeros_max_mv": max(zero_swings) * 1e3,
@@ -522,19 +522,20 @@ def measure_package(record, vdd, bit=4e-9, lead=3, bits=32):
         "rail_rise_mv": (float(np.max(rail)) - vdd) * 1e3,
         "polarity_correlation_min": min(correlations),
         "wrong_polarity": sum(1 for value in correlations if value < 0),
-        "ones_high": sum(1 for index in pattern if high[index]),
-        "ones_low": sum(1 for index in pattern if not high[index]),
+        "ones_high": sum(1 for index in pattern if pol_high[index]),
+        "ones_low": sum(1 for index in pattern if not pol_high[index]),
     }
 
 
 def measure_inversion(record, vdd, length=INVERSION_SPAN):
-    # the first burst brings the block from its operating point to a running state; the second (pol low)
-    # and the third (pol high) are compared, each read from its own din crossing
     data = resample(record)
     time = data["time"]
     edges = rising_crossings(time, data["vin"], vdd / 2)
     if len(edges) != 3:
         raise RecordError(f"{len(edges)} rising din edges, expected 3")
+
+    # the first burst only brings the block out of its operating point, so the second (pol low) and the
+    # third (pol high) are compared
     _, low_edge, high_edge = edges
     if value_at(time, data["vpol"], low_edge) >= vdd / 2:
         raise RecordError(f"pol is not low at the second din edge ({low_edge * 1e9:.4g} ns)")
@@ -544,18 +545,20 @@ def measure_inversion(record, vdd, length=INVERSION_SPAN):
     after, low, z_low = aligned_burst(data, low_edge, length, "the pol-low burst")
     _, high, z_high = aligned_burst(data, high_edge, length, "the pol-high burst")
     inside = burst_window(np.abs(z_low))
+
+    # carrier phase of pol high against pol low, within (-180, 180]
     phase = math.degrees(float(np.angle(np.sum(z_high[inside] * np.conj(z_low[inside])))))
     if phase <= -180.0:
         phase += 360.0
 
     (low_top, _), (high_top, _) = aligned_tops(after, [(low, np.abs(z_low)), (high, np.abs(z_high))])
 
-    low_pp = peak_to_peak(data["vout"][span(time, low_edge, low_edge + length)])
-    high_pp = peak_to_peak(data["vout"][span(time, high_edge, high_edge + length)])
-    if not low_pp > 0:
+    low_swing = peak_to_peak(data["vout"][span(time, low_edge, low_edge + length)])
+    high_swing = peak_to_peak(data["vout"][span(time, high_edge, high_edge + length)])
+    if not low_swing > 0:
         raise RecordError("the pol-low burst has no swing")
 
-    # a lone burst's energy spectrum stands where the train's lines stand, and in dB its 10-dB band is the same
+    # a train's spectral lines sample the spectrum of its lone burst, so both have the same 10-dB band
     band = spectrum_band(time, data["vout"], high_edge, length)
 
     return {
@@ -563,9 +566,9 @@ def measure_inversion(record, vdd, length=INVERSION_SPAN):
         "phase_deg": phase,
         "phase_error_deg": 180.0 - abs(phase),
         "delay_difference_ps": abs(high_top - low_top) * 1e12,
-        "amplitude_ratio": high_pp / low_pp,
-        "low_mvpp": low_pp * 1e3,
-        "high_mvpp": high_pp * 1e3,
+        "amplitude_ratio": high_swing / low_swing,
+        "low_mvpp": low_swing * 1e3,
+        "high_mvpp": high_swing * 1e3,
         "low_peak_delay_ns": low_top * 1e9,
         "high_peak_delay_ns": high_top * 1e9,
         "high_bandwidth_ghz": band["bw10"] / 1e9,

@@ -151,9 +151,11 @@ def psd_plot(spec, png, label):
             spectrum = model.emission_spectrum(symbols, rate, 0.0, 10e9, step=5e6)
             axes.plot(spectrum["frequency"] / 1e9, spectrum["continuous"], lw=0.8, color=colour,
                       label=f"{rate / 1e6:.0f} Mb/s")
-            axes.vlines(spectrum["line_frequency"] / 1e9, spectrum["line_under"], spectrum["line_total"], lw=0.6,
-                        color=colour)
-            axes.plot(spectrum["line_frequency"] / 1e9, spectrum["line_total"], ".", ms=3, color=colour)
+            # lines that lift their 1 MHz by less than 0.1 dB are left unmarked
+            shown = spectrum["line_total"] - spectrum["line_under"] > 0.1
+            axes.vlines(spectrum["line_frequency"][shown] / 1e9, spectrum["line_under"][shown],
+                        spectrum["line_total"][shown], lw=0.6, color=colour)
+            axes.plot(spectrum["line_frequency"][shown] / 1e9, spectrum["line_total"][shown], ".", ms=3, color=colour)
         axes.axhline(model.LIMIT_DBM_MHZ, color="C3", lw=0.8, ls="--", label="-41.3 dBm/MHz")
         for edge in model.BAND:
             axes.axvline(edge / 1e9, color="grey", lw=0.6)

@@ -1,8 +1,9 @@
 # floorplan, mirrored about x = 0 with lp west and ln east
 # West to east: the lp spine, a column of MIMs with their top plates on lp, then a p-tap ring that holds the
 # pull resistors and both trim units on the axis. MIM rows, north to south: tank, trim1, trim0, tap. lp and ln
-# enter from the north edge; outp, outn, trim0, vss and trim1 leave from the south. The two trim units face
-# each other in the ring, unit 0 from its south side and unit 1 from its north side.
+# enter from the north edge and the spines run down to the south edge, from which every other pin leaves. The
+# two trim units face each other in the ring, unit 0 from its south side and unit 1 from its north side.
+# Under each tap cap stands its side of the polarity crossover, with the control under both sides.
 source layout/primitives.tcl
 
 # device table: one row for each matched set (p and n side, and both trim units)
@@ -13,6 +14,15 @@ set D(switch) {gen nfet_01v8     w 5 l 0.15 nf 12}      ;# xswitchN (w per finge
 set D(gate)   {gen nfet_01v8_lvt w 1 l 0.5  nf 1}       ;# xgateN
 set D(leak)   {gen nfet_01v8_lvt w 1 l 0.15 nf 1}       ;# xleakN
 set D(pull)   {gen res_high_po_0p35 w 0.35 l 60 seg 3}  ;# xpullNp, xpullNn: seg equal straight bars in series (odd)
+set D(cross)  {gen nfet_01v8     w 5 l 0.15 nf 8}       ;# xstraightp, xstraightn, xcrossp, xcrossn (40 um)
+set D(polan)  {gen nfet_01v8     w 0.42 l 1 nf 1}       ;# xpolan
+set D(polap)  {gen pfet_01v8_hvt w 0.42 l 1 nf 1}       ;# xpolap
+set D(polbn)  {gen nfet_01v8     w 0.42 l 0.15 nf 1}    ;# xpolbn
+set D(polbp)  {gen pfet_01v8_hvt w 1 l 0.15 nf 1}       ;# xpolbp
+set D(rail)   {gen nfet_01v8_lvt w 4 l 0.5 nf 1}        ;# xrail; xrailleak is a leak
+set D(res)    {gen nfet_01v8     w 5 l 20 nf 2}         ;# xreservoir (10 um)
+set D(drivep) {gen pfet_01v8     w 2 l 0.15 nf 1}       ;# xdrivelp, xdrivehp
+set D(driven) {gen nfet_01v8     w 1 l 0.15 nf 1}       ;# xdriveln, xdrivehn
 
 # wires and clearances
 set bus_w   7.0  ;# lp and ln spines, met3+met4, for the tank current of a few mA
@@ -22,6 +32,13 @@ set out_w   2.0  ;# outp and outn, met3, as the macro's wire estimate
 set mim_sp  1.2  ;# MIM edge to unrelated met3 (capm.11: 1.34 um from the capm, which the plate overhangs by 0.2)
 set bar_p   0.8  ;# pull resistor bar pitch
 set ring_m  0.9  ;# resistor bars to the ring
+set lane_w  1.5  ;# feed straps and their lanes U and V, met2
+set bus_sp  0.4  ;# between the crossover's gate buses
+set ch      2.4  ;# control channel, PMOS bottoms over NMOS tops
+set xtr     4.0  ;# trim0 and trim1 through the crossover and control, met4
+set xdrv    8.0  ;# driver centres
+set xpa     5.2  ;# pol buffer stage A, under the pol pin
+set xvdd    10.0 ;# vdd pin
 set out build/layout/guiska_tank.gds
 
 # device cells; a MIM's bottom plate also comes up to met4 in a via3 strip at its east edge (V3)
@@ -35,7 +52,7 @@ set seg [dict get $D(pull) seg]
 if {$seg % 2 == 0} { error "pull: seg=$seg must be odd, so that the bars end on both sides of the ring" }
 set D(bar) [dict replace $D(pull) l [expr {double([dict get $D(pull) l]) / $seg}]]
 passive tk_bar bar
-foreach n {switch gate leak} { mos tk_$n $n [dict get $D($n) nf] }
+foreach n {switch gate leak cross polan polap polbn polbp rail res drivep driven} { mos tk_$n $n [dict get $D($n) nf] }
 
 load guiska_tank -force
 box values 0 0 0 0
@@ -169,8 +186,182 @@ set t1 [mim_pair tk_ctrim [expr {[Y 1 $dstrap] - ($l1-$l0)/2}]]
 lassign $M(tk_ctap) k0 l0 k1 l1
 set ytap [expr {[lindex $t0 2] - $mim_sp - ($l1 - $l0)}]
 lassign [mim_pair tk_ctap $ytap] xtap
-set ysouth [expr {$ytap - 1.5}]
-PM m3 [expr {$xtap+($k0+$k1-$out_w)/2}] $ysouth [expr {$xtap+($k0+$k1+$out_w)/2}] [expr {$ytap+0.5}]
+set xs0 [expr {-($xtap+($k0+$k1)/2)}]
+
+# crossover, under each tap cap: the straight switch (pads down) over the crossed one (pads up), with the gate
+# buses between them and across the axis. Odd stripes are the tap, strapped over the outer halves and joined by
+# the tap cap's met3 drop; even stripes are the feed, strapped over the inner halves, and these straps run on
+# to the axis as the lanes U (straight) and V (crossed).
+set mc $M(tk_cross)
+set cw [expr {[dict get $mc x1]-[dict get $mc x0]}]
+set cg0 [dict get $mc g0]; set cg1 [dict get $mc g1]
+set r1t [expr {$ytap-$ring_m-1.0}]
+set r1d [expr {$r1t-[dict get $mc w]}]
+set gl [list [expr {$r1d-$cg1-0.3}] [expr {$r1d-$cg0}]]
+set r2t [expr {[lindex $gl 0]-$bus_sp-$cg1-0.3}]
+set gh [list [expr {$r2t+$cg0}] [expr {$r2t+$cg1+0.3}]]
+set r2d [expr {$r2t-[dict get $mc w]}]
+set U [list [expr {$r1d+0.3}] [expr {$r1d+0.3+$lane_w}]]
+set V [list [expr {$r2t-0.3-$lane_w}] [expr {$r2t-0.3}]]
+set T1 [list [expr {$r1t-0.3-$lane_w}] [expr {$r1t-0.3}]]
+set T2 [list [expr {$r2d+0.3}] [expr {$r2d+0.3+$lane_w}]]
+set xsi [expr {$xs0-$cw/2-0.8}]
+set xso [expr {$xs0+$cw/2+0.8}]
+set xdrop [expr {$xso+0.3+$out_w/2}]
+foreach s {-1 1} {
+    set xl [expr {$s*$xs0-$cw/2}]
+    foreach {yd flip tap feed} [list $r1d 1 $T1 $U $r2d 0 $T2 $V] {
+        set r [put_mos tk_cross $xl $yd $flip]
+        set k 0
+        foreach x [dict get $r xs] {
+            lassign [expr {[incr k] % 2 ? $feed : $tap}] a b
+            column via1 $x 0.13 [expr {$a+0.1}] [expr {$b-0.1}]
+        }
+        foreach y [list $tap $feed] { P m2 $xl [lindex $y 0] [dict get $r xr] [lindex $y 1] }
+    }
+    ptap_ring [expr {$s*$xsi}] [expr {$r2d-1.0}] [expr {$s*$xso}] [expr {$r1t+1.0}]
+    P m3 [expr {$s*$xs0-$out_w/2}] [lindex $T2 0] [expr {$s*$xs0+$out_w/2}] [expr {$ytap+0.5}]
+    foreach y [list $T1 $T2] { Vfill via2 [expr {$s*$xs0-$out_w/2}] [lindex $y 0] [expr {$s*$xs0+$out_w/2}] [lindex $y 1] 0.15 }
+}
+P m1 [expr {-$xs0-$cw/2}] [lindex $gl 0] [expr {$xs0+$cw/2}] [lindex $gl 1]
+P m1 [expr {-$xs0-$cw/2}] [lindex $gh 0] [expr {$xs0+$cw/2}] [lindex $gh 1]
+
+# lanes and twist
+# Lane U is outp west of the axis and outn east of it, lane V the other way round. outn changes lanes on met2
+# east of the axis; outp changes lanes west of it and crosses outn's lane V on a met3 bridge, the only
+# place where the two sides differ.
+lassign $U u0 u1
+lassign $V v0 v1
+set tw0 0.5; set tw1 1.3; set te [expr {$tw1+0.3}]
+PM m2 $tw0 $u0 [expr {$xdrop+$out_w/2}] $u1
+P m2 [expr {-$xs0-$cw/2}] $v0 $tw1 $v1
+P m2 $te $v0 [expr {$xs0+$cw/2}] $v1
+P m2 $tw0 $v0 $tw1 $u1
+set ym [expr {($u0+$v1)/2}]
+P m2 [expr {-$tw1}] [expr {$ym-0.1}] [expr {-$tw0}] $u1
+V via2 [expr {-$tw1+0.1}] [expr {$ym-0.2}] [expr {-$tw0-0.1}] [expr {$ym+0.2}]
+P m3 [expr {-$tw1}] $v0 [expr {-$tw0}] [expr {$ym+0.2}]
+P m3 [expr {-$tw1}] $v0 [expr {$te+0.8}] $v1
+V via2 [expr {$te+0.1}] [expr {$v0+0.2}] [expr {$te+0.7}] [expr {$v1-0.2}]
+
+# feed drops outside the rings, down to the south edge
+Vfill via2 [expr {-$xdrop-$out_w/2}] $u0 [expr {-$xdrop+$out_w/2}] $u1 0.15
+Vfill via2 [expr {$xdrop-$out_w/2}] $u0 [expr {$xdrop+$out_w/2}] $u1 0.15
+
+# control: NMOS tops at yn with their pads up, PMOS bottoms ch above them with their pads down; an n-tap row
+# (vdd) over the PMOS, a p-tap row (vss) under the NMOS, and the reservoir under it with its pads down.
+# West to east: rail follower, leaker, driver L, pol buffer stages B and A, driver H; the two drivers are
+# mirror images about x = 0.
+set yrb [expr {$r2d-1.0}]
+set yvdd [expr {$yrb-1.6}]
+set yp [expr {$yvdd-0.6-[dict get $M(tk_drivep) w]}]
+set yn [expr {$yp-$ch}]
+set yvss [expr {$yn-[dict get $M(tk_rail) w]-0.6}]
+set yr0 [expr {$yvss-0.7-[dict get $M(tk_res) w]}]
+set ysouth [expr {$yr0-[dict get $M(tk_res) g1]-0.8}]
+PM m3 [expr {$xdrop-$out_w/2}] $ysouth [expr {$xdrop+$out_w/2}] $u1
+proc wd {cell} { global M; expr {[dict get $M($cell) x1]-[dict get $M($cell) x0]} }
+set xc(L) [expr {-$xdrv}]
+set xc(H) $xdrv
+set xc(pola) $xpa
+set xc(polb) [expr {$xpa-[wd tk_polap]/2-1.0-[wd tk_polbp]/2}]
+set xc(leak) [expr {-$xdrv-[wd tk_driven]/2-1.0-[wd tk_leak]/2}]
+set xc(rail) [expr {$xc(leak)-[wd tk_leak]/2-1.0-[wd tk_rail]/2}]
+foreach {c p n} {rail - tk_rail leak - tk_leak L tk_drivep tk_driven polb tk_polbp tk_polbn pola tk_polap tk_polan H tk_drivep tk_driven} {
+    set Q($c,n) [put_mos $n [expr {$xc($c)-[wd $n]/2}] [expr {$yn-[dict get $M($n) w]}] 0]
+    set xs($c,n) [dict get $Q($c,n) xs]
+    if {$p eq "-"} continue
+    set Q($c,p) [put_mos $p [expr {$xc($c)-[wd $p]/2}] $yp 1]
+    set xs($c,p) [dict get $Q($c,p) xs]
+}
+set xw0 [expr {$xc(rail)-[wd tk_rail]/2-0.6}]
+set xw1 [expr {$xvdd+0.8}]
+P nwell $xw0 [expr {$yp-[dict get $M(tk_drivep) g1]-0.3}] $xw1 [expr {$yvdd+0.45}]
+tap_row nsc nsd [expr {$xw0+0.5}] [expr {$xw1-0.5}] $yvdd
+tap_row psc psd [expr {-[wd tk_res]/2-0.3}] [expr {[wd tk_res]/2+0.3}] $yvss
+
+# stripes: a source runs to its row on met1 (n) or up to the rail strap (p of the drivers); a drain pair is
+# joined across the channel on met2
+proc to_row {x y0 y1} { P m1 [expr {$x-0.13}] $y0 [expr {$x+0.13}] $y1 }
+# a via1 on a stripe, with both metals 0.06 past its ends
+proc via1_at {x y0 y1} {
+    column via1 $x 0.13 $y0 $y1
+    column m1 $x 0.13 [expr {$y0-0.06}] [expr {$y1+0.06}]
+    column m2 $x 0.13 [expr {$y0-0.06}] [expr {$y1+0.06}]
+}
+# a met1-to-met3 stack on a narrow met1 shape, with a met1 pad under it
+proc land {x y} { P m1 [expr {$x-0.23}] [expr {$y-0.23}] [expr {$x+0.23}] [expr {$y+0.23}]; S $x $y 1 3 }
+proc drain {x} {
+    global yn yp
+    via1_at $x [expr {$yn-0.34}] [expr {$yn-0.08}]
+    via1_at $x [expr {$yp+0.08}] [expr {$yp+0.34}]
+    column m2 $x 0.13 [expr {$yn-0.4}] [expr {$yp+0.4}]
+}
+set yrs [list [expr {$yp+1.3}] [expr {$yp+1.8}]]
+foreach {c d} {L 0 polb 0 pola 0 H 1} {
+    set dx [lindex $xs($c,n) $d]
+    set sx [lindex $xs($c,n) [expr {1-$d}]]
+    drain $dx
+    to_row $sx $yvss [expr {[dict get $Q($c,n) yd]+0.05}]
+    if {$c in {L H}} {
+        via1_at $sx [expr {[lindex $yrs 0]+0.1}] [expr {[lindex $yrs 1]-0.1}]
+        # gatel and gateh rise on met3 from the drain to their buses
+        V via2 [expr {$dx-0.14}] [expr {$yp+0.06}] [expr {$dx+0.14}] [expr {$yp+0.36}]
+        lassign [expr {$c eq "L" ? $gl : $gh}] b0 b1
+        set yb [expr {($b0+$b1)/2}]
+        column m3 $dx 0.2 [expr {$yp}] $yb
+        S $dx $yb 1 3
+    } else {
+        to_row $sx [expr {[dict get $Q($c,p) yt]-0.05}] $yvdd
+    }
+    # gate bar from pad to pad
+    P m1 [expr {$xc($c)-0.13}] [lindex [dict get $Q($c,n) gy] 0] [expr {$xc($c)+0.13}] [lindex [dict get $Q($c,p) gy] 1]
+}
+
+# channel: each gate bar has a stub toward the stage that drives it, polt runs west to L and polb east to H
+set ya [expr {$yn+1.45}]
+foreach {c dir} {L 1 polb 1 H -1} {
+    set x [expr {$xc($c)+$dir*0.6}]
+    P m1 $xc($c) [expr {$ya-0.2}] [expr {$x+$dir*0.13}] [expr {$ya+0.2}]
+    V via1 [expr {$x-0.13}] [expr {$ya-0.13}] [expr {$x+0.13}] [expr {$ya+0.13}]
+}
+P m2 [expr {$xc(L)+0.41}] [expr {$ya-0.2}] [expr {[lindex $xs(polb,n) 0]+0.13}] [expr {$ya+0.2}]
+P m2 [expr {$xc(polb)+0.41}] [expr {$ya-0.2}] [expr {$xc(H)-0.41}] [expr {$ya+0.2}]
+# pol lands on stage A's gate bar under the polb arm
+set yl [expr {$yn+0.8}]
+land $xc(pola) $yl
+column m3 $xc(pola) 0.2 $ysouth $yl
+
+# rail: the follower's source strap over the PMOS, on met2, with the drivers' sources, the leaker's drain and
+# the reservoir's gate bus; the follower's drain and gate go up to vdd on met1 and the leaker's gate to vss
+lassign $xs(rail,n) rw re
+lassign $xs(leak,n) lw le
+P m1 [expr {$rw-0.13}] [lindex [dict get $Q(rail,n) gy] 0] $xc(rail) [lindex [dict get $Q(rail,n) gy] 1]
+to_row $rw [expr {$yn-0.1}] [lindex [dict get $Q(rail,n) gy] 1]
+to_row $xc(rail) [lindex [dict get $Q(rail,n) gy] 0] $yvdd
+P m1 $xc(leak) [lindex [dict get $Q(leak,n) gy] 0] [expr {$le+0.13}] [lindex [dict get $Q(leak,n) gy] 1]
+to_row $le $yvss [lindex [dict get $Q(leak,n) gy] 1]
+P m2 [expr {$re-0.13}] [lindex $yrs 0] [expr {[lindex $xs(H,p) 0]+0.13}] [lindex $yrs 1]
+via1_at $re [expr {$yn-2.5}] [expr {$yn-1.5}]
+via1_at $lw [expr {$yn-0.7}] [expr {$yn-0.3}]
+P m2 $re [expr {$yn-0.76}] $lw [expr {$yn-0.24}]
+set r [put_mos tk_res [expr {-[wd tk_res]/2}] $yr0 1]
+foreach x [dict get $r xs] { to_row $x [expr {[dict get $r yt]-0.05}] $yvss }
+lassign [gate_bus [dict get $r gy] [dict get $r xl] [dict get $r xr] bot] b0 b1
+column m2 $re 0.13 [expr {($b0+$b1)/2-0.2}] [lindex $yrs 1]
+V via1 [expr {$re-0.13}] [expr {($b0+$b1)/2-0.13}] [expr {$re+0.13}] [expr {($b0+$b1)/2+0.13}]
+
+# vss: the trim ring's south side to the crossover rings, and these to the control's p-tap row, on met1
+foreach s {-1 1} {
+    set xa [expr {$s*($rx-0.5)}]
+    set yt [expr {$r1t+1.0}]
+    ring_tie $xa 0
+    to_row $xa $yt 0
+    P m1 $xa [expr {$yt-0.16}] [expr {$s*($xsi+0.5)}] [expr {$yt+0.16}]
+    ring_tie [expr {$s*($xsi+0.3)}] $yt
+    ring_tie [expr {$s*$xs0}] $yrb
+    to_row [expr {$s*$xs0}] $yvss $yrb
+}
 
 # tank pair and its crossing: the west cap's bottom plate (ln) rises on met4 from its strip to a bridge above
 # the row, east to the ln spine; the east cap's (lp), turned by half a turn, falls to a bridge below, west to lp
@@ -185,25 +376,35 @@ P m4 $xl0 $yln [expr {$xsp+$bus_w/2}] [expr {$yln+$link_w}]
 P m4 [expr {-$xl0}] [expr {$cyt+$v3+0.08}] [expr {-$xl0-$link_w}] $ylpb
 P m4 [expr {-$xl0}] $ylpb [expr {-$xsp-$bus_w/2}] [expr {$ylpb+$link_w}]
 set ynorth [expr {$yln + $link_w + 1.0}]
-plate {m3 m4} [expr {-$xsp-$bus_w}] $ytap [expr {-$xsp}] $ynorth
-plate {m3 m4} $xsp $ytap [expr {$xsp+$bus_w}] $ynorth
+plate {m3 m4} [expr {-$xsp-$bus_w}] $ysouth [expr {-$xsp}] $ynorth
+plate {m3 m4} $xsp $ysouth [expr {$xsp+$bus_w}] $ynorth
 
-# pins to the south edge on met3: trim0 (its lane straight down), vss from the ring, trim1 (jogging east
-# between the units); vss ties the ring at the axis
-ring_tie 0 0
-S 0 0 1 3
-P m3 -0.2 $ysouth 0.2 0
-P m3 [expr {$xt-0.2}] $ysouth [expr {$xt+0.2}] [Y 0 [expr {$dg0+0.5}]]
+# pins to the south edge on met3. The trims leave their lanes between the units for met4 at xtr, to cross the
+# crossover clear of its twist; vss comes from the control's p-tap row, vdd from its n-tap row.
+set yj [expr {$ytap+2.0}]
+set yt [expr {$ysouth+1.0}]
+P m3 [expr {$xt-0.2}] [expr {$yj-0.2}] [expr {$xt+0.2}] [Y 0 [expr {$dg0+0.5}]]
 P m3 [expr {$xt-0.2}] [Y 1 [expr {$dg0+0.5}]] [expr {$xt+0.2}] [expr {$ymid-0.2}]
 P m3 [expr {$xt-0.2}] [expr {$ymid-0.2}] [expr {-$xt+0.2}] [expr {$ymid+0.2}]
-P m3 [expr {-$xt-0.2}] $ysouth [expr {-$xt+0.2}] [expr {$ymid+0.2}]
+P m3 [expr {-$xt-0.2}] [expr {$yj-0.2}] [expr {-$xt+0.2}] [expr {$ymid+0.2}]
+foreach s {-1 1} {
+    set x [expr {$s*$xtr}]
+    P m3 [expr {-$s*$xt}] [expr {$yj-0.2}] [expr {$x+$s*0.2}] [expr {$yj+0.2}]
+    S $x $yj 3 4
+    column m4 $x 0.2 $yt $yj
+    S $x $yt 3 4
+    column m3 $x 0.2 $ysouth $yt
+}
+foreach {x y} [list 0 $yvss $xvdd $yvdd] {
+    land $x $y
+    column m3 $x 0.2 $ysouth $y
+}
 
 # ports, on metal in the top cell
-set xo [expr {$xtap+($k0+$k1)/2}]
 set ys [expr {$ysouth+0.2}]
 set i 1
 foreach {n x y} [list lp [expr {-$xsp-$bus_w/2}] [expr {$ynorth-1.0}] ln [expr {$xsp+$bus_w/2}] [expr {$ynorth-1.0}] \
-        outp $xo $ys outn [expr {-$xo}] $ys trim0 $xt $ys trim1 [expr {-$xt}] $ys vss 0 $ys] {
+        outp [expr {-$xdrop}] $ys outn $xdrop $ys trim0 [expr {-$xtr}] $ys trim1 $xtr $ys pol $xpa $ys vdd $xvdd $ys vss 0 $ys] {
     B $x $y $x $y
     label $n c m3
     port make $i

@@ -91,7 +91,7 @@ def model_runs(tmp_path, change=None):
     for corner in CORNERS:
         folder = tmp_path / "guiska" / "spec" / "model" / corner
         folder.mkdir(parents=True)
-        shutil.copy(CASES / "model.json", folder / "model.json")
+        shutil.copy(CASES / "model_polarity.json", folder / "model.json")
     if change:
         path = tmp_path / "guiska" / "spec" / "model" / "ss_hot" / "model.json"
         result = json.loads(path.read_text())
@@ -100,24 +100,44 @@ def model_runs(tmp_path, change=None):
     return tmp_path
 
 
-def test_emission_table(tmp_path):
-    text = datasheet.emission_table(model_runs(tmp_path), CORNERS)
+def emission_rows(text):
     caption, table = text.split("\n\n")
+    rows = {}
+    for line in table.splitlines()[3:-1]:
+        words = line.split()
+        rows[(words[0], words[1])] = words[2:]
+    return caption, rows
+
+
+def test_emission_table(tmp_path):
+    caption, rows = emission_rows(datasheet.emission_table(model_runs(tmp_path), CORNERS))
     assert "closed form with no window" in caption and "antenna gain and the feed loss are left out" in caption
-    rows = {line.split()[0]: line.split() for line in table.splitlines()[3:-1]}
-    assert list(rows) == list(CORNERS)
-    assert rows["ss_hot"][1:] == ["-31.0", "20.0", "-23.0", "24.0", "30.1"]
+    assert "extracted layout" in caption and "independent PRBS" in caption
+    assert list(rows) == [(corner, stream) for corner in CORNERS for stream in ("on-off", "scrambled")]
+    assert rows[("ss_hot", "on-off")] == ["-31.0", "20.0", "-23.0", "24.0", "24.0", "30.1"]
+    assert rows[("ss_hot", "scrambled")] == ["-44.0", "1.8", "-37.3", "5.8", "5.8", "147.3"]
 
 
-def test_emission_table_needs_the_closed_form(tmp_path):
-    runs = model_runs(tmp_path, lambda figures: figures.pop("emission_rate_mbps"))
-    with pytest.raises(DatasheetError, match="ss_hot.*no emission_rate_mbps"):
+def test_emission_table_marks_the_top_of_the_search(tmp_path):
+    runs = model_runs(tmp_path, lambda figures: figures.update(scrambled_rate_mbps=250.0, emission_rate_mbps=250.0))
+    _, rows = emission_rows(datasheet.emission_table(runs, CORNERS))
+    assert rows[("ss_hot", "scrambled")][-4:] == ["5.8", "at", "least", "250"]
+    assert rows[("tt", "scrambled")][-1] == "147.3"
+    assert rows[("ss_hot", "on-off")][-1] == "250.0"
+
+
+@pytest.mark.parametrize("name", ["emission_rate_mbps", "scrambled_rate_mbps", "scrambled_line_db",
+                                  "scrambled_psd100_dbm_mhz"])
+def test_emission_table_needs_the_closed_form(tmp_path, name):
+    runs = model_runs(tmp_path, lambda figures: figures.pop(name))
+    with pytest.raises(DatasheetError, match=f"ss_hot.*no {name}"):
         datasheet.emission_table(runs, CORNERS)
 
 
-def test_emission_table_refuses_infinity(tmp_path):
-    runs = model_runs(tmp_path, lambda figures: figures.update(psd250_line_db=float("-inf")))
-    with pytest.raises(DatasheetError, match="not finite"):
+@pytest.mark.parametrize("name, stream", [("psd250_line_db", "on-off"), ("scrambled_psd250_line_db", "scrambled")])
+def test_emission_table_refuses_infinity(tmp_path, name, stream):
+    runs = model_runs(tmp_path, lambda figures: figures.update({name: float("-inf")}))
+    with pytest.raises(DatasheetError, match=f"{stream} stream is not finite"):
         datasheet.emission_table(runs, CORNERS)
 
 

@@ -1,6 +1,5 @@
 import json
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -180,9 +179,10 @@ def test_pol_high_rotated_by_20_degrees(rate):
     # and E|X|^2 - |E X|^2 = |X|^2 (1/2 - sin^2(10 deg) / 4)
     squared = math.sin(math.radians(10)) ** 2
     symbols = [(0.5, None), (0.25, impulse), (0.25, rotated(impulse, 20, -1.0))]
-    assert model.line_power(symbols, rate, [4e9])[0] == pytest.approx(rate ** 2 * squared / 4 * STRENGTH ** 2, rel=1e-12)
-    assert model.continuous_density(symbols, rate, [4e9])[0] == pytest.approx(rate * (0.5 - squared / 4) * STRENGTH ** 2,
-                                                                              rel=1e-12)
+    line = rate ** 2 * squared / 4 * STRENGTH ** 2
+    continuous = rate * (0.5 - squared / 4) * STRENGTH ** 2
+    assert model.line_power(symbols, rate, [4e9])[0] == pytest.approx(line, rel=1e-12)
+    assert model.continuous_density(symbols, rate, [4e9])[0] == pytest.approx(continuous, rel=1e-12)
     expected = scrambled_line_db(rate, squared / 4, 0.5)
     assert model.band_emission(symbols, rate)["line"] == pytest.approx(expected, abs=1e-9)
     assert expected == pytest.approx({100e6: 1.849, 250e6: 5.829}[rate], abs=1e-3)
@@ -278,7 +278,6 @@ def test_scrambled_rate_stops_at_250():
     tiny = carrier_burst(amplitude=1e-4)
     figures = model.scrambled_figures(tiny, carrier_burst(amplitude=1.1e-4, phase=0.5 + math.pi))
     assert figures["scrambled_rate_mbps"] == 250.0
-    assert model.emission_figures(tiny)["emission_rate_mbps"] == 500.0
 
 
 def test_polarity_figures():

@@ -635,7 +635,7 @@ def test_cut_burst_refused(tmp_path, cut):
 # package
 
 def package_sequence(lead, bits):
-    # a known pol pattern in place of the deck's PRBS9, so that the pattern ones of bits=16 hold both pols
+    # a fixed pol pattern stands in for the testbench's PRBS9 so that 16 pattern bits hold ones of both pols
     data = [0] * lead + [1] + [0] * lead + [1] + [0] * lead + prbs7(bits)
     pol = [0] * (lead + 1) + [1] * (2 * lead + 1) + ([0, 1, 1, 0, 1, 0, 0, 1] * bits)[:bits]
     return data, pol
@@ -643,8 +643,8 @@ def package_sequence(lead, bits):
 
 def package_record(delays=None, rail=None, lead=3, bits=16, bit=4e-9, start=10e-9, gains=None, flip=(),
                    high_gain=1.0, extra=()):
-    # as the deck sends it: a lone one with pol low, a lone one with pol high, then the pattern with pol
-    # changing a quarter bit before a bit's din edge; a pol-high burst is the pol-low one inverted
+    # pol changes a quarter bit before a din edge, as in the testbench, and a pol-high burst is the
+    # pol-low one inverted
     sequence, pol = package_sequence(lead, bits)
     stop = start + len(sequence) * bit + 2e-9
     time = uneven_grid(stop)
@@ -652,6 +652,7 @@ def package_record(delays=None, rail=None, lead=3, bits=16, bit=4e-9, start=10e-
     rises = [start + k * bit for k in ones]
     delays = delays or [0.6e-9] * len(rises)
     gains = gains or [1.0] * len(rises)
+
     vout = np.zeros_like(time)
     for number, (index, rise, delay, gain) in enumerate(zip(ones, rises, delays, gains)):
         sign = -high_gain if pol[index] else 1.0
@@ -660,20 +661,26 @@ def package_record(delays=None, rail=None, lead=3, bits=16, bit=4e-9, start=10e-
         vout += sign * gain * flat_top_burst(time, rise + EDGE / 2 + delay, amplitude=0.1, phase=0.3)
     for center, amplitude in extra:
         vout += gauss_burst(time, center, 0.2e-9, amplitude)
+
     vpol = np.zeros_like(time)
     for k in range(1, len(pol)):
         if pol[k] != pol[k - 1]:
             change = start + (k - 0.25) * bit
             vpol += (1 if pol[k] else -1) * np.interp(time, [change, change + EDGE], [0.0, 1.8])
+
     level = np.full_like(time, 1.8) if rail is None else rail(time)
     record = {"time": time, "vout": vout, "vin": din(time, rises, bit / 2), "rail": level, "vpol": vpol}
     return record, rises, [pol[k] for k in ones]
 
 
+def package_figures(tmp_path, record):
+    return through_file(tmp_path, measure.measure_package, record, 1.8, bits=16)
+
+
 def test_package_figures(tmp_path):
     _, late = averaged_top(flat_top_shape, -1.5e-9, 2.7e-9)
     record, _, _ = package_record(rail=lambda time: 1.8 - 0.05 * np.sin(2 * np.pi * 125e6 * time))
-    values = through_file(tmp_path, measure.measure_package, record, 1.8, bits=16)
+    values = package_figures(tmp_path, record)
     assert values["peak_delay_ns"] == pytest.approx(1.2, abs=0.002)
     assert values["peak_late_ns"] == pytest.approx((0.6e-9 + late) * 1e9, abs=0.004)
     assert values["rail_min_v"] == pytest.approx(1.75, abs=0.001)
@@ -686,40 +693,41 @@ def test_package_figures(tmp_path):
     assert values["lone_high_mvpp"] == pytest.approx(values["lone_mvpp"], rel=0.01)
 
 
-def test_package_known_polarity_pattern(tmp_path):
+def test_package_pol_counts(tmp_path):
     record, _, pols = package_record()
-    values = through_file(tmp_path, measure.measure_package, record, 1.8, bits=16)
+    pattern = pols[2:]
+    values = package_figures(tmp_path, record)
     assert values["wrong_polarity"] == 0
     assert values["polarity_correlation_min"] == pytest.approx(1.0, abs=1e-3)
-    assert values["ones_high"] == sum(pols[2:])
-    assert values["ones_low"] == len(pols[2:]) - sum(pols[2:])
+    assert values["ones_high"] == sum(pattern)
+    assert values["ones_low"] == len(pattern) - sum(pattern)
     assert values["ones_high"] > 0 and values["ones_low"] > 0
 
 
-@pytest.mark.parametrize("flipped", [4, 9])
-def test_package_flipped_burst(tmp_path, flipped):
-    # burst 4 is a pattern one with pol high, burst 9 one with pol low
-    record, _, pols = package_record(flip=(flipped,))
+@pytest.mark.parametrize("flipped", [(4,), (9,), (4, 9)])
+def test_package_flipped_bursts(tmp_path, flipped):
+    # burst 4 is a pattern one with pol high and burst 9 one with pol low
+    record, _, pols = package_record(flip=flipped)
     assert pols[4] == 1 and pols[9] == 0
-    values = through_file(tmp_path, measure.measure_package, record, 1.8, bits=16)
-    assert values["wrong_polarity"] == 1
+    values = package_figures(tmp_path, record)
+    assert values["wrong_polarity"] == len(flipped)
     assert values["polarity_correlation_min"] == pytest.approx(-1.0, abs=1e-3)
     assert values["ones_min_rel"] == pytest.approx(1.0, abs=0.01)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_package_unequal_ones_in_either_order(tmp_path, order):
-    # pol-high bursts are 0.8 of the pol-low ones, so each one counts against the lone burst of its own pol
-    record, rises, pols = package_record()
-    gains = [1.0] * len(rises)
-    weak = [3, 9][::order]
-    gains[weak[0]], gains[weak[1]] = 0.4, 0.6
-    record, _, _ = package_record(gains=gains, high_gain=0.8)
-    values = through_file(tmp_path, measure.measure_package, record, 1.8, bits=16)
+    # pol-high bursts are 0.8 of the pol-low ones, and each one counts against the lone burst of its own pol
+    _, rises, pols = package_record()
     assert pols[3] != pols[9]
+    gains = [1.0] * len(rises)
+    weaker, weak = [3, 9][::order]
+    gains[weaker], gains[weak] = 0.4, 0.6
+    record, _, _ = package_record(gains=gains, high_gain=0.8)
+    values = package_figures(tmp_path, record)
+    smallest = min(gain * (0.8 if pols[k] else 1.0) for k, gain in enumerate(gains))
     assert values["ones_min_rel"] == pytest.approx(0.4, abs=0.01)
     assert values["lone_high_mvpp"] == pytest.approx(0.8 * values["lone_mvpp"], rel=0.01)
-    smallest = min(gain * (0.8 if pols[k] else 1.0) for k, gain in enumerate(gains))
     assert values["burst_min_mvpp"] == pytest.approx(smallest * values["lone_mvpp"], rel=0.02)
     assert values["ones_min_mv"] == pytest.approx(smallest * values["lone_mvpp"], rel=0.02)
     assert values["wrong_polarity"] == 0
@@ -727,9 +735,9 @@ def test_package_unequal_ones_in_either_order(tmp_path, order):
 
 @pytest.mark.parametrize("zero", [4, 8])
 def test_package_zeros_after_both_lone_ones(tmp_path, zero):
-    # bit 4 follows the pol-low lone one and bit 8 the pol-high one; each reads against the pol-low lone burst
+    # bit 4 follows the pol-low lone one and bit 8 the pol-high one, and both read against the pol-low lone one
     record, _, _ = package_record(extra=[(10e-9 + zero * 4e-9 + 2e-9, 0.01)])
-    values = through_file(tmp_path, measure.measure_package, record, 1.8, bits=16)
+    values = package_figures(tmp_path, record)
     tone = dense_pp(lambda t: gauss_burst(t, 0.0, 0.2e-9, 0.01), -1e-9, 1e-9)
     assert values["zeros_max_mv"] == pytest.approx(tone * 1e3, rel=0.01)
     assert values["zeros_max_rel"] == pytest.approx(values["zeros_max_mv"] / values["lone_mvpp"], rel=1e-6)
@@ -742,7 +750,7 @@ def test_package_latest_burst_in_either_order(tmp_path, order):
     delays = [0.6e-9] * len(rises)
     delays[[2, -1][::order][0]] = 0.9e-9
     record, _, _ = package_record(delays=delays)
-    values = through_file(tmp_path, measure.measure_package, record, 1.8, bits=16)
+    values = package_figures(tmp_path, record)
     assert values["peak_delay_ns"] == pytest.approx(1.5, abs=0.002)
 
 
@@ -750,7 +758,7 @@ def test_package_smallest_burst_and_rail_dip(tmp_path):
     record, rises, _ = package_record(rail=lambda time: 1.8 - 0.2 * ((time > 50e-9) & (time < 51e-9)))
     weak = (record["time"] > rises[4]) & (record["time"] < rises[4] + 4e-9)
     record["vout"] = np.where(weak, 0.4 * record["vout"], record["vout"])
-    values = through_file(tmp_path, measure.measure_package, record, 1.8, bits=16)
+    values = package_figures(tmp_path, record)
     assert values["ones_min_rel"] == pytest.approx(0.4, abs=0.01)
     assert values["burst_min_mvpp"] == pytest.approx(0.4 * values["lone_mvpp"], rel=0.02)
     assert values["rail_min_v"] == pytest.approx(1.6, abs=0.001)
@@ -776,7 +784,7 @@ def test_package_truncated_refused(tmp_path):
     keep = record["time"] < rises[-1] + 1e-9
     record = {name: values[keep] for name, values in record.items()}
     with pytest.raises(measure.RecordError):
-        through_file(tmp_path, measure.measure_package, record, 1.8, bits=16)
+        package_figures(tmp_path, record)
 
 
 def test_package_without_final_newline_refused(tmp_path):
@@ -799,18 +807,29 @@ def test_package_without_column_refused(tmp_path, column):
     assert f"missing column {column}" in result.stderr
 
 
-def test_package_lone_one_with_wrong_pol_refused(tmp_path):
+@pytest.mark.parametrize("level, message", [
+    (0.0, "pol is not high at the second lone one"),
+    (1.8, "pol is not low at the first lone one"),
+])
+def test_package_lone_one_with_wrong_pol_refused(tmp_path, level, message):
     record, _, _ = package_record()
-    record["vpol"] = np.zeros_like(record["time"])
-    with pytest.raises(measure.RecordError, match="pol is not high at the second lone one"):
-        through_file(tmp_path, measure.measure_package, record, 1.8, bits=16)
+    record["vpol"] = np.full_like(record["time"], level)
+    with pytest.raises(measure.RecordError, match=message):
+        package_figures(tmp_path, record)
+
+
+def test_package_without_lone_high_refused(tmp_path):
+    record, rises, _ = package_record()
+    record["vin"] -= din(record["time"], [rises[1]], 2e-9)
+    with pytest.raises(measure.RecordError, match="no lone one with pol high"):
+        package_figures(tmp_path, record)
 
 
 def test_package_edge_after_lone_high_refused(tmp_path):
     record, _, _ = package_record()
     record["vin"] += din(record["time"], [10e-9 + 9 * 4e-9], 2e-9)
     with pytest.raises(measure.RecordError, match="zeros after a lone one"):
-        through_file(tmp_path, measure.measure_package, record, 1.8, bits=16)
+        package_figures(tmp_path, record)
 
 
 # inversion
@@ -820,12 +839,13 @@ INVERSION_RISES = (2e-9, 10e-9, 18e-9)
 
 def carrier_burst(after, center=1.2e-9, sigma=0.2e-9, amplitude=0.1, phase=0.0):
     # the carrier keeps its phase to the din crossing wherever the envelope sits
-    return amplitude * np.exp(-((after - center) ** 2) / (2 * sigma**2)) * np.cos(2 * np.pi * CARRIER * after + phase)
+    shape = np.exp(-((after - center) ** 2) / (2 * sigma**2))
+    return amplitude * shape * np.cos(2 * np.pi * CARRIER * after + phase)
 
 
 def inversion_record(low=carrier_burst, high=lambda after: -carrier_burst(after), rises=INVERSION_RISES,
                      pol_edge=14e-9, stop=22e-9):
-    # each burst is a function of the time after its own din crossing, which is 50 ps into the din edge
+    # every burst is a function of the time after its own din crossing, half an edge after the rise
     time = uneven_grid(stop)
     vout = np.zeros_like(time)
     for rise, burst in zip(rises, (low, low, high)):
@@ -834,15 +854,19 @@ def inversion_record(low=carrier_burst, high=lambda after: -carrier_burst(after)
     return {"time": time, "vout": vout, "vin": din(time, rises, 2e-9), "vpol": vpol}
 
 
+def inversion_figures(tmp_path, record):
+    return through_file(tmp_path, measure.measure_inversion, record, 1.8)
+
+
 def test_inversion_identical_bursts(tmp_path):
-    values = through_file(tmp_path, measure.measure_inversion, inversion_record(high=carrier_burst), 1.8)
+    values = inversion_figures(tmp_path, inversion_record(high=carrier_burst))
     assert values["correlation"] == pytest.approx(1.0, abs=1e-4)
     assert values["phase_deg"] == pytest.approx(0.0, abs=0.1)
     assert values["amplitude_ratio"] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_inversion_inverted_bursts(tmp_path):
-    values = through_file(tmp_path, measure.measure_inversion, inversion_record(), 1.8)
+    values = inversion_figures(tmp_path, inversion_record())
     assert values["correlation"] == pytest.approx(-1.0, abs=1e-4)
     assert abs(values["phase_deg"]) == pytest.approx(180.0, abs=0.1)
     assert values["phase_error_deg"] == pytest.approx(0.0, abs=0.1)
@@ -853,20 +877,23 @@ def test_inversion_inverted_bursts(tmp_path):
     assert values["low_mvpp"] == pytest.approx(dense_pp(carrier_burst, 0.0, 3e-9) * 1e3, rel=1e-3)
 
 
-def test_inversion_late_envelope(tmp_path):
-    record = inversion_record(high=lambda after: -carrier_burst(after, center=1.26e-9))
-    values = through_file(tmp_path, measure.measure_inversion, record, 1.8)
+@pytest.mark.parametrize("late", ["low", "high"])
+def test_inversion_late_envelope_in_either_burst(tmp_path, late):
+    centers = {"low": 1.2e-9, "high": 1.2e-9}
+    centers[late] = 1.26e-9
+    record = inversion_record(low=lambda after: carrier_burst(after, center=centers["low"]),
+                              high=lambda after: -carrier_burst(after, center=centers["high"]))
+    values = inversion_figures(tmp_path, record)
     assert abs(values["phase_deg"]) == pytest.approx(180.0, abs=0.5)
     assert values["delay_difference_ps"] == pytest.approx(60.0, abs=2)
-    assert values["delay_difference_ps"] > 20
-    assert values["high_peak_delay_ns"] == pytest.approx(1.26, abs=0.002)
+    assert values[f"{late}_peak_delay_ns"] == pytest.approx(1.26, abs=0.002)
 
 
 @pytest.mark.parametrize("turn", [20.0, -20.0])
 def test_inversion_rotated_carrier(tmp_path, turn):
     # z_high = z_low * exp(j turn)
     record = inversion_record(high=lambda after: carrier_burst(after, phase=math.radians(turn)))
-    values = through_file(tmp_path, measure.measure_inversion, record, 1.8)
+    values = inversion_figures(tmp_path, record)
     assert values["phase_deg"] == pytest.approx(turn, abs=0.1)
     assert values["phase_error_deg"] == pytest.approx(180.0 - abs(turn), abs=0.1)
     assert values["correlation"] == pytest.approx(math.cos(math.radians(turn)), abs=1e-3)
@@ -876,18 +903,18 @@ def test_inversion_rotated_carrier(tmp_path, turn):
 def test_inversion_amplitude_ratio(tmp_path, low_gain, high_gain, ratio):
     record = inversion_record(low=lambda after: low_gain * carrier_burst(after),
                               high=lambda after: -high_gain * carrier_burst(after))
-    values = through_file(tmp_path, measure.measure_inversion, record, 1.8)
+    values = inversion_figures(tmp_path, record)
     assert values["amplitude_ratio"] == pytest.approx(ratio, rel=1e-3)
     assert values["high_mvpp"] == pytest.approx(dense_pp(carrier_burst, 0.0, 3e-9) * 1e3 * high_gain, rel=1e-3)
     assert values["correlation"] == pytest.approx(-1.0, abs=1e-4)
 
 
 def test_inversion_flat_top_delay(tmp_path):
-    # the harmonics' phase moves the raw crest of a flat top by most of a carrier period; the averaged
-    # envelope's top, as measure_burst reads it, does not move
+    # the harmonics' phase moves the raw crest of a flat top by most of a carrier period, but not the top
+    # of the averaged envelope
     record = inversion_record(low=lambda after: flat_top_burst(after, 1.0e-9 - EDGE / 2),
                               high=lambda after: -flat_top_burst(after, 1.0e-9 - EDGE / 2, phase=np.pi))
-    values = through_file(tmp_path, measure.measure_inversion, record, 1.8)
+    values = inversion_figures(tmp_path, record)
     burst = through_file(tmp_path, measure.measure_burst, flat_top_record(delay=1.0e-9), 1.8)
     assert values["low_peak_delay_ns"] == pytest.approx(burst["peak_delay_ns"], abs=0.002)
     assert values["high_peak_delay_ns"] == pytest.approx(burst["peak_delay_ns"], abs=0.002)
@@ -896,10 +923,10 @@ def test_inversion_flat_top_delay(tmp_path):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_inversion_bandwidth_matches_train(tmp_path, sign):
-    # a lone burst of either pol reads the 10-dB band of the train of the same bursts and of the gaussian
+    # a lone burst of either pol has the 10-dB band of a train of the same bursts and of the gaussian
     sigma = 0.2e-9
     record = inversion_record(high=lambda after: sign * carrier_burst(after, sigma=sigma))
-    values = through_file(tmp_path, measure.measure_inversion, record, 1.8)
+    values = inversion_figures(tmp_path, record)
     lines = through_file(tmp_path, measure.measure_train, train(sigma=sigma), 1.8)
     half = math.sqrt(math.log(10)) / (2 * math.pi * sigma)
     assert values["high_bandwidth_ghz"] == pytest.approx(2 * half / 1e9, rel=0.02)
@@ -909,11 +936,9 @@ def test_inversion_bandwidth_matches_train(tmp_path, sign):
 
 
 def test_inversion_bandwidth_follows_width(tmp_path):
-    narrow = inversion_record(high=lambda after: carrier_burst(after, sigma=0.15e-9))
-    wide = inversion_record(high=lambda after: carrier_burst(after, sigma=0.3e-9))
-    ratio = (through_file(tmp_path, measure.measure_inversion, narrow, 1.8)["high_bandwidth_ghz"]
-             / through_file(tmp_path, measure.measure_inversion, wide, 1.8)["high_bandwidth_ghz"])
-    assert ratio == pytest.approx(2.0, rel=0.02)
+    narrow = inversion_figures(tmp_path, inversion_record(high=lambda after: carrier_burst(after, sigma=0.15e-9)))
+    wide = inversion_figures(tmp_path, inversion_record(high=lambda after: carrier_burst(after, sigma=0.3e-9)))
+    assert narrow["high_bandwidth_ghz"] / wide["high_bandwidth_ghz"] == pytest.approx(2.0, rel=0.02)
 
 
 def test_inversion_command_line(tmp_path):
@@ -936,16 +961,16 @@ def test_inversion_command_line(tmp_path):
 ])
 def test_inversion_refusals(tmp_path, record, message):
     with pytest.raises(measure.RecordError, match=message):
-        through_file(tmp_path, measure.measure_inversion, record, 1.8)
+        inversion_figures(tmp_path, record)
 
 
 def test_inversion_refusals_on_command_line(tmp_path):
     record = inversion_record()
-    path = write_record(tmp_path / "cut.txt", **record)
-    path.write_text(path.read_text().rstrip("\n"))
+    cut = write_record(tmp_path / "cut.txt", **record)
+    cut.write_text(cut.read_text().rstrip("\n"))
     del record["vpol"]
     bare = write_record(tmp_path / "bare.txt", **record)
-    for file, message in ((path, "truncated"), (bare, "missing column vpol")):
+    for file, message in ((cut, "truncated"), (bare, "missing column vpol")):
         result = run_command("inversion", "--file", file, "--vdd", 1.8)
         assert result.returncode != 0
         assert message in result.stderr

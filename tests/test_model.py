@@ -209,6 +209,43 @@ def test_trim_code_needs_a_control_block():
         model_bench.with_trim("tran 2p 15n\n", "11", 1.8)
 
 
+def test_pol_is_held_high_before_the_analysis():
+    body = ".include benches/feed.spice\nvpol pol 0 0\n.control\ntran 2p 15n\nwrdata burst.txt vout vin\n.endc\n"
+    altered = model_bench.with_pol_high(body, 1.62).splitlines()
+    assert altered[2:4] == [".control", "alter vpol dc = 1.62"]
+    assert altered[-2] == "wrdata burst_high.txt vout vin"
+
+
+def test_pol_high_on_the_burst_bench():
+    body = model_bench.with_pol_high(spice.bench_body(spice.ROOT / "benches" / "burst.sp"), 1.8)
+    lines = [line.strip() for line in body.splitlines()]
+    assert lines.index("alter vpol dc = 1.8") < next(index for index, line in enumerate(lines)
+                                                      if line.startswith("tran "))
+    assert "burst.txt" not in body.replace("burst_high.txt", "")
+
+
+@pytest.mark.parametrize("body, message", [
+    (".control\ntran 2p 15n\nwrdata burst.txt vout vin\n.endc\n", "no vpol"),
+    ("vpol pol 0 0\n.control\ntran 2p 15n\nwrdata lone.txt vout vin\n.endc\n", "burst.txt exactly once"),
+    ("vpol pol 0 0\ntran 2p 15n\nwrdata burst.txt vout vin\n", "no .control"),
+])
+def test_pol_high_needs_its_source_and_record(body, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        model_bench.with_pol_high(body, 1.8)
+
+
+def test_stale_pol_high_record_is_not_read(tmp_path, monkeypatch):
+    # a run that writes nothing must fail, though an earlier run's record lies in the folder
+    record = lone_record(known())
+    lines = ["time vout vin"] + [f"{t:.6e} {v:.6e} {d:.6e}" for t, v, d in
+                                 zip(record["time"], record["vout"], record["vin"])]
+    (tmp_path / "burst_high.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(spice, "run", lambda *arguments: "")
+    setup = spice.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", VDD, VDD, "tt")
+    with pytest.raises(measure.RecordError, match="no record"):
+        model_bench.lone_burst(setup, None, pol_high=True)
+
+
 def test_bench_needs_signoff_environment(capsys, monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDATA"):
         monkeypatch.delenv(name, raising=False)
