@@ -36,19 +36,21 @@ xctapn ln tapn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 * polarity crossover
 * the straight pair conducts with pol low and the crossed pair with pol high, so each tap node and each feed
 * pin sees one on and one off switch in either state and the tank is loaded the same way
-* 40 um: about 20 ohm on at tt, and 12% of the amplitude lost to its resistance and junctions together
-xstraightp tapp gatel outp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
-xstraightn tapn gatel outn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
-xcrossp tapp gateh outn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
-xcrossn tapn gateh outp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
+* lvt and 40 um, so that a gate on the rail, which sags to about 1 V at ss_hot under a scrambled stream,
+* still leaves the on-resistance small against the tap capacitor
+xstraightp tapp gatel outp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
+xstraightn tapn gatel outn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
+xcrossp tapp gateh outn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
+xcrossn tapn gateh outp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
 
 * pol buffer
-* long and hvt in the first stage, to hold the current that it draws with pol at mid-supply to about 0.8 uA at ff_hot
-xpolan pola pol vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
-xpolap pola pol vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1
+* hvt pull-up in the first stage, to hold the current drawn with pol at mid-supply to about 2 uA at ff_hot; a short
+* pull-down, because a long one's channel charge kicks pola past the rails when it turns off
+xpolan pola pol vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xpolap pola pol vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
 * hvt pull-ups, because a 0.15 um pfet_01v8 leaks about 50 nA/um at ff_hot when off
-xpolbn polt pola vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xpolbp polt pola vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
+xpolbn polt pola vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xpolbp polt pola vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15
 xpolcn polb polt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 xpolcp polb polt vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15
 
@@ -62,10 +64,11 @@ xrailleak rail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 xreservoir vss rail vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=2
 
 * switch drivers
-* 16 um, so that the pair's gates (about 0.15 pF) follow a pol edge 0.4 ns before din at ss_cold
-xdrivelp gatel polt rail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
+* lvt pull-ups, because their sources sit on the rail; 16 um, so that the pair's gates (about 0.15 pF) follow
+* a pol edge 0.6 ns before din at every corner
+xdrivelp gatel polt rail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 xdriveln gatel polt vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
-xdrivehp gateh polb rail vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
+xdrivehp gateh polb rail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 xdrivehn gateh polb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
 
 .ends

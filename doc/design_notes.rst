@@ -553,3 +553,9 @@ pol setup time at ss_cold
 
 Gate rail under a scrambled stream
    In the 250 Mb/s package pattern with pol scrambled (its deck run by hand on the schematic at tt without the stress probes, which name the extracted nets), each pol change took about 0.16 V from the rail, and the 4 um follower, whose source rides about 1.4 V over its body, gave little of it back before the next change. After six changes in six bits the rail stood near 1.0 V against 1.5 V at rest, and the smallest one fell to 0.805 of the lone burst (356 mV pp against 443). A pfet diode from the supply instead of the follower let the ones vanish, because the kit's pfet_01v8 conducts only about 4 uA at 0.97 V across it (20 by 0.5 um), so the rail sank to 0.78 V. The reservoir doubled to 20 by 20 um (about 3.4 pF) gave 0.888, the follower at 20 um 0.920, both together 0.939 with the rail at 1.05 V at least, and a 40 um follower 0.946. A 20 um follower of 0.15 um length gave 0.948 but held the rail at 1.65 V at rest at tt, too close to the rating at ff_hot. The follower is 20 by 0.5 um and the reservoir 20 by 20 um. The inversion rows at the five corners were unchanged by this (correlation -0.9996 or lower, ratio 0.994 or more at 0.4 ns of setup, schematic), and the idle current at ff_hot stayed at 0.777 uA with din low.
+
+Wrong polarity at the slow corners through the package
+   With the tank first drawn, the package pattern with pol scrambled read four ones of wrong polarity at ss_hot and at fs_cross, and 2.39 V across xpolbp at ff_hot (``signoff sim signoff/guiska.toml package --corner ss_hot,ff_hot,fs_cross``, whole macro extracted, before the fix). pol changes 1 ns before din there. When pol fell, the first stage's hvt pfet of 0.42 by 1 um had lifted pola to only 0.24 V by the din edge at ss_hot, so the crossover still stood in the old state. The rail had sagged to 0.95 V, where the pfet_01v8 drivers hardly conduct, and gateh reached only 0.1 to 0.8 V. The inversion bench had not shown it, because its pol only rises, which the first stage's nfet serves. The 2.39 V came from the long first stage: the channel charge of its 1 um nfet, released when pol fell, kicked pola 0.40 V below vss under the second stage's gates. The first stage is now a 0.42 by 0.15 um nfet and a 0.42 by 0.5 um hvt pfet, the second stage 2 and 4 um, the drivers' pfets lvt (0.35 um long, the least the kit allows for them) and the crossover switches lvt. On the schematic with the package's stress probes (a scratch copy without the drawn cells), ss_hot then read no wrong polarity, the least correlation 0.989 and the smallest one 0.893 of the lone burst, fs_cross 0.992 and 0.894, and ff_hot 2.104 V at most, on the trigger's buffer and no longer on the pol buffer. A 6 fF capacitor on pola changed none of these figures and was not kept. The current with pol held at 0.9 V rose from 1.54 to 2.71 uA with din low at ff_hot (0.78 uA with pol at either level), because the shorter hvt pfet sets it.
+
+pol setup for both edges
+   The inversion bench raises pol. With the deck turned round so that pol falls (a scratch copy, schematic, the same --at sweep), the pol-low burst still met the inversion rows at every corner with pol 0.6 ns before din, and not at 0.4 ns, where fs_cross read a correlation of -0.944 and tt -0.955. With pol rising, 0.3 ns sufficed at every corner. pol must stay at its level for 1.6 ns after the din edge of the burst before it (the earliest point tried), where ff_hot read -0.991, and for 2.0 ns every corner read -1.000.

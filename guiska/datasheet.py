@@ -60,9 +60,25 @@ PARAMETERS = {
     "model_band_low": "lower 10-dB band edge of the model",
     "model_band_high": "upper 10-dB band edge of the model",
     "model_amplitude": "model amplitude",
+    "model_scrambled_line": "highest line over the continuum, scrambled stream to 250 Mb/s, model",
+    "inversion_correlation": "correlation of the pol-high with the pol-low burst",
+    "inversion_delay": "peak-delay difference, pol high against pol low",
+    "inversion_amplitude": "amplitude ratio, pol high over pol low",
+    "pol_high_bandwidth": "10-dB bandwidth, lone pol-high burst",
+    "pol_high_band_low": "lower 10-dB band edge, lone pol-high burst",
+    "pol_high_band_high": "upper 10-dB band edge, lone pol-high burst",
+    "pol_high_amplitude": "feed amplitude, lone pol-high burst",
+    "pol_high_peak_delay": "din to envelope peak, lone pol-high burst",
+    "package_polarity": "ones of wrong polarity at 250 Mb/s through the package, pol scrambled",
+    "pol_high_idle_low": "idle supply current, din low, pol high",
+    "pol_high_idle_high": "idle supply current, din high, pol high",
+    "device_voltage_held_pol": "largest Vgs, Vgd or Vds of a 1.8 V MOSFET, pol changing between bursts",
 }
 UNITS = {"mV": "mV pp"}
-PACKAGE = ("rail_min_v", "rail_max_v", "burst_min_mvpp", "peak_delay_ns", "ones_min_rel", "zeros_max_rel", "vmax")
+PACKAGE = ("rail_min_v", "rail_max_v", "burst_min_mvpp", "peak_delay_ns", "ones_min_rel", "zeros_max_rel",
+           "polarity_correlation_min", "wrong_polarity", "vmax")
+INVERSION = ("correlation", "phase_deg", "delay_difference_ps", "amplitude_ratio", "high_mvpp", "high_peak_delay_ns",
+             "high_bandwidth_ghz", "high_f_low_ghz", "high_f_high_ghz")
 # the same columns for each stream
 EMISSION = {
     "on-off": ("psd100_dbm_mhz", "psd100_line_db", "psd250_dbm_mhz", "psd250_line_db", "emission_line_db",
@@ -261,6 +277,8 @@ def printed_figures(path, names):
                 figures[name] = float(text)
             except ValueError:
                 raise DatasheetError(f"{path}: {line!r} holds no number") from None
+            if not math.isfinite(figures[name]):
+                raise DatasheetError(f"{path}: {line!r} is not finite")
     missing = [name for name in names if name not in figures]
     if missing:
         raise DatasheetError(f"{path}: no {', '.join(missing)}")
@@ -274,9 +292,26 @@ def package_table(runs, corners):
         figures = printed_figures(runs / "guiska" / "spec" / "package" / corner / "post.log", PACKAGE)
         lines.append([corner, f"{figures['rail_min_v']:.3f} to {figures['rail_max_v']:.3f}",
                       f"{figures['burst_min_mvpp']:.0f}", f"{figures['peak_delay_ns']:.3f}",
-                      f"{figures['ones_min_rel']:.3f}", f"{figures['zeros_max_rel']:.4f}", f"{figures['vmax']:.3f}"])
+                      f"{figures['ones_min_rel']:.3f}", f"{figures['zeros_max_rel']:.4f}",
+                      f"{figures['polarity_correlation_min']:.3f}", f"{figures['wrong_polarity']:.0f}",
+                      f"{figures['vmax']:.3f}"])
     return simple_table(["Corner", "Rail at the block (V)", "Smallest burst (mV pp)", "Latest peak (ns)",
-                         "Smallest one", "Largest zero", "Largest 1.8 V device voltage (V)"], lines)
+                         "Smallest one", "Largest zero", "Least correlation", "Wrong polarity",
+                         "Largest 1.8 V device voltage (V)"], lines)
+
+
+def inversion_table(runs, corners):
+    lines = []
+    for corner in corners:
+        figures = printed_figures(runs / "guiska" / "spec" / "inversion" / corner / "post.log", INVERSION)
+        lines.append([corner, f"{figures['correlation']:.4f}", f"{figures['phase_deg']:.1f}",
+                      f"{figures['delay_difference_ps']:.1f}", f"{figures['amplitude_ratio']:.3f}",
+                      f"{figures['high_mvpp']:.0f}", f"{figures['high_peak_delay_ns']:.3f}",
+                      f"{figures['high_bandwidth_ghz']:.3f}",
+                      f"{figures['high_f_low_ghz']:.2f} to {figures['high_f_high_ghz']:.2f}"])
+    return simple_table(["Corner", "Correlation", "Phase (deg)", "Peak-delay difference (ps)", "Amplitude ratio",
+                         "Pol-high amplitude (mV pp)", "Pol-high peak delay (ns)", "Pol-high 10-dB bandwidth (GHz)",
+                         "Pol-high band (GHz)"], lines)
 
 
 def read_lef(path):
@@ -374,6 +409,7 @@ def write_tables(runs, run, tables, lef=LEF):
     (tables / "stream.rst").write_text(generated(command, run) + stream + "\n")
     (tables / "emission.rst").write_text(generated(command, run) + emission_table(runs, corners) + "\n")
     (tables / "package.rst").write_text(generated(command, run) + package_table(runs, corners) + "\n")
+    (tables / "polarity.rst").write_text(generated(command, run) + inversion_table(runs, corners) + "\n")
     (tables / "pins.rst").write_text(generated(command, run) + pin_table(lef) + "\n")
     lines = [[f"signoff/{config}.toml", read_report(runs / config / "report.json").get("verdict", "none")]
              for config in CONFIGS]

@@ -7,9 +7,10 @@
 # north between the tank and the links to their pins on the north edge. Both cross the ln plate there and
 # nothing else of lp or ln. outp rises one pair pitch east of outn, which makes up for its outer lane at the
 # turn, so the two are of equal length.
-# The trims and the tank's vss leave the tank's west side on met3 and pass under lp's pin wire on met2. The
-# trims and din run east on met2 tracks under the band to their pins on the east edge. vss comes off the
-# core's trunk and vdd enters the filter's east head, each on a met3+met4 plate from the east edge.
+# The trims, pol and the tank's vss and vdd leave the tank's west side on met3 and pass under lp's pin wire on
+# met2. The tank's vdd drops onto the ct wire. The trims, pol and din run east on met2 tracks under the band to
+# their pins on the east edge. vss comes off the core's trunk and vdd enters the filter's east head, each on a
+# met3+met4 plate from the east edge.
 source layout/primitives.tcl
 
 # device table
@@ -27,7 +28,7 @@ set core_trunk 8.0   ;# the core's vss trunk
 set strap_w    16.0  ;# ct strap from the core's vdd rail
 set out_w      2.0   ;# outp and outn, met5
 set out_pitch  4.0   ;# outp to outn, centre to centre
-set trim_w     0.4   ;# trim0, trim1 and the tank's vss
+set trim_w     0.4   ;# trim0, trim1, pol and the tank's vss and vdd
 set din_w      0.5
 set track_w    0.8   ;# sb
 set pin_l      2.0   ;# bare pin metal at the edge (vias would cut the LEF pin short)
@@ -40,7 +41,7 @@ set reach      3.0   ;# a wire's overlap into a block's own wire
 set out build/layout/guiska_macro.gds
 
 # blocks: bbox and port labels, in each block's own um
-array set ports {guiska_schmitt {din sb vdd vss} guiska_core {sb lp ln vdd vss} guiska_tank {lp ln outp outn trim0 trim1 vss}}
+array set ports {guiska_schmitt {din sb vdd vss} guiska_core {sb lp ln vdd vss} guiska_tank {lp ln outp outn trim0 trim1 pol vdd vss}}
 foreach cell [array names ports] {
     gds read build/layout/$cell.gds
     load $cell
@@ -167,7 +168,9 @@ lassign $M(gm_decap) a0 b0 a1 b1
 set ax [expr {-$a0}]
 set ay [expr {$yb0 - 0.5 - $b1}]
 place gm_decap $ax $ay
-plate {m4 m5} 0 $yb0 [expr {$ax+$a1}] $ytop
+# the band runs on past the array where the core's trunk and the filter stand beyond it
+set xband [expr {max($ax+$a1, $fx1)}]
+plate {m4 m5} 0 $yb0 $xband $ytop
 set xe [expr {max($ax + $a1, $fx1 + $reach + $pin_l)}]
 # top plates up into the band, between the bottom plates' met4 strips; vss on a met3 sheet under it all
 lassign $CAP c0 - c1 -
@@ -180,6 +183,7 @@ for {set i 0} {$i < $nx} {incr i} {
 }
 lassign $M3 m0 n0 m1 -
 P m3 [expr {$ax+$m0}] [expr {$ay+$n0}] [expr {$ax+$m1}] $ytop
+P m3 [expr {$ax+$m0}] $yb0 $xband $ytop
 
 # straps onto the band
 plate {m4 m5} $tx0 $yb0 $xc1 $yc1
@@ -213,21 +217,26 @@ foreach {y0 y1} [list [expr {$yvss-$h}] [expr {$yvss+$h}] [lindex $he 1] [lindex
     P {m3 m4} [expr {$xe-$pin_l}] $y0 $xe $y1
 }
 
-# tracks under the band, din on top and the trims 3 um below it, clear of din's edges
+# tracks under the band, din on top, pol 1.5 um below it and the trims below pol, clear of din's edges
 set ydin [expr {$ytop - 1.0}]
-array set track [list trim0 [expr {$ytop - 4.0}] trim1 [expr {$ytop - 5.0}]]
+array set track [list pol [expr {$ytop - 2.5}] trim0 [expr {$ytop - 4.0}] trim1 [expr {$ytop - 5.0}]]
 
-# trims and the tank's vss: west on met3 to their drops, then south on met2 under lp and ct, the trims
-# east along their tracks and vss up onto the band's met3
+# trims, pol and the tank's vss and vdd: west on met3 to their drops, then south on met2 under lp and ct;
+# the trims and pol east along their tracks, vss up onto the band's met3 and vdd up into the ct wire
 set t [expr {$trim_w/2}]
-foreach {n x} [list vss [expr {$pin_l+1.0}] trim1 [expr {$pin_l+2.0}] trim0 [expr {$pin_l+3.0}]] {
+set track(vss) $ydin
+set track(vdd) [expr {($yc0+$yc1)/2}]
+foreach {n x} [list vss [expr {$pin_l+1.0}] trim1 [expr {$pin_l+2.0}] trim0 [expr {$pin_l+3.0}] \
+        pol [expr {$pin_l+4.0}] vdd [expr {$pin_l+5.0}]] {
     set y [lindex [at guiska_tank $n] 1]
-    set yt [expr {$n eq "vss" ? $ydin : $track($n)}]
+    set yt $track($n)
     P m3 [expr {$x-$t}] [expr {$y-$t}] $tx0 [expr {$y+$t}]
     via_column via2 $x 0.14 [expr {$y-0.5}] [expr {$y+0.5}]
     P m2 [expr {$x-$t}] [expr {$yt-$t}] [expr {$x+$t}] $y
     if {$n eq "vss"} {
         via_column via2 $x 0.14 [expr {$yt-0.5}] [expr {$yt+0.5}]
+    } elseif {$n eq "vdd"} {
+        S $x $yt 2 4
     } else {
         P m2 [expr {$x-$t}] [expr {$yt-$t}] $xe [expr {$yt+$t}]
     }
@@ -245,7 +254,7 @@ P m2 [expr {$xd-$t}] [expr {$ydin-$t}] $xe [expr {$ydin+$t}]
 set xpin [expr {$xe - 0.5}]
 set i 0
 foreach {n layer x y class} [list vdd m4 $xpin $ry inout vss m4 $xpin $yvss inout din m2 $xpin $ydin input \
-        trim0 m2 $xpin $track(trim0) input trim1 m2 $xpin $track(trim1) input \
+        pol m2 $xpin $track(pol) input trim0 m2 $xpin $track(trim0) input trim1 m2 $xpin $track(trim1) input \
         outp m5 $Xp [expr {$yn-0.5}] output outn m5 $Xn [expr {$yn-0.5}] output \
         lp m4 0.5 [lindex [at guiska_tank lp] 1] inout ln m4 0.5 [lindex [at guiska_tank ln] 1] inout \
         ct m4 0.5 [expr {($yc0+$yc1)/2}] inout] {

@@ -14,15 +14,17 @@ set D(switch) {gen nfet_01v8     w 5 l 0.15 nf 12}      ;# xswitchN (w per finge
 set D(gate)   {gen nfet_01v8_lvt w 1 l 0.5  nf 1}       ;# xgateN
 set D(leak)   {gen nfet_01v8_lvt w 1 l 0.15 nf 1}       ;# xleakN
 set D(pull)   {gen res_high_po_0p35 w 0.35 l 60 seg 3}  ;# xpullNp, xpullNn: seg equal straight bars in series (odd)
-set D(cross)  {gen nfet_01v8     w 5 l 0.15 nf 8}       ;# xstraightp, xstraightn, xcrossp, xcrossn (40 um)
-set D(polan)  {gen nfet_01v8     w 0.42 l 1 nf 1}       ;# xpolan
-set D(polap)  {gen pfet_01v8_hvt w 0.42 l 1 nf 1}       ;# xpolap
-set D(polbn)  {gen nfet_01v8     w 0.42 l 0.15 nf 1}    ;# xpolbn
-set D(polbp)  {gen pfet_01v8_hvt w 1 l 0.15 nf 1}       ;# xpolbp
-set D(rail)   {gen nfet_01v8_lvt w 4 l 0.5 nf 1}        ;# xrail; xrailleak is a leak
-set D(res)    {gen nfet_01v8     w 5 l 20 nf 2}         ;# xreservoir (10 um)
-set D(drivep) {gen pfet_01v8     w 2 l 0.15 nf 1}       ;# xdrivelp, xdrivehp
-set D(driven) {gen nfet_01v8     w 1 l 0.15 nf 1}       ;# xdriveln, xdrivehn
+set D(cross)  {gen nfet_01v8_lvt w 5 l 0.15 nf 8}       ;# xstraightp, xstraightn, xcrossp, xcrossn (40 um)
+set D(polan)  {gen nfet_01v8     w 0.42 l 0.15 nf 1}    ;# xpolan
+set D(polap)  {gen pfet_01v8_hvt w 0.42 l 0.5 nf 1}     ;# xpolap
+set D(polbn)  {gen nfet_01v8     w 2 l 0.15 nf 1}       ;# xpolbn
+set D(polbp)  {gen pfet_01v8_hvt w 4 l 0.15 nf 1}       ;# xpolbp
+set D(polcn)  {gen nfet_01v8     w 2 l 0.15 nf 1}       ;# xpolcn
+set D(polcp)  {gen pfet_01v8_hvt w 4 l 0.15 nf 1}       ;# xpolcp
+set D(rail)   {gen nfet_01v8_lvt w 5 l 0.5 nf 4}        ;# xrail (20 um); xrailleak is a leak
+set D(res)    {gen nfet_01v8     w 10 l 20 nf 2}        ;# xreservoir (20 um)
+set D(drivep) {gen pfet_01v8_lvt w 4 l 0.35 nf 4}       ;# xdrivelp, xdrivehp (16 um)
+set D(driven) {gen nfet_01v8     w 3 l 0.15 nf 2}       ;# xdriveln, xdrivehn (6 um)
 
 # wires and clearances
 set bus_w   7.0  ;# lp and ln spines, met3+met4, for the tank current of a few mA
@@ -35,10 +37,11 @@ set ring_m  0.9  ;# resistor bars to the ring
 set lane_w  1.5  ;# feed straps and their lanes U and V, met2
 set bus_sp  0.4  ;# between the crossover's gate buses
 set ch      2.4  ;# control channel, PMOS bottoms over NMOS tops
-set xtr     4.0  ;# trim0 and trim1 through the crossover and control, met4
-set xdrv    8.0  ;# driver centres
-set xpa     5.2  ;# pol buffer stage A, under the pol pin
-set xvdd    10.0 ;# vdd pin
+set col_gap 1.6  ;# between control columns
+set bar_m   0.5  ;# a control column's gate bar to its devices
+set xtr     5.5  ;# trim0 and trim1 through the crossover and control, met4
+set xdrv    6.0  ;# driver centres
+set xdrop   14.0 ;# feed drops, between the control and the crossover rings
 set out build/layout/guiska_tank.gds
 
 # device cells; a MIM's bottom plate also comes up to met4 in a via3 strip at its east edge (V3)
@@ -52,7 +55,7 @@ set seg [dict get $D(pull) seg]
 if {$seg % 2 == 0} { error "pull: seg=$seg must be odd, so that the bars end on both sides of the ring" }
 set D(bar) [dict replace $D(pull) l [expr {double([dict get $D(pull) l]) / $seg}]]
 passive tk_bar bar
-foreach n {switch gate leak cross polan polap polbn polbp rail res drivep driven} { mos tk_$n $n [dict get $D($n) nf] }
+foreach n {switch gate leak cross polan polap polbn polbp polcn polcp rail res drivep driven} { mos tk_$n $n [dict get $D($n) nf] }
 
 load guiska_tank -force
 box values 0 0 0 0
@@ -207,7 +210,6 @@ set T1 [list [expr {$r1t-0.3-$lane_w}] [expr {$r1t-0.3}]]
 set T2 [list [expr {$r2d+0.3}] [expr {$r2d+0.3+$lane_w}]]
 set xsi [expr {$xs0-$cw/2-0.8}]
 set xso [expr {$xs0+$cw/2+0.8}]
-set xdrop [expr {$xso+0.3+$out_w/2}]
 foreach s {-1 1} {
     set xl [expr {$s*$xs0-$cw/2}]
     foreach {yd flip tap feed} [list $r1d 1 $T1 $U $r2d 0 $T2 $V] {
@@ -228,12 +230,12 @@ P m1 [expr {-$xs0-$cw/2}] [lindex $gh 0] [expr {$xs0+$cw/2}] [lindex $gh 1]
 
 # lanes and twist
 # Lane U is outp west of the axis and outn east of it, lane V the other way round. outn changes lanes on met2
-# east of the axis; outp changes lanes west of it and crosses outn's lane V on a met3 bridge, the only
-# place where the two sides differ.
+# east of the axis; outp changes lanes west of it and crosses outn's lane V on a met3 bridge, the one
+# place in the crossover where the two sides differ.
 lassign $U u0 u1
 lassign $V v0 v1
 set tw0 0.5; set tw1 1.3; set te [expr {$tw1+0.3}]
-PM m2 $tw0 $u0 [expr {$xdrop+$out_w/2}] $u1
+PM m2 $tw0 $u0 [expr {$xs0+$cw/2}] $u1
 P m2 [expr {-$xs0-$cw/2}] $v0 $tw1 $v1
 P m2 $te $v0 [expr {$xs0+$cw/2}] $v1
 P m2 $tw0 $v0 $tw1 $u1
@@ -244,44 +246,74 @@ P m3 [expr {-$tw1}] $v0 [expr {-$tw0}] [expr {$ym+0.2}]
 P m3 [expr {-$tw1}] $v0 [expr {$te+0.8}] $v1
 V via2 [expr {$te+0.1}] [expr {$v0+0.2}] [expr {$te+0.7}] [expr {$v1-0.2}]
 
-# feed drops outside the rings, down to the south edge
-Vfill via2 [expr {-$xdrop-$out_w/2}] $u0 [expr {-$xdrop+$out_w/2}] $u1 0.15
-Vfill via2 [expr {$xdrop-$out_w/2}] $u0 [expr {$xdrop+$out_w/2}] $u1 0.15
-
-# control: NMOS tops at yn with their pads up, PMOS bottoms ch above them with their pads down; an n-tap row
-# (vdd) over the PMOS, a p-tap row (vss) under the NMOS, and the reservoir under it with its pads down.
-# West to east: rail follower, leaker, driver L, pol buffer stages B and A, driver H; the two drivers are
-# mirror images about x = 0.
+# control
+# NMOS tops at yn with their pads up and PMOS bottoms ch above them with their pads down, an n-tap row (vdd)
+# over the PMOS and a p-tap row (vss) under the NMOS, then the reservoir with its pads down. Sources run to
+# their tap row on met1, and the drivers' PMOS sources to the rail strap on met2. Each drain set is joined
+# across the channel on met3, a met1 bar joins a column's two gate buses, and met2 arms on two tracks take a
+# drain to the bars that it drives. Columns, west to east: name, side of its bar, PMOS and NMOS with their
+# stripe nets {first gate other}. The drivers are mirror images about x = 0.
+set cols {
+    rail - {}                       {rail {vdd vdd rail}}
+    L    E {drivep {gatel polt rail}} {driven {gatel polt vss}}
+    B    E {polbp {polt pola vdd}}    {polbn {polt pola vss}}
+    C    W {polcp {polb polt vdd}}    {polcn {polb polt vss}}
+    A    W {polap {pola pol vdd}}     {polan {pola pol vss}}
+    H    W {drivep {gateh polb rail}} {driven {gateh polb vss}}
+    leak - {}                       {leak {rail vss vss}}
+}
+set arms {polt 1 {L bar B drain C bar} pola 2 {B bar A drain} polb 1 {C drain H bar}}
+proc wd {cell} { global M; expr {[dict get $M($cell) x1]-[dict get $M($cell) x0]} }
+proc width {c} { global col; lmax [lmap d [lrange $col($c) 1 2] {if {$d eq ""} continue; wd tk_[lindex $d 0]}] }
+proc lmax {values} { tcl::mathfunc::max {*}$values }
+proc lsum {values} { tcl::mathop::+ {*}$values }
+foreach {c side p n} $cols {
+    set col($c) [list $side $p $n]
+    foreach d [list $p $n] row {p n} { if {$d ne ""} { lappend w($row) [dict get $M(tk_[lindex $d 0]) w] } }
+}
 set yrb [expr {$r2d-1.0}]
 set yvdd [expr {$yrb-1.6}]
-set yp [expr {$yvdd-0.6-[dict get $M(tk_drivep) w]}]
+set yp [expr {$yvdd-0.6-[lmax $w(p)]}]
 set yn [expr {$yp-$ch}]
-set yvss [expr {$yn-[dict get $M(tk_rail) w]-0.6}]
+set yvss [expr {$yn-[lmax $w(n)]-0.6}]
 set yr0 [expr {$yvss-0.7-[dict get $M(tk_res) w]}]
 set ysouth [expr {$yr0-[dict get $M(tk_res) g1]-0.8}]
-PM m3 [expr {$xdrop-$out_w/2}] $ysouth [expr {$xdrop+$out_w/2}] $u1
-proc wd {cell} { global M; expr {[dict get $M($cell) x1]-[dict get $M($cell) x0]} }
+set yrs [list [expr {$yvdd-1.6}] [expr {$yvdd-1.1}]]   ;# rail strap
+
+# columns: the drivers at -xdrv and xdrv, the buffer stages packed against H, the follower west of L and the
+# leaker east of H
 set xc(L) [expr {-$xdrv}]
 set xc(H) $xdrv
-set xc(pola) $xpa
-set xc(polb) [expr {$xpa-[wd tk_polap]/2-1.0-[wd tk_polbp]/2}]
-set xc(leak) [expr {-$xdrv-[wd tk_driven]/2-1.0-[wd tk_leak]/2}]
-set xc(rail) [expr {$xc(leak)-[wd tk_leak]/2-1.0-[wd tk_rail]/2}]
-foreach {c p n} {rail - tk_rail leak - tk_leak L tk_drivep tk_driven polb tk_polbp tk_polbn pola tk_polap tk_polan H tk_drivep tk_driven} {
-    set Q($c,n) [put_mos $n [expr {$xc($c)-[wd $n]/2}] [expr {$yn-[dict get $M($n) w]}] 0]
-    set xs($c,n) [dict get $Q($c,n) xs]
-    if {$p eq "-"} continue
-    set Q($c,p) [put_mos $p [expr {$xc($c)-[wd $p]/2}] $yp 1]
-    set xs($c,p) [dict get $Q($c,p) xs]
+set x [expr {$xdrv-[width H]/2}]
+foreach c {A C B} { set x [expr {$x-$col_gap-[width $c]}]; set xc($c) [expr {$x+[width $c]/2}] }
+set x [expr {-$xdrv-[width L]/2}]
+set xc(rail) [expr {$x-1.0-[width rail]/2}]
+set xc(leak) [expr {$xdrv+[width H]/2+1.0+[width leak]/2}]
+foreach {c side p n} $cols {
+    foreach d [list $p $n] flip {1 0} {
+        if {$d eq ""} continue
+        lassign $d cell nets
+        set cell tk_$cell
+        set yd [expr {$flip ? $yp : $yn-[dict get $M($cell) w]}]
+        set q [put_mos $cell [expr {$xc($c)-[wd $cell]/2}] $yd $flip]
+        set k 0
+        set stripes {}
+        foreach x [dict get $q xs] { lappend stripes $x [lindex $nets [expr {[incr k] % 2 ? 0 : 2}]] }
+        dict set q stripes $stripes
+        set Q($c,$flip) $q
+    }
+    if {$side ne "-"} {
+        set bar($c) [expr {$side eq "E" ? $xc($c)+[width $c]/2+$bar_m : $xc($c)-[width $c]/2-$bar_m}]
+    }
 }
-set xw0 [expr {$xc(rail)-[wd tk_rail]/2-0.6}]
+set xw0 [expr {$xc(rail)-0.8}]
+set xvdd [expr {$xc(leak)+[width leak]/2+1.2}]
 set xw1 [expr {$xvdd+0.8}]
 P nwell $xw0 [expr {$yp-[dict get $M(tk_drivep) g1]-0.3}] $xw1 [expr {$yvdd+0.45}]
 tap_row nsc nsd [expr {$xw0+0.5}] [expr {$xw1-0.5}] $yvdd
 tap_row psc psd [expr {-[wd tk_res]/2-0.3}] [expr {[wd tk_res]/2+0.3}] $yvss
 
-# stripes: a source runs to its row on met1 (n) or up to the rail strap (p of the drivers); a drain pair is
-# joined across the channel on met2
+# stripes
 proc to_row {x y0 y1} { P m1 [expr {$x-0.13}] $y0 [expr {$x+0.13}] $y1 }
 # a via1 on a stripe, with both metals 0.06 past its ends
 proc via1_at {x y0 y1} {
@@ -291,65 +323,100 @@ proc via1_at {x y0 y1} {
 }
 # a met1-to-met3 stack on a narrow met1 shape, with a met1 pad under it
 proc land {x y} { P m1 [expr {$x-0.23}] [expr {$y-0.23}] [expr {$x+0.23}] [expr {$y+0.23}]; S $x $y 1 3 }
-proc drain {x} {
-    global yn yp
-    via1_at $x [expr {$yn-0.34}] [expr {$yn-0.08}]
-    via1_at $x [expr {$yp+0.08}] [expr {$yp+0.34}]
-    column m2 $x 0.13 [expr {$yn-0.4}] [expr {$yp+0.4}]
-}
-set yrs [list [expr {$yp+1.3}] [expr {$yp+1.8}]]
-foreach {c d} {L 0 polb 0 pola 0 H 1} {
-    set dx [lindex $xs($c,n) $d]
-    set sx [lindex $xs($c,n) [expr {1-$d}]]
-    drain $dx
-    to_row $sx $yvss [expr {[dict get $Q($c,n) yd]+0.05}]
-    if {$c in {L H}} {
-        via1_at $sx [expr {[lindex $yrs 0]+0.1}] [expr {[lindex $yrs 1]-0.1}]
-        # gatel and gateh rise on met3 from the drain to their buses
-        V via2 [expr {$dx-0.14}] [expr {$yp+0.06}] [expr {$dx+0.14}] [expr {$yp+0.36}]
-        lassign [expr {$c eq "L" ? $gl : $gh}] b0 b1
-        set yb [expr {($b0+$b1)/2}]
-        column m3 $dx 0.2 [expr {$yp}] $yb
-        S $dx $yb 1 3
-    } else {
-        to_row $sx [expr {[dict get $Q($c,p) yt]-0.05}] $yvdd
+set jx {}
+foreach {c side p n} $cols {
+    foreach flip {1 0} {
+        if {![info exists Q($c,$flip)]} continue
+        set q $Q($c,$flip)
+        set drains {}
+        foreach {x net} [dict get $q stripes] {
+            switch -- $net {
+                vss { to_row $x $yvss [expr {[dict get $q yd]+0.05}] }
+                vdd { if {$flip} { to_row $x [expr {[dict get $q yt]-0.05}] $yvdd } }
+                rail { if {$flip} { via1_at $x [expr {[lindex $yrs 0]+0.1}] [expr {[lindex $yrs 1]-0.1}] } }
+                default {
+                    # drain: via1 and via2 at the channel end, under a met3 strap
+                    set y [expr {$flip ? $yp+0.21 : $yn-0.21}]
+                    via1_at $x [expr {$y-0.13}] [expr {$y+0.13}]
+                    V via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+                    P m2 [expr {$x-0.14}] [expr {$y-0.2}] [expr {$x+0.14}] [expr {$y+0.2}]
+                    lappend drains $x
+                }
+            }
+        }
+        if {$drains ne ""} {
+            set y [expr {$flip ? $yp+0.21 : $yn-0.21}]
+            P m3 [expr {[lindex $drains 0]-0.2}] [expr {$y-0.21}] [expr {[lindex $drains end]+0.2}] [expr {$y+0.21}]
+            dict set jx $c [expr {[llength $drains] > 1 ? $xc($c) : [lindex $drains 0]}]
+        }
+        if {$side ne "-"} {
+            gate_bus [dict get $q gy] [expr {min([dict get $q xl], $bar($c)-0.13)}] [expr {max([dict get $q xr], $bar($c)+0.13)}] \
+                [expr {$flip ? "bot" : "top"}]
+        }
     }
-    # gate bar from pad to pad
-    P m1 [expr {$xc($c)-0.13}] [lindex [dict get $Q($c,n) gy] 0] [expr {$xc($c)+0.13}] [lindex [dict get $Q($c,p) gy] 1]
+    if {[dict exists $jx $c]} { column m3 [dict get $jx $c] 0.2 [expr {$yn-0.42}] [expr {$yp+0.42}] }
+    if {$side ne "-"} {
+        P m1 [expr {$bar($c)-0.13}] [lindex [dict get $Q($c,0) gy] 0] [expr {$bar($c)+0.13}] [lindex [dict get $Q($c,1) gy] 1]
+    }
 }
 
-# channel: each gate bar has a stub toward the stage that drives it, polt runs west to L and polb east to H
-set ya [expr {$yn+1.45}]
-foreach {c dir} {L 1 polb 1 H -1} {
-    set x [expr {$xc($c)+$dir*0.6}]
-    P m1 $xc($c) [expr {$ya-0.2}] [expr {$x+$dir*0.13}] [expr {$ya+0.2}]
-    V via1 [expr {$x-0.13}] [expr {$ya-0.13}] [expr {$x+0.13}] [expr {$ya+0.13}]
+# arms, on met2 tracks in the channel: via1 onto a bar, via2 onto a drain strap
+foreach {net track stops} $arms {
+    set y [expr {$yn+0.45+0.6*$track}]
+    set xs [lmap {c kind} $stops {expr {$kind eq "bar" ? $bar($c) : [dict get $jx $c]}}]
+    P m2 [expr {[tcl::mathfunc::min {*}$xs]-0.19}] [expr {$y-0.2}] [expr {[lmax $xs]+0.19}] [expr {$y+0.2}]
+    foreach {c kind} $stops x $xs {
+        if {$kind eq "bar"} { V via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}] } \
+        else { V via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}] }
+    }
 }
-P m2 [expr {$xc(L)+0.41}] [expr {$ya-0.2}] [expr {[lindex $xs(polb,n) 0]+0.13}] [expr {$ya+0.2}]
-P m2 [expr {$xc(polb)+0.41}] [expr {$ya-0.2}] [expr {$xc(H)-0.41}] [expr {$ya+0.2}]
-# pol lands on stage A's gate bar under the polb arm
-set yl [expr {$yn+0.8}]
-land $xc(pola) $yl
-column m3 $xc(pola) 0.2 $ysouth $yl
+# gatel and gateh rise on met3 from their drain straps to the buses
+foreach {c b} [list L $gl H $gh] {
+    set yb [expr {([lindex $b 0]+[lindex $b 1])/2}]
+    column m3 [dict get $jx $c] 0.2 $yp $yb
+    S [dict get $jx $c] $yb 1 3
+}
+# pol lands on stage A's NMOS gate bus, drawn on past its east end
+lassign [dict get $Q(A,0) gy] g0 g1
+set xpol [expr {[dict get $Q(A,0) xr]+0.5}]
+P m1 [dict get $Q(A,0) xr] $g0 $xpol [expr {$g1+0.3}]
+land $xpol [expr {($g0+$g1+0.3)/2}]
+column m3 $xpol 0.2 $ysouth [expr {($g0+$g1+0.3)/2}]
 
-# rail: the follower's source strap over the PMOS, on met2, with the drivers' sources, the leaker's drain and
-# the reservoir's gate bus; the follower's drain and gate go up to vdd on met1 and the leaker's gate to vss
-lassign $xs(rail,n) rw re
-lassign $xs(leak,n) lw le
-P m1 [expr {$rw-0.13}] [lindex [dict get $Q(rail,n) gy] 0] $xc(rail) [lindex [dict get $Q(rail,n) gy] 1]
-to_row $rw [expr {$yn-0.1}] [lindex [dict get $Q(rail,n) gy] 1]
-to_row $xc(rail) [lindex [dict get $Q(rail,n) gy] 0] $yvdd
-P m1 $xc(leak) [lindex [dict get $Q(leak,n) gy] 0] [expr {$le+0.13}] [lindex [dict get $Q(leak,n) gy] 1]
-to_row $le $yvss [lindex [dict get $Q(leak,n) gy] 1]
-P m2 [expr {$re-0.13}] [lindex $yrs 0] [expr {[lindex $xs(H,p) 0]+0.13}] [lindex $yrs 1]
-via1_at $re [expr {$yn-2.5}] [expr {$yn-1.5}]
+# rail follower (drains and gate on vdd, up on met1) and leaker (gate on vss). The rail rises on met3 from the
+# reservoir's gate bus past the follower's source strap to the rail strap over the PMOS, which runs east to
+# the drivers' sources and the leaker. The riser mirrors the vdd pin's wire, so that both feed drops see the
+# same.
+set q $Q(rail,0)
+lassign [dict get $q gy] g0 g1
+gate_bus [dict get $q gy] [dict get $q xl] [dict get $q xr] top
+set src {}
+foreach {x net} [dict get $q stripes] {
+    if {$net eq "vdd"} { to_row $x [expr {$yn-0.1}] [expr {$g0+0.1}] } else { via1_at $x [expr {$yn-3.0}] [expr {$yn-2.0}]; lappend src $x }
+}
+to_row $xc(rail) $g0 $yvdd
+P m2 [expr {[lindex $src 0]-0.13}] [expr {$yn-2.9}] [expr {[lindex $src end]+0.13}] [expr {$yn-2.1}]
+set xrise [expr {-$xvdd}]
+lassign [dict get $Q(leak,0) xs] lw le
+lassign [dict get $Q(leak,0) gy] g0 g1
+P m1 $xc(leak) $g0 [expr {$le+0.13}] $g1
+to_row $le $yvss $g1
 via1_at $lw [expr {$yn-0.7}] [expr {$yn-0.3}]
-P m2 $re [expr {$yn-0.76}] $lw [expr {$yn-0.24}]
+column m2 $lw 0.13 [expr {$yn-0.76}] [lindex $yrs 1]
+P m2 [expr {$xrise-0.2}] [lindex $yrs 0] [expr {$lw+0.13}] [lindex $yrs 1]
 set r [put_mos tk_res [expr {-[wd tk_res]/2}] $yr0 1]
 foreach x [dict get $r xs] { to_row $x [expr {[dict get $r yt]-0.05}] $yvss }
 lassign [gate_bus [dict get $r gy] [dict get $r xl] [dict get $r xr] bot] b0 b1
-column m2 $re 0.13 [expr {($b0+$b1)/2-0.2}] [lindex $yrs 1]
-V via1 [expr {$re-0.13}] [expr {($b0+$b1)/2-0.13}] [expr {$re+0.13}] [expr {($b0+$b1)/2+0.13}]
+column m3 $xrise 0.2 [expr {($b0+$b1)/2}] [expr {[lsum $yrs]/2}]
+S $xrise [expr {($b0+$b1)/2}] 1 3
+foreach y [list [expr {$yn-2.5}] [expr {[lsum $yrs]/2}]] {
+    V via2 [expr {$xrise-0.14}] [expr {$y-0.14}] [expr {$xrise+0.14}] [expr {$y+0.14}]
+}
+
+# feed drops from lane U to the south edge, inside the rings and clear of the spines, so that neither feed
+# runs along lp or ln
+PM m3 [expr {$xdrop-$out_w/2}] $ysouth [expr {$xdrop+$out_w/2}] $u1
+foreach s {-1 1} { Vfill via2 [expr {$s*$xdrop-$out_w/2}] $u0 [expr {$s*$xdrop+$out_w/2}] $u1 0.15 }
 
 # vss: the trim ring's south side to the crossover rings, and these to the control's p-tap row, on met1
 foreach s {-1 1} {
@@ -404,7 +471,7 @@ foreach {x y} [list 0 $yvss $xvdd $yvdd] {
 set ys [expr {$ysouth+0.2}]
 set i 1
 foreach {n x y} [list lp [expr {-$xsp-$bus_w/2}] [expr {$ynorth-1.0}] ln [expr {$xsp+$bus_w/2}] [expr {$ynorth-1.0}] \
-        outp [expr {-$xdrop}] $ys outn $xdrop $ys trim0 [expr {-$xtr}] $ys trim1 $xtr $ys pol $xpa $ys vdd $xvdd $ys vss 0 $ys] {
+        outp [expr {-$xdrop}] $ys outn $xdrop $ys trim0 [expr {-$xtr}] $ys trim1 $xtr $ys pol $xpol $ys vdd $xvdd $ys vss 0 $ys] {
     B $x $y $x $y
     label $n c m3
     port make $i

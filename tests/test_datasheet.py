@@ -185,6 +185,8 @@ burst_min_mvpp = 213.266
 peak_delay_ns = 1.01202
 rail_min_v = 1.58886
 rail_max_v = 1.62033
+polarity_correlation_min = 0.97312
+wrong_polarity = 0
 largest |vgs| 1.8434 V on xdut.xcore.xspike.xrech at 110.2190 ns
 vmax = 1.8434
 """
@@ -201,7 +203,46 @@ def package_runs(tmp_path, text=POST):
 def test_package_table(tmp_path):
     table = datasheet.package_table(package_runs(tmp_path), CORNERS)
     row = next(line for line in table.splitlines() if line.startswith("ss_hot"))
-    assert "1.589 to 1.620" in row and "213" in row and "1.012" in row and "1.843" in row
+    assert "1.589 to 1.620" in row and "213" in row and "1.012" in row and "1.843" in row and "0.973" in row
+
+
+INVERSION = """correlation = -0.99874
+phase_deg = 178.31
+phase_error_deg = 1.69
+delay_difference_ps = 3
+amplitude_ratio = 0.9912
+low_mvpp = 231.2
+high_mvpp = 229.17
+low_peak_delay_ns = 1.004
+high_peak_delay_ns = 1.007
+high_bandwidth_ghz = 1.0213
+high_f_low_ghz = 3.351
+high_f_high_ghz = 4.372
+"""
+
+
+def inversion_runs(tmp_path, text=INVERSION):
+    for corner in CORNERS:
+        folder = tmp_path / "guiska" / "spec" / "inversion" / corner
+        folder.mkdir(parents=True)
+        write(folder / "post.log", text)
+    return tmp_path
+
+
+def test_inversion_table(tmp_path):
+    table = datasheet.inversion_table(inversion_runs(tmp_path), CORNERS)
+    row = next(line for line in table.splitlines() if line.startswith("ss_hot"))
+    assert "-0.9987" in row and "178.3" in row and "0.991" in row and "229" in row and "3.35 to 4.37" in row
+
+
+@pytest.mark.parametrize("text, message", [
+    (INVERSION.replace("amplitude_ratio = 0.9912\n", ""), "no amplitude_ratio"),
+    (INVERSION.replace("correlation = -0.99874", "correlation = nan-ish"), "holds no number"),
+    (INVERSION.replace("correlation = -0.99874", "correlation = nan"), "not finite"),
+])
+def test_inversion_table_refuses_a_garbled_log(tmp_path, text, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.inversion_table(inversion_runs(tmp_path, text), CORNERS)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -26,7 +26,7 @@ def test_abstract_pins_follow_the_schematic():
     _, pins = datasheet.read_lef(ROOT / "build" / "lef" / "guiska_macro.lef")
     assert list(pins) == schematic_ports()
     assert pins["vdd"]["use"] == "POWER" and pins["vss"]["use"] == "GROUND"
-    assert {name for name, pin in pins.items() if pin["direction"] == "input"} == {"din", "trim0", "trim1"}
+    assert {name for name, pin in pins.items() if pin["direction"] == "input"} == {"din", "pol", "trim0", "trim1"}
 
 
 def test_symbol_reader_sees_a_pin_out_of_order(tmp_path):
