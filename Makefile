@@ -6,7 +6,7 @@ CROSSINGS := build/crossings
 CROSSING_CONFIG := $(CROSSINGS)/guiska_crossings.toml
 JOBS ?= 2
 
-.PHONY: sim test venv stimulus corners crossings spread trim datasheet clean layout layout-png lef
+.PHONY: sim test venv stimulus corners crossings spread trim timing datasheet clean layout layout-png lef
 
 sim: venv layout
 	signoff sim signoff/guiska.toml train --corner tt
@@ -42,6 +42,19 @@ crossings: venv
 		signoff sim $(CROSSING_CONFIG) $$bench --corner $$corners -j $(JOBS) --samples 0 | tee $(CROSSINGS)/$$bench.out; \
 	done
 	$(PYTHON) -m guiska.crossings table
+
+# outside CI: pol's setup and hold on the inversion bench at the locked corners. pol rises before the third
+# burst (setup) or after the second (hold), and falls before the second burst (setup) or in the third (hold).
+TIMING := build/timing
+LOCKED := tt,ss_cold,ss_hot,ff_hot,fs_cross
+timing: venv layout
+	rm -rf $(TIMING) && mkdir -p $(TIMING)
+	signoff sim signoff/guiska.toml inversion --corner $(LOCKED) -j $(JOBS) --samples 0 --out $(TIMING)/rise \
+		--at poledge=17.2n,17.5n,17.7n,17.8n,11.6n,12n,12.4n | tee $(TIMING)/rise.out
+	signoff sim signoff/guiska.toml inversion --corner $(LOCKED) -j $(JOBS) --samples 0 --out $(TIMING)/fall \
+		--at polstart=1.8 --at polfall=9.2n,9.4n,9.5n,9.6n | tee $(TIMING)/fall.out
+	signoff sim signoff/guiska.toml inversion --corner $(LOCKED) -j $(JOBS) --samples 0 --out $(TIMING)/fall_hold \
+		--at polend=19.6n,20n,20.4n | tee $(TIMING)/fall_hold.out
 
 # outside CI: the model at the locked corners and the crossings, each against its own transistor train
 spread: venv layout

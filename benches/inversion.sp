@@ -5,11 +5,15 @@ guiska lone bursts with pol low and with pol high
 
 * the first burst only brings the block from its operating point to the state of a running stream; the
 * second (pol low) and third (pol high) are compared, each from its own din edge
-.param poledge=14n
 vdata src 0 pwl(0 0 2n 0 2.1n {vdata} 4n {vdata} 4.1n 0 10n 0 10.1n {vdata} 12n {vdata} 12.1n 0
 + 18n 0 18.1n {vdata} 20n {vdata} 20.1n 0)
 rsource src din 50
-vpolarity psrc 0 pwl(0 0 {poledge} 0 {poledge + 100p} {vdata})
+
+* pol rises at poledge; the timing sweeps also start it high (polstart) to fall at polfall before the second
+* burst, and let it fall at polend in the third burst's ringing
+.param polstart=0 polfall=1n poledge=14n polend=30n
+vpolarity psrc 0 pwl(0 {polstart} {polfall} {polstart} {polfall + 100p} 0 {poledge} 0 {poledge + 100p} {vdata}
++ {polend} {vdata} {polend + 100p} 0)
 rpol psrc pol 50
 
 .control
