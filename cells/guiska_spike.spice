@@ -5,7 +5,9 @@
 * xrech stays on for this inverter's delay after sb opens the dump switch, and the charge it passes from vdd
 * adds to the packet: about a fifth of the amplitude and 3 pJ per burst at tt
 xdrvn s sb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrvp s sb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* two 5 um devices (m=2) for the two drawn fingers, because the kit's model of the two-finger device reads
+* 2.3 times their current at ff
+xdrvp s sb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * steering pair
 * lvt dump switch, so that it keeps conducting while cs falls toward the diode voltage at ss_cold;

@@ -44,10 +44,11 @@ xcrossp tapp gateh outn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
 xcrossn tapn gateh outp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
 
 * pol buffer
-* hvt pull-up in the first stage, to hold the current drawn with pol at mid-supply to about 2 uA at ff_hot; a short
+* hvt pull-up in the first stage, to hold the current drawn with pol at mid-supply to about 2 uA at ff_hot, and
+* 0.55 um wide, because the kit's model of a 0.42 by 0.5 um one fails its parameter check at ss; a short
 * pull-down, because a long one's channel charge kicks pola past the rails when it turns off
 xpolan pola pol vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xpolap pola pol vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
+xpolap pola pol vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.5
 * hvt pull-ups, because a 0.15 um pfet_01v8 leaks about 50 nA/um at ff_hot when off
 xpolbn polt pola vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 xpolbp polt pola vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15
@@ -65,10 +66,11 @@ xreservoir vss rail vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=2
 
 * switch drivers
 * lvt pull-ups, because their sources sit on the rail; 16 um, so that the pair's gates (about 0.15 pF) follow
-* a pol edge 0.6 ns before din at every corner
+* a pol edge 0.8 ns before din at every corner. The pull-downs are two 3 um devices (m=2), because the kit's
+* model of a 6 um, two-finger nfet_01v8 conducts about half as much as its two fingers apart
 xdrivelp gatel polt rail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
-xdriveln gatel polt vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
+xdriveln gatel polt vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=2
 xdrivehp gateh polb rail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
-xdrivehn gateh polb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
+xdrivehn gateh polb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=2
 
 .ends

@@ -10,6 +10,8 @@ A six-transistor Schmitt trigger squares the data edge, and a two-inverter buffe
 
 The pair's gate resistors differ in length (about 26 and 153 ohm), so the rising tail current is steered to one side and every burst starts from a large seed of fixed phase. The tank holds anti-parallel MIM capacitors, two switched trim units and the tap capacitors to the feed. The coil is a lumped centre-tapped model of 2.0 nH differential with a Q of 10 at 4 GHz, placed outside the drawn block, and its centre tap lands on the block's decoupled rail ct.
 
+The polarity input pol selects which of two pairs of lvt NMOS switches joins the tap capacitors to the feed. With pol low the straight pair joins lp's tap to outp and ln's to outn. With pol high the crossed pair joins them the other way round, so the burst at the feed is the negative of the pol-low burst, while the tank, its seed and its timing stay as they are. Each tap node and each feed pin sees one conducting and one open switch in either state, so lp, ln, outp and outn are loaded alike. The switch gates are driven from a rail one lvt threshold below ct, which a follower, a leaker and a 3.4 pF MOS reservoir hold, so that the channel of a conducting switch can swing below vss inside the 1.98 V rating. A three-stage buffer takes pol to the two drivers.
+
 On a falling edge sb rises within 0.6 ns. A small NMOS clamps the mirror gate to vss, which cuts the tail, and the recharge PMOS refills Cspk from vdd within the 1 ns low half-bit of 500 Mb/s. The block then holds no bias current at either input level. The trigger's feedback devices are thick-oxide (g5v0d10v5), because its inner nodes pass the rails by about 0.3 V when din switches, and each trim switch takes its gate from a follower one threshold below its trim pin, so that its channel can swing below vss.
 
 The trigger and the core run from ct, a rail inside the block that 56 MIM units of 30 by 30 um (about 100 pF) hold to vss and that a res_generic_po filter of about 5 ohm (48 by 5 um) feeds from the vdd pin. The burst's tail current flows from ct through the coil into the pair and returns through vss, so it closes through the decoupling and not through the package.
@@ -28,6 +30,7 @@ Port      Direction  Description
 vdd       supply     1.62 to 1.98 V, into the supply filter
 vss       ground
 din       input      data, 1.8 V CMOS from 50 ohm with 100 ps edges, one burst for each rising edge
+pol       input      polarity, 1.8 V CMOS from 50 ohm with 100 ps edges, high inverts the burst at the feed
 trim0     input      static band trim, switches one trim unit onto both tank sides when high
 trim1     input      as trim0, a second equal unit
 outp      output     differential feed through the tap capacitors
@@ -53,6 +56,7 @@ supply                  1.62 to 1.98 V
 temperature             -20 to 85 C
 data level              1.8 V at every supply, 100 ps edges, 50 ohm source
 trim pins               static levels at vss or vdd
+pol                     CMOS levels, changed only between bursts (see Polarity mode)
 feed                    100 ohm differential with 0.3 pF from each side to vss
 coil                    2.0 nH differential, Q of 10 at 4 GHz, centre tap on ct
 package                 a bond wire of at most 1.3 nH in each of vdd and vss (shown with 1 nH and 0.1 ohm)
@@ -101,6 +105,28 @@ With din low the idle current is 1.96 uA at fs, 1.62 V, 85 C and 2.26 uA at fs, 
    :alt: train spectrum at the five corners
 
 The spectra above are the last period of the 100 MHz train at each locked corner, in dB relative to the peak at tt, from the same CI run.
+
+Polarity mode
+-------------
+
+With pol high the burst at the feed is the negative of the pol-low burst. The inversion is made after the tank, so the two bursts come from the same seed, the same tank and the same timing, and differ only through the crossover's two states, which load the tank and the feed alike. The inversion bench sends one burst to bring the block from its operating point to a running state, then one burst with pol low and one with pol high, and compares the last two, each timed from its own din crossing at half the supply. The correlation is the normalized correlation of the two bursts over the window where the pol-low envelope exceeds 10% of its peak, and the phase is that of the sum of z_high times the conjugate of z_low over the same window, z being the analytic signal, so that an exact negative reads -1 and 180 degrees. The rows are those of the electrical characteristics above: the correlation at most -0.98, the peak delays within 20 ps, the amplitude ratio from 0.95 to 1.05, and the pol-high burst within the specification's bandwidth, band, amplitude and peak-delay limits. At each corner:
+
+.. include:: tables/polarity.rst
+
+pol must be steady around each rising din edge. It may change only between bursts, from the end of the hold time after one din edge to the start of the setup time before the next:
+
+===========================  =======  ======================================================
+Timing                       Minimum  Held at every corner, on the inversion bench
+===========================  =======  ======================================================
+setup, pol to din rising     0.8 ns   0.2 ns with pol rising, 0.8 ns with pol falling
+hold, din rising to pol      2.0 ns   2.0 ns with pol rising, 1.6 ns with pol falling
+===========================  =======  ======================================================
+
+The limits are the least times, of those tried, at which every inversion row holds at all five corners, including the peak delay and amplitude of the burst on either side of the change (``make timing`` on commit a0a4d8f, whole macro extracted). pol falling is the slower edge, because the first stage of the pol buffer lifts its output through a small hvt pfet, which is slowest at fs_cross. At 250 Mb/s the two leave a window from 2.0 to 3.2 ns after each din edge. The package bench changes pol 1 ns before the din edge, in the middle of the low half-bit, from a PRBS9 independent of the data, and its pattern keeps every one of the right polarity at every corner (package table above, least correlation of a one with the lone burst of its own polarity, and count of ones of wrong polarity).
+
+With pol held at half the supply the first stage of the pol buffer conducts from rail to rail. With din low the block then draws 1.74 uA at ff_hot, against 0.81 uA with pol at either level (idle bench with pol at vdd/2, ``signoff sim`` on commit a0a4d8f, whole macro extracted). pol must therefore be driven to its levels, as din must. With pol at either level the idle current and the energy per burst are those of the block without the mode: 0.806 and 0.103 uA at ff_hot with pol high (rows pol_high_idle_low and pol_high_idle_high) and 20.0 pJ at tt with pol high or low (100 MHz train, ``signoff sim`` on commit eaca5d0).
+
+The devices of the crossover see at most 1.89 V between gate and channel at ff_hot, inside their 1.98 V rating, and the pol buffer's devices 2.07 V, as its first stage's output passes the rails by about 0.1 V on a pol edge (the package bench at ff_hot, ``signoff sim`` on commit eaca5d0, the largest figure over the polarity devices alone). The row device_voltage_held_pol holds the whole block to 2.13 V with pol changing between the bursts of the 100 MHz train.
 
 Drawn blocks
 ------------
@@ -161,10 +187,12 @@ The power spectral density at the feed is computed from the burst model in close
 
 With p = 1/2 every line stands 10 log(R / 1 MHz) above the continuous part, 20 dB at 100 Mb/s and 24 dB at 250 Mb/s, because every burst starts from the same seed and so with the same phase. The peak in the 3.1 to 5.0 GHz band is therefore the line nearest the carrier, and it grows nearly as R^2. The compliant rate is the highest bit rate at which that peak stays under the FCC indoor limit of -41.3 dBm/MHz (47 CFR 15.517). It is found by stepping the rate up from 2 Mb/s in 1 Mb/s steps and bisecting the first step over the limit to 1 kb/s. The limit applies to the radiated EIRP, while the figures are taken at the feed, because the antenna gain and the feed loss are left out.
 
-.. image:: psd_tt.png
-   :alt: power spectral density from the model
+With pol from a PRBS independent of the data, each bit is no burst with probability 1/2, the pol-low burst X_low with probability 1/4 and the pol-high burst X_high with probability 1/4. The continuous part is then R (E\|X\|^2 - \|E X\|^2) and the lines R^2 \|E X(kR)\|^2, with E the mean over the three symbols. The model fits the pol-high lone burst at each corner with its own parameters, beside the pol-low fit, and takes both spectra from the fits. Were the two bursts exact negatives, E X would vanish and no line would remain, so the lines that are left measure how far the inversion falls short. The design target is a highest line at most 3 dB over the continuous part at any rate up to 250 Mb/s (row model_scrambled_line). The continuous part is then 3 dB above that of the on-off stream, and the peak density is no longer set by a line. The scrambled compliant rate is searched up to 250 Mb/s, the highest rate of the mode, and "at least 250" means that the density stays under the limit there.
 
-The plot above gives the continuous part at tt and, at each multiple of the bit rate, the level of the 1 MHz that holds the line.
+.. image:: psd_tt.png
+   :alt: power spectral density from the model, on-off and scrambled
+
+The plot above gives, for the on-off stream and for the scrambled stream at tt, the continuous part and, at each multiple of the bit rate, the level of the 1 MHz that holds the line. The antenna's gain and the feed's loss are left out.
 
 .. include:: tables/emission.rst
 
@@ -202,7 +230,7 @@ Each block is drawn in Magic from the kit's device generators and extracted for 
 .. image:: guiska_macro_layout.png
    :alt: guiska_macro layout
 
-guiska_macro (87,760 um2, 268.0 by 327.5 um) places the other three blocks from their own sizes. The tank sits at the west end, turned so that its spines run east, and the lp and ln links to the core are mirror images about the pair's axis. In the extracted netlist of ``signoff run signoff/guiska_macro.toml`` on commit 4373f5d, lp and ln carry 155.6 and 155.0 fF and outp and outn 33.1 fF each. The trigger sits under the lp link, so sb reaches the core without crossing it. The decoupling array of 8 by 7 MIM units lies under the blocks, with a band along its top that carries ct on met4 and met5 over vss on met3. Every block drops its ct and vss straps onto that band, and the core's tail and vss wires reach it at the shortest distance, so the tail current's loop through the coil, the pair and the decoupling stays inside the block. The supply filter stands upright east of the core. The core's two gate resistors are still extracted at their drawn lengths, 0.5 and 3 um.
+guiska_macro (100,620 um2, 307.3 by 327.5 um) places the other three blocks from their own sizes. The tank sits at the west end, turned so that its spines run east, and the lp and ln links to the core are mirror images about the pair's axis. In the extracted netlist of ``signoff run signoff/guiska_macro.toml`` on commit eaca5d0, lp and ln carry 166.3 and 164.6 fF and outp and outn 57.0 and 56.9 fF. pol runs on met2 under the band to its pin on the east edge, and its wire and the tank's supply drop each pass under lp's pin wire, which gives lp about 1.2 fF more than ln. The trigger sits under the lp link, so sb reaches the core without crossing it. The decoupling array of 8 by 7 MIM units lies under the blocks, with a band along its top that carries ct on met4 and met5 over vss on met3. Every block drops its ct and vss straps onto that band, and the core's tail and vss wires reach it at the shortest distance, so the tail current's loop through the coil, the pair and the decoupling stays inside the block. The supply filter stands upright east of the core. The core's two gate resistors are still extracted at their drawn lengths, 0.5 and 3 um.
 
 .. image:: guiska_core_layout.png
    :alt: guiska_core layout
@@ -212,7 +240,7 @@ guiska_core (11,385 um2) holds the pair in one row of 10-finger chunks, common-c
 .. image:: guiska_tank_layout.png
    :alt: guiska_tank layout
 
-guiska_tank (3,552 um2) is mirrored about the axis between lp and ln: the anti-parallel tank capacitors, the two trim units with their switches, followers and leakers on the axis, and the tap capacitors.
+guiska_tank (6,158 um2) is mirrored about the axis between lp and ln: the anti-parallel tank capacitors, the two trim units with their switches, followers and leakers on the axis, and the tap capacitors. Under each tap capacitor stands its side of the polarity crossover, the straight switch over the crossed one, with the gatel and gateh buses between them across the axis, so that each bus reaches its two switches by mirror-image wires. outp and outn change lanes at the axis, where one short met3 bridge is the only part of the crossover that the two sides do not share. The pol buffer, the two drivers (mirror images about the axis), the rail follower and leaker and the reservoir lie in a row under the crossover. In the tank's extracted netlist (``signoff run signoff/guiska_tank.toml`` on commit eaca5d0) tapp and tapn carry 32.6 fF each, outp and outn 31.7 and 31.6 fF, and gatel and gateh 20.4 fF each.
 
 .. image:: guiska_schmitt_layout.png
    :alt: guiska_schmitt layout

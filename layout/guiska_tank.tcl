@@ -16,7 +16,7 @@ set D(leak)   {gen nfet_01v8_lvt w 1 l 0.15 nf 1}       ;# xleakN
 set D(pull)   {gen res_high_po_0p35 w 0.35 l 60 seg 3}  ;# xpullNp, xpullNn: seg equal straight bars in series (odd)
 set D(cross)  {gen nfet_01v8_lvt w 5 l 0.15 nf 8}       ;# xstraightp, xstraightn, xcrossp, xcrossn (40 um)
 set D(polan)  {gen nfet_01v8     w 0.42 l 0.15 nf 1}    ;# xpolan
-set D(polap)  {gen pfet_01v8_hvt w 0.42 l 0.5 nf 1}     ;# xpolap
+set D(polap)  {gen pfet_01v8_hvt w 0.55 l 0.5 nf 1}     ;# xpolap
 set D(polbn)  {gen nfet_01v8     w 2 l 0.15 nf 1}       ;# xpolbn
 set D(polbp)  {gen pfet_01v8_hvt w 4 l 0.15 nf 1}       ;# xpolbp
 set D(polcn)  {gen nfet_01v8     w 2 l 0.15 nf 1}       ;# xpolcn
@@ -24,7 +24,7 @@ set D(polcp)  {gen pfet_01v8_hvt w 4 l 0.15 nf 1}       ;# xpolcp
 set D(rail)   {gen nfet_01v8_lvt w 5 l 0.5 nf 4}        ;# xrail (20 um); xrailleak is a leak
 set D(res)    {gen nfet_01v8     w 10 l 20 nf 2}        ;# xreservoir (20 um)
 set D(drivep) {gen pfet_01v8_lvt w 4 l 0.35 nf 4}       ;# xdrivelp, xdrivehp (16 um)
-set D(driven) {gen nfet_01v8     w 3 l 0.15 nf 2}       ;# xdriveln, xdrivehn (6 um)
+set D(driven) {gen nfet_01v8     w 3 l 0.15 nf 2}       ;# xdriveln, xdrivehn (two 3 um fingers, m=2 in the netlist)
 
 # wires and clearances
 set bus_w   7.0  ;# lp and ln spines, met3+met4, for the tank current of a few mA

@@ -4,6 +4,8 @@ Guiska is a differential impulse-radio UWB pulse generator in SKY130, hard IP fo
 
 A Schmitt trigger with a two-inverter buffer squares the data edge into sb. A charge packet from a MIM capacitor is then dumped through a poly resistor into a diode-connected NMOS, and the mirrored current spike switches a cross-coupled NMOS pair on an LC tank for about a nanosecond. A bleed resistor on the mirror's gate drains the slow end of the packet, so the tail current falls through the pair's oscillation threshold soon after the envelope peaks. Two gate resistors of different value steer the rising tail current to one side, so every burst starts from a large seed of fixed phase. The tank then rings down through its own losses and a quench resistor. This is the pulsed-oscillator technique of the differential impulse generator in the SiGe UWB chipset paper (section IV.A, "Differential impulse generator"), moved to CMOS.
 
+A pol input inverts the burst at the feed, so that a stream whose polarity is scrambled by a second PRBS carries no spectral lines. Two pairs of lvt NMOS switches after the tap capacitors join lp's tap to outp and ln's to outn with pol low, and the other way round with pol high. The tank, its seed and its timing are the same in both states, so the pol-high burst is the negative of the pol-low burst by construction, and each state loads lp, ln, outp and outn alike. The switch gates come from a rail one lvt threshold below ct, so that a conducting switch's channel can swing below vss inside the 1.98 V rating.
+
 The trigger and the core run from ct, a rail inside the block that about 100 pF of MIM decoupling holds to vss and that a 5 ohm poly filter feeds from the vdd pin. The coil's centre tap lands on the ct pin, so the burst's tail current, up to 23.5 mA for about a nanosecond at ff_hot (burst bench, extracted layout, CI run of commit 32ba954), closes through the decoupling and not through the package.
 
 ```
@@ -15,7 +17,7 @@ din --[schmitt]-- sb --[spike]-- tail --[pair]-- lp/ln --[tank]-- outp/outn --> 
   50 ohm   trigger,   driver, steering pair,      MIM, trim,   100 ohm diff,
   100 ps   buffer     Cspk, Rspk, bleed,          tap          0.3 pF a side
                       diode, tail
-trim0, trim1 -------------------------------------> [tank]
+trim0, trim1, pol --------------------------------> [tank: trim units, polarity crossover]
  \_______________________ guiska_macro (drawn) ______________________/
 ```
 
@@ -34,7 +36,7 @@ A Python burst model (guiska/model.py) describes each burst as v(t) = A (exp(-t/
 | energy per burst | 20.0 pJ at tt | extracted layout |
 | idle current | 0.80 uA (din low) and 0.10 uA (din high) at ff_hot | extracted layout |
 | highest PRBS rate under -41.3 dBm/MHz at the feed | 30.3 Mb/s at tt, 22.7 Mb/s at ff_hot | model |
-| block size | 268.0 by 327.5 um (87,760 um2) | layout |
+| block size | 307.3 by 327.5 um (100,620 um2) | layout |
 
 The figures are the worst over the five locked corners in `bash .ci/run` on a clean clone of commit 32ba954, with the whole macro extracted, and the compliant rate comes from the model fitted in the same run. The rate leaves out the antenna's gain and the feed's loss.
 
@@ -44,7 +46,7 @@ The figures are the worst over the five locked corners in `bash .ci/run` on a cl
 |---|---|---|---|---|---|---|
 | guiska_schmitt (trigger and buffer) | done | done | done | done | done | done |
 | guiska_core (spike generator and pair) | done | done | done | done | done | done |
-| guiska_tank (tank, trim, tap) | done | done | done | done | done | done |
+| guiska_tank (tank, trim, tap, polarity crossover) | done | done | done | done | done | done |
 | guiska_macro (the three blocks, supply filter, decoupling and wiring) | done | done | done | done | done | done |
 | guiska_coil | model | done | never drawn | | | |
 
@@ -109,7 +111,7 @@ The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and cap
 
 ![guiska_macro layout](doc/guiska_macro_layout.png)
 
-guiska_macro is 268.0 by 327.5 um (87,760 um2). The coil's terminals lp and ln and its centre tap ct are on the west edge, where the coil is placed. The feed pins outp and outn leave on the north edge as a pair of equal length, and din, trim0, trim1, vdd and vss on the east edge, away from the coil. The tank sits at the west end, turned so that its spines run east, and the lp and ln links to the core are mirror images about the pair's axis; in the extracted netlist of `signoff run signoff/guiska_macro.toml` on commit 4373f5d, lp and ln carry 155.6 and 155.0 fF and outp and outn 33.1 fF each. The decoupling array of 8 by 7 MIM units lies under the blocks, with a band along its top that carries ct on met4 and met5 over vss on met3, onto which every block drops its straps. The pin table with each pin's layer and position is in the datasheet.
+guiska_macro is 307.3 by 327.5 um (100,620 um2). The coil's terminals lp and ln and its centre tap ct are on the west edge, where the coil is placed. The feed pins outp and outn leave on the north edge as a pair of equal length, and din, pol, trim0, trim1, vdd and vss on the east edge, away from the coil. The tank sits at the west end, turned so that its spines run east, and the lp and ln links to the core are mirror images about the pair's axis; in the extracted netlist of `signoff run signoff/guiska_macro.toml` on commit eaca5d0, lp and ln carry 166.3 and 164.6 fF and outp and outn 57.0 and 56.9 fF. The decoupling array of 8 by 7 MIM units lies under the blocks, with a band along its top that carries ct on met4 and met5 over vss on met3, onto which every block drops its straps. The pin table with each pin's layer and position is in the datasheet.
 
 | guiska_schmitt | guiska_core | guiska_tank |
 |---|---|---|
@@ -121,8 +123,8 @@ Each block is drawn in Magic from the kit's device generators by its own script 
 |---|---|---|
 | guiska_schmitt | 343 um2 | din enters on the west, sb leaves on the east on a 2 um met3 strap. Each column holds an NMOS under the channel and a PMOS over it, in signal order: trigger, thick-oxide feedback (xmp3 in its own n-well), then the two buffer stages. |
 | guiska_core | 11,385 um2 | The pair sits in one row of 10-finger chunks, common-centroid and mirror-symmetric about the axis between its halves, with dummies at both ends. The diode and tail are interdigitated from 2-finger chunks with the diode at the centre. The two gate resistors are drawn by one generator at the same width and heads and differ only in length (0.5 and 3 um), so the asymmetry that seeds each burst is extracted as drawn. The lp, ln, tail and vss wires are sized for the 24 mA tail peak at ff_hot. |
-| guiska_tank | 3,552 um2 | Mirrored about the axis between lp (west) and ln (east): the anti-parallel tank capacitors, the two trim units (MIMs mirrored, switch, follower and leaker on the axis, pull resistors mirrored) and the tap capacitors. |
-| guiska_macro | 87,760 um2 | The three blocks, the supply filter stood upright east of the core, and the decoupling under them, as described above. |
+| guiska_tank | 6,158 um2 | Mirrored about the axis between lp (west) and ln (east): the anti-parallel tank capacitors, the two trim units (MIMs mirrored, switch, follower and leaker on the axis, pull resistors mirrored), the tap capacitors and, under each, its side of the polarity crossover. The gate buses cross the axis between the straight and the crossed switch, outp and outn change lanes at the axis over one met3 bridge, and the pol buffer, the mirrored drivers, the rail and its reservoir lie in a row below. |
+| guiska_macro | 100,620 um2 | The three blocks, the supply filter stood upright east of the core, and the decoupling under them, as described above. |
 
 ## Use
 
@@ -135,9 +137,10 @@ On a fresh machine with the tools below, these commands do everything:
 | `make layout` | draws guiska_schmitt, guiska_core, guiska_tank and guiska_macro and writes build/layout/NAME.gds for each, and the macro's LEF |
 | `make lef` | draws the blocks and reports build/lef/guiska_macro.lef, the macro's abstract with its pins on metal and an obstruction over the rest |
 | `make layout-png` | draws the layout pictures in doc/ from the GDS |
-| `make crossings` | outside CI, runs the train, burst, schmitt, tank_ac and idle benches at the crossings of the specified ranges and the locked corners, and writes doc/crossings.rst |
+| `make crossings` | outside CI, runs the train, burst, schmitt, tank_ac, idle, idle_pol and inversion benches at the crossings of the specified ranges and the locked corners, and writes doc/crossings.rst |
 | `make spread` | outside CI, runs the model bench, with its transistor train, at the locked corners and the crossings, and writes doc/spread.rst |
 | `make trim` | outside CI, runs the model bench with its transistor train at tt for the four trim codes, and writes doc/tables/trim.rst |
+| `make timing` | outside CI, sweeps pol's edges on the inversion bench at the locked corners for its setup and hold times, and leaves the runs in build/timing |
 | `make datasheet` | after `make test`, writes the datasheet's tables in doc/tables/ and its plots from the sign-off run in build/signoff, naming the run given as RUN |
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
@@ -149,6 +152,7 @@ CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
 | vdd | supply | 1.62 to 1.98 V, into the supply filter |
 | vss | ground | |
 | din | input | data edge, 1.8 V CMOS from 50 ohm with 100 ps edges |
+| pol | input | polarity, 1.8 V CMOS from 50 ohm with 100 ps edges; high inverts the burst at the feed |
 | trim0, trim1 | input | static band trim, each switches one trim unit onto both tank sides; mid code is trim0 high and trim1 low |
 | outp, outn | output | differential feed through the tap capacitors, 100 ohm differential with 0.3 pF a side |
 | lp, ln | inout | the coil's terminals |
@@ -162,7 +166,7 @@ CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
 | guiska_spike | cells/guiska_spike.spice | driver, steering pair, dm clamp, Cspk, Rspk, dm bleed, diode and tail NMOS |
 | guiska_pair | cells/guiska_pair.spice | cross-coupled NMOS pair, unequal gate resistors, quench resistor |
 | guiska_core | cells/guiska_core.spice, layout/guiska_core.tcl | guiska_spike and guiska_pair |
-| guiska_tank | cells/guiska_tank.spice, layout/guiska_tank.tcl | anti-parallel MIM tank, two switched trim units with their gate followers, tap capacitors |
+| guiska_tank | cells/guiska_tank.spice, layout/guiska_tank.tcl | anti-parallel MIM tank, two switched trim units with their gate followers, tap capacitors, polarity crossover with its pol buffer, gate rail and drivers |
 | guiska_macro | cells/guiska_macro.spice, layout/guiska_macro.tcl, symbols/guiska_macro.sym | the three blocks, the supply filter (res_generic_po, 48 by 5 um) and the decoupling (56 MIM units of 30 by 30 um), drawn and extracted as one block |
 | guiska_coil | models/guiska_coil.spice | lumped centre-tapped coil, 2.0 nH differential, Q of 10 at 4 GHz |
 | guiska | cells/guiska.spice | guiska_macro and the coil, as the benches use it |
@@ -171,22 +175,25 @@ Inner nets keep their names in every netlist: t, u, x and y in the trigger, sb, 
 
 ## Benches and measurement
 
-The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm with 100 ps edges and loads the feed with 100 ohm, 0.3 pF a side and a 100 kohm bleed. Most feed vdd and vss from ideal sources (benches/feed.spice). The package and supply benches feed them through one bond wire of 1 nH and 0.1 ohm in each supply from a supply held ideal on the board (benches/package.spice). train.sp, pattern.sp, pattern500.sp, stress.sp and package.sp are written by `python3 -m guiska.stimulus`, which takes the save lists of stress.sp and package.sp from the schematic netlists and the drawn cells of signoff/guiska.toml, so it must be rerun after a MOSFET is added to or removed from a cell or a cell is drawn. guiska/measure.py reads each record, resamples it to 1 ps, forms the envelope from the analytic signal and prints the figures that the sign-off judges. The peak delay is taken from the envelope averaged over one carrier period, so that it does not hop between near-equal crests, and the latest time within 5% of that peak is printed beside it. A period counts as holding a burst only when its swing reaches 50 mV pp, half the specified minimum amplitude, so feedthrough alone is never taken for a burst. The burst bench reads the tail current at the coil's centre tap and the measurement averages it over one carrier period. guiska/stress.py flattens the netlists in cells/ and models/ to their MOSFETs and prints the largest Vgs, Vgd and Vds of the 1.8 V devices in a record, with the device that sets each, and apart from them the largest of the thick-oxide devices, which the project holds to their own 5 V rating. benches/blocks/ holds the block benches of the Schmitt trigger and the tank, and the kit's inverter chain that stands beside the device-voltage row.
+The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm with 100 ps edges and loads the feed with 100 ohm, 0.3 pF a side and a 100 kohm bleed. Most feed vdd and vss from ideal sources (benches/feed.spice). Each deck drives pol itself, and every locked row holds it low. The package and supply benches feed them through one bond wire of 1 nH and 0.1 ohm in each supply from a supply held ideal on the board (benches/package.spice). train.sp, pattern.sp, pattern500.sp, stress.sp, stress_pol.sp and package.sp are written by `python3 -m guiska.stimulus`, which takes the save lists of stress.sp, stress_pol.sp and package.sp from the schematic netlists and the drawn cells of signoff/guiska.toml, so it must be rerun after a MOSFET is added to or removed from a cell or a cell is drawn. guiska/measure.py reads each record, resamples it to 1 ps, forms the envelope from the analytic signal and prints the figures that the sign-off judges. The peak delay is taken from the envelope averaged over one carrier period, so that it does not hop between near-equal crests, and the latest time within 5% of that peak is printed beside it. A period counts as holding a burst only when its swing reaches 50 mV pp, half the specified minimum amplitude, so feedthrough alone is never taken for a burst. The burst bench reads the tail current at the coil's centre tap and the measurement averages it over one carrier period. guiska/stress.py flattens the netlists in cells/ and models/ to their MOSFETs and prints the largest Vgs, Vgd and Vds of the 1.8 V devices in a record, with the device that sets each, and apart from them the largest of the thick-oxide devices, which the project holds to their own 5 V rating. benches/blocks/ holds the block benches of the Schmitt trigger and the tank, and the kit's inverter chain that stands beside the device-voltage row.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
 | train | eight 100 MHz periods, 85 ns, 4 ps step | bw10_ghz, f_low_ghz, f_high_ghz, amp_mvpp, peak_delay_ns, peak_late_ns, energy_pj, wrong_periods |
 | pattern, pattern500 | five zeros, a lone one, five zeros and 64 bits of PRBS7, return to zero at 250 and 500 Mb/s, 4 ps step | ones_min_rel, zeros_max_rel, and the same in mV |
-| package | three zeros, a lone one, three zeros and 32 bits of PRBS7 at 250 Mb/s through the package, saving every MOSFET's nets | the pattern figures, burst_min_mvpp, peak_delay_ns, rail_min_v, rail_max_v, rail_droop_mv, rail_rise_mv, and the stress figures |
+| package | three zeros, a lone one with pol low, three zeros, a lone one with pol high, three zeros and 32 bits of PRBS7 at 250 Mb/s through the package, with pol from a PRBS9 that changes 1 ns before a din edge, saving every MOSFET's nets | the pattern figures (each one against the lone burst of its own polarity), polarity_correlation_min, wrong_polarity, burst_min_mvpp, peak_delay_ns, rail_min_v, rail_max_v, rail_droop_mv, rail_rise_mv, and the stress figures |
 | supply | din low, 1 A of AC test current from ct to vss through the package, 1 MHz to 2 GHz | z_low_ohm, z_peak_ohm, f_peak_mhz, z_1ghz_ohm |
 | idle | din low to 1 us, then high to 3.5 us | low_ua, high_ua |
+| idle_pol | the idle stimulus with pol held high | low_ua, high_ua |
+| inversion | one burst from the operating point, then a lone burst with pol low and one with pol high (pol rises at 14 ns), 2 ps step; the timing sweeps move pol's edges with --at | correlation, phase_deg, delay_difference_ps, amplitude_ratio, and the amplitude, peak delay, bandwidth and band of the pol-high burst |
+| stress_pol | the stress stimulus with pol changing between the bursts | as stress |
 | burst | one edge after 5 ns, 2 ps step | amp_mvpp, peak_delay_ns, peak_late_ns, tail_peak_ma, growth_efolds, decay10_ns |
 | stress | the train stimulus at a 2 ps step, saving only the drain, gate and source nets of every MOSFET | vgs_max, vgd_max, vds_max, vmax (1.8 V devices), thick_vmax |
 | schmitt | a 100 ps edge, then a slow triangle on a second trigger, with the buffer and the core's gates as its load | tpd_rise_ps, tpd_fall_ps, vth_up, vth_down, hysteresis_mv, idle currents |
 | inverters | the kit's inv_1, inv_4 and inv_16 driving four inv_16 from a 100 ps edge, no row | peak_v, dip_mv, vmax |
-| model | a command (guiska/model_bench.py): the lone burst, the jitter decks and, at tt, the 100 MHz train, all on signoff's corner header and netlists | the fit (f0_ghz, tr_ns, td_ns, a_mv, t0_ns), the model's band, amplitude, patterns and emission, jitter_estimate_fs, bw10_error_pct at tt |
+| model | a command (guiska/model_bench.py): the lone burst with pol low and with pol high, the jitter decks and, at tt, the 100 MHz train, all on signoff's corner header and netlists | the fit of each burst (f0_ghz, tr_ns, td_ns, a_mv, t0_ns, and high_... for pol high), the model's band, amplitude, patterns and emission of the on-off and the scrambled stream, jitter_estimate_fs, bw10_error_pct at tt |
 
-The model bench runs its decks through ngspice in its own run folder, from the corner header and the cells netlist that signoff names in $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so it sees the whole macro extracted. It fits the burst model to the lone burst at the feed by least squares, forms the train spectrum from the fitted burst's Fourier transform, superposes bursts for the PRBS9 patterns, gives the power spectral density of a PRBS stream in closed form from the fitted burst's spectrum, and at tt compares the model's 10-dB bandwidth with the transistor train, which the fit never sees. guiska/jitter.py writes the jitter decks: a rising DC sweep of the Schmitt trigger's schematic alone for its upper threshold (extraction adds only capacitance, which a DC sweep does not see), then .noise at the trigger's output t on the whole circuit 10 and 20 mV below it, with t and sb held high. Any failed simulation or fit ends the command with a non-zero exit.
+The model bench runs its decks through ngspice in its own run folder, from the corner header and the cells netlist that signoff names in $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so it sees the whole macro extracted. It fits the burst model to the lone burst at the feed by least squares, once with pol low and once with pol high, forms the train spectrum from the fitted burst's Fourier transform, superposes bursts for the PRBS9 patterns, gives the power spectral density of a PRBS stream in closed form from the fitted burst's spectrum, and at tt compares the model's 10-dB bandwidth with the transistor train, which the fit never sees. guiska/jitter.py writes the jitter decks: a rising DC sweep of the Schmitt trigger's schematic alone for its upper threshold (extraction adds only capacitance, which a DC sweep does not see), then .noise at the trigger's output t on the whole circuit 10 and 20 mV below it, with t and sb held high. Any failed simulation or fit ends the command with a non-zero exit.
 
 ## Tools
 
