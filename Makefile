@@ -52,7 +52,7 @@ timing: venv layout
 	signoff sim signoff/guiska.toml inversion --corner $(LOCKED) -j $(JOBS) --samples 0 --out $(TIMING)/rise \
 		--at poledge=17.2n,17.5n,17.7n,17.8n,11.6n,12n,12.4n | tee $(TIMING)/rise.out
 	signoff sim signoff/guiska.toml inversion --corner $(LOCKED) -j $(JOBS) --samples 0 --out $(TIMING)/fall \
-		--at polstart=1.8 --at polfall=9.2n,9.4n,9.5n,9.6n | tee $(TIMING)/fall.out
+		--at polfall=8.6n,8.8n,9n,9.2n | tee $(TIMING)/fall.out
 	signoff sim signoff/guiska.toml inversion --corner $(LOCKED) -j $(JOBS) --samples 0 --out $(TIMING)/fall_hold \
 		--at polend=19.6n,20n,20.4n | tee $(TIMING)/fall_hold.out
 

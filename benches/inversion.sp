@@ -9,9 +9,10 @@ vdata src 0 pwl(0 0 2n 0 2.1n {vdata} 4n {vdata} 4.1n 0 10n 0 10.1n {vdata} 12n 
 + 18n 0 18.1n {vdata} 20n {vdata} 20.1n 0)
 rsource src din 50
 
-* pol rises at poledge; the timing sweeps also start it high (polstart) to fall at polfall before the second
-* burst, and let it fall at polend in the third burst's ringing
-.param polstart=0 polfall=1n poledge=14n polend=30n
+* pol starts high, falls 1.2 ns before the second burst (its setup on the slower edge) and rises 2 ns after
+* the second burst's din edge (its hold); the timing sweeps move these edges and let pol fall at polend in
+* the third burst's ringing
+.param polstart={vdata} polfall=8.8n poledge=12n polend=30n
 vpolarity psrc 0 pwl(0 {polstart} {polfall} {polstart} {polfall + 100p} 0 {poledge} 0 {poledge + 100p} {vdata}
 + {polend} {vdata} {polend + 100p} 0)
 rpol psrc pol 50

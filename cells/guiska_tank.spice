@@ -36,8 +36,8 @@ xctapn ln tapn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 * polarity crossover
 * the straight pair conducts with pol low and the crossed pair with pol high, so each tap node and each feed
 * pin sees one on and one off switch in either state and the tank is loaded the same way
-* lvt and 40 um, so that a gate on the rail, which sags to about 1 V at ss_hot under a scrambled stream,
-* still leaves the on-resistance small against the tap capacitor
+* lvt and 40 um, so that a gate on the rail, which sags to about 0.85 V at the slow corners when pol changes
+* at every bit of a 250 Mb/s stream, still leaves the on-resistance small against the tap capacitor
 xstraightp tapp gatel outp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
 xstraightn tapn gatel outn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
 xcrossp tapp gateh outn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
@@ -66,7 +66,7 @@ xreservoir vss rail vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=2
 
 * switch drivers
 * lvt pull-ups, because their sources sit on the rail; 16 um, so that the pair's gates (about 0.15 pF) follow
-* a pol edge 0.8 ns before din at every corner. The pull-downs are two 3 um devices (m=2), because the kit's
+* a pol edge 1 ns before din at every corner. The pull-downs are two 3 um devices (m=2), because the kit's
 * model of a 6 um, two-finger nfet_01v8 conducts about half as much as its two fingers apart
 xdrivelp gatel polt rail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 xdriveln gatel polt vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=2

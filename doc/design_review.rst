@@ -315,3 +315,49 @@ Findings 35 to 39 come from a review of the drawn macro, its supply network and 
      - The emission figures are computed in closed form from the fitted burst's spectrum, with the continuous part and the lines apart and each line counted whole in its 1 MHz. The Welch estimate is kept only as a cross-check in the tests.
      - tests/test_emission.py; the emission table in the datasheet.
      - yes
+
+Review of the polarity mode
+---------------------------
+
+Findings 46 to 50 come from a review of the polarity path by a reviewer who had not seen the design, who read its netlist, benches, rows and measurement and ran the benches and variants of them on the extracted macro of commit a0a4d8f (copies of the decks where named). The circuit of that commit differs from the one delivered only in the first stage's hvt pfet, 0.42 um wide there and 0.55 um now (design notes, kit model bins).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Runs
+   * - 46
+     - pol falling 0.8 ns before din, the setup then given, left a correlation of -0.983 at fs_cross and -0.931 at fs_cross moved to -20 C, and 0.6 ns left -0.946 at tt with 26 ps between the peaks. A 250 Mb/s stream of ones with pol alternating 0.8 ns before din read -0.977 and 37 ps at fs, -20 C. The first stage lifts pola through its small hvt pfet, and the crossover was still switching 0.5 ns after din.
+     - high
+     - The setup is 1.0 ns, where fs_cross at -20 C read -0.99998 and the alternating stream -0.9988. The first stage is kept small to hold the current with pol between levels (finding 49).
+     - Inversion rows at every corner, with pol falling 1 ns before the pol-low burst (``signoff sim signoff/guiska.toml inversion --corner fs_cross --at polstart=1.8 --at polfall=9n --at temp=85,-20``).
+     - yes
+   * - 47
+     - No row tested pol near din. The inversion rows saw pol rise 4 ns before din, and the package bench changes pol 1 ns before din. With pol moved to 0.5 ns before din in a copy of the package bench at tt, every pol-low one after a falling edge correlated only 0.79 to 0.81 with the negated lone pol-high burst, and every package row still passed. The package's least correlation (0.935 at ss_hot) is also set by its pol-low lone burst, the first after the operating point.
+     - medium
+     - The inversion bench now starts pol high, lets it fall 1 ns before the pol-low burst (the setup on the slower edge) and rise 2 ns after that burst's din edge (the hold), so that its rows hold both limits at every corner. The package's first lone burst is not preceded by another, so its correlation figure stays a record with no row.
+     - Inversion rows at every corner; package polarity row.
+     - yes
+   * - 48
+     - The gate rail sags when pol changes often. With pol alternating 1 ns before din at 250 Mb/s, the rail fell from 1.33 to 0.89 V at ss_hot and the ones to 0.834 of the lone burst (0.774 at fs, -20 C). The crossover itself costs about 20% of the amplitude (178 mV pp at ss_hot on the train, against 224 mV before the mode).
+     - medium
+     - Not mended. The follower's source rides well above its body, so it refills the rail only once the rail has fallen by about a threshold, and a stiffer rail needs a static current that the idle rows do not allow. The inversion stays exact from burst to burst because both pairs take their gates from the same rail, and the amplitude rows (100 mV) and package rows keep their margins.
+     - Package rows (pattern with pol from a PRBS9) at every corner.
+     - yes
+   * - 49
+     - pol's input threshold lies between 0.71 and 0.88 V over the corners, and with pol held there the first stage conducts from rail to rail: 102.5 uA at 0.71 V at ff_hot, against 1.74 uA at half the supply.
+     - low
+     - Not mended. pol is a CMOS input like din and must be driven to its levels. The datasheet gives the current at the threshold.
+     - Idle bench with pol held at 0.71 V at ff_hot, a copy of the deck.
+     - no
+   * - 50
+     - The pol buffer's devices reach 2.07 V at ff_hot, above the 1.98 V rating of the 1.8 V devices, when pola is kicked about 0.09 V past a rail on a pol edge. The rows see the whole block at 2.12 V, which the core sets, so they would not notice this figure growing.
+     - low
+     - Not mended. The figure lies under the 2.13 V to which the block is held. The crossover's own switches reach 1.89 V.
+     - device_voltage_held_pol and package_device_voltage (the whole block); the figure for the polarity devices alone is in the datasheet.
+     - yes

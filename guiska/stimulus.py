@@ -57,12 +57,13 @@ def pwl_points(bits, bit_time):
 
 
 def pol_points(levels, bit_time):
-    # pol takes each bit's level in the middle of the low half of the bit before, after the last burst has died
+    # pol takes each bit's level 1.5 ns before its din edge at 250 Mb/s, inside the window that pol's hold
+    # (2.0 ns) and setup (1.2 ns) leave
     points = [(0.0, "0")]
     for index in range(1, len(levels)):
         if levels[index] == levels[index - 1]:
             continue
-        change = START + (index - 0.25) * bit_time
+        change = START + (index - 0.375) * bit_time
         points += [(change, "0" if levels[index] else "{vdata}"), (change + EDGE, "{vdata}" if levels[index] else "0")]
     return points
 

@@ -319,7 +319,7 @@ def test_package_deck_writes_every_terminal_net():
     deck = (ROOT / "benches" / "package.sp").read_text()
     written = re.search(r"^wrdata package\.txt (.*)$", deck, re.MULTILINE).group(1).split()
     nets = stress.recorded_nets(stress.circuit_devices(ROOT, "benches/package.spice"))
-    assert sorted(written) == sorted(["vout", "vin", "rail", *stress.columns(nets).values()])
+    assert sorted(written) == sorted(["vout", "vin", "rail", "vpol", *stress.columns(nets).values()])
     assert "vsspin" in nets and "0" not in nets
 
 
