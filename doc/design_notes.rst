@@ -562,3 +562,6 @@ pol setup for both edges
 
 Kit model bins that fail or mislead
    With pol high the idle current at ss, 1.98 V, 85 C read 3.58 uA and at ss, 1.98 V, -20 C 1.99 uA in the crossings, against 0.02 uA with pol low. An operating point of the whole block at that corner stopped on the kit's parameter check of xpolap: the bin of pfet_01v8_hvt that holds 0.42 by 0.5 um (phighvt_model.46) has a negative Dsub and Pclm at ss, at every temperature, and the transient runs went on with it without a word in their logs. Every MOSFET size of cells/ was then taken through an operating point alone at tt, ss, ff, fs and sf and at -20, 27 and 85 C (a scratch deck on the kit's library), and each multi-finger device against its fingers entered apart. Two sizes fail their check: that pfet_01v8_hvt, at ss, and the nfet_01v8 of 6 um in two fingers (xbn1 of the trigger and, then, the pol drivers' pull-downs), at ff, where nshort_model.16 has a negative mobility. The same two-finger nfet conducts 0.56 of its fingers' current at tt and 0.86 at ss, and the two-finger hvt pfet of 10 um (xdrvp) 2.3 times its fingers' current at ff, the four-finger one of 24 um (xbp2) 1.12 times. No sign-off row saw these, because the extraction gives each finger its own device, but the schematics of those blocks and the jitter decks, which take the trigger's schematic, did. xpolap is now 0.55 by 0.5 um, and xbn1, xbp2, xdrvp and the drivers' pull-downs are entered as devices of one finger with m=2 or m=4, as they are drawn and extracted. The LVS of the trigger, the core and the tank matches as before.
+
+pol setup at ss_cold with a sound model
+   With the first stage's pfet moved out of the failing bin, ss_cold needed 1.2 ns of setup for a falling pol (``make timing`` sweep on commit 1e06693: -0.888 at 1.0 ns, -0.9992 at 1.2 ns). The runs before the move had read ss_cold through the failing bin and shown 0.8 ns. The inversion bench now lets pol fall 1.2 ns before its pol-low burst and rise 2.0 ns after that burst's din edge, so its rows hold the datasheet's setup and hold, and the package bench changes pol 1.5 ns before each din edge, inside the window that they leave at 250 Mb/s.

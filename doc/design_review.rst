@@ -334,13 +334,13 @@ Findings 46 to 50 come from a review of the polarity path by a reviewer who had 
    * - 46
      - pol falling 0.8 ns before din, the setup then given, left a correlation of -0.983 at fs_cross and -0.931 at fs_cross moved to -20 C, and 0.6 ns left -0.946 at tt with 26 ps between the peaks. A 250 Mb/s stream of ones with pol alternating 0.8 ns before din read -0.977 and 37 ps at fs, -20 C. The first stage lifts pola through its small hvt pfet, and the crossover was still switching 0.5 ns after din.
      - high
-     - The setup is 1.0 ns, where fs_cross at -20 C read -0.99998 and the alternating stream -0.9988. The first stage is kept small to hold the current with pol between levels (finding 49).
-     - Inversion rows at every corner, with pol falling 1 ns before the pol-low burst (``signoff sim signoff/guiska.toml inversion --corner fs_cross --at polstart=1.8 --at polfall=9n --at temp=85,-20``).
+     - The setup is 1.2 ns. fs_cross at -20 C read -0.99998 at 1.0 ns and the alternating stream -0.9988, but once the first stage's pfet had left the kit's failing model bin (design notes), ss_cold needed 1.2 ns (-0.888 at 1.0 ns, -0.9992 at 1.2 ns). The package bench changes pol 1.5 ns before din. The first stage is kept small to hold the current with pol between levels (finding 49).
+     - Inversion rows at every corner, with pol falling 1.2 ns before the pol-low burst; ``make timing``.
      - yes
    * - 47
      - No row tested pol near din. The inversion rows saw pol rise 4 ns before din, and the package bench changes pol 1 ns before din. With pol moved to 0.5 ns before din in a copy of the package bench at tt, every pol-low one after a falling edge correlated only 0.79 to 0.81 with the negated lone pol-high burst, and every package row still passed. The package's least correlation (0.935 at ss_hot) is also set by its pol-low lone burst, the first after the operating point.
      - medium
-     - The inversion bench now starts pol high, lets it fall 1 ns before the pol-low burst (the setup on the slower edge) and rise 2 ns after that burst's din edge (the hold), so that its rows hold both limits at every corner. The package's first lone burst is not preceded by another, so its correlation figure stays a record with no row.
+     - The inversion bench now starts pol high, lets it fall 1.2 ns before the pol-low burst (the setup on the slower edge) and rise 2 ns after that burst's din edge (the hold), so that its rows hold both limits at every corner. The package's first lone burst is not preceded by another, so its correlation figure stays a record with no row.
      - Inversion rows at every corner; package polarity row.
      - yes
    * - 48
