@@ -13,10 +13,21 @@ sim: venv layout
 	$(PYTHON) -m guiska.plots burst build/burst_tt.png --spec build/signoff/guiska.sim.train/spec \
 		--label "the whole macro extracted, signoff sim train"
 
+# the tests and the configurations run side by side, each into its own log, which is printed after it ends;
+# any failure fails the target
+TESTLOGS := build/test
 test: venv layout
-	$(PYTHON) -m pytest -q tests
-	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
-	@echo "== signoff/pending"; cat signoff/pending
+	@rm -rf $(TESTLOGS) && mkdir -p $(TESTLOGS); status=0; \
+	$(PYTHON) -m pytest -q tests > $(TESTLOGS)/pytest.log 2>&1 & set -- "$$!:pytest"; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > $(TESTLOGS)/$$(basename $$config .toml).log 2>&1 & set -- "$$@" "$$!:$$config"; \
+	done; \
+	for entry in "$$@"; do \
+		pid=$${entry%%:*}; name=$${entry#*:}; wait $$pid || status=1; \
+		if [ "$$name" = pytest ]; then echo "== pytest -q tests"; cat $(TESTLOGS)/pytest.log; \
+		else echo "== signoff run $$name"; cat $(TESTLOGS)/$$(basename $$name .toml).log; fi; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 venv: $(VENV)/done
 

@@ -20,7 +20,7 @@ rpol psrc pol 50
 .control
 set num_threads=1
 save v(outp) v(outn) v(din) v(pol)
-tran 2p 22n 0 2p
+tran 4p 22n 0 4p
 let vout = v(outp) - v(outn)
 let vin = v(din)
 let vpol = v(pol)

@@ -118,15 +118,15 @@ pol must be steady around each rising din edge. It may change only between burst
 ===========================  =======  ======================================================
 Timing                       Minimum  Held at every corner, on the inversion bench
 ===========================  =======  ======================================================
-setup, pol to din rising     0.8 ns   0.2 ns with pol rising, 0.8 ns with pol falling
-hold, din rising to pol      2.0 ns   2.0 ns with pol rising, 1.6 ns with pol falling
+setup, pol to din rising     1.2 ns   0.2 ns with pol rising, 1.2 ns with pol falling
+hold, din rising to pol      2.0 ns   2.0 ns with pol rising, FALLHOLD ns with pol falling
 ===========================  =======  ======================================================
 
-The limits are the least times, of those tried, at which every inversion row holds at all five corners, including the peak delay and amplitude of the burst on either side of the change (``make timing`` on commit a0a4d8f, whole macro extracted). pol falling is the slower edge, because the first stage of the pol buffer lifts its output through a small hvt pfet, which is slowest at fs_cross. At 250 Mb/s the two leave a window from 2.0 to 3.2 ns after each din edge. The package bench changes pol 1 ns before the din edge, in the middle of the low half-bit, from a PRBS9 independent of the data, and its pattern keeps every one of the right polarity at every corner (package table above, least correlation of a one with the lone burst of its own polarity, and count of ones of wrong polarity).
+The limits are the least times, of those tried, at which every inversion row holds at all five corners, the peak delay and amplitude of the burst on either side of the change included (``make timing`` on commit e5d2ad6, whole macro extracted). pol falling is the slower edge, because the first stage of the pol buffer lifts its output through a small hvt pfet, which is slowest at ss_cold. The inversion rows hold the two minimums in every CI run, because the inversion bench lets pol fall 1.2 ns before its pol-low burst and rise 2.0 ns after that burst's din edge. At 250 Mb/s the two leave a window from 2.0 to 2.8 ns after each din edge. The package bench changes pol 1.5 ns before each din edge, from a PRBS9 independent of the data, and its pattern keeps every one of the right polarity at every corner (package table above, least correlation of a one with the lone burst of its own polarity, and count of ones of wrong polarity).
 
-With pol held at half the supply the first stage of the pol buffer conducts from rail to rail. With din low the block then draws 1.74 uA at ff_hot, against 0.81 uA with pol at either level (idle bench with pol at vdd/2, ``signoff sim`` on commit a0a4d8f, whole macro extracted). pol must therefore be driven to its levels, as din must. With pol at either level the idle current and the energy per burst are those of the block without the mode: 0.806 and 0.103 uA at ff_hot with pol high (rows pol_high_idle_low and pol_high_idle_high) and 20.0 pJ at tt with pol high or low (100 MHz train, ``signoff sim`` on commit eaca5d0).
+With pol held between its levels the first stage of the pol buffer conducts from rail to rail. With din low at ff_hot the block draws 1.88 uA with pol at half the supply and 89.7 uA with pol at 0.72 V, near its threshold, against 0.81 uA with pol at either level (idle bench with pol held at a level, ``signoff sim`` on commit 50c6b34, whole macro extracted). pol must therefore be driven to its levels, as din must. With pol at either level the idle current and the energy per burst are those of the block without the mode: 0.806 and 0.103 uA at ff_hot with pol high (rows pol_high_idle_low and pol_high_idle_high) and 20.0 pJ at tt with pol high or low (100 MHz train, ``signoff sim`` on commit eaca5d0).
 
-The devices of the crossover see at most 1.89 V between gate and channel at ff_hot, inside their 1.98 V rating, and the pol buffer's devices 2.07 V, as its first stage's output passes the rails by about 0.1 V on a pol edge (the package bench at ff_hot, ``signoff sim`` on commit eaca5d0, the largest figure over the polarity devices alone). The row device_voltage_held_pol holds the whole block to 2.13 V with pol changing between the bursts of the 100 MHz train.
+The devices of the crossover see at most 1.89 V between gate and channel at ff_hot, inside their 1.98 V rating, and the pol buffer's devices 2.07 V, as its first stage's output passes the rails by about 0.1 V on a pol edge (the package bench at ff_hot, ``signoff sim`` on commit eaca5d0, the largest figure over the polarity devices alone). The row package_device_voltage holds the whole block to 2.13 V at ff_hot over the 250 Mb/s pattern with pol scrambled, so in both pol states and across its changes.
 
 Drawn blocks
 ------------

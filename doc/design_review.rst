@@ -359,5 +359,5 @@ Findings 46 to 50 come from a review of the polarity path by a reviewer who had 
      - The pol buffer's devices reach 2.07 V at ff_hot, above the 1.98 V rating of the 1.8 V devices, when pola is kicked about 0.09 V past a rail on a pol edge. The rows see the whole block at 2.12 V, which the core sets, so they would not notice this figure growing.
      - low
      - Not mended. The figure lies under the 2.13 V to which the block is held. The crossover's own switches reach 1.89 V.
-     - device_voltage_held_pol and package_device_voltage (the whole block); the figure for the polarity devices alone is in the datasheet.
+     - package_device_voltage, over the pattern with pol scrambled (the whole block); the figure for the polarity devices alone is in the datasheet.
      - yes

@@ -72,7 +72,6 @@ PARAMETERS = {
     "package_polarity": "ones of wrong polarity at 250 Mb/s through the package, pol scrambled",
     "pol_high_idle_low": "idle supply current, din low, pol high",
     "pol_high_idle_high": "idle supply current, din high, pol high",
-    "device_voltage_held_pol": "largest Vgs, Vgd or Vds of a 1.8 V MOSFET, pol changing between bursts",
 }
 UNITS = {"mV": "mV pp"}
 PACKAGE = ("rail_min_v", "rail_max_v", "burst_min_mvpp", "peak_delay_ns", "ones_min_rel", "zeros_max_rel",

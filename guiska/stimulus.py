@@ -125,11 +125,11 @@ def stress_probes(fixture):
     return saves, copies, [names[net] for net in nets]
 
 
-def stress_deck(title, bits, bit_time, length, pol=None, record="stress.txt"):
+def stress_deck(title, bits, bit_time, length):
     saves, copies, listed = stress_probes("benches/feed.spice")
     origin = " from the netlists in cells/ and models/ and the drawn cells of signoff/guiska.toml"
-    return deck_text(title, origin, source(bits, bit_time, pol), "\n".join(saves), length, "\n".join(copies),
-                     record, " ".join(listed), step=STRESS_STEP)
+    return deck_text(title, origin, source(bits, bit_time), "\n".join(saves), length, "\n".join(copies),
+                     "stress.txt", " ".join(listed), step=STRESS_STEP)
 
 
 def package_sequence(lead=PACKAGE_LEAD, bits=PACKAGE_BITS):
@@ -163,10 +163,7 @@ def main():
         path = ROOT / "benches" / f"{name}.sp"
         path.write_text(deck(name, title, bits, bit_time, length, supply))
         print(f"wrote {path.relative_to(ROOT)}")
-    title, bits, bit_time, length = STRESS
-    alternate = [index % 2 for index in range(len(bits))]
-    stress_pol = stress_deck(title + ", pol changing between bursts", bits, bit_time, length, alternate, "stress_pol.txt")
-    for name, text in (("stress", stress_deck(*STRESS)), ("stress_pol", stress_pol), ("package", package_deck())):
+    for name, text in (("stress", stress_deck(*STRESS)), ("package", package_deck())):
         path = ROOT / "benches" / f"{name}.sp"
         path.write_text(text)
         print(f"wrote {path.relative_to(ROOT)}")

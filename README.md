@@ -175,7 +175,7 @@ Inner nets keep their names in every netlist: t, u, x and y in the trigger, sb, 
 
 ## Benches and measurement
 
-The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm with 100 ps edges and loads the feed with 100 ohm, 0.3 pF a side and a 100 kohm bleed. Most feed vdd and vss from ideal sources (benches/feed.spice). Each deck drives pol itself, and every locked row holds it low. The package and supply benches feed them through one bond wire of 1 nH and 0.1 ohm in each supply from a supply held ideal on the board (benches/package.spice). train.sp, pattern.sp, pattern500.sp, stress.sp, stress_pol.sp and package.sp are written by `python3 -m guiska.stimulus`, which takes the save lists of stress.sp, stress_pol.sp and package.sp from the schematic netlists and the drawn cells of signoff/guiska.toml, so it must be rerun after a MOSFET is added to or removed from a cell or a cell is drawn. guiska/measure.py reads each record, resamples it to 1 ps, forms the envelope from the analytic signal and prints the figures that the sign-off judges. The peak delay is taken from the envelope averaged over one carrier period, so that it does not hop between near-equal crests, and the latest time within 5% of that peak is printed beside it. A period counts as holding a burst only when its swing reaches 50 mV pp, half the specified minimum amplitude, so feedthrough alone is never taken for a burst. The burst bench reads the tail current at the coil's centre tap and the measurement averages it over one carrier period. guiska/stress.py flattens the netlists in cells/ and models/ to their MOSFETs and prints the largest Vgs, Vgd and Vds of the 1.8 V devices in a record, with the device that sets each, and apart from them the largest of the thick-oxide devices, which the project holds to their own 5 V rating. benches/blocks/ holds the block benches of the Schmitt trigger and the tank, and the kit's inverter chain that stands beside the device-voltage row.
+The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm with 100 ps edges and loads the feed with 100 ohm, 0.3 pF a side and a 100 kohm bleed. Most feed vdd and vss from ideal sources (benches/feed.spice). Each deck drives pol itself, and every locked row holds it low. The package and supply benches feed them through one bond wire of 1 nH and 0.1 ohm in each supply from a supply held ideal on the board (benches/package.spice). train.sp, pattern.sp, pattern500.sp, stress.sp and package.sp are written by `python3 -m guiska.stimulus`, which takes the save lists of stress.sp and package.sp from the schematic netlists and the drawn cells of signoff/guiska.toml, so it must be rerun after a MOSFET is added to or removed from a cell or a cell is drawn. guiska/measure.py reads each record, resamples it to 1 ps, forms the envelope from the analytic signal and prints the figures that the sign-off judges. The peak delay is taken from the envelope averaged over one carrier period, so that it does not hop between near-equal crests, and the latest time within 5% of that peak is printed beside it. A period counts as holding a burst only when its swing reaches 50 mV pp, half the specified minimum amplitude, so feedthrough alone is never taken for a burst. The burst bench reads the tail current at the coil's centre tap and the measurement averages it over one carrier period. guiska/stress.py flattens the netlists in cells/ and models/ to their MOSFETs and prints the largest Vgs, Vgd and Vds of the 1.8 V devices in a record, with the device that sets each, and apart from them the largest of the thick-oxide devices, which the project holds to their own 5 V rating. benches/blocks/ holds the block benches of the Schmitt trigger and the tank, and the kit's inverter chain that stands beside the device-voltage row.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
@@ -185,8 +185,7 @@ The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm wit
 | supply | din low, 1 A of AC test current from ct to vss through the package, 1 MHz to 2 GHz | z_low_ohm, z_peak_ohm, f_peak_mhz, z_1ghz_ohm |
 | idle | din low to 1 us, then high to 3.5 us | low_ua, high_ua |
 | idle_pol | the idle stimulus with pol held high | low_ua, high_ua |
-| inversion | one burst from the operating point, then a lone burst with pol low and one with pol high (pol rises at 14 ns), 2 ps step; the timing sweeps move pol's edges with --at | correlation, phase_deg, delay_difference_ps, amplitude_ratio, and the amplitude, peak delay, bandwidth and band of the pol-high burst |
-| stress_pol | the stress stimulus with pol changing between the bursts | as stress |
+| inversion | one burst from the operating point, then a lone burst with pol low and one with pol high (pol falls 1.2 ns before the pol-low burst and rises 2 ns after its din edge), 4 ps step; the timing sweeps move pol's edges with --at | correlation, phase_deg, delay_difference_ps, amplitude_ratio, and the amplitude, peak delay, bandwidth and band of the pol-high burst |
 | burst | one edge after 5 ns, 2 ps step | amp_mvpp, peak_delay_ns, peak_late_ns, tail_peak_ma, growth_efolds, decay10_ns |
 | stress | the train stimulus at a 2 ps step, saving only the drain, gate and source nets of every MOSFET | vgs_max, vgd_max, vds_max, vmax (1.8 V devices), thick_vmax |
 | schmitt | a 100 ps edge, then a slow triangle on a second trigger, with the buffer and the core's gates as its load | tpd_rise_ps, tpd_fall_ps, vth_up, vth_down, hysteresis_mv, idle currents |
