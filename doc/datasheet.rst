@@ -75,7 +75,7 @@ ff_hot    ff       1.98        85 C         low
 fs_cross  fs       1.62        85 C         high
 ========  =======  ==========  ===========  ====================
 
-23 more crossings of process, supply, temperature and passives, every combination of supply, temperature and passives at ff and fs among them, were run outside CI with the whole macro extracted (``make crossings`` on commit 4373f5d, whose circuits are those of the CI run) and are listed in the crossings document. Every row holds there except the energy row, which the specification states at tt (41.6 pJ at ff, 1.98 V, 85 C, passives high), and the idle current with din low at fs, 1.98 V, 85 C (2.26 uA), which it states at the fast corner.
+23 more crossings of process, supply, temperature and passives, every combination of supply, temperature and passives at ff and fs among them, were run outside CI with the whole macro extracted, with pol low and high (``make crossings`` on commit 50c6b34, whose circuits are those of the CI run, with the inversion bench run again on commit 1e06693) and are listed in the crossings document. Every row holds there except the energy row, which the specification states at tt (41.6 pJ at ff, 1.98 V, 85 C, passives high), and the idle current with din low at fs, 1.98 V, 85 C (2.27 uA), which it states at the fast corner.
 
 Supply and package
 ------------------
@@ -99,7 +99,7 @@ The tables of this section and of the burst model come from ``bash .ci/run`` on 
 
 The device-voltage row is missed at 2.12 V and is out of reach. At ff_hot the supply equals the 1.98 V rating, so every CMOS stage at rest already holds the full rating across its off device and its on device's gate, and each fast edge kicks its output past the rail through the gate-drain capacitance. The largest figures are on the recharge PMOS and the driver, as s dips below vss when sb falls, and on the buffer's first NMOS, as the din edge lifts t. The kit's own sky130_fd_sc_hd inverters, inv_1, inv_4 and inv_16 driving four inv_16 from a 100 ps edge, put 2.029 V across an off device at ff_hot (``signoff sim signoff/guiska.toml inverters --corner ff_hot`` on commit f7858fd, the kit's cells from their netlists). The row keeps its limit and carries out_of_reach with the records of three of the seven attempts that the design notes describe. Two held rows keep the design at its best figures, 2.13 V at ff_hot and 2.16 V at ff_hot moved to -20 C, where the kick is larger. The stretch bandwidth row is printed and gates nothing.
 
-With din low the idle current is 1.96 uA at fs, 1.62 V, 85 C and 2.26 uA at fs, 1.98 V, 85 C, where the lvt dump switch leaks most, against 0.80 uA at ff_hot (idle bench at the crossings, outside CI). The specification states the idle current at the fast corner.
+With din low the idle current is 1.97 uA at fs, 1.62 V, 85 C and 2.27 uA at fs, 1.98 V, 85 C, where the lvt dump switch leaks most, against 0.80 uA at ff_hot (idle bench at the crossings, outside CI). The specification states the idle current at the fast corner.
 
 .. image:: spectrum_corners.png
    :alt: train spectrum at the five corners
@@ -119,14 +119,14 @@ pol must be steady around each rising din edge. It may change only between burst
 Timing                       Minimum  Held at every corner, on the inversion bench
 ===========================  =======  ======================================================
 setup, pol to din rising     1.2 ns   0.2 ns with pol rising, 1.2 ns with pol falling
-hold, din rising to pol      2.0 ns   2.0 ns with pol rising, FALLHOLD ns with pol falling
+hold, din rising to pol      2.0 ns   2.0 ns with pol rising
 ===========================  =======  ======================================================
 
-The limits are the least times, of those tried, at which every inversion row holds at all five corners, the peak delay and amplitude of the burst on either side of the change included (``make timing`` on commit e5d2ad6, whole macro extracted). pol falling is the slower edge, because the first stage of the pol buffer lifts its output through a small hvt pfet, which is slowest at ss_cold. The inversion rows hold the two minimums in every CI run, because the inversion bench lets pol fall 1.2 ns before its pol-low burst and rise 2.0 ns after that burst's din edge. At 250 Mb/s the two leave a window from 2.0 to 2.8 ns after each din edge. The package bench changes pol 1.5 ns before each din edge, from a PRBS9 independent of the data, and its pattern keeps every one of the right polarity at every corner (package table above, least correlation of a one with the lone burst of its own polarity, and count of ones of wrong polarity).
+The limits are the least times, of those tried, at which every inversion row holds at all five corners, the peak delay and amplitude of the burst on either side of the change included (``signoff sim signoff/guiska.toml inversion --at ...`` on the circuits of commit 50c6b34, whole macro extracted, 2 ps step). With pol rising, 0.2 ns of setup and 2.0 ns of hold sufficed, where 1.6 ns of hold left -0.964 at ff_hot. With pol falling, ss_cold read -0.888 at 1.0 ns of setup and -0.9992 at 1.2 ns. The hold with pol falling was not swept on these circuits. pol falling is the slower edge, because the first stage of the pol buffer lifts its output through a small hvt pfet, which is slowest at ss_cold. The inversion rows hold the two minimums in every CI run, because the inversion bench lets pol fall 1.2 ns before its pol-low burst and rise 2.0 ns after that burst's din edge. At 250 Mb/s the two leave a window from 2.0 to 2.8 ns after each din edge. The package bench changes pol 1.5 ns before each din edge, from a PRBS9 independent of the data, and its pattern keeps every one of the right polarity at every corner (package table above, least correlation of a one with the lone burst of its own polarity, and count of ones of wrong polarity).
 
 With pol held between its levels the first stage of the pol buffer conducts from rail to rail. With din low at ff_hot the block draws 1.88 uA with pol at half the supply and 89.7 uA with pol at 0.72 V, near its threshold, against 0.81 uA with pol at either level (idle bench with pol held at a level, ``signoff sim`` on commit 50c6b34, whole macro extracted). pol must therefore be driven to its levels, as din must. With pol at either level the idle current and the energy per burst are those of the block without the mode: 0.806 and 0.103 uA at ff_hot with pol high (rows pol_high_idle_low and pol_high_idle_high) and 20.0 pJ at tt with pol high or low (100 MHz train, ``signoff sim`` on commit eaca5d0).
 
-The devices of the crossover see at most 1.89 V between gate and channel at ff_hot, inside their 1.98 V rating, and the pol buffer's devices 2.07 V, as its first stage's output passes the rails by about 0.1 V on a pol edge (the package bench at ff_hot, ``signoff sim`` on commit eaca5d0, the largest figure over the polarity devices alone). The row package_device_voltage holds the whole block to 2.13 V at ff_hot over the 250 Mb/s pattern with pol scrambled, so in both pol states and across its changes.
+The devices of the crossover see at most 1.89 V between gate and channel at ff_hot, inside their 1.98 V rating, and the pol buffer's devices 2.09 V, as its first stage's output passes the rails by about 0.1 V on a pol edge (the package bench at ff_hot in the CI run of commit 601e0cb, the largest figure over the polarity devices alone, read from its record). The row package_device_voltage holds the whole block to 2.13 V at ff_hot over the 250 Mb/s pattern with pol scrambled, so in both pol states and across its changes.
 
 Drawn blocks
 ------------

@@ -565,3 +565,6 @@ Kit model bins that fail or mislead
 
 pol setup at ss_cold with a sound model
    With the first stage's pfet moved out of the failing bin, ss_cold needed 1.2 ns of setup for a falling pol (``make timing`` sweep on commit 1e06693: -0.888 at 1.0 ns, -0.9992 at 1.2 ns). The runs before the move had read ss_cold through the failing bin and shown 0.8 ns. The inversion bench now lets pol fall 1.2 ns before its pol-low burst and rise 2.0 ns after that burst's din edge, so its rows hold the datasheet's setup and hold, and the package bench changes pol 1.5 ns before each din edge, inside the window that they leave at 250 Mb/s.
+
+CI time with the polarity mode
+   ``bash .ci/run`` on a clean clone of commit e5d2ad6 took 33 min 58 s wall and 182 CPU-minutes (user), over both budgets, with the tests and the five configurations run one after another. signoff/guiska.toml took 1186 s for its rows and 367 s for its three faults. The configurations and the tests now run side by side, the inversion bench takes a 4 ps step, and the pol stress train was dropped, because the package bench already holds the whole block to 2.13 V at ff_hot with pol scrambled. On commit 601e0cb the run took 27 min 52 s wall and 174.8 CPU-minutes, within the 30 minutes and still over the 160 CPU-minutes, which signoff/pending lists. The extracted tank now holds the crossover's 32 switch fingers, the buffer and the reservoir, which every run of the whole macro carries.

@@ -356,7 +356,7 @@ Findings 46 to 50 come from a review of the polarity path by a reviewer who had 
      - Idle bench with pol held at 0.71 V at ff_hot, a copy of the deck.
      - no
    * - 50
-     - The pol buffer's devices reach 2.07 V at ff_hot, above the 1.98 V rating of the 1.8 V devices, when pola is kicked about 0.09 V past a rail on a pol edge. The rows see the whole block at 2.12 V, which the core sets, so they would not notice this figure growing.
+     - The pol buffer's devices reach 2.07 V at ff_hot (2.09 V in the CI run of commit 601e0cb), above the 1.98 V rating of the 1.8 V devices, when pola is kicked about 0.09 V past a rail on a pol edge. The rows see the whole block at 2.12 V, which the core sets, so they would not notice this figure growing.
      - low
      - Not mended. The figure lies under the 2.13 V to which the block is held. The crossover's own switches reach 1.89 V.
      - package_device_voltage, over the pattern with pol scrambled (the whole block); the figure for the polarity devices alone is in the datasheet.

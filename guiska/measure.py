@@ -413,12 +413,16 @@ def place_on_grid(edges, bit, lead, last_bit, quiet):
     return ones
 
 
-def measure_pattern(record, vdd, bit=4e-9, lead=5, bits=64):
+def din_edges(record, vdd):
     data = resample(record)
-    time = data["time"]
-    edges = rising_crossings(time, data["vin"], vdd / 2)
+    edges = rising_crossings(data["time"], data["vin"], vdd / 2)
     if len(edges) == 0:
         raise RecordError("no rising din edge")
+    return data, data["time"], edges
+
+
+def measure_pattern(record, vdd, bit=4e-9, lead=5, bits=64):
+    data, time, edges = din_edges(record, vdd)
     last_bit = 2 * lead + bits
     ones = place_on_grid(edges, bit, lead, last_bit, set(range(lead + 1, 2 * lead + 1)))
 
@@ -445,11 +449,7 @@ def measure_pattern(record, vdd, bit=4e-9, lead=5, bits=64):
 
 
 def measure_package(record, vdd, bit=4e-9, lead=3, bits=32):
-    data = resample(record)
-    time = data["time"]
-    edges = rising_crossings(time, data["vin"], vdd / 2)
-    if len(edges) == 0:
-        raise RecordError("no rising din edge")
+    data, time, edges = din_edges(record, vdd)
 
     # lone ones with pol low and high, each followed by lead zeros, then the pattern
     lone_high = 2 * lead + 1

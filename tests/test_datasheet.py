@@ -192,12 +192,16 @@ vmax = 1.8434
 """
 
 
-def package_runs(tmp_path, text=POST):
+def bench_runs(tmp_path, bench, text):
     for corner in CORNERS:
-        folder = tmp_path / "guiska" / "spec" / "package" / corner
+        folder = tmp_path / "guiska" / "spec" / bench / corner
         folder.mkdir(parents=True)
         write(folder / "post.log", text)
     return tmp_path
+
+
+def package_runs(tmp_path, text=POST):
+    return bench_runs(tmp_path, "package", text)
 
 
 def test_package_table(tmp_path):
@@ -222,11 +226,7 @@ high_f_high_ghz = 4.372
 
 
 def inversion_runs(tmp_path, text=INVERSION):
-    for corner in CORNERS:
-        folder = tmp_path / "guiska" / "spec" / "inversion" / corner
-        folder.mkdir(parents=True)
-        write(folder / "post.log", text)
-    return tmp_path
+    return bench_runs(tmp_path, "inversion", text)
 
 
 def test_inversion_table(tmp_path):
