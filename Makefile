@@ -6,7 +6,7 @@ CROSSINGS := build/crossings
 CROSSING_CONFIG := $(CROSSINGS)/guiska_crossings.toml
 JOBS ?= 2
 
-.PHONY: sim test venv stimulus corners crossings spread trim timing datasheet clean layout layout-png lef
+.PHONY: sim test venv stimulus corners crossings spread trim timing wakeup datasheet clean layout layout-png lef
 
 sim: venv layout
 	signoff sim signoff/guiska.toml train --corner tt
@@ -66,6 +66,19 @@ timing: venv layout
 		--at polfall=8.6n,8.8n,9n,9.2n | tee $(TIMING)/fall.out
 	signoff sim signoff/guiska.toml inversion --corner $(LOCKED) -j $(JOBS) --samples 0 --out $(TIMING)/fall_hold \
 		--at polend=19.6n,20n,20.4n | tee $(TIMING)/fall_hold.out
+
+# outside CI: the first burst after power-up at the slow corners and tt, against the wait from the end of a fast
+# and of the bench's slow supply ramp to the first din edge, into doc/tables/wakeup.rst
+WAKEUP := build/wakeup
+WAKEUP_CORNERS := ss_cold,ss_hot,fs_cross,tt
+WAKEUP_RAMPS := 1n,2u
+WAKEUP_WAITS := 10n,20n,50n,100n,200n,500n,1u
+wakeup: venv layout
+	rm -rf $(WAKEUP) && mkdir -p $(WAKEUP)
+	signoff sim signoff/guiska.toml powerup --corner $(WAKEUP_CORNERS) -j $(JOBS) --samples 0 --out $(WAKEUP) \
+		--at ramp=$(WAKEUP_RAMPS) --at wait=$(WAKEUP_WAITS) | tee $(WAKEUP)/powerup.out
+	$(PYTHON) -m guiska.datasheet wakeup --runs $(WAKEUP) --corners $(WAKEUP_CORNERS) --ramps $(WAKEUP_RAMPS) \
+		--waits $(WAKEUP_WAITS) --run "make wakeup on commit $$(git rev-parse --short HEAD)"
 
 # outside CI: the model at the locked corners and the crossings, each against its own transistor train
 spread: venv layout

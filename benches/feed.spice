@@ -7,5 +7,3 @@ xdut vdd 0 din pol trim0 trim1 outp outn guiska
 rfeed outp outn 100
 cfeedp outp 0 0.3p
 cfeedn outn 0 0.3p
-rbleedp outp 0 100k
-rbleedn outn 0 100k

@@ -12,5 +12,3 @@ xcoil lp ln ct guiska_coil
 rfeed outp outn 100
 cfeedp outp 0 0.3p
 cfeedn outn 0 0.3p
-rbleedp outp 0 100k
-rbleedn outn 0 100k

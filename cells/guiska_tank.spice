@@ -33,6 +33,12 @@ xpull1n trim1n vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 xctapp lp tapp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 xctapn ln tapn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 
+* tap bias
+* about 8.4 kohm from each tap node to vss, so that the tap caps cannot hold the tap nodes and the feed above
+* vss after the supply rises; it costs the burst about 0.5%
+xbleedp tapp vss vss sky130_fd_pr__res_high_po w=0.35 l=7.5
+xbleedn tapn vss vss sky130_fd_pr__res_high_po w=0.35 l=7.5
+
 * polarity crossover
 * the straight pair conducts with pol low and the crossed pair with pol high, so each tap node and each feed
 * pin sees one on and one off switch in either state and the tank is loaded the same way

@@ -72,10 +72,15 @@ PARAMETERS = {
     "package_polarity": "ones of wrong polarity at 250 Mb/s through the package, pol scrambled",
     "pol_high_idle_low": "idle supply current, din low, pol high",
     "pol_high_idle_high": "idle supply current, din high, pol high",
+    "powerup_first_burst": "first burst after power-up, relative to the lone burst",
+    "powerup_amplitude": "feed amplitude, first burst after power-up",
 }
 UNITS = {"mV": "mV pp"}
 PACKAGE = ("rail_min_v", "rail_max_v", "burst_min_mvpp", "peak_delay_ns", "ones_min_rel", "zeros_max_rel",
            "polarity_correlation_min", "wrong_polarity", "vmax")
+POWERUP = ("first_mvpp", "lone_mvpp", "first_rel", "rail_v", "tap_v", "feed_v")
+# the share of the lone burst that a first burst must reach to count as whole in the wake-up table
+WHOLE = 0.9
 INVERSION = ("correlation", "phase_deg", "delay_difference_ps", "amplitude_ratio", "high_mvpp", "high_peak_delay_ns",
              "high_bandwidth_ghz", "high_f_low_ghz", "high_f_high_ghz")
 # the same columns for each stream
@@ -313,6 +318,33 @@ def inversion_table(runs, corners):
                          "Pol-high band (GHz)"], lines)
 
 
+def powerup_table(runs, corners):
+    lines = []
+    for corner in corners:
+        figures = printed_figures(runs / "guiska" / "spec" / "powerup" / corner / "post.log", POWERUP)
+        lines.append([corner, f"{figures['first_mvpp']:.0f}", f"{figures['lone_mvpp']:.0f}",
+                      f"{figures['first_rel']:.3f}", f"{figures['rail_v']:.2f}",
+                      f"{figures['tap_v'] * 1e3:.1f}", f"{figures['feed_v'] * 1e3:.1f}"])
+    return simple_table(["Corner", "First burst (mV pp)", "Lone burst (mV pp)", "Relative", "Gate rail (V)",
+                         "Tap nodes (mV)", "Feed common mode (mV)"], lines)
+
+
+def wakeup_table(folder, corners, ramps, waits):
+    # one run a corner, ramp and wait, in the folders that signoff sim names after its --at values
+    lines = []
+    for corner in corners:
+        for ramp in ramps:
+            shares = []
+            for wait in waits:
+                post = folder / "spec" / "powerup" / f"{corner}_ramp_{ramp}_wait_{wait}" / "post.log"
+                shares.append(printed_figures(post, ("first_rel",))["first_rel"])
+            whole = next((wait for wait, share in zip(waits, shares) if share >= WHOLE), "none")
+            lines.append([corner, ramp, *(f"{share:.3f}" for share in shares), whole])
+    caption = (f"First burst over the lone burst, against the wait from the end of the supply ramp to the first din "
+               f"edge. The last column gives the shortest wait tried after which the first burst reaches {WHOLE}.\n\n")
+    return caption + simple_table(["Corner", "Ramp", *waits, f"First wait to {WHOLE}"], lines)
+
+
 def read_lef(path):
     # size and pins of the macro's abstract, in um from its lower-left corner
     try:
@@ -409,6 +441,7 @@ def write_tables(runs, run, tables, lef=LEF):
     (tables / "emission.rst").write_text(generated(command, run) + emission_table(runs, corners) + "\n")
     (tables / "package.rst").write_text(generated(command, run) + package_table(runs, corners) + "\n")
     (tables / "polarity.rst").write_text(generated(command, run) + inversion_table(runs, corners) + "\n")
+    (tables / "powerup.rst").write_text(generated(command, run) + powerup_table(runs, corners) + "\n")
     (tables / "pins.rst").write_text(generated(command, run) + pin_table(lef) + "\n")
     lines = [[f"signoff/{config}.toml", read_report(runs / config / "report.json").get("verdict", "none")]
              for config in CONFIGS]
@@ -419,19 +452,29 @@ def write_tables(runs, run, tables, lef=LEF):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m guiska.datasheet")
-    parser.add_argument("part", choices=["tables", "trim"])
+    parser.add_argument("part", choices=["tables", "trim", "wakeup"])
     parser.add_argument("--run", required=True, help="the run that made the figures, as the tables name it")
     parser.add_argument("--runs", type=Path, default=RUNS)
     parser.add_argument("--tables", type=Path, default=TABLES)
     parser.add_argument("--lef", type=Path, default=LEF)
+    parser.add_argument("--corners", help="wakeup: the corners swept, with commas between them")
+    parser.add_argument("--ramps", help="wakeup: the ramp times swept, as signoff sim was given them")
+    parser.add_argument("--waits", help="wakeup: the waits swept, as signoff sim was given them")
     arguments = parser.parse_args(argv)
     try:
         if arguments.part == "tables":
             write_tables(arguments.runs, arguments.run, arguments.tables, arguments.lef)
-        else:
+        elif arguments.part == "trim":
             arguments.tables.mkdir(parents=True, exist_ok=True)
             text = generated("make trim", arguments.run) + trim_table(arguments.runs) + "\n"
             (arguments.tables / "trim.rst").write_text(text)
+        else:
+            lists = [arguments.corners, arguments.ramps, arguments.waits]
+            if not all(lists):
+                raise DatasheetError("wakeup needs --corners, --ramps and --waits")
+            table = wakeup_table(arguments.runs, *(text.split(",") for text in lists))
+            arguments.tables.mkdir(parents=True, exist_ok=True)
+            (arguments.tables / "wakeup.rst").write_text(generated("make wakeup", arguments.run) + table + "\n")
     except (DatasheetError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"guiska.datasheet: {error}", file=sys.stderr)
         return 1

@@ -16,6 +16,8 @@ LEAST_BURST = 50e-3
 MIN_ROWS = 3
 # the inversion record ends 4 ns after its last din edge at 18 ns
 INVERSION_SPAN = 3.5e-9
+# each power-up record ends 10 ns after its din edge
+POWERUP_SPAN = 9e-9
 
 BENCH_COLUMNS = {
     "train": ("vout", "vin", "isup"),
@@ -25,6 +27,8 @@ BENCH_COLUMNS = {
     "burst": ("vout", "vin", "itail"),
     "package": ("vout", "vin", "rail", "vpol"),
     "inversion": ("vout", "vin", "vpol"),
+    "powerup": ("vout", "vin", "rail", "tap", "feed"),
+    "lone": ("vout", "vin"),
 }
 
 
@@ -577,6 +581,41 @@ def measure_inversion(record, vdd, length=INVERSION_SPAN):
     }
 
 
+def single_edge(record, vdd, what):
+    edges = rising_crossings(record["time"], record["vin"], vdd / 2)
+    if len(edges) != 1:
+        raise RecordError(f"{len(edges)} rising din edges in the {what} record, expected 1")
+    require_cover(record, edges[0], edges[0] + POWERUP_SPAN, f"the {what} burst")
+    return edges[0]
+
+
+def measure_powerup(record, lone, vdd, length=POWERUP_SPAN):
+    # the ramped record has steps of up to 1 ns before the burst, so only the burst is resampled
+    edge = single_edge(record, vdd, "power-up")
+    lone_edge = single_edge(lone, vdd, "lone")
+    time = record["time"]
+
+    first = peak_to_peak(resample({name: values[span(time, edge, edge + length)]
+                                   for name, values in record.items()})["vout"])
+    reference = peak_to_peak(resample({name: values[span(lone["time"], lone_edge, lone_edge + length)]
+                                       for name, values in lone.items()})["vout"])
+    if not reference > 0:
+        raise RecordError("the lone burst has no swing")
+
+    # anything at the feed before the edge is a burst that no edge asked for
+    before = peak_to_peak(record["vout"][time < edge])
+
+    return {
+        "first_mvpp": first * 1e3,
+        "lone_mvpp": reference * 1e3,
+        "first_rel": first / reference,
+        "before_edge_mvpp": before * 1e3,
+        "rail_v": value_at(time, record["rail"], edge),
+        "tap_v": value_at(time, record["tap"], edge),
+        "feed_v": value_at(time, record["feed"], edge),
+    }
+
+
 def measure_idle(record, vdd, low=(0.5e-6, 1.0e-6), high=(3.0e-6, 3.5e-6), edge=1.0e-6):
     time = record["time"]
     vin = record["vin"]
@@ -651,7 +690,7 @@ def format_figure(name, value):
 
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m guiska.measure")
-    parser.add_argument("bench", choices=sorted(BENCH_COLUMNS))
+    parser.add_argument("bench", choices=sorted(set(BENCH_COLUMNS) - {"lone"}))
     parser.add_argument("--file")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--period-ns", type=float, default=10.0)
@@ -702,6 +741,9 @@ def run(arguments):
         return measure_idle(record, vdd)
     if bench == "inversion":
         return measure_inversion(record, vdd)
+    if bench == "powerup":
+        lone = read_record(os.path.join(os.path.dirname(path), "lone.txt"), BENCH_COLUMNS["lone"])
+        return measure_powerup(record, lone, vdd)
     return measure_burst(record, vdd, arguments.threshold_ma * 1e-3)
 
 

@@ -14,6 +14,7 @@ set D(switch) {gen nfet_01v8     w 5 l 0.15 nf 12}      ;# xswitchN (w per finge
 set D(gate)   {gen nfet_01v8_lvt w 1 l 0.5  nf 1}       ;# xgateN
 set D(leak)   {gen nfet_01v8_lvt w 1 l 0.15 nf 1}       ;# xleakN
 set D(pull)   {gen res_high_po_0p35 w 0.35 l 60 seg 3}  ;# xpullNp, xpullNn: seg equal straight bars in series (odd)
+set D(bleed)  {gen res_high_po_0p35 w 0.35 l 7.5}       ;# xbleedp, xbleedn
 set D(cross)  {gen nfet_01v8_lvt w 5 l 0.15 nf 8}       ;# xstraightp, xstraightn, xcrossp, xcrossn (40 um)
 set D(polan)  {gen nfet_01v8     w 0.42 l 0.15 nf 1}    ;# xpolan
 set D(polap)  {gen pfet_01v8_hvt w 0.55 l 0.5 nf 1}     ;# xpolap
@@ -55,6 +56,7 @@ set seg [dict get $D(pull) seg]
 if {$seg % 2 == 0} { error "pull: seg=$seg must be odd, so that the bars end on both sides of the ring" }
 set D(bar) [dict replace $D(pull) l [expr {double([dict get $D(pull) l]) / $seg}]]
 passive tk_bar bar
+passive tk_bleed bleed
 foreach n {switch gate leak cross polan polap polbn polbp polcn polcp rail res drivep driven} { mos tk_$n $n [dict get $D($n) nf] }
 
 load guiska_tank -force
@@ -194,7 +196,8 @@ set xs0 [expr {-($xtap+($k0+$k1)/2)}]
 # crossover, under each tap cap: the straight switch (pads down) over the crossed one (pads up), with the gate
 # buses between them and across the axis. Odd stripes are the tap, strapped over the outer halves and joined by
 # the tap cap's met3 drop; even stripes are the feed, strapped over the inner halves, and these straps run on
-# to the axis as the lanes U (straight) and V (crossed).
+# to the axis as the lanes U (straight) and V (crossed). The tap's bleed resistor stands outside the switches
+# in the same ring, its head on the upper tap strap and its foot on the ring.
 set mc $M(tk_cross)
 set cw [expr {[dict get $mc x1]-[dict get $mc x0]}]
 set cg0 [dict get $mc g0]; set cg1 [dict get $mc g1]
@@ -209,7 +212,9 @@ set V [list [expr {$r2t-0.3-$lane_w}] [expr {$r2t-0.3}]]
 set T1 [list [expr {$r1t-0.3-$lane_w}] [expr {$r1t-0.3}]]
 set T2 [list [expr {$r2d+0.3}] [expr {$r2d+0.3+$lane_w}]]
 set xsi [expr {$xs0-$cw/2-0.8}]
-set xso [expr {$xs0+$cw/2+0.8}]
+lassign $M(tk_bleed) e0 f0 e1 f1
+set xbl [expr {$xs0+$cw/2+1.0-$e0}]
+set xso [expr {$xbl+$e1+$ring_m}]
 foreach s {-1 1} {
     set xl [expr {$s*$xs0-$cw/2}]
     foreach {yd flip tap feed} [list $r1d 1 $T1 $U $r2d 0 $T2 $V] {
@@ -222,6 +227,13 @@ foreach s {-1 1} {
         foreach y [list $tap $feed] { P m2 $xl [lindex $y 0] [dict get $r xr] [lindex $y 1] }
     }
     ptap_ring [expr {$s*$xsi}] [expr {$r2d-1.0}] [expr {$s*$xso}] [expr {$r1t+1.0}]
+    set yb [expr {($r1t+$r2d)/2-$f0-($f1-$f0)/2}]
+    place tk_bleed [expr {$s*$xbl}] $yb
+    lassign [res_heads [expr {$s*$xbl}] $yb $M(tk_bleed)] foot head
+    V via1 {*}$head
+    P m2 [expr {$s*($xs0+$cw/2-0.5)}] [lindex $T1 0] [expr {$s*$xbl}] [lindex $head 3]
+    column m1 [expr {$s*$xbl}] 0.16 [expr {$r2d-1.0}] [lindex $foot 3]
+    ring_tie [expr {$s*$xbl}] [expr {$r2d-1.0}]
     P m3 [expr {$s*$xs0-$out_w/2}] [lindex $T2 0] [expr {$s*$xs0+$out_w/2}] [expr {$ytap+0.5}]
     foreach y [list $T1 $T2] { Vfill via2 [expr {$s*$xs0-$out_w/2}] [lindex $y 0] [expr {$s*$xs0+$out_w/2}] [lindex $y 1] 0.15 }
 }

@@ -261,6 +261,57 @@ def test_package_table_needs_every_corner(tmp_path):
         datasheet.package_table(runs, CORNERS)
 
 
+
+POWERUP = """first_mvpp = 189.585
+lone_mvpp = 201.353
+first_rel = 0.941557
+before_edge_mvpp = 0.00969207
+rail_v = 1.02867
+tap_v = 0.000136182
+feed_v = 0.000117589
+"""
+
+
+def test_powerup_table(tmp_path):
+    table = datasheet.powerup_table(bench_runs(tmp_path, "powerup", POWERUP), CORNERS)
+    row = next(line for line in table.splitlines() if line.startswith("ss_cold"))
+    assert "190" in row and "201" in row and "0.942" in row and "1.03" in row and "0.1" in row
+
+
+@pytest.mark.parametrize("text, message", [
+    (POWERUP.replace("rail_v = 1.02867\n", ""), "no rail_v"),
+    (POWERUP.replace("first_rel = 0.941557", "first_rel = garbled"), "holds no number"),
+])
+def test_powerup_table_refuses_a_garbled_log(tmp_path, text, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.powerup_table(bench_runs(tmp_path, "powerup", text), CORNERS)
+
+
+def wakeup_runs(tmp_path, shares):
+    for (corner, ramp, wait), share in shares.items():
+        folder = tmp_path / "spec" / "powerup" / f"{corner}_ramp_{ramp}_wait_{wait}"
+        folder.mkdir(parents=True)
+        write(folder / "post.log", f"first_mvpp = 100\nfirst_rel = {share}\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("shares, whole", [((0.5, 0.95, 0.85), "20n"), ((0.95, 0.5, 0.85), "10n"),
+                                           ((0.5, 0.85, 0.899), "none")])
+def test_wakeup_table_first_whole_wait(tmp_path, shares, whole):
+    waits = ["10n", "20n", "50n"]
+    runs = wakeup_runs(tmp_path, {("ss_cold", "1n", wait): share for wait, share in zip(waits, shares)})
+    table = datasheet.wakeup_table(runs, ["ss_cold"], ["1n"], waits)
+    row = next(line for line in table.splitlines() if line.startswith("ss_cold"))
+    assert row.split()[-1] == whole
+    assert f"{shares[0]:.3f}" in row
+
+
+def test_wakeup_table_needs_every_run(tmp_path):
+    runs = wakeup_runs(tmp_path, {("ss_cold", "1n", "10n"): 0.95})
+    with pytest.raises(DatasheetError, match="ss_cold_ramp_1n_wait_20n"):
+        datasheet.wakeup_table(runs, ["ss_cold"], ["1n"], ["10n", "20n"])
+
+
 def test_pin_table_from_the_abstract():
     table = datasheet.pin_table(CASES / "macro.lef")
     assert "200.00 by 150.00 um (30,000 um2)" in table

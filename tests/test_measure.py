@@ -975,3 +975,121 @@ def test_inversion_refusals_on_command_line(tmp_path):
         assert result.returncode != 0
         assert message in result.stderr
         assert " = " not in result.stdout
+
+
+# power-up
+
+POWERUP_EDGE = 2.2e-6
+
+
+def powerup_record(first=carrier_burst, edge=POWERUP_EDGE, rises=None, stop=None, extra=None, fine=None):
+    # 1 ns steps over the ramp and fine ones from 1 ns before the edge, as the bench writes them
+    stop = stop or edge + 10e-9
+    fine = fine or edge - 1e-9
+    ramp = np.arange(0.0, fine, 1e-9)
+    time = np.concatenate((ramp, fine + uneven_grid(stop - fine)))
+    time = time[time <= stop]
+    vout = first(time - edge - EDGE / 2)
+    if extra is not None:
+        vout = vout + extra(time)
+    return {
+        "time": time,
+        "vout": vout,
+        "vin": din(time, rises or [edge], 2e-9),
+        # slow lines with a known value at the edge
+        "rail": 1.3 * time / stop,
+        "tap": 0.4 - 0.1 * time / stop,
+        "feed": 0.2 * time / stop,
+    }
+
+
+def lone_record(burst=carrier_burst, edge=5e-9, stop=15e-9):
+    time = uneven_grid(stop)
+    return {"time": time, "vout": burst(time - edge - EDGE / 2), "vin": din(time, [edge], 2e-9)}
+
+
+def powerup_figures(tmp_path, record, lone=None):
+    first = measure.read_record(str(write_record(tmp_path / "powerup.txt", **record)))
+    reference = measure.read_record(str(write_record(tmp_path / "lone.txt", **(lone or lone_record()))))
+    return measure.measure_powerup(first, reference, 1.8)
+
+
+@pytest.mark.parametrize("gain", [0.5, 2.0])
+def test_powerup_first_against_lone(tmp_path, gain):
+    values = powerup_figures(tmp_path, powerup_record(first=lambda after: gain * carrier_burst(after)))
+    lone = dense_pp(carrier_burst, 0.0, 3e-9) * 1e3
+    assert values["lone_mvpp"] == pytest.approx(lone, rel=1e-3)
+    assert values["first_mvpp"] == pytest.approx(gain * lone, rel=1e-3)
+    assert values["first_rel"] == pytest.approx(gain, rel=1e-3)
+
+
+@pytest.mark.parametrize("gain", [0.5, 2.0])
+def test_powerup_lone_sets_the_scale(tmp_path, gain):
+    values = powerup_figures(tmp_path, powerup_record(), lone_record(lambda after: gain * carrier_burst(after)))
+    assert values["first_rel"] == pytest.approx(1.0 / gain, rel=1e-3)
+
+
+def test_powerup_lines_at_the_edge(tmp_path):
+    values = powerup_figures(tmp_path, powerup_record())
+    at = (POWERUP_EDGE + EDGE / 2) / (POWERUP_EDGE + 10e-9)
+    assert values["rail_v"] == pytest.approx(1.3 * at, abs=1e-3)
+    assert values["tap_v"] == pytest.approx(0.4 - 0.1 * at, abs=1e-3)
+    assert values["feed_v"] == pytest.approx(0.2 * at, abs=1e-3)
+
+
+def test_powerup_burst_before_the_edge(tmp_path):
+    # a burst in the ramp is no first burst, and shows before the edge
+    early = POWERUP_EDGE - 0.1e-6
+    record = powerup_record(first=lambda after: 0.1 * carrier_burst(after),
+                            extra=lambda time: carrier_burst(time - early), fine=early - 1e-9)
+    values = powerup_figures(tmp_path, record)
+    assert values["first_rel"] == pytest.approx(0.1, rel=1e-3)
+    assert values["before_edge_mvpp"] > 0.5 * values["lone_mvpp"]
+    assert powerup_figures(tmp_path, powerup_record())["before_edge_mvpp"] < 1e-3
+
+
+@pytest.mark.parametrize("record, lone, message", [
+    (powerup_record(rises=[1.0e-6, POWERUP_EDGE]), None, "2 rising din edges in the power-up record"),
+    (powerup_record(rises=[POWERUP_EDGE + 20e-9]), None, "0 rising din edges in the power-up record"),
+    (powerup_record(stop=POWERUP_EDGE + 5e-9), None, "the power-up burst needs"),
+    (powerup_record(), lone_record(stop=10e-9), "the lone burst needs"),
+    (powerup_record(), lone_record(burst=lambda after: 0.0 * after), "the lone burst has no swing"),
+])
+def test_powerup_refusals(tmp_path, record, lone, message):
+    with pytest.raises(measure.RecordError, match=message):
+        powerup_figures(tmp_path, record, lone)
+
+
+def test_powerup_command_line(tmp_path):
+    write_record(tmp_path / "powerup.txt", **powerup_record(first=lambda after: 0.5 * carrier_burst(after)))
+    write_record(tmp_path / "lone.txt", **lone_record())
+    result = run_command("powerup", env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["first_mvpp", "lone_mvpp", "first_rel", "before_edge_mvpp", "rail_v", "tap_v",
+                            "feed_v"]
+    assert values["first_rel"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_powerup_refusals_on_command_line(tmp_path):
+    record = powerup_record()
+    write_record(tmp_path / "powerup.txt", **record)
+    result = run_command("powerup", "--file", tmp_path / "powerup.txt", "--vdd", 1.8)
+    assert result.returncode != 0
+    assert "no record at" in result.stderr and "lone.txt" in result.stderr
+
+    del record["rail"]
+    bare = tmp_path / "bare"
+    bare.mkdir()
+    write_record(bare / "powerup.txt", **record)
+    write_record(bare / "lone.txt", **lone_record())
+    cut = tmp_path / "cut"
+    cut.mkdir()
+    write_record(cut / "powerup.txt", **powerup_record())
+    lone = write_record(cut / "lone.txt", **lone_record())
+    lone.write_text(lone.read_text().rstrip("\n"))
+    for folder, message in ((bare, "missing column rail"), (cut, "truncated")):
+        result = run_command("powerup", "--file", folder / "powerup.txt", "--vdd", 1.8)
+        assert result.returncode != 0
+        assert message in result.stderr
+        assert " = " not in result.stdout

@@ -21,8 +21,6 @@ iln vss ln dc 0 ac 1m 180
 rfeed outp outn 100
 cfeedp outp vss 0.3p
 cfeedn outn vss 0.3p
-rbleedp outp vss 100k
-rbleedn outn vss 100k
 
 * tank alone, 1 V differential, for its own admittance
 xprobe probep proben probeoutp probeoutn trim0 trim1 pol vdd vss guiska_tank
@@ -31,8 +29,6 @@ vproben proben vdd dc 0 ac 0.5 180
 rprobefeed probeoutp probeoutn 100
 cprobefeedp probeoutp vss 0.3p
 cprobefeedn probeoutn vss 0.3p
-rprobebleedp probeoutp vss 100k
-rprobebleedn probeoutn vss 100k
 
 .control
 set num_threads=1
