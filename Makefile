@@ -75,9 +75,9 @@ WAKEUP_RAMPS := 1n,2u
 WAKEUP_WAITS := 10n,20n,50n,100n,200n,500n,1u
 wakeup: venv layout
 	rm -rf $(WAKEUP) && mkdir -p $(WAKEUP)
-	signoff sim signoff/guiska.toml powerup --corner $(WAKEUP_CORNERS) -j $(JOBS) --samples 0 --out $(WAKEUP) \
+	signoff sim signoff/guiska.toml powerup --corner $(WAKEUP_CORNERS) -j $(JOBS) --samples 0 --out $(WAKEUP)/runs \
 		--at ramp=$(WAKEUP_RAMPS) --at wait=$(WAKEUP_WAITS) | tee $(WAKEUP)/powerup.out
-	$(PYTHON) -m guiska.datasheet wakeup --runs $(WAKEUP) --corners $(WAKEUP_CORNERS) --ramps $(WAKEUP_RAMPS) \
+	$(PYTHON) -m guiska.datasheet wakeup --runs $(WAKEUP)/runs --corners $(WAKEUP_CORNERS) --ramps $(WAKEUP_RAMPS) \
 		--waits $(WAKEUP_WAITS) --run "make wakeup on commit $$(git rev-parse --short HEAD)"
 
 # outside CI: the model at the locked corners and the crossings, each against its own transistor train
