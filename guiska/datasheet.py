@@ -78,9 +78,11 @@ PARAMETERS = {
 UNITS = {"mV": "mV pp"}
 PACKAGE = ("rail_min_v", "rail_max_v", "burst_min_mvpp", "peak_delay_ns", "ones_min_rel", "zeros_max_rel",
            "polarity_correlation_min", "wrong_polarity", "vmax")
-POWERUP = ("first_mvpp", "lone_mvpp", "first_rel", "rail_v", "tap_v", "feed_v")
-# the share of the lone burst that a first burst must reach to count as whole in the wake-up table
+POWERUP = ("first_mvpp", "lone_mvpp", "first_rel", "carrier_shift_pct", "rail_v", "tap_v", "feed_v")
+# a first burst counts as whole in the wake-up table with this share of the lone burst's amplitude and its
+# carrier within this many per cent of the lone burst's
 WHOLE = 0.9
+WHOLE_CARRIER_PCT = 1.0
 INVERSION = ("correlation", "phase_deg", "delay_difference_ps", "amplitude_ratio", "high_mvpp", "high_peak_delay_ns",
              "high_bandwidth_ghz", "high_f_low_ghz", "high_f_high_ghz")
 # the same columns for each stream
@@ -323,10 +325,10 @@ def powerup_table(runs, corners):
     for corner in corners:
         figures = printed_figures(runs / "guiska" / "spec" / "powerup" / corner / "post.log", POWERUP)
         lines.append([corner, f"{figures['first_mvpp']:.0f}", f"{figures['lone_mvpp']:.0f}",
-                      f"{figures['first_rel']:.3f}", f"{figures['rail_v']:.2f}",
-                      f"{figures['tap_v'] * 1e3:.1f}", f"{figures['feed_v'] * 1e3:.1f}"])
-    return simple_table(["Corner", "First burst (mV pp)", "Lone burst (mV pp)", "Relative", "Gate rail (V)",
-                         "Tap nodes (mV)", "Feed common mode (mV)"], lines)
+                      f"{figures['first_rel']:.3f}", f"{figures['carrier_shift_pct']:+.2f}",
+                      f"{figures['rail_v']:.2f}", f"{figures['tap_v'] * 1e3:.1f}", f"{figures['feed_v'] * 1e3:.1f}"])
+    return simple_table(["Corner", "First burst (mV pp)", "Lone burst (mV pp)", "Relative", "Carrier shift (%)",
+                         "Gate rail (V)", "Tap nodes (mV)", "Feed common mode (mV)"], lines)
 
 
 def wakeup_table(folder, corners, ramps, waits):
@@ -334,16 +336,20 @@ def wakeup_table(folder, corners, ramps, waits):
     lines = []
     for corner in corners:
         for ramp in ramps:
-            shares = []
+            cells, whole = [], []
             for wait in waits:
                 post = folder / "spec" / "powerup" / f"{corner}_ramp_{ramp}_wait_{wait}" / "post.log"
-                shares.append(printed_figures(post, ("first_rel",))["first_rel"])
-            whole = next((wait for wait, share in zip(waits, shares) if share >= WHOLE), "none")
-            lines.append([corner, ramp, *(f"{share:.3f}" for share in shares), whole])
-    caption = (f"First burst over the lone burst, against the wait from the end of the supply ramp to the first din "
-               f"edge. The last column gives the shortest wait tried after which the first burst reaches {WHOLE}.\n\n")
-    return caption + simple_table(["Corner", "Ramp", *waits, f"First wait to {WHOLE}"], lines)
-
+                figures = printed_figures(post, ("first_rel", "carrier_shift_pct"))
+                cells.append(f"{figures['first_rel']:.3f}, {figures['carrier_shift_pct']:+.1f}%")
+                whole.append(figures["first_rel"] >= WHOLE and abs(figures["carrier_shift_pct"]) <= WHOLE_CARRIER_PCT)
+            # the shortest wait from which every longer one tried gives a whole burst
+            first = next((index for index in range(len(waits)) if all(whole[index:])), None)
+            lines.append([corner, ramp, *cells, "none" if first is None else waits[first]])
+    caption = (f"First burst over the lone burst, and the shift of its carrier from the lone burst's, against the wait "
+               f"from the end of the supply ramp to the first din edge. The last column gives the shortest wait "
+               f"from which every longer wait tried gives at least {WHOLE} of the lone burst with its carrier within "
+               f"{WHOLE_CARRIER_PCT:g}%.\n\n")
+    return caption + simple_table(["Corner", "Ramp", *waits, "Whole from"], lines)
 
 def read_lef(path):
     # size and pins of the macro's abstract, in um from its lower-left corner

@@ -589,18 +589,24 @@ def single_edge(record, vdd, what):
     return edges[0]
 
 
+def burst_after(record, edge, length, what):
+    data = resample({name: values[span(record["time"], edge, edge + length)] for name, values in record.items()})
+    swing = peak_to_peak(data["vout"])
+    if not swing > 0:
+        raise RecordError(f"the {what} burst has no swing")
+    values = data["vout"] - np.mean(data["vout"])
+    shape = envelope(values)
+    return swing, carrier_period(data["time"], values, shape, int(np.argmax(shape)))
+
+
 def measure_powerup(record, lone, vdd, length=POWERUP_SPAN):
     # the ramped record has steps of up to 1 ns before the burst, so only the burst is resampled
     edge = single_edge(record, vdd, "power-up")
     lone_edge = single_edge(lone, vdd, "lone")
     time = record["time"]
 
-    first = peak_to_peak(resample({name: values[span(time, edge, edge + length)]
-                                   for name, values in record.items()})["vout"])
-    reference = peak_to_peak(resample({name: values[span(lone["time"], lone_edge, lone_edge + length)]
-                                       for name, values in lone.items()})["vout"])
-    if not reference > 0:
-        raise RecordError("the lone burst has no swing")
+    reference, lone_period = burst_after(lone, lone_edge, length, "lone")
+    first, period = burst_after(record, edge, length, "first")
 
     # anything at the feed before the edge is a burst that no edge asked for
     before = peak_to_peak(record["vout"][time < edge])
@@ -609,12 +615,12 @@ def measure_powerup(record, lone, vdd, length=POWERUP_SPAN):
         "first_mvpp": first * 1e3,
         "lone_mvpp": reference * 1e3,
         "first_rel": first / reference,
+        "carrier_shift_pct": (lone_period / period - 1) * 100,
         "before_edge_mvpp": before * 1e3,
         "rail_v": value_at(time, record["rail"], edge),
         "tap_v": value_at(time, record["tap"], edge),
         "feed_v": value_at(time, record["feed"], edge),
     }
-
 
 def measure_idle(record, vdd, low=(0.5e-6, 1.0e-6), high=(3.0e-6, 3.5e-6), edge=1.0e-6):
     time = record["time"]

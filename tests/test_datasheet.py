@@ -265,6 +265,7 @@ def test_package_table_needs_every_corner(tmp_path):
 POWERUP = """first_mvpp = 189.585
 lone_mvpp = 201.353
 first_rel = 0.941557
+carrier_shift_pct = -0.0423
 before_edge_mvpp = 0.00969207
 rail_v = 1.02867
 tap_v = 0.000136182
@@ -275,7 +276,7 @@ feed_v = 0.000117589
 def test_powerup_table(tmp_path):
     table = datasheet.powerup_table(bench_runs(tmp_path, "powerup", POWERUP), CORNERS)
     row = next(line for line in table.splitlines() if line.startswith("ss_cold"))
-    assert "190" in row and "201" in row and "0.942" in row and "1.03" in row and "0.1" in row
+    assert "190" in row and "201" in row and "0.942" in row and "-0.04" in row and "1.03" in row and "0.1" in row
 
 
 @pytest.mark.parametrize("text, message", [
@@ -287,30 +288,34 @@ def test_powerup_table_refuses_a_garbled_log(tmp_path, text, message):
         datasheet.powerup_table(bench_runs(tmp_path, "powerup", text), CORNERS)
 
 
-def wakeup_runs(tmp_path, shares):
-    for (corner, ramp, wait), share in shares.items():
+def wakeup_runs(tmp_path, runs):
+    for (corner, ramp, wait), (share, shift) in runs.items():
         folder = tmp_path / "spec" / "powerup" / f"{corner}_ramp_{ramp}_wait_{wait}"
         folder.mkdir(parents=True)
-        write(folder / "post.log", f"first_mvpp = 100\nfirst_rel = {share}\n")
+        write(folder / "post.log", f"first_mvpp = 100\nfirst_rel = {share}\ncarrier_shift_pct = {shift}\n")
     return tmp_path
 
 
-@pytest.mark.parametrize("shares, whole", [((0.5, 0.95, 0.85), "20n"), ((0.95, 0.5, 0.85), "10n"),
-                                           ((0.5, 0.85, 0.899), "none")])
-def test_wakeup_table_first_whole_wait(tmp_path, shares, whole):
+@pytest.mark.parametrize("figures, whole", [
+    (((0.5, 0.0), (0.95, 0.0), (0.92, 0.5)), "20n"),
+    (((0.95, 0.0), (0.5, 0.0), (0.92, 0.0)), "50n"),
+    (((0.95, 0.0), (0.95, 0.0), (0.899, 0.0)), "none"),
+    (((0.95, 2.0), (0.95, -1.5), (0.95, 0.2)), "50n"),
+    (((0.95, 0.0), (0.95, 0.0), (0.95, 0.0)), "10n"),
+])
+def test_wakeup_table_whole_from(tmp_path, figures, whole):
     waits = ["10n", "20n", "50n"]
-    runs = wakeup_runs(tmp_path, {("ss_cold", "1n", wait): share for wait, share in zip(waits, shares)})
+    runs = wakeup_runs(tmp_path, {("ss_cold", "1n", wait): pair for wait, pair in zip(waits, figures)})
     table = datasheet.wakeup_table(runs, ["ss_cold"], ["1n"], waits)
     row = next(line for line in table.splitlines() if line.startswith("ss_cold"))
     assert row.split()[-1] == whole
-    assert f"{shares[0]:.3f}" in row
+    assert f"{figures[0][0]:.3f}, {figures[0][1]:+.1f}%" in row
 
 
 def test_wakeup_table_needs_every_run(tmp_path):
-    runs = wakeup_runs(tmp_path, {("ss_cold", "1n", "10n"): 0.95})
+    runs = wakeup_runs(tmp_path, {("ss_cold", "1n", "10n"): (0.95, 0.0)})
     with pytest.raises(DatasheetError, match="ss_cold_ramp_1n_wait_20n"):
         datasheet.wakeup_table(runs, ["ss_cold"], ["1n"], ["10n", "20n"])
-
 
 def test_pin_table_from_the_abstract():
     table = datasheet.pin_table(CASES / "macro.lef")

@@ -1029,6 +1029,17 @@ def test_powerup_lone_sets_the_scale(tmp_path, gain):
     assert values["first_rel"] == pytest.approx(1.0 / gain, rel=1e-3)
 
 
+@pytest.mark.parametrize("first, lone, shift", [(4.2e9, 4.0e9, 5.0), (4.0e9, 4.2e9, -4.762)])
+def test_powerup_carrier_shift(tmp_path, first, lone, shift):
+    def burst(carrier):
+        shape = lambda after: 0.1 * np.exp(-((after - 1.2e-9) ** 2) / (2 * 0.2e-9**2))  # noqa: E731
+        return lambda after: shape(after) * np.cos(2 * np.pi * carrier * after)
+
+    values = powerup_figures(tmp_path, powerup_record(first=burst(first)), lone_record(burst(lone)))
+    assert values["carrier_shift_pct"] == pytest.approx(shift, abs=0.1)
+    assert powerup_figures(tmp_path, powerup_record())["carrier_shift_pct"] == pytest.approx(0.0, abs=0.05)
+
+
 def test_powerup_lines_at_the_edge(tmp_path):
     values = powerup_figures(tmp_path, powerup_record())
     at = (POWERUP_EDGE + EDGE / 2) / (POWERUP_EDGE + 10e-9)
@@ -1054,6 +1065,7 @@ def test_powerup_burst_before_the_edge(tmp_path):
     (powerup_record(stop=POWERUP_EDGE + 5e-9), None, "the power-up burst needs"),
     (powerup_record(), lone_record(stop=10e-9), "the lone burst needs"),
     (powerup_record(), lone_record(burst=lambda after: 0.0 * after), "the lone burst has no swing"),
+    (powerup_record(first=lambda after: 0.0 * after), None, "the first burst has no swing"),
 ])
 def test_powerup_refusals(tmp_path, record, lone, message):
     with pytest.raises(measure.RecordError, match=message):
@@ -1066,8 +1078,8 @@ def test_powerup_command_line(tmp_path):
     result = run_command("powerup", env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["first_mvpp", "lone_mvpp", "first_rel", "before_edge_mvpp", "rail_v", "tap_v",
-                            "feed_v"]
+    assert list(values) == ["first_mvpp", "lone_mvpp", "first_rel", "carrier_shift_pct", "before_edge_mvpp",
+                            "rail_v", "tap_v", "feed_v"]
     assert values["first_rel"] == pytest.approx(0.5, rel=1e-3)
 
 
