@@ -10,7 +10,7 @@ A six-transistor Schmitt trigger squares the data edge, and a two-inverter buffe
 
 The pair's gate resistors differ in length (about 26 and 153 ohm), so the rising tail current is steered to one side and every burst starts from a large seed of fixed phase. The tank holds anti-parallel MIM capacitors, two switched trim units and the tap capacitors to the feed. The coil is a lumped centre-tapped model of 2.0 nH differential with a Q of 10 at 4 GHz, placed outside the drawn block, and its centre tap lands on the block's decoupled rail ct.
 
-The polarity input pol selects which of two pairs of lvt NMOS switches joins the tap capacitors to the feed. With pol low the straight pair joins lp's tap to outp and ln's to outn. With pol high the crossed pair joins them the other way round, so the burst at the feed is the negative of the pol-low burst, while the tank, its seed and its timing stay as they are. Each tap node and each feed pin sees one conducting and one open switch in either state, so lp, ln, outp and outn are loaded alike. The switch gates are driven from a rail one lvt threshold below ct, which a follower, a leaker and a 3.4 pF MOS reservoir hold, so that the channel of a conducting switch can swing below vss inside the 1.98 V rating. A three-stage buffer takes pol to the two drivers.
+The polarity input pol selects which of two pairs of lvt NMOS switches joins the tap capacitors to the feed. With pol low the straight pair joins lp's tap to outp and ln's to outn. With pol high the crossed pair joins them the other way round, so the burst at the feed is the negative of the pol-low burst, while the tank, its seed and its timing stay as they are. Each tap node and each feed pin sees one conducting and one open switch in either state, so lp, ln, outp and outn are loaded alike. The switch gates are driven from a rail one lvt threshold below ct, which a follower, a leaker and a 3.4 pF MOS reservoir hold, so that the channel of a conducting switch can swing below vss inside the 1.98 V rating. A three-stage buffer takes pol to the two drivers. A res_high_po bleed of about 8.4 kohm holds each tap node at vss, so the feed needs no DC path of its own.
 
 On a falling edge sb rises within 0.6 ns. A small NMOS clamps the mirror gate to vss, which cuts the tail, and the recharge PMOS refills Cspk from vdd within the 1 ns low half-bit of 500 Mb/s. The block then holds no bias current at either input level. The trigger's feedback devices are thick-oxide (g5v0d10v5), because its inner nodes pass the rails by about 0.3 V when din switches, and each trim switch takes its gate from a follower one threshold below its trim pin, so that its channel can swing below vss.
 
@@ -33,8 +33,8 @@ din       input      data, 1.8 V CMOS from 50 ohm with 100 ps edges, one burst f
 pol       input      polarity, 1.8 V CMOS from 50 ohm with 100 ps edges, high inverts the burst at the feed
 trim0     input      static band trim, switches one trim unit onto both tank sides when high
 trim1     input      as trim0, a second equal unit
-outp      output     differential feed through the tap capacitors
-outn      output     differential feed through the tap capacitors
+outp      output     differential feed through the tap capacitors, held at vss at DC inside the block
+outn      output     differential feed through the tap capacitors, held at vss at DC inside the block
 lp        inout      the coil's terminal on the p side
 ln        inout      the coil's terminal on the n side
 ct        inout      the decoupled rail inside the block, for the coil's centre tap
@@ -57,7 +57,8 @@ temperature             -20 to 85 C
 data level              1.8 V at every supply, 100 ps edges, 50 ohm source
 trim pins               static levels at vss or vdd
 pol                     CMOS levels, changed only between bursts (see Polarity mode)
-feed                    100 ohm differential with 0.3 pF from each side to vss
+feed                    100 ohm differential with 0.3 pF from each side to vss, no DC path needed
+power-up                first din edge at least 100 ns after the supply reaches 1.62 V (see Power-up)
 coil                    2.0 nH differential, Q of 10 at 4 GHz, centre tap on ct
 package                 a bond wire of at most 1.3 nH in each of vdd and vss (shown with 1 nH and 0.1 ohm)
 data rate               up to 250 Mb/s return-to-zero, pulses half a bit wide (500 Mb/s in the stretch rows)
@@ -90,10 +91,23 @@ The impedance from ct to vss inside the block, from 1 MHz to 1 GHz through the s
 
 The integrator must add nothing inside or beside the block, but must keep the bond wire or package inductance at most 1.3 nH in each of vdd and vss, for example with two wires in parallel where one is longer. With 1.5 nH the impedance reaches 8.6 ohm at ff_hot and with 2 nH 10.8 ohm, and the rail then rings further. Every package row still held from 0.5 to 2 nH at ss_hot and ff_hot in one sweep outside CI (extracted layout, ``signoff sim`` with ``--at lbond=...`` on commit 4373f5d), which the design notes give, but no row is held above 1 nH.
 
+Power-up and the feed at DC
+---------------------------
+
+The feed needs no DC path. Inside the block each tap node is held at vss by its bleed, and each feed pin by the conducting switch of the crossover, so the tap capacitors cannot hold the feed above vss when lp and ln rise with the supply. Where the feed does have a DC path, it must go to vss, because a feed held at another level would drive current through the bleeds and lift the switches' sources.
+
+The power-up bench ramps the supply from 0 V to the corner's level in 2 us with no initial condition, into the feed as specified with 10 Mohm from each pin to vss standing in for no DC path, and sends the first din edge 200 ns after the ramp. The same deck first runs the lone burst from the operating point at that corner. The rows powerup_first_burst and powerup_amplitude of the electrical characteristics hold the first burst to at least half the lone burst and to 100 mV pp at every corner. At each corner, from the CI run of the electrical characteristics below, where the carrier shift is that of the first burst's carrier from the lone burst's and the rail and tap levels are read at the din edge:
+
+.. include:: tables/powerup.rst
+
+After the supply reaches its range, the first din edge gives a whole burst, at least 0.9 of the lone burst with its carrier within 1% of the lone burst's, from 100 ns after a 1 ns ramp and from 10 ns after a 2 us ramp at the slow corners, and at tt from 20 ns after a 1 ns ramp. Sooner after a fast ramp the burst is smaller, 0.78 of the lone burst 10 ns after the ramp at ss_cold, and its carrier up to 4.6% high, because the tap nodes and the trim switches' gates are still settling. The rest of the shortfall follows the crossover's gate rail, which its follower charges in weak inversion. At the slow corners the first burst reads about 0.94 of the lone burst 200 ns after the ramp and 0.96 after 1 us, and gains less than 1% for each doubling of the wait beyond that. The table below is the power-up bench swept in ramp and wait (``make wakeup`` on commit 98c3df9, whole macro extracted):
+
+.. include:: tables/wakeup.rst
+
 Electrical characteristics
 --------------------------
 
-The tables of this section and of the burst model come from ``bash .ci/run`` on a clean clone of commit 32ba954. guiska/datasheet.py (``make datasheet``) wrote them from the sign-off's spec/values.csv and reports, and from the model bench's results in the same run. Each row gives its limit, its worst value over the corners where it is held and that corner, and its source. Extracted layout means the whole macro, guiska_macro, extracted from its layout (capacitance only), with the coil's model outside it. Model means the burst model fitted to the lone burst of that circuit at the same corner. The energy row is held at tt and the idle rows at ff_hot, as the specification states them. The mismatch row is the least of 20 fixed-seed samples at tt. The last rows are the project's own: the pattern, burst, droop and device voltage through the package and the rail's impedance, the start-up and decay budgets, the fs_cross crossing at 1.98 V, the rating of the 1.8 V devices with the two rows that hold its best figures, the rating of the thick-oxide devices, the trigger's hysteresis, and the model's band and amplitude at every corner.
+The tables of this section and of the burst model come from ``bash .ci/run`` on a clean clone of commit CIRUN. guiska/datasheet.py (``make datasheet``) wrote them from the sign-off's spec/values.csv and reports, and from the model bench's results in the same run. Each row gives its limit, its worst value over the corners where it is held and that corner, and its source. Extracted layout means the whole macro, guiska_macro, extracted from its layout (capacitance only), with the coil's model outside it. Model means the burst model fitted to the lone burst of that circuit at the same corner. The energy row is held at tt and the idle rows at ff_hot, as the specification states them. The mismatch row is the least of 20 fixed-seed samples at tt. The last rows are the project's own: the pattern, burst, droop and device voltage through the package and the rail's impedance, the start-up and decay budgets, the fs_cross crossing at 1.98 V, the rating of the 1.8 V devices with the two rows that hold its best figures, the rating of the thick-oxide devices, the trigger's hysteresis, the model's band and amplitude at every corner, the polarity mode and the first burst after power-up.
 
 .. include:: tables/guiska.rst
 
@@ -240,7 +254,7 @@ guiska_core (11,385 um2) holds the pair in one row of 10-finger chunks, common-c
 .. image:: guiska_tank_layout.png
    :alt: guiska_tank layout
 
-guiska_tank (6,158 um2) is mirrored about the axis between lp and ln: the anti-parallel tank capacitors, the two trim units with their switches, followers and leakers on the axis, and the tap capacitors. Under each tap capacitor stands its side of the polarity crossover, the straight switch over the crossed one, with the gatel and gateh buses between them across the axis, so that each bus reaches its two switches by mirror-image wires. outp and outn change lanes at the axis, where one short met3 bridge is the only part of the crossover that the two sides do not share. The pol buffer, the two drivers (mirror images about the axis), the rail follower and leaker and the reservoir lie in a row under the crossover. In the tank's extracted netlist (``signoff run signoff/guiska_tank.toml`` on commit eaca5d0) tapp and tapn carry 32.6 fF each, outp and outn 31.7 and 31.6 fF, and gatel and gateh 20.4 fF each.
+guiska_tank (6,158 um2) is mirrored about the axis between lp and ln: the anti-parallel tank capacitors, the two trim units with their switches, followers and leakers on the axis, and the tap capacitors. Under each tap capacitor stands its side of the polarity crossover, the straight switch over the crossed one, with the gatel and gateh buses between them across the axis, so that each bus reaches its two switches by mirror-image wires. outp and outn change lanes at the axis, where one short met3 bridge is the only part of the crossover that the two sides do not share. Each tap node's bleed resistor stands beside its switches, inside their ring. The pol buffer, the two drivers (mirror images about the axis), the rail follower and leaker and the reservoir lie in a row under the crossover. In the tank's extracted netlist (``signoff run signoff/guiska_tank.toml`` on commit eaca5d0) tapp and tapn carry 32.6 fF each, outp and outn 31.7 and 31.6 fF, and gatel and gateh 20.4 fF each.
 
 .. image:: guiska_schmitt_layout.png
    :alt: guiska_schmitt layout
@@ -256,6 +270,7 @@ The following were not run, and no figure above rests on them:
 - No block is a feedback amplifier or a self-biased circuit, so there is no stability or bias start-up analysis. The oscillator's start-up on every edge is held by the function, amplitude, peak-delay and start-up rows.
 - There is no periodic noise analysis and no transient noise. The jitter is an estimate from .noise.
 - The coil is a lumped model, and no electromagnetic simulation of coil, tank, feed or the coil's coupling to the block's wires was run. The package is one bond wire in each supply, with no pad capacitance, no mutual inductance and no bond wire on din, the trims or the feed.
+- The power-up bench ramps vdd with din and pol low and trim0 rising with the supply. Power-up with din or pol high, with a ramp slower than 2 us, or through the package was not run.
 - Every bench but the package and supply benches feeds vdd and vss from ideal sources. The package rows are held at 1 nH in each supply only. The sweep from 0.5 to 2 nH ran once outside CI, at ss_hot and ff_hot.
 - Mismatch is held at tt only, in 20 fixed-seed samples of the lone burst. One run of the same samples at ss_hot outside CI (``signoff sim signoff/guiska.toml burst --corner ss_hot`` on commit f7858fd, whose circuits are those of the CI run) gave 213.7 mV pp at least, a latest peak of 1.015 ns and a latest time within 5% of the peak of 1.169 ns. The model was not fitted to mismatch samples.
 - The blocks were extracted for capacitance only, so wire resistance is not in their netlists, and the supply filter's contacts are not in the kit's model of res_generic_po. Antenna and density rules were not run on them, and electromigration was judged by hand from the wire widths.

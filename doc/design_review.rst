@@ -361,3 +361,9 @@ Findings 46 to 50 come from a review of the polarity path by a reviewer who had 
      - Not mended. The figure lies under the 2.13 V to which the block is held. The crossover's own switches reach 1.89 V.
      - package_device_voltage, over the pattern with pol scrambled (the whole block); the figure for the polarity devices alone is in the datasheet.
      - yes
+   * - 51
+     - Into the specified feed, which has no DC path, the first burst after power-up read 0.005 of the lone burst at ss_cold.
+     - high
+     - Each tap node bled to vss through about 8.4 kohm.
+     - Power-up rows at every corner.
+     - yes

@@ -340,7 +340,9 @@ def wakeup_table(folder, corners, ramps, waits):
             for wait in waits:
                 post = folder / "spec" / "powerup" / f"{corner}_ramp_{ramp}_wait_{wait}" / "post.log"
                 figures = printed_figures(post, ("first_rel", "carrier_shift_pct"))
-                cells.append(f"{figures['first_rel']:.3f}, {figures['carrier_shift_pct']:+.1f}%")
+                # adding 0.0 turns a rounded -0.0 into 0.0
+                shift = round(figures["carrier_shift_pct"], 1) + 0.0
+                cells.append(f"{figures['first_rel']:.3f}, {shift:+.1f}%")
                 whole.append(figures["first_rel"] >= WHOLE and abs(figures["carrier_shift_pct"]) <= WHOLE_CARRIER_PCT)
             # the shortest wait from which every longer one tried gives a whole burst
             first = next((index for index in range(len(waits)) if all(whole[index:])), None)

@@ -4,7 +4,7 @@ Guiska is a differential impulse-radio UWB pulse generator in SKY130, hard IP fo
 
 A Schmitt trigger with a two-inverter buffer squares the data edge into sb. A charge packet from a MIM capacitor is then dumped through a poly resistor into a diode-connected NMOS, and the mirrored current spike switches a cross-coupled NMOS pair on an LC tank for about a nanosecond. A bleed resistor on the mirror's gate drains the slow end of the packet, so the tail current falls through the pair's oscillation threshold soon after the envelope peaks. Two gate resistors of different value steer the rising tail current to one side, so every burst starts from a large seed of fixed phase. The tank then rings down through its own losses and a quench resistor. This is the pulsed-oscillator technique of the differential impulse generator in the SiGe UWB chipset paper (section IV.A, "Differential impulse generator"), moved to CMOS.
 
-A pol input inverts the burst at the feed, so that a stream whose polarity is scrambled by a second PRBS carries no spectral lines. Two pairs of lvt NMOS switches after the tap capacitors join lp's tap to outp and ln's to outn with pol low, and the other way round with pol high. The tank, its seed and its timing are the same in both states, so the pol-high burst is the negative of the pol-low burst by construction, and each state loads lp, ln, outp and outn alike. The switch gates come from a rail one lvt threshold below ct, so that a conducting switch's channel can swing below vss inside the 1.98 V rating.
+A pol input inverts the burst at the feed, so that a stream whose polarity is scrambled by a second PRBS carries no spectral lines. Two pairs of lvt NMOS switches after the tap capacitors join lp's tap to outp and ln's to outn with pol low, and the other way round with pol high. The tank, its seed and its timing are the same in both states, so the pol-high burst is the negative of the pol-low burst by construction, and each state loads lp, ln, outp and outn alike. The switch gates come from a rail one lvt threshold below ct, so that a conducting switch's channel can swing below vss inside the 1.98 V rating. A bleed of about 8.4 kohm holds each tap node at vss, so the feed needs no DC path of its own and the first burst after power-up is whole.
 
 The trigger and the core run from ct, a rail inside the block that about 100 pF of MIM decoupling holds to vss and that a 5 ohm poly filter feeds from the vdd pin. The coil's centre tap lands on the ct pin, so the burst's tail current, up to 23.5 mA for about a nanosecond at ff_hot (burst bench, extracted layout, CI run of commit 32ba954), closes through the decoupling and not through the package.
 
@@ -135,7 +135,7 @@ Each block is drawn in Magic from the kit's device generators by its own script 
 |---|---|---|
 | guiska_schmitt | 343 um2 | din enters on the west, sb leaves on the east on a 2 um met3 strap. Each column holds an NMOS under the channel and a PMOS over it, in signal order: trigger, thick-oxide feedback (xmp3 in its own n-well), then the two buffer stages. |
 | guiska_core | 11,385 um2 | The pair sits in one row of 10-finger chunks, common-centroid and mirror-symmetric about the axis between its halves, with dummies at both ends. The diode and tail are interdigitated from 2-finger chunks with the diode at the centre. The two gate resistors are drawn by one generator at the same width and heads and differ only in length (0.5 and 3 um), so the asymmetry that seeds each burst is extracted as drawn. The lp, ln, tail and vss wires are sized for the 24 mA tail peak at ff_hot. |
-| guiska_tank | 6,158 um2 | Mirrored about the axis between lp (west) and ln (east): the anti-parallel tank capacitors, the two trim units (MIMs mirrored, switch, follower and leaker on the axis, pull resistors mirrored), the tap capacitors and, under each, its side of the polarity crossover. The gate buses cross the axis between the straight and the crossed switch, outp and outn change lanes at the axis over one met3 bridge, and the pol buffer, the mirrored drivers, the rail and its reservoir lie in a row below. |
+| guiska_tank | 6,158 um2 | Mirrored about the axis between lp (west) and ln (east): the anti-parallel tank capacitors, the two trim units (MIMs mirrored, switch, follower and leaker on the axis, pull resistors mirrored), the tap capacitors and, under each, its side of the polarity crossover. The gate buses cross the axis between the straight and the crossed switch, outp and outn change lanes at the axis over one met3 bridge, each tap's bleed resistor stands beside its switches, and the pol buffer, the mirrored drivers, the rail and its reservoir lie in a row below. |
 | guiska_macro | 100,620 um2 | The three blocks, the supply filter stood upright east of the core, and the decoupling under them, as described above. |
 
 ## Use
@@ -153,6 +153,7 @@ On a fresh machine with the tools below, these commands do everything:
 | `make spread` | outside CI, runs the model bench, with its transistor train, at the locked corners and the crossings, and writes doc/spread.rst |
 | `make trim` | outside CI, runs the model bench with its transistor train at tt for the four trim codes, and writes doc/tables/trim.rst |
 | `make timing` | outside CI, sweeps pol's edges on the inversion bench at the locked corners for its setup and hold times, and leaves the runs in build/timing |
+| `make wakeup` | outside CI, sweeps the wait after a 1 ns and a 2 us supply ramp on the power-up bench at the slow corners and tt, and writes doc/tables/wakeup.rst |
 | `make datasheet` | after `make test`, writes the datasheet's tables in doc/tables/ and its plots from the sign-off run in build/signoff, naming the run given as RUN |
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
@@ -178,7 +179,7 @@ CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
 | guiska_spike | cells/guiska_spike.spice | driver, steering pair, dm clamp, Cspk, Rspk, dm bleed, diode and tail NMOS |
 | guiska_pair | cells/guiska_pair.spice | cross-coupled NMOS pair, unequal gate resistors, quench resistor |
 | guiska_core | cells/guiska_core.spice, layout/guiska_core.tcl | guiska_spike and guiska_pair |
-| guiska_tank | cells/guiska_tank.spice, layout/guiska_tank.tcl | anti-parallel MIM tank, two switched trim units with their gate followers, tap capacitors, polarity crossover with its pol buffer, gate rail and drivers |
+| guiska_tank | cells/guiska_tank.spice, layout/guiska_tank.tcl | anti-parallel MIM tank, two switched trim units with their gate followers, tap capacitors and their bleeds to vss, polarity crossover with its pol buffer, gate rail and drivers |
 | guiska_macro | cells/guiska_macro.spice, layout/guiska_macro.tcl, symbols/guiska_macro.sym | the three blocks, the supply filter (res_generic_po, 48 by 5 um) and the decoupling (56 MIM units of 30 by 30 um), drawn and extracted as one block |
 | guiska_coil | models/guiska_coil.spice | lumped centre-tapped coil, 2.0 nH differential, Q of 10 at 4 GHz |
 | guiska | cells/guiska.spice | guiska_macro and the coil, as the benches use it |
@@ -187,7 +188,7 @@ Inner nets keep their names in every netlist: t, u, x and y in the trigger, sb, 
 
 ## Benches and measurement
 
-The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm with 100 ps edges and loads the feed with 100 ohm, 0.3 pF a side and a 100 kohm bleed. Most feed vdd and vss from ideal sources (benches/feed.spice). Each deck drives pol itself, and every locked row holds it low. The package and supply benches feed them through one bond wire of 1 nH and 0.1 ohm in each supply from a supply held ideal on the board (benches/package.spice). train.sp, pattern.sp, pattern500.sp, stress.sp and package.sp are written by `python3 -m guiska.stimulus`, which takes the save lists of stress.sp and package.sp from the schematic netlists and the drawn cells of signoff/guiska.toml, so it must be rerun after a MOSFET is added to or removed from a cell or a cell is drawn. guiska/measure.py reads each record, resamples it to 1 ps, forms the envelope from the analytic signal and prints the figures that the sign-off judges. The peak delay is taken from the envelope averaged over one carrier period, so that it does not hop between near-equal crests, and the latest time within 5% of that peak is printed beside it. A period counts as holding a burst only when its swing reaches 50 mV pp, half the specified minimum amplitude, so feedthrough alone is never taken for a burst. The burst bench reads the tail current at the coil's centre tap and the measurement averages it over one carrier period. guiska/stress.py flattens the netlists in cells/ and models/ to their MOSFETs and prints the largest Vgs, Vgd and Vds of the 1.8 V devices in a record, with the device that sets each, and apart from them the largest of the thick-oxide devices, which the project holds to their own 5 V rating. benches/blocks/ holds the block benches of the Schmitt trigger and the tank, and the kit's inverter chain that stands beside the device-voltage row.
+The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm with 100 ps edges and loads the feed as specified, with 100 ohm differential and 0.3 pF a side and no DC path (the power-up bench adds 10 Mohm a side, standing in for none). Most feed vdd and vss from ideal sources (benches/feed.spice). Each deck drives pol itself, and every locked row holds it low. The package and supply benches feed them through one bond wire of 1 nH and 0.1 ohm in each supply from a supply held ideal on the board (benches/package.spice). train.sp, pattern.sp, pattern500.sp, stress.sp and package.sp are written by `python3 -m guiska.stimulus`, which takes the save lists of stress.sp and package.sp from the schematic netlists and the drawn cells of signoff/guiska.toml, so it must be rerun after a MOSFET is added to or removed from a cell or a cell is drawn. guiska/measure.py reads each record, resamples it to 1 ps, forms the envelope from the analytic signal and prints the figures that the sign-off judges. The peak delay is taken from the envelope averaged over one carrier period, so that it does not hop between near-equal crests, and the latest time within 5% of that peak is printed beside it. A period counts as holding a burst only when its swing reaches 50 mV pp, half the specified minimum amplitude, so feedthrough alone is never taken for a burst. The burst bench reads the tail current at the coil's centre tap and the measurement averages it over one carrier period. guiska/stress.py flattens the netlists in cells/ and models/ to their MOSFETs and prints the largest Vgs, Vgd and Vds of the 1.8 V devices in a record, with the device that sets each, and apart from them the largest of the thick-oxide devices, which the project holds to their own 5 V rating. benches/blocks/ holds the block benches of the Schmitt trigger and the tank, and the kit's inverter chain that stands beside the device-voltage row.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
@@ -199,6 +200,7 @@ The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm wit
 | idle_pol | the idle stimulus with pol held high | low_ua, high_ua |
 | inversion | one burst from the operating point, then a lone burst with pol low and one with pol high (pol falls 1.2 ns before the pol-low burst and rises 2 ns after its din edge), 4 ps step; the timing sweeps move pol's edges with --at | correlation, phase_deg, delay_difference_ps, amplitude_ratio, and the amplitude, peak delay, bandwidth and band of the pol-high burst |
 | burst | one edge after 5 ns, 2 ps step | amp_mvpp, peak_delay_ns, peak_late_ns, tail_peak_ma, growth_efolds, decay10_ns |
+| powerup | the lone burst from the operating point, then the supply ramped from 0 V in 2 us with no initial condition and one edge 200 ns later, steps of up to 1 ns on the ramp with a truncation tolerance of 0.2; `make wakeup` moves the ramp and the wait with --at | first_mvpp, lone_mvpp, first_rel, carrier_shift_pct, before_edge_mvpp, and the gate rail, tap nodes and feed at the edge |
 | stress | the train stimulus at a 2 ps step, saving only the drain, gate and source nets of every MOSFET | vgs_max, vgd_max, vds_max, vmax (1.8 V devices), thick_vmax |
 | schmitt | a 100 ps edge, then a slow triangle on a second trigger, with the buffer and the core's gates as its load | tpd_rise_ps, tpd_fall_ps, vth_up, vth_down, hysteresis_mv, idle currents |
 | inverters | the kit's inv_1, inv_4 and inv_16 driving four inv_16 from a 100 ps edge, no row | peak_v, dip_mv, vmax |
