@@ -100,14 +100,14 @@ The power-up bench ramps the supply from 0 V to the corner's level in 2 us with 
 
 .. include:: tables/powerup.rst
 
-After the supply reaches its range, the first din edge gives a whole burst, at least 0.9 of the lone burst with its carrier within 1% of the lone burst's, from 100 ns after a 1 ns ramp and from 10 ns after a 2 us ramp at the slow corners, and at tt from 20 ns after a 1 ns ramp. Sooner after a fast ramp the burst is smaller, 0.78 of the lone burst 10 ns after the ramp at ss_cold, and its carrier up to 4.6% high, because the tap nodes and the trim switches' gates are still settling. The rest of the shortfall follows the crossover's gate rail, which its follower charges in weak inversion. At the slow corners the first burst reads about 0.94 of the lone burst 200 ns after the ramp and 0.96 after 1 us, and gains less than 1% for each doubling of the wait beyond that. The table below is the power-up bench swept in ramp and wait (``make wakeup`` on commit 98c3df9, whole macro extracted):
+After the supply reaches its range, the first din edge gives a whole burst, at least 0.9 of the lone burst with its carrier within 1% of the lone burst's, from 100 ns after a 1 ns ramp and from 10 ns after a 2 us ramp at the slow corners, and at tt from 20 ns after a 1 ns ramp. Sooner after a fast ramp the burst is smaller, 0.78 of the lone burst 10 ns after the ramp at ss_cold, and its carrier up to 4.6% high, because the tap nodes and the trim switches' gates are still settling. The rest of the shortfall follows the crossover's gate rail, which its follower charges in weak inversion. At the slow corners the first burst reads about 0.94 of the lone burst 200 ns after the ramp and 0.96 after 1 us, gaining less than 1% for each doubling of the wait between them, and the longer waits were not run. The table below is the power-up bench swept in ramp and wait (``make wakeup`` on commit 98c3df9, whole macro extracted):
 
 .. include:: tables/wakeup.rst
 
 Electrical characteristics
 --------------------------
 
-The tables of this section and of the burst model come from ``bash .ci/run`` on a clean clone of commit CIRUN. guiska/datasheet.py (``make datasheet``) wrote them from the sign-off's spec/values.csv and reports, and from the model bench's results in the same run. Each row gives its limit, its worst value over the corners where it is held and that corner, and its source. Extracted layout means the whole macro, guiska_macro, extracted from its layout (capacitance only), with the coil's model outside it. Model means the burst model fitted to the lone burst of that circuit at the same corner. The energy row is held at tt and the idle rows at ff_hot, as the specification states them. The mismatch row is the least of 20 fixed-seed samples at tt. The last rows are the project's own: the pattern, burst, droop and device voltage through the package and the rail's impedance, the start-up and decay budgets, the fs_cross crossing at 1.98 V, the rating of the 1.8 V devices with the two rows that hold its best figures, the rating of the thick-oxide devices, the trigger's hysteresis, the model's band and amplitude at every corner, the polarity mode and the first burst after power-up.
+The tables of this section and of the burst model come from ``bash .ci/run`` on a clean clone of commit 894d34b. guiska/datasheet.py (``make datasheet``) wrote them from the sign-off's spec/values.csv and reports, and from the model bench's results in the same run. Each row gives its limit, its worst value over the corners where it is held and that corner, and its source. Extracted layout means the whole macro, guiska_macro, extracted from its layout (capacitance only), with the coil's model outside it. Model means the burst model fitted to the lone burst of that circuit at the same corner. The energy row is held at tt and the idle rows at ff_hot, as the specification states them. The mismatch row is the least of 20 fixed-seed samples at tt. The last rows are the project's own: the pattern, burst, droop and device voltage through the package and the rail's impedance, the start-up and decay budgets, the fs_cross crossing at 1.98 V, the rating of the 1.8 V devices with the two rows that hold its best figures, the rating of the thick-oxide devices, the trigger's hysteresis, the model's band and amplitude at every corner, the polarity mode and the first burst after power-up.
 
 .. include:: tables/guiska.rst
 
@@ -239,7 +239,7 @@ The symbol's pins and the LEF's pins follow the schematic's port order, which te
 Layout and area
 ---------------
 
-Each block is drawn in Magic from the kit's device generators and extracted for capacitance only. The ports are labelled on metal in each top cell.
+Each block is drawn in Magic from the kit's device generators and extracted for capacitance only. The ports are labelled on metal in each top cell. The pictures are drawn by ``make layout-png`` from the layouts of commit 894d34b.
 
 .. image:: guiska_macro_layout.png
    :alt: guiska_macro layout

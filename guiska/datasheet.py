@@ -291,44 +291,46 @@ def printed_figures(path, names):
     return figures
 
 
-def package_table(runs, corners):
-    # the package bench's printed figures, of which only some are rows
+def bench_table(runs, corners, bench, names, headers, cells):
+    # one line a corner from the bench's printed figures in the sign-off run, of which only some are rows
     lines = []
     for corner in corners:
-        figures = printed_figures(runs / "guiska" / "spec" / "package" / corner / "post.log", PACKAGE)
-        lines.append([corner, f"{figures['rail_min_v']:.3f} to {figures['rail_max_v']:.3f}",
-                      f"{figures['burst_min_mvpp']:.0f}", f"{figures['peak_delay_ns']:.3f}",
-                      f"{figures['ones_min_rel']:.3f}", f"{figures['zeros_max_rel']:.4f}",
-                      f"{figures['polarity_correlation_min']:.3f}", f"{figures['wrong_polarity']:.0f}",
-                      f"{figures['vmax']:.3f}"])
-    return simple_table(["Corner", "Rail at the block (V)", "Smallest burst (mV pp)", "Latest peak (ns)",
-                         "Smallest one", "Largest zero", "Least correlation", "Wrong polarity",
-                         "Largest 1.8 V device voltage (V)"], lines)
+        figures = printed_figures(runs / "guiska" / "spec" / bench / corner / "post.log", names)
+        lines.append([corner, *cells(figures)])
+    return simple_table(["Corner", *headers], lines)
+
+
+def package_table(runs, corners):
+    return bench_table(runs, corners, "package", PACKAGE,
+                       ["Rail at the block (V)", "Smallest burst (mV pp)", "Latest peak (ns)", "Smallest one",
+                        "Largest zero", "Least correlation", "Wrong polarity", "Largest 1.8 V device voltage (V)"],
+                       lambda figures: [f"{figures['rail_min_v']:.3f} to {figures['rail_max_v']:.3f}",
+                                        f"{figures['burst_min_mvpp']:.0f}", f"{figures['peak_delay_ns']:.3f}",
+                                        f"{figures['ones_min_rel']:.3f}", f"{figures['zeros_max_rel']:.4f}",
+                                        f"{figures['polarity_correlation_min']:.3f}",
+                                        f"{figures['wrong_polarity']:.0f}", f"{figures['vmax']:.3f}"])
 
 
 def inversion_table(runs, corners):
-    lines = []
-    for corner in corners:
-        figures = printed_figures(runs / "guiska" / "spec" / "inversion" / corner / "post.log", INVERSION)
-        lines.append([corner, f"{figures['correlation']:.4f}", f"{figures['phase_deg']:.1f}",
-                      f"{figures['delay_difference_ps']:.1f}", f"{figures['amplitude_ratio']:.3f}",
-                      f"{figures['high_mvpp']:.0f}", f"{figures['high_peak_delay_ns']:.3f}",
-                      f"{figures['high_bandwidth_ghz']:.3f}",
-                      f"{figures['high_f_low_ghz']:.2f} to {figures['high_f_high_ghz']:.2f}"])
-    return simple_table(["Corner", "Correlation", "Phase (deg)", "Peak-delay difference (ps)", "Amplitude ratio",
-                         "Pol-high amplitude (mV pp)", "Pol-high peak delay (ns)", "Pol-high 10-dB bandwidth (GHz)",
-                         "Pol-high band (GHz)"], lines)
+    return bench_table(runs, corners, "inversion", INVERSION,
+                       ["Correlation", "Phase (deg)", "Peak-delay difference (ps)", "Amplitude ratio",
+                        "Pol-high amplitude (mV pp)", "Pol-high peak delay (ns)", "Pol-high 10-dB bandwidth (GHz)",
+                        "Pol-high band (GHz)"],
+                       lambda figures: [f"{figures['correlation']:.4f}", f"{figures['phase_deg']:.1f}",
+                                        f"{figures['delay_difference_ps']:.1f}", f"{figures['amplitude_ratio']:.3f}",
+                                        f"{figures['high_mvpp']:.0f}", f"{figures['high_peak_delay_ns']:.3f}",
+                                        f"{figures['high_bandwidth_ghz']:.3f}",
+                                        f"{figures['high_f_low_ghz']:.2f} to {figures['high_f_high_ghz']:.2f}"])
 
 
 def powerup_table(runs, corners):
-    lines = []
-    for corner in corners:
-        figures = printed_figures(runs / "guiska" / "spec" / "powerup" / corner / "post.log", POWERUP)
-        lines.append([corner, f"{figures['first_mvpp']:.0f}", f"{figures['lone_mvpp']:.0f}",
-                      f"{figures['first_rel']:.3f}", f"{figures['carrier_shift_pct']:+.2f}",
-                      f"{figures['rail_v']:.2f}", f"{figures['tap_v'] * 1e3:.1f}", f"{figures['feed_v'] * 1e3:.1f}"])
-    return simple_table(["Corner", "First burst (mV pp)", "Lone burst (mV pp)", "Relative", "Carrier shift (%)",
-                         "Gate rail (V)", "Tap nodes (mV)", "Feed common mode (mV)"], lines)
+    return bench_table(runs, corners, "powerup", POWERUP,
+                       ["First burst (mV pp)", "Lone burst (mV pp)", "Relative", "Carrier shift (%)", "Gate rail (V)",
+                        "Tap nodes (mV)", "Feed common mode (mV)"],
+                       lambda figures: [f"{figures['first_mvpp']:.0f}", f"{figures['lone_mvpp']:.0f}",
+                                        f"{figures['first_rel']:.3f}", f"{figures['carrier_shift_pct']:+.2f}",
+                                        f"{figures['rail_v']:.2f}", f"{figures['tap_v'] * 1e3:.1f}",
+                                        f"{figures['feed_v'] * 1e3:.1f}"])
 
 
 def wakeup_table(folder, corners, ramps, waits):

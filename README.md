@@ -31,16 +31,17 @@ A Python burst model (guiska/model.py) describes each burst as v(t) = A (exp(-t/
 |---|---|---|
 | band (10 dB, 100 MHz train) | 3.26 to 4.58 GHz over the locked corners | extracted layout |
 | 10-dB bandwidth | 1.01 GHz at least (fs_cross) | extracted layout |
-| feed amplitude | 178 mV pp at least (ss_hot) | extracted layout |
+| feed amplitude | 177 mV pp at least (ss_hot) | extracted layout |
 | din to envelope peak | 1.00 ns at most (ss_hot) | extracted layout |
 | energy per burst | 20.0 pJ at tt, with pol low or high | extracted layout |
 | idle current | 0.81 uA (din low) and 0.10 uA (din high) at ff_hot, with pol low or high | extracted layout |
-| pol-high burst against the pol-low burst | correlation -0.999 or lower, peaks within 10 ps, amplitudes within 0.9% | extracted layout |
+| pol-high burst against the pol-low burst | correlation -0.999 or lower, peaks within 9 ps, amplitudes within 1.0% | extracted layout |
 | pol setup and hold around din's rising edge | 1.2 ns and 2.0 ns | extracted layout |
-| highest PRBS rate under -41.3 dBm/MHz at the feed | 36.8 Mb/s on-off at tt, at least 250 Mb/s with pol scrambled | model |
+| highest PRBS rate under -41.3 dBm/MHz at the feed | 37.0 Mb/s on-off at tt, at least 250 Mb/s with pol scrambled | model |
+| first burst after power-up into a feed with no DC path (2 us ramp, din edge 200 ns later) | 0.94 of the lone burst at least (ss_hot), 171 mV pp | extracted layout |
 | block size | 307.3 by 327.5 um (100,620 um2) | layout |
 
-The figures are the worst over the five locked corners in `bash .ci/run` on a clean clone of commit 601e0cb, with the whole macro extracted, and the compliant rates come from the model fitted in the same run. The rates leave out the antenna's gain and the feed's loss. The setup and hold are the least times that held every inversion row at the five corners in the sweeps that the datasheet names, and the inversion rows hold them in every CI run.
+The figures are the worst over the five locked corners in `bash .ci/run` on a clean clone of commit 894d34b, with the whole macro extracted, and the compliant rates come from the model fitted in the same run. The rates leave out the antenna's gain and the feed's loss. The setup and hold are the least times that held every inversion row at the five corners in the sweeps that the datasheet names, and the inversion rows hold them in every CI run.
 
 ## Status
 
@@ -56,23 +57,23 @@ guiska_macro has a configuration of kind analog (signoff/guiska_macro.toml) with
 
 ## Results
 
-The figures below come from `signoff run signoff/guiska.toml` (its spec/table.md), run by `bash .ci/run` on a clean clone of commit 601e0cb, with the whole macro extracted from its layout (capacitance only), all with the kit's corner models. Model rows come from the burst model fitted to that circuit's lone burst at each corner. Worst is the value nearest the limit over the corners where the row is held. Every locked row is run with pol low.
+The figures below come from `signoff run signoff/guiska.toml` (its spec/table.md), run by `bash .ci/run` on a clean clone of commit 894d34b, with the whole macro extracted from its layout (capacitance only), all with the kit's corner models. Model rows come from the burst model fitted to that circuit's lone burst at each corner. Worst is the value nearest the limit over the corners where the row is held. Every locked row is run with pol low.
 
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|
 | 10-dB bandwidth, 100 MHz train | at least 0.8 | 1.01 | GHz | fs_cross | extracted layout |
 | lowest frequency within 10 dB | at least 3.1 | 3.26 | GHz | ss_cold | extracted layout |
 | highest frequency within 10 dB | at most 5.0 | 4.58 | GHz | tt | extracted layout |
-| feed amplitude, smallest burst | at least 100 | 178 | mV pp | ss_hot | extracted layout |
+| feed amplitude, smallest burst | at least 100 | 177 | mV pp | ss_hot | extracted layout |
 | input to envelope peak, latest burst | at most 1.2 | 1.00 | ns | ss_hot | extracted layout |
-| smallest one at 250 Mb/s | at least 0.5 | 0.956 | | fs_cross | extracted layout |
+| smallest one at 250 Mb/s | at least 0.5 | 0.955 | | fs_cross | extracted layout |
 | largest zero at 250 Mb/s | at most 0.1 | 0.0074 | | fs_cross | extracted layout |
 | energy per burst at 100 MHz | at most 35 | 20.0 | pJ | tt | extracted layout |
 | idle current, input low | at most 2 | 0.806 | uA | ff_hot | extracted layout |
 | idle current, input high | at most 2 | 0.103 | uA | ff_hot | extracted layout |
-| lone-burst amplitude, 20 mismatch samples | at least 80 | 343 | mV pp | tt | extracted layout |
+| lone-burst amplitude, 20 mismatch samples | at least 80 | 344 | mV pp | tt | extracted layout |
 | periods without exactly one burst | 0 | 0 | | every corner | extracted layout |
-| model against transistor bandwidth | at most 15 | 3.07 | % | tt | model |
+| model against transistor bandwidth | at most 15 | 3.06 | % | tt | model |
 | 10-dB bandwidth (stretch) | at least 1.5 | 1.01 | GHz | fs_cross | extracted layout, missed |
 | smallest one at 500 Mb/s (stretch) | at least 0.5 | 0.766 | | ss_cold | extracted layout |
 | largest zero at 500 Mb/s (stretch) | at most 0.1 | 0.070 | | fs_cross | extracted layout |
@@ -83,21 +84,21 @@ The project's own rows, in the same run:
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|
 | correlation of the pol-high with the pol-low burst | at most -0.98 | -0.999 | | ss_cold | extracted layout |
-| peak-delay difference, pol high against pol low | at most 20 | 10 | ps | ss_cold | extracted layout |
-| amplitude ratio, pol high over pol low | 0.95 to 1.05 | 0.991 | | fs_cross | extracted layout |
+| peak-delay difference, pol high against pol low | at most 20 | 9 | ps | ss_cold | extracted layout |
+| amplitude ratio, pol high over pol low | 0.95 to 1.05 | 0.990 | | fs_cross | extracted layout |
 | 10-dB bandwidth, lone pol-high burst | at least 0.8 | 1.02 | GHz | fs_cross | extracted layout |
 | lower and upper 10-dB band edges, lone pol-high burst | 3.1 to 5.0 | 3.26 to 4.59 | GHz | ss_cold, tt | extracted layout |
-| feed amplitude, lone pol-high burst | at least 100 | 176 | mV pp | ss_hot | extracted layout |
+| feed amplitude, lone pol-high burst | at least 100 | 175 | mV pp | ss_hot | extracted layout |
 | din to envelope peak, lone pol-high burst | at most 1.2 | 1.00 | ns | ss_hot | extracted layout |
 | idle current with pol high, din low and din high | at most 2 | 0.806, 0.103 | uA | ff_hot | extracted layout |
 | ones of wrong polarity at 250 Mb/s through the package, pol scrambled | 0 | 0 | | every corner | extracted layout |
-| smallest one at 250 Mb/s through the package | at least 0.5 | 0.874 | | ss_cold | extracted layout |
-| largest zero at 250 Mb/s through the package | at most 0.1 | 0.0070 | | ss_hot | extracted layout |
-| smallest burst through the package | at least 100 | 157 | mV pp | ss_hot | extracted layout |
+| smallest one at 250 Mb/s through the package | at least 0.5 | 0.858 | | ss_cold | extracted layout |
+| largest zero at 250 Mb/s through the package | at most 0.1 | 0.0069 | | fs_cross | extracted layout |
+| smallest burst through the package | at least 100 | 155 | mV pp | ss_hot | extracted layout |
 | latest envelope peak through the package | at most 1.2 | 0.998 | ns | ss_hot | extracted layout |
 | rail droop at the block through the package | at most 100 | 82.1 | mV | ff_hot | extracted layout |
 | largest 1.8 V device voltage through the package | at most 2.13 | 2.12 | V | ff_hot | extracted layout |
-| rail impedance at the block, 1 MHz to 1 GHz | at most 8 | 6.53 | ohm | ff_hot | extracted layout |
+| rail impedance at the block, 1 MHz to 1 GHz | at most 8 | 6.52 | ohm | ff_hot | extracted layout |
 | envelope growth at the slow corners | at least 3 | 5.12 | e-folds | ss_cold | extracted layout |
 | envelope below 10% after the edge | at most 3.5 | 2.56 | ns | fs_cross | extracted layout |
 | 10-dB bandwidth at fs_cross, 1.98 V | at least 0.8 | 0.997 | GHz | fs_cross | extracted layout |
@@ -108,14 +109,16 @@ The project's own rows, in the same run:
 | trigger hysteresis | at least 50 | 68.1 | mV | ff_hot | extracted layout |
 | lower 10-dB band edge of the model | at least 3.1 | 3.32 | GHz | ss_hot | model |
 | upper 10-dB band edge of the model | at most 5.0 | 4.61 | GHz | tt | model |
-| model amplitude | at least 100 | 187 | mV pp | ss_hot | model |
-| highest line over the continuum, scrambled PRBS stream up to 250 Mb/s | at most 3 | -43.2 | dB | ff_hot | model |
+| model amplitude | at least 100 | 186 | mV pp | ss_hot | model |
+| highest line over the continuum, scrambled PRBS stream up to 250 Mb/s | at most 3 | -38.4 | dB | ff_hot | model |
+| first burst after power-up, relative to the lone burst | at least 0.5 | 0.940 | | ss_hot | extracted layout |
+| feed amplitude, first burst after power-up | at least 100 | 171 | mV pp | ss_hot | extracted layout |
 
 The package rows come from the 250 Mb/s pattern sent through one bond wire of 1 nH and 0.1 ohm in each supply (benches/package.spice), and the impedance row from an AC run through the same package. The model bench also prints a timing-jitter estimate from .noise at the trigger's output, which is an estimate because ngspice has no periodic noise analysis and its devices are silent in transient. The planted faults are caught in the same run: the tail entered with 4 fingers by function_typical, the tank capacitors entered 12.6 um square for 8.15 um by model_band_low, both gate resistors drawn at one length by the core's peak_delay, and the crossed pair's driver fed from the same side of pol as the straight pair's by inversion_correlation.
 
 The device-voltage row is out of reach for any CMOS logic of the kit at the top supply, where the supply equals the 1.98 V rating. The kit's own sky130_fd_sc_hd inverters put 2.03 V across an off device at ff_hot (benches/blocks/inverters.sp, `signoff sim signoff/guiska.toml inverters --corner ff_hot` on commit f7858fd, the kit's cells from their netlists). The row keeps its limit and carries out_of_reach with the records of three attempts (doc/records/), and the held rows keep the design at its best figure.
 
-guiska_macro, guiska_core, guiska_schmitt and guiska_tank end SIGNOFF PASS. signoff/guiska.toml ends SIGNOFF OPEN, because the device-voltage row, which carries out_of_reach, is open. No other row is open. `signoff run --release` was not run on this commit.
+guiska_macro, guiska_core, guiska_schmitt and guiska_tank end SIGNOFF PASS. signoff/guiska.toml ends SIGNOFF OPEN, because the device-voltage row, which carries out_of_reach, is open. No other row is open. `signoff run --release`, run afterwards on each configuration in the same clone, gives the same verdicts.
 
 The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high), ss_hot (ss, 1.62 V, 85 C, high), ff_hot (ff, 1.98 V, 85 C, low) and fs_cross (fs, 1.62 V, 85 C, high). doc/crossings.rst holds 23 more crossings (`make crossings` on commit 50c6b34, whose circuits are those of the CI run, with the inversion bench run again on commit 1e06693 at a 2 ps step, when its pol edges moved to the setup and hold limits), every combination of supply, temperature and passives at ff and fs among them, run outside CI with the whole macro extracted, with pol low and high. Every row holds there except the energy row, which the specification states at tt (41.6 pJ at ff, 1.98 V, 85 C, passives high), and the idle current with din low at fs, 1.98 V, 85 C (2.27 uA with pol at either level, where the specification states it at the fast corner). What is not met or not built yet is listed in signoff/pending, which the test command prints.
 
@@ -223,4 +226,4 @@ The model bench runs its decks through ngspice in its own run folder, from the c
 
 ## Documents
 
-doc/datasheet.rst is the reference manual: design, ports and pins, operating conditions, supply and package, electrical characteristics, the burst model, emission, the jitter estimate, the trim codes, views, layout and what was not run. Its tables in doc/tables/ are written by guiska/datasheet.py from the sign-off's spec/values.csv, the package bench's printed figures, the macro's LEF and the model bench's results. doc/spread.rst, written by `make spread`, holds the model's fit and figures against the transistor train at every locked corner and crossing. doc/crossings.rst, written by `make crossings`, holds the train, burst and block figures at each crossing and locked corner, in bold where they miss a limit. doc/design_review.rst keeps the findings of the design reviews and the run that covers each. doc/design_notes.rst records each design failure met while designing, with its cause and fix, and the CPU time of the benches. doc/records/ holds the records of the device-voltage attempts that the row's out_of_reach names.
+doc/datasheet.rst is the reference manual: design, ports and pins, operating conditions, supply and package, power-up and the feed at DC, electrical characteristics, the burst model, emission, the jitter estimate, the trim codes, views, layout and what was not run. Its tables in doc/tables/ are written by guiska/datasheet.py from the sign-off's spec/values.csv, the printed figures of the package, inversion and power-up benches, the macro's LEF and the model bench's results, and from the runs of `make trim` and `make wakeup`. doc/spread.rst, written by `make spread`, holds the model's fit and figures against the transistor train at every locked corner and crossing. doc/crossings.rst, written by `make crossings`, holds the train, burst and block figures at each crossing and locked corner, in bold where they miss a limit. doc/design_review.rst keeps the findings of the design reviews and the run that covers each. doc/design_notes.rst records each design failure met while designing, with its cause and fix, and the CPU time of the benches. doc/records/ holds the records of the device-voltage attempts that the row's out_of_reach names.
