@@ -12,6 +12,7 @@ rleakn outn 0 10meg
 * the first run holds the supply and starts from the operating point, for the lone burst; the second ramps the
 * supply from 0 V with no initial condition and sends the first din edge a wait after the ramp
 .param powered=1 ramp=2u wait=200n lonestep=2p rampstep=1n
+* signoff checks that a swept parameter appears as {wait} itself, which the expression below does not show
 .param delay={wait}
 .param edge={powered ? 5n : ramp + delay}
 .csparam stop={edge + 10n}

@@ -10,7 +10,7 @@ A six-transistor Schmitt trigger squares the data edge, and a two-inverter buffe
 
 The pair's gate resistors differ in length (about 26 and 153 ohm), so the rising tail current is steered to one side and every burst starts from a large seed of fixed phase. The tank holds anti-parallel MIM capacitors, two switched trim units and the tap capacitors to the feed. The coil is a lumped centre-tapped model of 2.0 nH differential with a Q of 10 at 4 GHz, placed outside the drawn block, and its centre tap lands on the block's decoupled rail ct.
 
-The polarity input pol selects which of two pairs of lvt NMOS switches joins the tap capacitors to the feed. With pol low the straight pair joins lp's tap to outp and ln's to outn. With pol high the crossed pair joins them the other way round, so the burst at the feed is the negative of the pol-low burst, while the tank, its seed and its timing stay as they are. Each tap node and each feed pin sees one conducting and one open switch in either state, so lp, ln, outp and outn are loaded alike. The switch gates are driven from a rail one lvt threshold below ct, which a follower, a leaker and a 3.4 pF MOS reservoir hold, so that the channel of a conducting switch can swing below vss inside the 1.98 V rating. A three-stage buffer takes pol to the two drivers. A res_high_po bleed of about 8.4 kohm holds each tap node at vss, so the feed needs no DC path of its own.
+The polarity input pol selects which of two pairs of lvt NMOS switches joins the tap capacitors to the feed. With pol low the straight pair joins lp's tap to outp and ln's to outn. With pol high the crossed pair joins them the other way round, so the burst at the feed is the negative of the pol-low burst, while the tank, its seed and its timing stay as they are. Each tap node and each feed pin sees one conducting and one open switch in either state, so lp, ln, outp and outn are loaded alike. The switch gates are driven from a rail one lvt threshold below ct, which a follower, a leaker and a 3.4 pF MOS reservoir hold, so that the channel of a conducting switch can swing below vss inside the 1.98 V rating. A three-stage buffer takes pol to the two drivers. A res_high_po bleed of 0.35 by 7.5 um (8.4 kohm in the kit's model at tt) holds each tap node at vss, so the feed needs no DC path of its own.
 
 On a falling edge sb rises within 0.6 ns. A small NMOS clamps the mirror gate to vss, which cuts the tail, and the recharge PMOS refills Cspk from vdd within the 1 ns low half-bit of 500 Mb/s. The block then holds no bias current at either input level. The trigger's feedback devices are thick-oxide (g5v0d10v5), because its inner nodes pass the rails by about 0.3 V when din switches, and each trim switch takes its gate from a follower one threshold below its trim pin, so that its channel can swing below vss.
 
@@ -96,7 +96,7 @@ Power-up and the feed at DC
 
 The feed needs no DC path. Inside the block each tap node is held at vss by its bleed, and each feed pin by the conducting switch of the crossover, so the tap capacitors cannot hold the feed above vss when lp and ln rise with the supply. Where the feed does have a DC path, it must go to vss, because a feed held at another level would drive current through the bleeds and lift the switches' sources.
 
-The power-up bench ramps the supply from 0 V to the corner's level in 2 us with no initial condition, into the feed as specified with 10 Mohm from each pin to vss standing in for no DC path, and sends the first din edge 200 ns after the ramp. The same deck first runs the lone burst from the operating point at that corner. The rows powerup_first_burst and powerup_amplitude of the electrical characteristics hold the first burst to at least half the lone burst and to 100 mV pp at every corner. At each corner, from the CI run of the electrical characteristics below, where the carrier shift is that of the first burst's carrier from the lone burst's and the rail and tap levels are read at the din edge:
+The power-up bench ramps the supply from 0 V to the corner's level in 2 us with no initial condition, into the feed as specified with 10 Mohm from each pin to vss standing in for no DC path, and sends the first din edge 200 ns after the ramp. The same deck first runs the lone burst from the operating point at that corner. The rows powerup_first_burst and powerup_amplitude of the electrical characteristics hold the first burst to at least half the lone burst and to 100 mV pp at every corner. At each corner, from the CI run of the electrical characteristics below with the whole macro extracted, where the carrier shift is that of the first burst's carrier from the lone burst's and the rail and tap levels are read at the din edge:
 
 .. include:: tables/powerup.rst
 

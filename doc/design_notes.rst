@@ -572,16 +572,16 @@ CI time with the polarity mode
 Power-up
 --------
 
-Figures in this part are from ``signoff sim signoff/guiska.toml powerup`` with the whole macro extracted, unless stated. The schematic figures come from ``signoff sim --schematic`` on a scratch copy of the bench that probes the schematic's net names.
+Figures in this part are from ``signoff sim signoff/guiska.toml powerup`` with the whole macro extracted, on the circuits of commit 9a9c8d1, which the later commits of this part keep, unless another commit is named. The schematic figures come from ``signoff sim --schematic`` on a scratch copy of the bench that probes the schematic's net names.
 
 Bursts lost into a feed with no DC path
    The feed as specified has no DC path, and the block gave its tap nodes and feed pins none. Every bench put 100 kohm from each feed pin to vss and started from the operating point, so none showed the fault. The power-up bench ramps the supply from 0 V in 2 us with no initial condition into the specified feed, with 10 Mohm from each pin to vss standing in for no DC path, and sends the first din edge 200 ns after the ramp. On commit fdc5abb the first burst read 0.98 mV pp at ss_cold, 0.0048 of the lone burst from the operating point (202 mV), and 139 mV at tt (0.38). As lp and ln rise with ct, the tap capacitors lift the tap nodes and, through the crossover, the feed, and nothing brings them down. At the din edge the tap nodes stood at 0.65 V and the feed's common mode at 0.51 V at ss_cold, with the gate rail at 1.03 V, so the conducting switch's gate stood only about 0.5 V over its channel and it barely conducted.
 
 Tap bleed resistors
-   A res_high_po bleed now runs from each tap node to vss. A first cut of 0.35 by 11 um (about 10.5 kohm) brought the first burst to 0.90 of the lone burst at ss_cold on the schematic, at a 20 ps step. It did not fit beside the switches in the crossover's ring, and 0.35 by 7.5 um (about 8.4 kohm at tt) was drawn. After a 1 ns ramp the tap nodes stand under 30 mV 20 ns later and under 1.3 mV 50 ns later at the slow corners (``make wakeup`` on commit 98c3df9). The bleed costs the lone burst about 0.5% (359.6 against 361.4 mV at tt, 201.4 against 202.3 mV at ss_cold, the latter figures with the benches' 100 kohm loads and no bleed). The benches now load the feed as specified, with no DC path. The scrambled stream's highest line rose from 43.2 to 38.4 dB under the continuous part (model, ff_hot, CI runs of commits 601e0cb and 894d34b). At tt the fitted pol-high burst fell short of the pol-low burst's amplitude by 0.12% against 0.07% before, and of its opposite phase by 0.08 against 0.05 degrees (``signoff sim signoff/guiska.toml model --corner tt`` with the circuits of commits fdc5abb and 9a9c8d1). The lines follow that small shortfall, and stay far under the 3 dB target.
+   A res_high_po bleed now runs from each tap node to vss. A first cut of 0.35 by 11 um (about 10.5 kohm from the sheet resistance) brought the first burst to 0.90 of the lone burst at ss_cold on the schematic, at a 20 ps step. It did not fit beside the switches in the crossover's ring, and 0.35 by 7.5 um (8.4 kohm in the kit's model at tt, an operating point of the resistor alone) was drawn. After a 1 ns ramp the tap nodes stand under 30 mV 20 ns later and under 1.3 mV 50 ns later at the slow corners (``make wakeup`` on commit 98c3df9). The bleed costs the lone burst about 0.5% (the power-up bench's lone burst, 359.6 against 361.4 mV at tt and 201.4 against 202.3 mV at ss_cold, the latter figures on commit fdc5abb with the benches' 100 kohm loads and no bleed). The benches now load the feed as specified, with no DC path. The scrambled stream's highest line rose from 43.2 to 38.4 dB under the continuous part (model, ff_hot, CI runs of commits 601e0cb and 894d34b). At tt the fitted pol-high burst fell short of the pol-low burst's amplitude by 0.12% against 0.07% before, and of its opposite phase by 0.08 against 0.05 degrees (``signoff sim signoff/guiska.toml model --corner tt`` with the circuits of commits fdc5abb and 9a9c8d1). The lines follow that small shortfall, and stay far under the 3 dB target.
 
 Gate followers after power-up
-   The rest of the shortfall at the slow corners comes from the gates that lvt followers hold one threshold below the supply. The crossover's rail follower charges the 3.4 pF reservoir in weak inversion, and the rail's level at rest is where the follower's current falls to the leaker's leakage, so after the first nanoseconds the rail gains only about 20 mV for each doubling of time. 200 ns after a 2 us ramp it stood at 1.03 V at ss_cold against 1.30 V at the operating point, and the first burst read 0.94 of the lone burst. After a 1 ns ramp at ss_cold the first burst read 0.924 of the lone burst with the rail at 1.00 V (100 ns later), 0.938 at 1.02 V (200 ns) and 0.957 at 1.07 V (1 us). The trim switches' gates follow the same law with less capacitance. 20 ns after a 1 ns ramp gate0 stood at 0.88 V against 1.02 V after 200 ns, so the trim unit was not yet wholly on and the carrier ran 3.7% high (4.42 against 4.26 GHz on the schematic at ss_cold). With the macro extracted the carrier ran 3.4% over the lone burst's 20 ns after the ramp and within 0.2% from 50 ns, and the smaller tank made the burst at 20 ns larger than the one at 50 ns. A stiffer rail or trim gate needs a static current that the idle rows do not allow (design review, finding 48), or a lower level at rest, which costs amplitude at all times, so neither was changed.
+   The rest of the shortfall at the slow corners comes from the gates that lvt followers hold one threshold below the supply. The crossover's rail follower charges the 3.4 pF reservoir in weak inversion, and the rail's level at rest is where the follower's current falls to the leaker's leakage, so after the first nanoseconds the rail gains only about 20 mV for each doubling of time. 200 ns after a 2 us ramp it stood at 1.03 V at ss_cold against 1.30 V at the operating point, and the first burst read 0.94 of the lone burst. After a 1 ns ramp at ss_cold (``make wakeup`` on commit 98c3df9) the first burst read 0.924 of the lone burst with the rail at 1.00 V (100 ns later), 0.938 at 1.02 V (200 ns) and 0.957 at 1.07 V (1 us). The trim switches' gates follow the same law with less capacitance. On the schematic at ss_cold, 20 ns after a 1 ns ramp, gate0 stood at 0.88 V against 1.02 V after 200 ns, so the trim unit was not yet wholly on and the carrier ran 3.7% high (4.42 against 4.26 GHz). With the macro extracted (the same sweep) the carrier ran 3.4% over the lone burst's 20 ns after the ramp and within 0.2% from 50 ns, and the smaller tank made the burst at 20 ns larger than the one at 50 ns. A stiffer rail or trim gate needs a static current that the idle rows do not allow (design review, finding 48), or a lower level at rest, which costs amplitude at all times, so neither was changed.
 
 Step of the power-up bench
    A fixed 20 ps step read the lone burst 4% low at ss_cold on the schematic (250.7 against 262.0 mV at 2 ps), 10 ps 1% low and 5 ps 0.2% low. A fixed step of a few ps over the 2.2 us ramp is too slow on the extracted macro (3.5 min for one run at ss_cold at 20 ps). The power-up run takes steps of up to 1 ns with a truncation tolerance of 0.2, which holds the burst's step to about 6 ps. It read 245.7 mV against 246.0 mV at a fixed 5 ps step (ss_cold, schematic), and 0.932 and 0.898 of the lone burst 20 and 50 ns after a 1 ns ramp against 0.935 and 0.902 at a fixed 4 ps step (ss_cold, extracted). One run of the five corners took about 110 s of CPU.

@@ -362,7 +362,7 @@ Findings 46 to 50 come from a review of the polarity path by a reviewer who had 
      - package_device_voltage, over the pattern with pol scrambled (the whole block); the figure for the polarity devices alone is in the datasheet.
      - yes
    * - 51
-     - Into the specified feed, which has no DC path, the first burst after power-up read 0.005 of the lone burst at ss_cold.
+     - Into the specified feed (no DC path), the first burst after power-up read 0.005 of the lone burst at ss_cold (commit fdc5abb, extracted).
      - high
      - Each tap node bled to vss through about 8.4 kohm.
      - Power-up rows at every corner.

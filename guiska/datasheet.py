@@ -355,6 +355,7 @@ def wakeup_table(folder, corners, ramps, waits):
                f"{WHOLE_CARRIER_PCT:g}%.\n\n")
     return caption + simple_table(["Corner", "Ramp", *waits, "Whole from"], lines)
 
+
 def read_lef(path):
     # size and pins of the macro's abstract, in um from its lower-left corner
     try:

@@ -28,8 +28,9 @@ BENCH_COLUMNS = {
     "package": ("vout", "vin", "rail", "vpol"),
     "inversion": ("vout", "vin", "vpol"),
     "powerup": ("vout", "vin", "rail", "tap", "feed"),
-    "lone": ("vout", "vin"),
 }
+# the power-up bench writes its lone burst beside its own record
+LONE_COLUMNS = ("vout", "vin")
 
 
 class RecordError(ValueError):
@@ -622,6 +623,7 @@ def measure_powerup(record, lone, vdd, length=POWERUP_SPAN):
         "feed_v": value_at(time, record["feed"], edge),
     }
 
+
 def measure_idle(record, vdd, low=(0.5e-6, 1.0e-6), high=(3.0e-6, 3.5e-6), edge=1.0e-6):
     time = record["time"]
     vin = record["vin"]
@@ -696,7 +698,7 @@ def format_figure(name, value):
 
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m guiska.measure")
-    parser.add_argument("bench", choices=sorted(set(BENCH_COLUMNS) - {"lone"}))
+    parser.add_argument("bench", choices=sorted(BENCH_COLUMNS))
     parser.add_argument("--file")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--period-ns", type=float, default=10.0)
@@ -748,7 +750,7 @@ def run(arguments):
     if bench == "inversion":
         return measure_inversion(record, vdd)
     if bench == "powerup":
-        lone = read_record(os.path.join(os.path.dirname(path), "lone.txt"), BENCH_COLUMNS["lone"])
+        lone = read_record(os.path.join(os.path.dirname(path), "lone.txt"), LONE_COLUMNS)
         return measure_powerup(record, lone, vdd)
     return measure_burst(record, vdd, arguments.threshold_ma * 1e-3)
 

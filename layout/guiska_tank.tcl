@@ -227,7 +227,7 @@ foreach s {-1 1} {
         foreach y [list $tap $feed] { P m2 $xl [lindex $y 0] [dict get $r xr] [lindex $y 1] }
     }
     ptap_ring [expr {$s*$xsi}] [expr {$r2d-1.0}] [expr {$s*$xso}] [expr {$r1t+1.0}]
-    set yb [expr {($r1t+$r2d)/2-$f0-($f1-$f0)/2}]
+    set yb [expr {($r1t+$r2d-$f0-$f1)/2}]
     place tk_bleed [expr {$s*$xbl}] $yb
     lassign [res_heads [expr {$s*$xbl}] $yb $M(tk_bleed)] foot head
     V via1 {*}$head

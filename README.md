@@ -4,7 +4,7 @@ Guiska is a differential impulse-radio UWB pulse generator in SKY130, hard IP fo
 
 A Schmitt trigger with a two-inverter buffer squares the data edge into sb. A charge packet from a MIM capacitor is then dumped through a poly resistor into a diode-connected NMOS, and the mirrored current spike switches a cross-coupled NMOS pair on an LC tank for about a nanosecond. A bleed resistor on the mirror's gate drains the slow end of the packet, so the tail current falls through the pair's oscillation threshold soon after the envelope peaks. Two gate resistors of different value steer the rising tail current to one side, so every burst starts from a large seed of fixed phase. The tank then rings down through its own losses and a quench resistor. This is the pulsed-oscillator technique of the differential impulse generator in the SiGe UWB chipset paper (section IV.A, "Differential impulse generator"), moved to CMOS.
 
-A pol input inverts the burst at the feed, so that a stream whose polarity is scrambled by a second PRBS carries no spectral lines. Two pairs of lvt NMOS switches after the tap capacitors join lp's tap to outp and ln's to outn with pol low, and the other way round with pol high. The tank, its seed and its timing are the same in both states, so the pol-high burst is the negative of the pol-low burst by construction, and each state loads lp, ln, outp and outn alike. The switch gates come from a rail one lvt threshold below ct, so that a conducting switch's channel can swing below vss inside the 1.98 V rating. A bleed of about 8.4 kohm holds each tap node at vss, so the feed needs no DC path of its own and the first burst after power-up is whole.
+A pol input inverts the burst at the feed, so that a stream whose polarity is scrambled by a second PRBS carries no spectral lines. Two pairs of lvt NMOS switches after the tap capacitors join lp's tap to outp and ln's to outn with pol low, and the other way round with pol high. The tank, its seed and its timing are the same in both states, so the pol-high burst is the negative of the pol-low burst by construction, and each state loads lp, ln, outp and outn alike. The switch gates come from a rail one lvt threshold below ct, so that a conducting switch's channel can swing below vss inside the 1.98 V rating. A poly bleed (8.4 kohm in the kit's model at tt) holds each tap node at vss, so the feed needs no DC path of its own, and the first burst after power-up no longer depends on one.
 
 The trigger and the core run from ct, a rail inside the block that about 100 pF of MIM decoupling holds to vss and that a 5 ohm poly filter feeds from the vdd pin. The coil's centre tap lands on the ct pin, so the burst's tail current, up to 23.5 mA for about a nanosecond at ff_hot (burst bench, extracted layout, CI run of commit 32ba954), closes through the decoupling and not through the package.
 
