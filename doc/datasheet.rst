@@ -6,7 +6,7 @@ Guiska is a differential impulse-radio UWB pulse generator in SKY130, hard IP fo
 Design
 ------
 
-A six-transistor Schmitt trigger squares the data edge, and a two-inverter buffer drives sb. On a rising edge sb falls, and a PMOS steering switch dumps a 22 x 22 um MIM capacitor (Cspk) through a res_high_po resistor (Rspk) into a diode-connected NMOS. The recharge PMOS, whose gate follows sb through an inverter, is still on for that inverter's delay, so a part of the packet comes straight from vdd through both switches. The tail NMOS mirrors the current spike 6.25 times into the sources of a cross-coupled NMOS pair on an LC tank. The mirrored spike peaks at 8.4 to 23.5 mA over the corners (14.3 mA at tt), five to sixteen times the pair's oscillation threshold of about 1.5 mA, so the oscillation grows by 4.0 to 5.9 e-folds before the tail current falls back through the threshold (burst bench with the whole macro extracted, tail current at the coil's centre tap, in the CI run of commit 32ba954). A res_high_po bleed of about 8 kohm on the mirror gate drains the slow end of the charge packet, so the tail current falls back through the threshold soon after the envelope peaks and the tank rings down through its own losses and a res_generic_po quench resistor of about 4.2 kohm.
+A six-transistor Schmitt trigger squares the data edge, and a two-inverter buffer drives sb. On a rising edge sb falls, and a PMOS steering switch dumps a 22 x 22 um MIM capacitor (Cspk) through a res_high_po resistor (Rspk) into a diode-connected NMOS. The recharge PMOS, whose gate follows sb through an inverter, is still on for that inverter's delay, so a part of the packet comes straight from vdd through both switches. The tail NMOS mirrors the current spike 6.25 times into the sources of a cross-coupled NMOS pair on an LC tank. The mirrored spike peaks at 8.3 to 23.5 mA over the corners (14.3 mA at tt), five to sixteen times the pair's oscillation threshold of about 1.5 mA, so the oscillation grows by 4.0 to 5.5 e-folds before the tail current falls back through the threshold (burst bench with the whole macro extracted, tail current at the coil's centre tap, in the CI run of commit 4d53168). A res_high_po bleed of about 8 kohm on the mirror gate drains the slow end of the charge packet, so the tail current falls back through the threshold soon after the envelope peaks and the tank rings down through its own losses and a res_generic_po quench resistor of about 4.2 kohm.
 
 The pair's gate resistors differ in length (about 26 and 153 ohm), so the rising tail current is steered to one side and every burst starts from a large seed of fixed phase. The tank holds anti-parallel MIM capacitors, two switched trim units and the tap capacitors to the feed. The coil is a lumped centre-tapped model of 2.0 nH differential with a Q of 10 at 4 GHz, placed outside the drawn block, and its centre tap lands on the block's decoupled rail ct.
 
@@ -76,18 +76,18 @@ ff_hot    ff       1.98        85 C         low
 fs_cross  fs       1.62        85 C         high
 ========  =======  ==========  ===========  ====================
 
-23 more crossings of process, supply, temperature and passives, every combination of supply, temperature and passives at ff and fs among them, were run outside CI with the whole macro extracted, with pol low and high (``make crossings`` on commit 50c6b34, whose circuits are those of the CI run, with the inversion bench run again on commit 1e06693) and are listed in the crossings document. Every row holds there except the energy row, which the specification states at tt (41.6 pJ at ff, 1.98 V, 85 C, passives high), and the idle current with din low at fs, 1.98 V, 85 C (2.27 uA), which it states at the fast corner.
+23 more crossings of process, supply, temperature and passives, every combination of supply, temperature and passives at ff and fs among them, were run outside CI with the whole macro extracted, with pol low and high (``make crossings`` on commit 50c6b34, with the inversion bench run again on commit 1e06693) and are listed in the crossings document. Every row holds there except the energy row, which the specification states at tt (41.6 pJ at ff, 1.98 V, 85 C, passives high), and the idle current with din low at fs, 1.98 V, 85 C (2.27 uA), which it states at the fast corner.
 
 Supply and package
 ------------------
 
 The block holds all the decoupling that its bursts need: 56 MIM units of 30 by 30 um from ct to vss, about 100 pF at typical and 90 to 112 pF over the capacitor corners, and a res_generic_po filter of about 5 ohm from the vdd pin to ct. The MIM capacitors leak nothing in the kit's model, and the idle rows are taken with them in place. A burst draws its charge from the decoupling, and the filter refills it between bursts. The filter also damps the resonance of the decoupling with the bond wires, whose loop through vdd and vss holds 2 nH, so that sqrt(L/C) is about 4.5 ohm and the loop's Q stays near 1. The kit's model of res_generic_po gives the body's resistance alone, so the contacts of its heads add a little to it in silicon, which only adds damping.
 
-The block was shown with one bond wire of 1 nH and 0.1 ohm in each of vdd and vss, from a supply held ideal on the board (benches/package.spice). Through that package the 250 Mb/s pattern keeps its ones and zeros, its smallest burst and its latest peak inside the specification's limits at every corner, and the rail at the block stays within 100 mV of the supply:
+The block was shown with one bond wire of 1 nH and 0.1 ohm in each of vdd and vss, from a supply held ideal on the board (benches/package.spice). Through that package the 250 Mb/s pattern of the package bench keeps its ones and zeros, its smallest burst and its latest peak inside the specification's limits at every corner, and the rail at the block stays within 100 mV of the supply. The figures are those of the bench's own pol sequence. A one that follows a pol change is smaller, so another sequence can give a smaller one than the table.
 
 .. include:: tables/package.rst
 
-The impedance from ct to vss inside the block, from 1 MHz to 1 GHz through the same package, stays under an 8 ohm target at every locked corner, at 6.5 ohm at most (ff_hot, supply bench). At low frequency it is the filter and the wires, 4.8 to 6.3 ohm over the corners, and where the loop resonates, at 150 to 300 MHz, it rises above that at tt, ss_cold and ff_hot only. The filter drops about 20 mV at ff_hot under a run of ones at 250 Mb/s, whose average current is about 4.1 mA (package bench at ff_hot, extracted layout, ``signoff sim`` on commit e828743, whose supply network is this one).
+The impedance from ct to vss inside the block, from 1 MHz to 1 GHz through the same package, stays under an 8 ohm target at every locked corner, at 6.5 ohm at most (ff_hot, supply bench). At low frequency it is the filter and the wires, 4.8 to 6.3 ohm over the corners, and where the loop resonates, at 150 to 300 MHz, it rises above that at tt, ss_cold and ff_hot only. The filter drops about 20 mV at ff_hot under a run of ones at 250 Mb/s, whose average current is about 4.1 mA (package bench at ff_hot, extracted layout, ``signoff sim`` on commit e828743, with the same filter and decoupling).
 
 The integrator must add nothing inside or beside the block, but must keep the bond wire or package inductance at most 1.3 nH in each of vdd and vss, for example with two wires in parallel where one is longer. With 1.5 nH the impedance reaches 8.6 ohm at ff_hot and with 2 nH 10.8 ohm, and the rail then rings further. Every package row still held from 0.5 to 2 nH at ss_hot and ff_hot in one sweep outside CI (extracted layout, ``signoff sim`` with ``--at lbond=...`` on commit 4373f5d), which the design notes give, but no row is held above 1 nH.
 
@@ -107,13 +107,13 @@ After the supply reaches its range, the first din edge gives a whole burst, at l
 Electrical characteristics
 --------------------------
 
-The tables of this section and of the burst model come from ``bash .ci/run`` on a clean clone of commit 894d34b. guiska/datasheet.py (``make datasheet``) wrote them from the sign-off's spec/values.csv and reports, and from the model bench's results in the same run. Each row gives its limit, its worst value over the corners where it is held and that corner, and its source. Extracted layout means the whole macro, guiska_macro, extracted from its layout (capacitance only), with the coil's model outside it. Model means the burst model fitted to the lone burst of that circuit at the same corner. The energy row is held at tt and the idle rows at ff_hot, as the specification states them. The mismatch row is the least of 20 fixed-seed samples at tt. The last rows are the project's own: the pattern, burst, droop and device voltage through the package and the rail's impedance, the start-up and decay budgets, the fs_cross crossing at 1.98 V, the rating of the 1.8 V devices with the two rows that hold its best figures, the rating of the thick-oxide devices, the trigger's hysteresis, the model's band and amplitude at every corner, the polarity mode and the first burst after power-up.
+The tables of this section and of the burst model come from ``bash .ci/run`` on a clean clone of commit 894d34b. guiska/datasheet.py (``make datasheet``) wrote them from the sign-off's spec/values.csv and reports, and from the model bench's results in the same run. Each row gives its limit, its worst value over the corners where it is held and that corner, and its source. Extracted layout means the whole macro, guiska_macro, extracted from its layout (capacitance only), with the coil's model outside it. Model means the burst model fitted to the lone burst of that circuit at the same corner. The energy row is held at tt and the idle rows at ff_hot, as the specification states them. The mismatch row is the least of 20 fixed-seed samples at tt. The pattern rows compare each bit with the lone burst that opens the same run at the same corner, in bit windows shifted by that burst's delay from din to 1% of its envelope peak. Through the package a one with pol high is compared with the run's lone pol-high burst instead, and the windows follow the pol-low lone burst that opens the run. The last rows are the project's own: the pattern, burst, droop and device voltage through the package and the rail's impedance, the start-up and decay budgets, the fs_cross crossing at 1.98 V, the rating of the 1.8 V devices with the two rows that hold its best figures, the rating of the thick-oxide devices, the trigger's hysteresis, the model's band and amplitude at every corner, the polarity mode and the first burst after power-up.
 
 .. include:: tables/guiska.rst
 
 The device-voltage row is missed at 2.12 V and is out of reach. At ff_hot the supply equals the 1.98 V rating, so every CMOS stage at rest already holds the full rating across its off device and its on device's gate, and each fast edge kicks its output past the rail through the gate-drain capacitance. The largest figures are on the recharge PMOS and the driver, as s dips below vss when sb falls, and on the buffer's first NMOS, as the din edge lifts t. The kit's own sky130_fd_sc_hd inverters, inv_1, inv_4 and inv_16 driving four inv_16 from a 100 ps edge, put 2.029 V across an off device at ff_hot (``signoff sim signoff/guiska.toml inverters --corner ff_hot`` on commit f7858fd, the kit's cells from their netlists). The row keeps its limit and carries out_of_reach with the records of three of the seven attempts that the design notes describe. Two held rows keep the design at its best figures, 2.13 V at ff_hot and 2.16 V at ff_hot moved to -20 C, where the kick is larger. The stretch bandwidth row is printed and gates nothing.
 
-With din low the idle current is 1.97 uA at fs, 1.62 V, 85 C and 2.27 uA at fs, 1.98 V, 85 C, where the lvt dump switch leaks most, against 0.80 uA at ff_hot (idle bench at the crossings, outside CI). The specification states the idle current at the fast corner.
+With din low the idle current is 1.97 uA at fs, 1.62 V, 85 C and 2.27 uA at fs, 1.98 V, 85 C, where the lvt dump switch leaks most, against 0.80 uA at ff_hot (idle bench in ``make crossings`` on commit 50c6b34, outside CI). The specification states the idle current at the fast corner.
 
 .. image:: spectrum_corners.png
    :alt: train spectrum at the five corners
@@ -176,7 +176,7 @@ The model describes one burst as
 
 from its onset t0 after din crosses half the supply, with the difference of exponentials scaled to 1 at its own peak, so that A is the envelope peak. Its six parameters are fitted by least squares to the lone burst at the feed, simulated at the same corner with the whole macro extracted. At every corner the fit sets tr equal to td, which is the limit A (t/td) exp(1 - t/td) of the equation. The envelope of these bursts grows and decays at about the same rate, because the burst ends when the bleed takes the tail current back through the threshold, about as long after the peak as the growth took before it.
 
-From the fitted burst the model gives the spectrum of the 100 MHz train from the burst's own Fourier transform, the patterns at 250 and 500 Mb/s by superposing bursts on a PRBS9 return-to-zero stream, and the power spectral density at the feed. It is compared with the transistors on one figure, the 10-dB bandwidth of the 100 MHz train at tt, which must agree within 15%. The 100 MHz train is a separate simulation that the fit never sees. The spread document gives the fit and the agreement at every locked corner and crossing (``make spread`` on commit f7858fd, whose circuits are those of the CI run above), where the two bandwidths agree within 6.2% at every one of the 28 corners.
+From the fitted burst the model gives the spectrum of the 100 MHz train from the burst's own Fourier transform, the patterns at 250 and 500 Mb/s by superposing bursts on a PRBS9 return-to-zero stream, and the power spectral density at the feed. It is compared with the transistors on one figure, the 10-dB bandwidth of the 100 MHz train at tt, which must agree within 15%. The 100 MHz train is a separate simulation that the fit never sees. The spread document gives the fit and the agreement at every locked corner and crossing (``make spread`` on commit f7858fd), where the two bandwidths agree within 6.2% at every one of the 28 corners.
 
 .. include:: tables/model.rst
 
@@ -213,7 +213,7 @@ The plot above gives, for the on-off stream and for the scrambled stream at tt, 
 Trim codes
 ----------
 
-Each code was run at tt on the transistors (100 MHz train, the whole macro extracted) and with the model fitted at the same code, by ``make trim`` on commit f7858fd, whose circuits are those of the CI run above. guiska/datasheet.py wrote the table. The two trim units are equal, so codes 01 and 10 give the same burst.
+Each code was run at tt on the transistors (100 MHz train, the whole macro extracted) and with the model fitted at the same code, by ``make trim`` on commit f7858fd. guiska/datasheet.py wrote the table. The two trim units are equal, so codes 01 and 10 give the same burst.
 
 .. include:: tables/trim.rst
 
@@ -261,6 +261,49 @@ guiska_tank (6,158 um2) is mirrored about the axis between lp and ln: the anti-p
 
 guiska_schmitt (343 um2) places each NMOS under and each PMOS over a shared channel in signal order, from din on the west edge to sb on the east, with the thick-oxide PMOS in its own n-well.
 
+Runs
+----
+
+The runs that the figures above name are these. The delivered netlists are those of commit 894d34b, and its layout scripts draw the same GDS as the delivered ones (the four blocks compared with KLayout's LayoutDiff). The runs on other commits were made on earlier circuits, which differ from the delivered ones as the last column gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Run
+     - What comes from it
+     - Its circuits against the delivered ones
+   * - ``bash .ci/run`` on a clean clone of commit 894d34b, and ``signoff run --release`` in the same clone
+     - the tables of the electrical characteristics, package, power-up, polarity, drawn blocks and verdicts, burst model and emission, the pin table, and the plots of the burst, the spectra, the pattern and the power spectral density
+     - the same
+   * - ``make layout-png`` on commit 894d34b
+     - the layout pictures
+     - the same
+   * - ``bash .ci/run`` on a clean clone of commit 4d53168
+     - the tail current's peak and the envelope's growth under Design
+     - the same
+   * - ``make wakeup`` on commit 98c3df9
+     - the wake-up table
+     - the same
+   * - ``make crossings`` on commit 50c6b34, with its inversion bench on commit 1e06693; ``signoff sim`` on commit 50c6b34
+     - the crossings document and the idle currents at the crossings; the pol timing sweeps and the current with pol between its levels
+     - without the tap nodes' bleeds
+   * - ``bash .ci/run`` on a clean clone of commit 601e0cb
+     - the voltages across the polarity devices
+     - without the tap nodes' bleeds
+   * - ``signoff sim`` and ``signoff run`` on commit eaca5d0
+     - the energy with pol high, the extracted capacitances under Layout
+     - also with the pol buffer's first pull-up 0.42 um wide (now 0.55 um), and the two-finger devices of the trigger's buffer, the core's driver and the switch drivers entered in the netlists as one multi-finger device each (now as m=2 or m=4)
+   * - ``make spread``, ``make trim`` and ``signoff sim`` on commit f7858fd
+     - the spread document, the trim table; the kit's inverters
+     - before the polarity mode: no crossover, pol buffer, gate rail or pol pin, the tap capacitors joined straight to the feed, and neither change above; the inverters bench holds only the kit's cells
+   * - ``signoff sim`` on commit 4373f5d
+     - the sweep of the bond-wire inductance
+     - before the polarity mode, as on commit f7858fd
+   * - ``signoff sim`` on commit e828743
+     - the filter's drop under a run of ones
+     - as on commit f7858fd, and also with the tank capacitors 8.6 um square (now 8.15 um) and the macro's pins placed as before commit 4373f5d
+
 Not run
 -------
 
@@ -272,7 +315,7 @@ The following were not run, and no figure above rests on them:
 - The coil is a lumped model, and no electromagnetic simulation of coil, tank, feed or the coil's coupling to the block's wires was run. The package is one bond wire in each supply, with no pad capacitance, no mutual inductance and no bond wire on din, the trims or the feed.
 - The power-up bench ramps vdd with din and pol low and trim0 rising with the supply. Power-up with din or pol high, with a ramp slower than 2 us, or through the package was not run.
 - Every bench but the package and supply benches feeds vdd and vss from ideal sources. The package rows are held at 1 nH in each supply only. The sweep from 0.5 to 2 nH ran once outside CI, at ss_hot and ff_hot.
-- Mismatch is held at tt only, in 20 fixed-seed samples of the lone burst. One run of the same samples at ss_hot outside CI (``signoff sim signoff/guiska.toml burst --corner ss_hot`` on commit f7858fd, whose circuits are those of the CI run) gave 213.7 mV pp at least, a latest peak of 1.015 ns and a latest time within 5% of the peak of 1.169 ns. The model was not fitted to mismatch samples.
+- Mismatch is held at tt only, in 20 fixed-seed samples of the lone burst. The model was not fitted to mismatch samples.
 - The blocks were extracted for capacitance only, so wire resistance is not in their netlists, and the supply filter's contacts are not in the kit's model of res_generic_po. Antenna and density rules were not run on them, and electromigration was judged by hand from the wire widths.
 - Gate tunnelling through the thin oxides is not in the kit's models, so the idle rows leave it out.
 - The tank_ac and inverters benches are not run by the sign-off, because no row uses them.

@@ -466,7 +466,7 @@ The whole ``bash .ci/run`` on a clean clone of commit 32ba954, with an empty HOM
      - drc, lvs, pex, spec
      - 77 s
 
-Each bench of signoff/guiska.toml was also run alone at one corner with one thread (``/usr/bin/time signoff sim signoff/guiska.toml BENCH --corner CORNER --samples 0 -j 1`` on commit f7858fd, whose circuits are those of the CI run), with the whole macro extracted. The CPU time includes signoff's own set-up of a few seconds.
+Each bench of signoff/guiska.toml was also run alone at one corner with one thread (``/usr/bin/time signoff sim signoff/guiska.toml BENCH --corner CORNER --samples 0 -j 1`` on commit f7858fd, whose circuits are those of commit 32ba954), with the whole macro extracted. The CPU time includes signoff's own set-up of a few seconds.
 
 .. list-table::
    :header-rows: 1

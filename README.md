@@ -6,7 +6,7 @@ A Schmitt trigger with a two-inverter buffer squares the data edge into sb. A ch
 
 A pol input inverts the burst at the feed, so that a stream whose polarity is scrambled by a second PRBS carries no spectral lines. Two pairs of lvt NMOS switches after the tap capacitors join lp's tap to outp and ln's to outn with pol low, and the other way round with pol high. The tank, its seed and its timing are the same in both states, so the pol-high burst is the negative of the pol-low burst by construction, and each state loads lp, ln, outp and outn alike. The switch gates come from a rail one lvt threshold below ct, so that a conducting switch's channel can swing below vss inside the 1.98 V rating. A poly bleed (8.4 kohm in the kit's model at tt) holds each tap node at vss, so the feed needs no DC path of its own, and the first burst after power-up no longer depends on one.
 
-The trigger and the core run from ct, a rail inside the block that about 100 pF of MIM decoupling holds to vss and that a 5 ohm poly filter feeds from the vdd pin. The coil's centre tap lands on the ct pin, so the burst's tail current, up to 23.5 mA for about a nanosecond at ff_hot (burst bench, extracted layout, CI run of commit 32ba954), closes through the decoupling and not through the package.
+The trigger and the core run from ct, a rail inside the block that about 100 pF of MIM decoupling holds to vss and that a 5 ohm poly filter feeds from the vdd pin. The coil's centre tap lands on the ct pin, so the burst's tail current, up to 23.5 mA for about a nanosecond at ff_hot (burst bench, extracted layout, CI run of commit 4d53168), closes through the decoupling and not through the package.
 
 ```
  vdd --[filter, 5 ohm]--+-- ct (pin) ------------------------- coil centre tap
@@ -33,7 +33,7 @@ A Python burst model (guiska/model.py) describes each burst as v(t) = A (exp(-t/
 | 10-dB bandwidth | 1.01 GHz at least (fs_cross) | extracted layout |
 | feed amplitude | 177 mV pp at least (ss_hot) | extracted layout |
 | din to envelope peak | 1.00 ns at most (ss_hot) | extracted layout |
-| energy per burst | 20.0 pJ at tt, with pol low or high | extracted layout |
+| energy per burst | 20.0 pJ at tt, pol low | extracted layout |
 | idle current | 0.81 uA (din low) and 0.10 uA (din high) at ff_hot, with pol low or high | extracted layout |
 | pol-high burst against the pol-low burst | correlation -0.999 or lower, peaks within 9 ps, amplitudes within 1.0% | extracted layout |
 | pol setup and hold around din's rising edge | 1.2 ns and 2.0 ns | extracted layout |
@@ -57,7 +57,7 @@ guiska_macro has a configuration of kind analog (signoff/guiska_macro.toml) with
 
 ## Results
 
-The figures below come from `signoff run signoff/guiska.toml` (its spec/table.md), run by `bash .ci/run` on a clean clone of commit 894d34b, with the whole macro extracted from its layout (capacitance only), all with the kit's corner models. Model rows come from the burst model fitted to that circuit's lone burst at each corner. Worst is the value nearest the limit over the corners where the row is held. Every locked row is run with pol low.
+The figures below come from `signoff run signoff/guiska.toml` (its spec/table.md), run by `bash .ci/run` on a clean clone of commit 894d34b, with the whole macro extracted from its layout (capacitance only), all with the kit's corner models. Model rows come from the burst model fitted to that circuit's lone burst at each corner. Worst is the value nearest the limit over the corners where the row is held. Every locked row is run with pol low. The pattern rows compare each bit with the lone burst that opens the same run at the same corner, in bit windows shifted by that burst's delay from din to 1% of its envelope peak. Through the package a one with pol high is compared with the run's lone pol-high burst instead, and the windows follow the pol-low lone burst that opens the run.
 
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|
@@ -120,7 +120,7 @@ The device-voltage row is out of reach for any CMOS logic of the kit at the top 
 
 guiska_macro, guiska_core, guiska_schmitt and guiska_tank end SIGNOFF PASS. signoff/guiska.toml ends SIGNOFF OPEN, because the device-voltage row, which carries out_of_reach, is open. No other row is open. `signoff run --release`, run afterwards on each configuration in the same clone, gives the same verdicts.
 
-The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high), ss_hot (ss, 1.62 V, 85 C, high), ff_hot (ff, 1.98 V, 85 C, low) and fs_cross (fs, 1.62 V, 85 C, high). doc/crossings.rst holds 23 more crossings (`make crossings` on commit 50c6b34, whose circuits are those of the CI run, with the inversion bench run again on commit 1e06693 at a 2 ps step, when its pol edges moved to the setup and hold limits), every combination of supply, temperature and passives at ff and fs among them, run outside CI with the whole macro extracted, with pol low and high. Every row holds there except the energy row, which the specification states at tt (41.6 pJ at ff, 1.98 V, 85 C, passives high), and the idle current with din low at fs, 1.98 V, 85 C (2.27 uA with pol at either level, where the specification states it at the fast corner). What is not met or not built yet is listed in signoff/pending, which the test command prints.
+The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high), ss_hot (ss, 1.62 V, 85 C, high), ff_hot (ff, 1.98 V, 85 C, low) and fs_cross (fs, 1.62 V, 85 C, high). doc/crossings.rst holds 23 more crossings (`make crossings` on commit 50c6b34, before the tap nodes' bleeds, with the inversion bench run again on commit 1e06693 at a 2 ps step, when its pol edges moved to the setup and hold limits), every combination of supply, temperature and passives at ff and fs among them, run outside CI with the whole macro extracted, with pol low and high. Every row holds there except the energy row, which the specification states at tt (41.6 pJ at ff, 1.98 V, 85 C, passives high), and the idle current with din low at fs, 1.98 V, 85 C (2.27 uA with pol at either level, where the specification states it at the fast corner). What is not met or not built yet is listed in signoff/pending, which the test command prints.
 
 ## Layout
 
@@ -197,7 +197,7 @@ The benches in benches/ are plain ngspice decks. Each drives din from 50 ohm wit
 |---|---|---|
 | train | eight 100 MHz periods, 85 ns, 4 ps step | bw10_ghz, f_low_ghz, f_high_ghz, amp_mvpp, peak_delay_ns, peak_late_ns, energy_pj, wrong_periods |
 | pattern, pattern500 | five zeros, a lone one, five zeros and 64 bits of PRBS7, return to zero at 250 and 500 Mb/s, 4 ps step | ones_min_rel, zeros_max_rel, and the same in mV |
-| package | three zeros, a lone one with pol low, three zeros, a lone one with pol high, three zeros and 32 bits of PRBS7 at 250 Mb/s through the package, with pol from a PRBS9 that changes 1 ns before a din edge, saving every MOSFET's nets | the pattern figures (each one against the lone burst of its own polarity), polarity_correlation_min, wrong_polarity, burst_min_mvpp, peak_delay_ns, rail_min_v, rail_max_v, rail_droop_mv, rail_rise_mv, and the stress figures |
+| package | three zeros, a lone one with pol low, three zeros, a lone one with pol high, three zeros and 32 bits of PRBS7 at 250 Mb/s through the package, with pol from a PRBS9 that changes 1.5 ns before a din edge, saving every MOSFET's nets | the pattern figures (each one against the lone burst of its own polarity), polarity_correlation_min, wrong_polarity, burst_min_mvpp, peak_delay_ns, rail_min_v, rail_max_v, rail_droop_mv, rail_rise_mv, and the stress figures |
 | supply | din low, 1 A of AC test current from ct to vss through the package, 1 MHz to 2 GHz | z_low_ohm, z_peak_ohm, f_peak_mhz, z_1ghz_ohm |
 | idle | din low to 1 us, then high to 3.5 us | low_ua, high_ua |
 | idle_pol | the idle stimulus with pol held high | low_ua, high_ua |
@@ -226,4 +226,4 @@ The model bench runs its decks through ngspice in its own run folder, from the c
 
 ## Documents
 
-doc/datasheet.rst is the reference manual: design, ports and pins, operating conditions, supply and package, power-up and the feed at DC, electrical characteristics, the burst model, emission, the jitter estimate, the trim codes, views, layout and what was not run. Its tables in doc/tables/ are written by guiska/datasheet.py from the sign-off's spec/values.csv, the printed figures of the package, inversion and power-up benches, the macro's LEF and the model bench's results, and from the runs of `make trim` and `make wakeup`. doc/spread.rst, written by `make spread`, holds the model's fit and figures against the transistor train at every locked corner and crossing. doc/crossings.rst, written by `make crossings`, holds the train, burst and block figures at each crossing and locked corner, in bold where they miss a limit. doc/design_review.rst keeps the findings of the design reviews and the run that covers each. doc/design_notes.rst records each design failure met while designing, with its cause and fix, and the CPU time of the benches. doc/records/ holds the records of the device-voltage attempts that the row's out_of_reach names.
+doc/datasheet.rst is the reference manual: design, ports and pins, operating conditions, supply and package, power-up and the feed at DC, electrical characteristics, the burst model, emission, the jitter estimate, the trim codes, views, layout, the runs behind its figures and what was not run. Its tables in doc/tables/ are written by guiska/datasheet.py from the sign-off's spec/values.csv, the printed figures of the package, inversion and power-up benches, the macro's LEF and the model bench's results, and from the runs of `make trim` and `make wakeup`. doc/spread.rst, written by `make spread`, holds the model's fit and figures against the transistor train at every locked corner and crossing. doc/crossings.rst, written by `make crossings`, holds the train, burst and block figures at each crossing and locked corner, in bold where they miss a limit. Figures from runs on earlier commits name their commit, and the datasheet's Runs section gives how the circuits of each differ from the delivered ones. doc/design_review.rst keeps the findings of the design reviews and the run that covers each. doc/design_notes.rst records each design failure met while designing, with its cause and fix, and the CPU time of the benches. doc/records/ holds the records of the device-voltage attempts that the row's out_of_reach names.
