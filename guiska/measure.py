@@ -426,6 +426,13 @@ def din_edges(record, vdd):
     return data, data["time"], edges
 
 
+def single_edge(record, vdd, what):
+    edges = rising_crossings(record["time"], record["vin"], vdd / 2)
+    if len(edges) != 1:
+        raise RecordError(f"{len(edges)} rising din edges in the {what} record, expected 1")
+    return edges[0]
+
+
 def measure_pattern(record, vdd, bit=4e-9, lead=5, bits=64):
     data, time, edges = din_edges(record, vdd)
     last_bit = 2 * lead + bits
@@ -582,22 +589,13 @@ def measure_inversion(record, vdd, length=INVERSION_SPAN):
     }
 
 
-def single_edge(record, vdd, what):
-    edges = rising_crossings(record["time"], record["vin"], vdd / 2)
-    if len(edges) != 1:
-        raise RecordError(f"{len(edges)} rising din edges in the {what} record, expected 1")
-    require_cover(record, edges[0], edges[0] + POWERUP_SPAN, f"the {what} burst")
-    return edges[0]
-
-
 def burst_after(record, edge, length, what):
-    data = resample({name: values[span(record["time"], edge, edge + length)] for name, values in record.items()})
-    swing = peak_to_peak(data["vout"])
+    after, values, z = aligned_burst(record, edge, length, f"the {what} burst")
+    swing = peak_to_peak(values)
     if not swing > 0:
         raise RecordError(f"the {what} burst has no swing")
-    values = data["vout"] - np.mean(data["vout"])
-    shape = envelope(values)
-    return swing, carrier_period(data["time"], values, shape, int(np.argmax(shape)))
+    shape = np.abs(z)
+    return swing, carrier_period(after, values, shape, int(np.argmax(shape)))
 
 
 def measure_powerup(record, lone, vdd, length=POWERUP_SPAN):
@@ -649,10 +647,7 @@ def measure_idle(record, vdd, low=(0.5e-6, 1.0e-6), high=(3.0e-6, 3.5e-6), edge=
 def measure_burst(record, vdd, threshold=0.5e-3):
     data = resample(record)
     time = data["time"]
-    edges = rising_crossings(time, data["vin"], vdd / 2)
-    if len(edges) != 1:
-        raise RecordError(f"{len(edges)} rising din edges, expected 1")
-    edge = edges[0]
+    edge = single_edge(data, vdd, "burst")
 
     after = span(time, edge, time[-1] + 1)
     offset = float(np.mean(data["vout"][after]))

@@ -1062,7 +1062,7 @@ def test_powerup_burst_before_the_edge(tmp_path):
 @pytest.mark.parametrize("record, lone, message", [
     (powerup_record(rises=[1.0e-6, POWERUP_EDGE]), None, "2 rising din edges in the power-up record"),
     (powerup_record(rises=[POWERUP_EDGE + 20e-9]), None, "0 rising din edges in the power-up record"),
-    (powerup_record(stop=POWERUP_EDGE + 5e-9), None, "the power-up burst needs"),
+    (powerup_record(stop=POWERUP_EDGE + 5e-9), None, "the first burst needs"),
     (powerup_record(), lone_record(stop=10e-9), "the lone burst needs"),
     (powerup_record(), lone_record(burst=lambda after: 0.0 * after), "the lone burst has no swing"),
     (powerup_record(first=lambda after: 0.0 * after), None, "the first burst has no swing"),
