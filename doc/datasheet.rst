@@ -264,7 +264,7 @@ guiska_schmitt (343 um2) places each NMOS under and each PMOS over a shared chan
 Runs
 ----
 
-The runs that the figures above name are these. The delivered netlists are those of commit 894d34b, and its layout scripts draw the same GDS as the delivered ones (the four blocks compared with KLayout's LayoutDiff). The runs on other commits were made on earlier circuits, which differ from the delivered ones as the last column gives.
+The runs that the figures above name are these. The delivered netlists are those of commit 894d34b, and its layout scripts draw the same GDS as the delivered ones (``make layout`` on commits 894d34b and 4d53168, the one change of a layout script since, with the four blocks compared by KLayout's LayoutDiff). The runs on other commits were made on earlier circuits, which differ from the delivered ones as the last column gives.
 
 .. list-table::
    :header-rows: 1
